@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test pytest signoff demo clean
+
+all: netlists
+
+netlists: spice/smidgeram_array.spice benches/checkerboard.sp
+
+spice/smidgeram_array.spice: spice/gen_array.py
+	$(PYTHON) spice/gen_array.py
+
+benches/checkerboard.sp: benches/gen_macro_benches.py benches/macro_patterns.py
+	cd benches && $(PYTHON) gen_macro_benches.py
+
+# The whole check: unit tests, then every sign-off configuration.
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# One checkerboard run at typical: 8 words written and read back.
+demo: netlists
+	signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 \
+	  --at column_select=0 --at inverse=0 --at row_half=0
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,802 @@
+* checkerboard_corners: 8 words at every column select in rows 0 and 15, inputs valid only around the rising edge, typed out by benches/gen_macro_benches.py; edit the script, not this deck
+.include spice/smidgeram.spice
+.include spice/smidgeram_array.spice
+.include spice/smidgeram_io.spice
+
+VDD VDD 0 {vdd}
+VDDA VDDA 0 {vdd}
+VCLK CLK_SRC 0 pulse(0 {vdd} 245n 10n 10n 240n 500n)
+RCLK CLK_SRC CLK 20k
+XM CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 smidgeram
+CQ0 Q0 0 10f
+CQ1 Q1 0 10f
+CQ2 Q2 0 10f
+CQ3 Q3 0 10f
+VCE CE_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 765n {vdd*(1)} 775n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
++ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(1)}
++ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(1)}
++ 2765n {vdd*(1)} 2775n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(1)}
++ 4765n {vdd*(1)} 4775n {vdd*(1-(1))}
++ 5205n {vdd*(1-(1))} 5215n {vdd*(1)}
++ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5705n {vdd*(1-(1))} 5715n {vdd*(1)}
++ 5765n {vdd*(1)} 5775n {vdd*(1-(1))}
++ 6205n {vdd*(1-(1))} 6215n {vdd*(1)}
++ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6705n {vdd*(1-(1))} 6715n {vdd*(1)}
++ 6765n {vdd*(1)} 6775n {vdd*(1-(1))}
++ 7205n {vdd*(1-(1))} 7215n {vdd*(1)}
++ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
++ 7765n {vdd*(1)} 7775n {vdd*(1-(1))}
++ 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
++ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RCE CE_SRC CE 20k
+VWE WE_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 765n {vdd*(1)} 775n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
++ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(1)}
++ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(1)}
++ 2765n {vdd*(1)} 2775n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
++ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
++ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
++ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RWE WE_SRC WE 20k
+VA0 A0_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(0)}
++ 1265n {vdd*(0)} 1275n {vdd*(1-(0))}
++ 1705n {vdd*(1-(0))} 1715n {vdd*(1)}
++ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(1)}
++ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(0)}
++ 3265n {vdd*(0)} 3275n {vdd*(1-(0))}
++ 3705n {vdd*(1-(0))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(1)}
++ 5765n {vdd*(1)} 5775n {vdd*(1-(1))}
++ 6205n {vdd*(1-(1))} 6215n {vdd*(1)}
++ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
++ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(1)}
++ 7765n {vdd*(1)} 7775n {vdd*(1-(1))}
++ 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
++ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RA0 A0_SRC A0 20k
+VA1 A1_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(0)}
++ 1265n {vdd*(0)} 1275n {vdd*(1-(0))}
++ 1705n {vdd*(1-(0))} 1715n {vdd*(0)}
++ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(0)}
++ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2765n {vdd*(1)} 2775n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
++ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(1)}
++ 6765n {vdd*(1)} 6775n {vdd*(1-(1))}
++ 7205n {vdd*(1-(1))} 7215n {vdd*(1)}
++ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
++ 7765n {vdd*(1)} 7775n {vdd*(1-(1))}
++ 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
++ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RA1 A1_SRC A1 20k
+VA2 A2_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
++ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
++ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
++ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
++ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
++ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
++ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RA2 A2_SRC A2 20k
+VA3 A3_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
++ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
++ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
++ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
++ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
++ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
++ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RA3 A3_SRC A3 20k
+VA4 A4_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
++ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
++ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
++ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
++ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
++ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
++ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RA4 A4_SRC A4 20k
+VA5 A5_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
++ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
++ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
++ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
++ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
++ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
++ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
++ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RA5 A5_SRC A5 20k
+VD0 D0_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
++ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
++ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
++ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
++ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RD0 D0_SRC D0 20k
+VD1 D1_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
++ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
++ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
++ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
++ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RD1 D1_SRC D1 20k
+VD2 D2_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
++ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
++ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
++ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
++ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RD2 D2_SRC D2 20k
+VD3 D3_SRC 0 pwl(0 {vdd*(0)}
++ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
++ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
++ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
++ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
++ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
++ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
++ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
++ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
++ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
++ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
++ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ )
+RD3 D3_SRC D3 20k
+
+.ic v(xm.xarray.xr0c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c15.q)={vdd*(1)}
+
+.control
+set num_threads=1
+save v(q0)
+save v(q1) v(q2) v(q3) v(xm.xarray.xr0c0.q) v(xm.xarray.xr0c0.qb) v(xm.xarray.xr0c1.q) v(xm.xarray.xr0c1.qb) v(xm.xarray.xr0c2.q)
+save v(xm.xarray.xr0c2.qb) v(xm.xarray.xr0c3.q) v(xm.xarray.xr0c3.qb) v(xm.xarray.xr0c4.q) v(xm.xarray.xr0c4.qb) v(xm.xarray.xr0c5.q) v(xm.xarray.xr0c5.qb) v(xm.xarray.xr0c6.q)
+save v(xm.xarray.xr0c6.qb) v(xm.xarray.xr0c7.q) v(xm.xarray.xr0c7.qb) v(xm.xarray.xr0c8.q) v(xm.xarray.xr0c8.qb) v(xm.xarray.xr0c9.q) v(xm.xarray.xr0c9.qb) v(xm.xarray.xr0c10.q)
+save v(xm.xarray.xr0c10.qb) v(xm.xarray.xr0c11.q) v(xm.xarray.xr0c11.qb) v(xm.xarray.xr0c12.q) v(xm.xarray.xr0c12.qb) v(xm.xarray.xr0c13.q) v(xm.xarray.xr0c13.qb) v(xm.xarray.xr0c14.q)
+save v(xm.xarray.xr0c14.qb) v(xm.xarray.xr0c15.q) v(xm.xarray.xr0c15.qb) v(xm.xarray.xr1c0.q) v(xm.xarray.xr1c0.qb) v(xm.xarray.xr1c1.q) v(xm.xarray.xr1c1.qb) v(xm.xarray.xr1c2.q)
+save v(xm.xarray.xr1c2.qb) v(xm.xarray.xr1c3.q) v(xm.xarray.xr1c3.qb) v(xm.xarray.xr1c4.q) v(xm.xarray.xr1c4.qb) v(xm.xarray.xr1c5.q) v(xm.xarray.xr1c5.qb) v(xm.xarray.xr1c6.q)
+save v(xm.xarray.xr1c6.qb) v(xm.xarray.xr1c7.q) v(xm.xarray.xr1c7.qb) v(xm.xarray.xr1c8.q) v(xm.xarray.xr1c8.qb) v(xm.xarray.xr1c9.q) v(xm.xarray.xr1c9.qb) v(xm.xarray.xr1c10.q)
+save v(xm.xarray.xr1c10.qb) v(xm.xarray.xr1c11.q) v(xm.xarray.xr1c11.qb) v(xm.xarray.xr1c12.q) v(xm.xarray.xr1c12.qb) v(xm.xarray.xr1c13.q) v(xm.xarray.xr1c13.qb) v(xm.xarray.xr1c14.q)
+save v(xm.xarray.xr1c14.qb) v(xm.xarray.xr1c15.q) v(xm.xarray.xr1c15.qb) v(xm.xarray.xr2c0.q) v(xm.xarray.xr2c0.qb) v(xm.xarray.xr2c1.q) v(xm.xarray.xr2c1.qb) v(xm.xarray.xr2c2.q)
+save v(xm.xarray.xr2c2.qb) v(xm.xarray.xr2c3.q) v(xm.xarray.xr2c3.qb) v(xm.xarray.xr2c4.q) v(xm.xarray.xr2c4.qb) v(xm.xarray.xr2c5.q) v(xm.xarray.xr2c5.qb) v(xm.xarray.xr2c6.q)
+save v(xm.xarray.xr2c6.qb) v(xm.xarray.xr2c7.q) v(xm.xarray.xr2c7.qb) v(xm.xarray.xr2c8.q) v(xm.xarray.xr2c8.qb) v(xm.xarray.xr2c9.q) v(xm.xarray.xr2c9.qb) v(xm.xarray.xr2c10.q)
+save v(xm.xarray.xr2c10.qb) v(xm.xarray.xr2c11.q) v(xm.xarray.xr2c11.qb) v(xm.xarray.xr2c12.q) v(xm.xarray.xr2c12.qb) v(xm.xarray.xr2c13.q) v(xm.xarray.xr2c13.qb) v(xm.xarray.xr2c14.q)
+save v(xm.xarray.xr2c14.qb) v(xm.xarray.xr2c15.q) v(xm.xarray.xr2c15.qb) v(xm.xarray.xr3c0.q) v(xm.xarray.xr3c0.qb) v(xm.xarray.xr3c1.q) v(xm.xarray.xr3c1.qb) v(xm.xarray.xr3c2.q)
+save v(xm.xarray.xr3c2.qb) v(xm.xarray.xr3c3.q) v(xm.xarray.xr3c3.qb) v(xm.xarray.xr3c4.q) v(xm.xarray.xr3c4.qb) v(xm.xarray.xr3c5.q) v(xm.xarray.xr3c5.qb) v(xm.xarray.xr3c6.q)
+save v(xm.xarray.xr3c6.qb) v(xm.xarray.xr3c7.q) v(xm.xarray.xr3c7.qb) v(xm.xarray.xr3c8.q) v(xm.xarray.xr3c8.qb) v(xm.xarray.xr3c9.q) v(xm.xarray.xr3c9.qb) v(xm.xarray.xr3c10.q)
+save v(xm.xarray.xr3c10.qb) v(xm.xarray.xr3c11.q) v(xm.xarray.xr3c11.qb) v(xm.xarray.xr3c12.q) v(xm.xarray.xr3c12.qb) v(xm.xarray.xr3c13.q) v(xm.xarray.xr3c13.qb) v(xm.xarray.xr3c14.q)
+save v(xm.xarray.xr3c14.qb) v(xm.xarray.xr3c15.q) v(xm.xarray.xr3c15.qb) v(xm.xarray.xr4c0.q) v(xm.xarray.xr4c0.qb) v(xm.xarray.xr4c1.q) v(xm.xarray.xr4c1.qb) v(xm.xarray.xr4c2.q)
+save v(xm.xarray.xr4c2.qb) v(xm.xarray.xr4c3.q) v(xm.xarray.xr4c3.qb) v(xm.xarray.xr4c4.q) v(xm.xarray.xr4c4.qb) v(xm.xarray.xr4c5.q) v(xm.xarray.xr4c5.qb) v(xm.xarray.xr4c6.q)
+save v(xm.xarray.xr4c6.qb) v(xm.xarray.xr4c7.q) v(xm.xarray.xr4c7.qb) v(xm.xarray.xr4c8.q) v(xm.xarray.xr4c8.qb) v(xm.xarray.xr4c9.q) v(xm.xarray.xr4c9.qb) v(xm.xarray.xr4c10.q)
+save v(xm.xarray.xr4c10.qb) v(xm.xarray.xr4c11.q) v(xm.xarray.xr4c11.qb) v(xm.xarray.xr4c12.q) v(xm.xarray.xr4c12.qb) v(xm.xarray.xr4c13.q) v(xm.xarray.xr4c13.qb) v(xm.xarray.xr4c14.q)
+save v(xm.xarray.xr4c14.qb) v(xm.xarray.xr4c15.q) v(xm.xarray.xr4c15.qb) v(xm.xarray.xr5c0.q) v(xm.xarray.xr5c0.qb) v(xm.xarray.xr5c1.q) v(xm.xarray.xr5c1.qb) v(xm.xarray.xr5c2.q)
+save v(xm.xarray.xr5c2.qb) v(xm.xarray.xr5c3.q) v(xm.xarray.xr5c3.qb) v(xm.xarray.xr5c4.q) v(xm.xarray.xr5c4.qb) v(xm.xarray.xr5c5.q) v(xm.xarray.xr5c5.qb) v(xm.xarray.xr5c6.q)
+save v(xm.xarray.xr5c6.qb) v(xm.xarray.xr5c7.q) v(xm.xarray.xr5c7.qb) v(xm.xarray.xr5c8.q) v(xm.xarray.xr5c8.qb) v(xm.xarray.xr5c9.q) v(xm.xarray.xr5c9.qb) v(xm.xarray.xr5c10.q)
+save v(xm.xarray.xr5c10.qb) v(xm.xarray.xr5c11.q) v(xm.xarray.xr5c11.qb) v(xm.xarray.xr5c12.q) v(xm.xarray.xr5c12.qb) v(xm.xarray.xr5c13.q) v(xm.xarray.xr5c13.qb) v(xm.xarray.xr5c14.q)
+save v(xm.xarray.xr5c14.qb) v(xm.xarray.xr5c15.q) v(xm.xarray.xr5c15.qb) v(xm.xarray.xr6c0.q) v(xm.xarray.xr6c0.qb) v(xm.xarray.xr6c1.q) v(xm.xarray.xr6c1.qb) v(xm.xarray.xr6c2.q)
+save v(xm.xarray.xr6c2.qb) v(xm.xarray.xr6c3.q) v(xm.xarray.xr6c3.qb) v(xm.xarray.xr6c4.q) v(xm.xarray.xr6c4.qb) v(xm.xarray.xr6c5.q) v(xm.xarray.xr6c5.qb) v(xm.xarray.xr6c6.q)
+save v(xm.xarray.xr6c6.qb) v(xm.xarray.xr6c7.q) v(xm.xarray.xr6c7.qb) v(xm.xarray.xr6c8.q) v(xm.xarray.xr6c8.qb) v(xm.xarray.xr6c9.q) v(xm.xarray.xr6c9.qb) v(xm.xarray.xr6c10.q)
+save v(xm.xarray.xr6c10.qb) v(xm.xarray.xr6c11.q) v(xm.xarray.xr6c11.qb) v(xm.xarray.xr6c12.q) v(xm.xarray.xr6c12.qb) v(xm.xarray.xr6c13.q) v(xm.xarray.xr6c13.qb) v(xm.xarray.xr6c14.q)
+save v(xm.xarray.xr6c14.qb) v(xm.xarray.xr6c15.q) v(xm.xarray.xr6c15.qb) v(xm.xarray.xr7c0.q) v(xm.xarray.xr7c0.qb) v(xm.xarray.xr7c1.q) v(xm.xarray.xr7c1.qb) v(xm.xarray.xr7c2.q)
+save v(xm.xarray.xr7c2.qb) v(xm.xarray.xr7c3.q) v(xm.xarray.xr7c3.qb) v(xm.xarray.xr7c4.q) v(xm.xarray.xr7c4.qb) v(xm.xarray.xr7c5.q) v(xm.xarray.xr7c5.qb) v(xm.xarray.xr7c6.q)
+save v(xm.xarray.xr7c6.qb) v(xm.xarray.xr7c7.q) v(xm.xarray.xr7c7.qb) v(xm.xarray.xr7c8.q) v(xm.xarray.xr7c8.qb) v(xm.xarray.xr7c9.q) v(xm.xarray.xr7c9.qb) v(xm.xarray.xr7c10.q)
+save v(xm.xarray.xr7c10.qb) v(xm.xarray.xr7c11.q) v(xm.xarray.xr7c11.qb) v(xm.xarray.xr7c12.q) v(xm.xarray.xr7c12.qb) v(xm.xarray.xr7c13.q) v(xm.xarray.xr7c13.qb) v(xm.xarray.xr7c14.q)
+save v(xm.xarray.xr7c14.qb) v(xm.xarray.xr7c15.q) v(xm.xarray.xr7c15.qb) v(xm.xarray.xr8c0.q) v(xm.xarray.xr8c0.qb) v(xm.xarray.xr8c1.q) v(xm.xarray.xr8c1.qb) v(xm.xarray.xr8c2.q)
+save v(xm.xarray.xr8c2.qb) v(xm.xarray.xr8c3.q) v(xm.xarray.xr8c3.qb) v(xm.xarray.xr8c4.q) v(xm.xarray.xr8c4.qb) v(xm.xarray.xr8c5.q) v(xm.xarray.xr8c5.qb) v(xm.xarray.xr8c6.q)
+save v(xm.xarray.xr8c6.qb) v(xm.xarray.xr8c7.q) v(xm.xarray.xr8c7.qb) v(xm.xarray.xr8c8.q) v(xm.xarray.xr8c8.qb) v(xm.xarray.xr8c9.q) v(xm.xarray.xr8c9.qb) v(xm.xarray.xr8c10.q)
+save v(xm.xarray.xr8c10.qb) v(xm.xarray.xr8c11.q) v(xm.xarray.xr8c11.qb) v(xm.xarray.xr8c12.q) v(xm.xarray.xr8c12.qb) v(xm.xarray.xr8c13.q) v(xm.xarray.xr8c13.qb) v(xm.xarray.xr8c14.q)
+save v(xm.xarray.xr8c14.qb) v(xm.xarray.xr8c15.q) v(xm.xarray.xr8c15.qb) v(xm.xarray.xr9c0.q) v(xm.xarray.xr9c0.qb) v(xm.xarray.xr9c1.q) v(xm.xarray.xr9c1.qb) v(xm.xarray.xr9c2.q)
+save v(xm.xarray.xr9c2.qb) v(xm.xarray.xr9c3.q) v(xm.xarray.xr9c3.qb) v(xm.xarray.xr9c4.q) v(xm.xarray.xr9c4.qb) v(xm.xarray.xr9c5.q) v(xm.xarray.xr9c5.qb) v(xm.xarray.xr9c6.q)
+save v(xm.xarray.xr9c6.qb) v(xm.xarray.xr9c7.q) v(xm.xarray.xr9c7.qb) v(xm.xarray.xr9c8.q) v(xm.xarray.xr9c8.qb) v(xm.xarray.xr9c9.q) v(xm.xarray.xr9c9.qb) v(xm.xarray.xr9c10.q)
+save v(xm.xarray.xr9c10.qb) v(xm.xarray.xr9c11.q) v(xm.xarray.xr9c11.qb) v(xm.xarray.xr9c12.q) v(xm.xarray.xr9c12.qb) v(xm.xarray.xr9c13.q) v(xm.xarray.xr9c13.qb) v(xm.xarray.xr9c14.q)
+save v(xm.xarray.xr9c14.qb) v(xm.xarray.xr9c15.q) v(xm.xarray.xr9c15.qb) v(xm.xarray.xr10c0.q) v(xm.xarray.xr10c0.qb) v(xm.xarray.xr10c1.q) v(xm.xarray.xr10c1.qb) v(xm.xarray.xr10c2.q)
+save v(xm.xarray.xr10c2.qb) v(xm.xarray.xr10c3.q) v(xm.xarray.xr10c3.qb) v(xm.xarray.xr10c4.q) v(xm.xarray.xr10c4.qb) v(xm.xarray.xr10c5.q) v(xm.xarray.xr10c5.qb) v(xm.xarray.xr10c6.q)
+save v(xm.xarray.xr10c6.qb) v(xm.xarray.xr10c7.q) v(xm.xarray.xr10c7.qb) v(xm.xarray.xr10c8.q) v(xm.xarray.xr10c8.qb) v(xm.xarray.xr10c9.q) v(xm.xarray.xr10c9.qb) v(xm.xarray.xr10c10.q)
+save v(xm.xarray.xr10c10.qb) v(xm.xarray.xr10c11.q) v(xm.xarray.xr10c11.qb) v(xm.xarray.xr10c12.q) v(xm.xarray.xr10c12.qb) v(xm.xarray.xr10c13.q) v(xm.xarray.xr10c13.qb) v(xm.xarray.xr10c14.q)
+save v(xm.xarray.xr10c14.qb) v(xm.xarray.xr10c15.q) v(xm.xarray.xr10c15.qb) v(xm.xarray.xr11c0.q) v(xm.xarray.xr11c0.qb) v(xm.xarray.xr11c1.q) v(xm.xarray.xr11c1.qb) v(xm.xarray.xr11c2.q)
+save v(xm.xarray.xr11c2.qb) v(xm.xarray.xr11c3.q) v(xm.xarray.xr11c3.qb) v(xm.xarray.xr11c4.q) v(xm.xarray.xr11c4.qb) v(xm.xarray.xr11c5.q) v(xm.xarray.xr11c5.qb) v(xm.xarray.xr11c6.q)
+save v(xm.xarray.xr11c6.qb) v(xm.xarray.xr11c7.q) v(xm.xarray.xr11c7.qb) v(xm.xarray.xr11c8.q) v(xm.xarray.xr11c8.qb) v(xm.xarray.xr11c9.q) v(xm.xarray.xr11c9.qb) v(xm.xarray.xr11c10.q)
+save v(xm.xarray.xr11c10.qb) v(xm.xarray.xr11c11.q) v(xm.xarray.xr11c11.qb) v(xm.xarray.xr11c12.q) v(xm.xarray.xr11c12.qb) v(xm.xarray.xr11c13.q) v(xm.xarray.xr11c13.qb) v(xm.xarray.xr11c14.q)
+save v(xm.xarray.xr11c14.qb) v(xm.xarray.xr11c15.q) v(xm.xarray.xr11c15.qb) v(xm.xarray.xr12c0.q) v(xm.xarray.xr12c0.qb) v(xm.xarray.xr12c1.q) v(xm.xarray.xr12c1.qb) v(xm.xarray.xr12c2.q)
+save v(xm.xarray.xr12c2.qb) v(xm.xarray.xr12c3.q) v(xm.xarray.xr12c3.qb) v(xm.xarray.xr12c4.q) v(xm.xarray.xr12c4.qb) v(xm.xarray.xr12c5.q) v(xm.xarray.xr12c5.qb) v(xm.xarray.xr12c6.q)
+save v(xm.xarray.xr12c6.qb) v(xm.xarray.xr12c7.q) v(xm.xarray.xr12c7.qb) v(xm.xarray.xr12c8.q) v(xm.xarray.xr12c8.qb) v(xm.xarray.xr12c9.q) v(xm.xarray.xr12c9.qb) v(xm.xarray.xr12c10.q)
+save v(xm.xarray.xr12c10.qb) v(xm.xarray.xr12c11.q) v(xm.xarray.xr12c11.qb) v(xm.xarray.xr12c12.q) v(xm.xarray.xr12c12.qb) v(xm.xarray.xr12c13.q) v(xm.xarray.xr12c13.qb) v(xm.xarray.xr12c14.q)
+save v(xm.xarray.xr12c14.qb) v(xm.xarray.xr12c15.q) v(xm.xarray.xr12c15.qb) v(xm.xarray.xr13c0.q) v(xm.xarray.xr13c0.qb) v(xm.xarray.xr13c1.q) v(xm.xarray.xr13c1.qb) v(xm.xarray.xr13c2.q)
+save v(xm.xarray.xr13c2.qb) v(xm.xarray.xr13c3.q) v(xm.xarray.xr13c3.qb) v(xm.xarray.xr13c4.q) v(xm.xarray.xr13c4.qb) v(xm.xarray.xr13c5.q) v(xm.xarray.xr13c5.qb) v(xm.xarray.xr13c6.q)
+save v(xm.xarray.xr13c6.qb) v(xm.xarray.xr13c7.q) v(xm.xarray.xr13c7.qb) v(xm.xarray.xr13c8.q) v(xm.xarray.xr13c8.qb) v(xm.xarray.xr13c9.q) v(xm.xarray.xr13c9.qb) v(xm.xarray.xr13c10.q)
+save v(xm.xarray.xr13c10.qb) v(xm.xarray.xr13c11.q) v(xm.xarray.xr13c11.qb) v(xm.xarray.xr13c12.q) v(xm.xarray.xr13c12.qb) v(xm.xarray.xr13c13.q) v(xm.xarray.xr13c13.qb) v(xm.xarray.xr13c14.q)
+save v(xm.xarray.xr13c14.qb) v(xm.xarray.xr13c15.q) v(xm.xarray.xr13c15.qb) v(xm.xarray.xr14c0.q) v(xm.xarray.xr14c0.qb) v(xm.xarray.xr14c1.q) v(xm.xarray.xr14c1.qb) v(xm.xarray.xr14c2.q)
+save v(xm.xarray.xr14c2.qb) v(xm.xarray.xr14c3.q) v(xm.xarray.xr14c3.qb) v(xm.xarray.xr14c4.q) v(xm.xarray.xr14c4.qb) v(xm.xarray.xr14c5.q) v(xm.xarray.xr14c5.qb) v(xm.xarray.xr14c6.q)
+save v(xm.xarray.xr14c6.qb) v(xm.xarray.xr14c7.q) v(xm.xarray.xr14c7.qb) v(xm.xarray.xr14c8.q) v(xm.xarray.xr14c8.qb) v(xm.xarray.xr14c9.q) v(xm.xarray.xr14c9.qb) v(xm.xarray.xr14c10.q)
+save v(xm.xarray.xr14c10.qb) v(xm.xarray.xr14c11.q) v(xm.xarray.xr14c11.qb) v(xm.xarray.xr14c12.q) v(xm.xarray.xr14c12.qb) v(xm.xarray.xr14c13.q) v(xm.xarray.xr14c13.qb) v(xm.xarray.xr14c14.q)
+save v(xm.xarray.xr14c14.qb) v(xm.xarray.xr14c15.q) v(xm.xarray.xr14c15.qb) v(xm.xarray.xr15c0.q) v(xm.xarray.xr15c0.qb) v(xm.xarray.xr15c1.q) v(xm.xarray.xr15c1.qb) v(xm.xarray.xr15c2.q)
+save v(xm.xarray.xr15c2.qb) v(xm.xarray.xr15c3.q) v(xm.xarray.xr15c3.qb) v(xm.xarray.xr15c4.q) v(xm.xarray.xr15c4.qb) v(xm.xarray.xr15c5.q) v(xm.xarray.xr15c5.qb) v(xm.xarray.xr15c6.q)
+save v(xm.xarray.xr15c6.qb) v(xm.xarray.xr15c7.q) v(xm.xarray.xr15c7.qb) v(xm.xarray.xr15c8.q) v(xm.xarray.xr15c8.qb) v(xm.xarray.xr15c9.q) v(xm.xarray.xr15c9.qb) v(xm.xarray.xr15c10.q)
+save v(xm.xarray.xr15c10.qb) v(xm.xarray.xr15c11.q) v(xm.xarray.xr15c11.qb) v(xm.xarray.xr15c12.q) v(xm.xarray.xr15c12.qb) v(xm.xarray.xr15c13.q) v(xm.xarray.xr15c13.qb) v(xm.xarray.xr15c14.q)
+save v(xm.xarray.xr15c14.qb) v(xm.xarray.xr15c15.q) v(xm.xarray.xr15c15.qb) v(clk) v(xm.wrel_n) v(xm.pch_n) v(xm.latch_open) v(xm.wl0)
+save v(xm.wl15) v(xm.rwl0) v(xm.rwl15) v(xm.hs0) v(xm.hs1) v(xm.hs2) v(xm.hs3) v(xm.rgnd0)
+save v(xm.rgnd1) v(xm.rgnd2) v(xm.rgnd3)
+tran 1n 9000n 0 20n
+write checkerboard_corners.raw
+.endc
+.end

@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Types out the macro benches: checkerboard, checkerboard_corners, read_access, supply_current, standby."""
+
+from pathlib import Path
+
+import macro_patterns as mp
+
+HERE = Path(__file__).resolve().parent
+# levels that the configuration does not list, because they hold other blocks
+LEVELS_ABOVE_LEAVES = ["smidgeram", "smidgeram_array", "smidgeram_io"]
+PINS = ["CE", "WE"] + [f"A{bit}" for bit in range(6)] + [f"D{bit}" for bit in range(4)]
+
+
+def ns(value):
+    return f"{value:g}n"
+
+
+def pin_values(cycle, select_expr=None, row_half_expr=None, data_expr=None):
+    """Logic value of every input pin during one cycle, as expressions."""
+    kind, row, select, data = cycle
+    values = {"CE": "0" if kind == "idle" else "1", "WE": "1" if kind == "write" else "0"}
+    select_bits = [str(select & 1), str(select >> 1)] if select_expr is None else select_expr
+    values["A0"], values["A1"] = select_bits
+    for bit in range(4):
+        values[f"A{bit + 2}"] = str((row >> bit) & 1)
+    if row_half_expr is not None:
+        values["A5"] = row_half_expr
+    for bit in range(4):
+        values[f"D{bit}"] = str(data) if data_expr is None else data_expr
+    return values
+
+
+def complement(expr):
+    return f"1-({expr})"
+
+
+def source_lines(schedule, window=None):
+    """PWL input sources through 20 kohm.
+
+    schedule is a list of per-cycle pin values. Without a window a pin changes
+    at the falling CLK edge before its cycle. With window = (setup, hold) it is
+    valid only from setup before the rising edge to hold after it, and carries
+    its complement outside.
+    """
+    lines = []
+    for pin in PINS:
+        events = []
+        for index, values in enumerate(schedule):
+            value = values[pin]
+            if window is None:
+                events.append((mp.cycle_start_ns(index), value))
+            else:
+                setup, hold = window
+                rise = mp.clock_rise_ns(index)
+                events.append((rise - setup - mp.EDGE_NS / 2, value))
+                events.append((rise + hold - mp.EDGE_NS / 2, complement(value)))
+        points = []
+        current = None
+        for moment, value in events:
+            if current is None:
+                points.append(f"0 {{vdd*({value})}}")
+            elif value != current:
+                points.append(f"{ns(moment)} {{vdd*({current})}} {ns(moment + mp.EDGE_NS)} {{vdd*({value})}}")
+            current = value
+        lines.append(f"V{pin} {pin}_SRC 0 pwl(" + points[0])
+        lines += [f"+ {point}" for point in points[1:]]
+        lines.append("+ )")
+        lines.append(f"R{pin} {pin}_SRC {pin} 20k")
+    return lines
+
+
+def common_lines(cycles, clock=True):
+    stop = len(cycles) * mp.PERIOD_NS
+    lines = [
+        "VDD VDD 0 {vdd}",
+        "VDDA VDDA 0 {vdd}",
+    ]
+    if clock:
+        lines.append(f"VCLK CLK_SRC 0 pulse(0 {{vdd}} {ns(mp.RISE_NS - mp.EDGE_NS / 2)} "
+                     f"{ns(mp.EDGE_NS)} {ns(mp.EDGE_NS)} {ns(mp.PERIOD_NS / 2 - mp.EDGE_NS)} {ns(mp.PERIOD_NS)})")
+    else:
+        lines.append("VCLK CLK_SRC 0 0")
+    lines += [
+        "RCLK CLK_SRC CLK 20k",
+        "XM CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 smidgeram",
+        "CQ0 Q0 0 10f",
+        "CQ1 Q1 0 10f",
+        "CQ2 Q2 0 10f",
+        "CQ3 Q3 0 10f",
+    ]
+    return lines, stop
+
+
+def cell(row, column, node="q"):
+    return f"v(xm.xarray.xr{row}c{column}.{node})"
+
+
+def preload_lines(value_expr):
+    """.ic on Q of every cell; value_expr(row, column) gives 0/1 as an expression.
+
+    QB is left to the latch. Forcing both nodes of all 256 cells made the operating
+    point fail at slow_cold after gmin and source stepping.
+    """
+    lines = []
+    for row in range(mp.ROWS):
+        for column in range(mp.COLUMNS):
+            lines.append(f".ic {cell(row, column)}={{vdd*({value_expr(row, column)})}}")
+    return lines
+
+
+def control_lines(stop, saves, raw, extra=()):
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(saves[:1]),
+    ]
+    for start in range(1, len(saves), 8):
+        lines.append("save " + " ".join(saves[start:start + 8]))
+    lines += [
+        f"tran 1n {ns(stop)} 0 20n",
+        f"write {raw}",
+    ]
+    lines += list(extra)
+    lines += [".endc", ".end"]
+    return lines
+
+
+def header(title):
+    return [f"* {title}, typed out by benches/gen_macro_benches.py; edit the script, not this deck",
+            *[f".include spice/{level}.spice" for level in LEVELS_ABOVE_LEAVES],
+            ""]
+
+
+def cell_saves(nodes=("q",)):
+    return [cell(row, column, node) for row in range(mp.ROWS) for column in range(mp.COLUMNS)
+            for node in nodes]
+
+
+def phase_saves():
+    nets = ["clk", "xm.wrel_n", "xm.pch_n", "xm.latch_open"]
+    nets += [f"xm.{net}{row}" for net in ("wl", "rwl") for row in (0, 15)]
+    nets += [f"xm.{net}{select}" for net in ("hs", "rgnd") for select in range(4)]
+    return [f"v({net})" for net in nets]
+
+
+def checkerboard():
+    """Parametric in column_select, inverse and row_half, as the row's 'at' gives them."""
+    cycles = mp.checkerboard_cycles(0, 0, 0)
+    select_expr = ["column_select-2*floor(column_select/2)", "floor(column_select/2)"]
+    schedule = []
+    for index, cycle in enumerate(cycles):
+        kind = cycle[0]
+        offset = index - 1 if kind == "write" else index - 9
+        data = f"{offset}+column_select+inverse-2*floor(({offset}+column_select+inverse)/2)"
+        values = pin_values((kind, offset if kind != "idle" else 0, 0, 0),
+                            select_expr=select_expr, row_half_expr="row_half",
+                            data_expr=data if kind != "idle" else "0")
+        if kind == "idle":
+            values["A5"] = "row_half"
+        schedule.append(values)
+    # idle and read cycles keep the data of the write before them
+    for index in range(1, len(schedule)):
+        if cycles[index][0] != "write":
+            for bit in range(4):
+                schedule[index][f"D{bit}"] = schedule[index - 1][f"D{bit}"]
+
+    def value(row, column):
+        pattern = f"{row + column}+inverse-2*floor(({row + column}+inverse)/2)"
+        target = f"(column_select=={column % 4})&&(row_half=={row // 8})"
+        return f"({target}) ? 1-({pattern}) : ({pattern})"
+
+    lines = header("checkerboard: 8 words written and read back, 0.55 V")
+    lines += [".param column_select=0 inverse=0 row_half=0", ""]
+    common, stop = common_lines(cycles)
+    lines += common + source_lines(schedule) + [""] + preload_lines(value) + [""]
+    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"] + cell_saves()
+    lines += control_lines(stop, saves, "checkerboard.raw")
+    return lines
+
+
+def checkerboard_corners():
+    cycles = mp.corner_cycles()
+    schedule = [pin_values(cycle) for cycle in cycles]
+    for index in range(1, len(schedule)):
+        if cycles[index][0] != "write":
+            for bit in range(4):
+                schedule[index][f"D{bit}"] = schedule[index - 1][f"D{bit}"]
+    values = mp.preload(mp.corner_words(), 0)
+
+    lines = header("checkerboard_corners: 8 words at every column select in rows 0 and 15, "
+                   "inputs valid only around the rising edge")
+    common, stop = common_lines(cycles)
+    lines += common + source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
+    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"] + cell_saves(("q", "qb")) + phase_saves()
+    lines += control_lines(stop, saves, "checkerboard_corners.raw")
+    return lines
+
+
+def read_access():
+    # row 0 select 0 holds 0000 and row 1 select 0 holds 1111 in the checkerboard
+    cycles = [("idle", 0, 0, 0), ("read", 0, 0, 0), ("read", 1, 0, 1), ("idle", 1, 0, 0)]
+    schedule = [pin_values(cycle) for cycle in cycles]
+    values = mp.preload([], 0)
+    lines = header("read_access: a 1 read after a 0 read, RWL to Q")
+    common, stop = common_lines(cycles)
+    lines += common + source_lines(schedule) + [""]
+    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xm.rwl1)", "v(clk)"]
+    lines += control_lines(stop, saves, "read_access.raw")
+    return lines
+
+
+def supply_current():
+    # alternating write and read, every write flips its word
+    words = [(2, 1), (5, 2), (9, 3), (12, 0)]
+    cycles = [("idle", 0, 0, 0)]
+    for row, select in words:
+        data = 1 - mp.checker(row, select, 0)
+        cycles += [("write", row, select, data), ("read", row, select, data)]
+    cycles.append(("idle", 0, 0, 0))
+    schedule = [pin_values(cycle) for cycle in cycles]
+    values = mp.preload([], 0)
+    lines = header("supply_current: alternating write and read at 2 MHz")
+    common, stop = common_lines(cycles)
+    lines += common + source_lines(schedule) + [""]
+    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    start = mp.cycle_start_ns(1)
+    end = mp.cycle_start_ns(len(cycles) - 1)
+    extra = [
+        f"meas tran i_vdd avg i(VDD) from={ns(start)} to={ns(end)}",
+        f"meas tran i_vdda avg i(VDDA) from={ns(start)} to={ns(end)}",
+        "let i_avg_ua = -(i_vdd + i_vdda)*1e6",
+        "let i_vdda_ua = -i_vdda*1e6",
+        'echo "i_avg_ua = $&i_avg_ua"',
+        'echo "i_vdda_ua = $&i_vdda_ua"',
+    ]
+    saves = ["i(VDD)", "i(VDDA)", "v(q0)"]
+    lines += control_lines(stop, saves, "supply_current.raw", extra)
+    return lines
+
+
+def standby():
+    cycles = [("idle", 0, 0, 0)] * 2
+    schedule = [pin_values(cycle) for cycle in cycles]
+    values = mp.preload([], 0)
+    lines = header("standby: macro idle with CLK stopped low, array current from VDDA")
+    common, stop = common_lines(cycles, clock=False)
+    lines += common + source_lines(schedule) + [""]
+    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    extra = [
+        f"meas tran i_vdda avg i(VDDA) from={ns(stop / 2)} to={ns(stop)}",
+        f"meas tran i_vdd avg i(VDD) from={ns(stop / 2)} to={ns(stop)}",
+        "let i_array_na = -i_vdda*1e9",
+        "let i_periphery_na = -i_vdd*1e9",
+        'echo "i_array_na = $&i_array_na"',
+        'echo "i_periphery_na = $&i_periphery_na"',
+    ]
+    saves = ["i(VDD)", "i(VDDA)"]
+    lines += control_lines(stop, saves, "standby.raw", extra)
+    return lines
+
+
+def retention():
+    """Array alone, written at 0.55 V, its supply taken down to the row's vdd and back."""
+    values = mp.preload([], 0)
+    nets = []
+    for net in ("BL", "BLB", "HS", "RGND"):
+        nets += [f"{net}{column}" for column in range(mp.COLUMNS)]
+    lines = [f"* retention: array preloaded at 0.55 V, VDDA ramped to vdd and back, "
+             f"typed out by benches/gen_macro_benches.py; edit the script, not this deck",
+             ".include spice/smidgeram_array.spice", ""]
+    lines += ["VDDA VDDA 0 pwl(0 0.55 1u 0.55 2u {vdd} 7u {vdd} 8u 0.55 9u 0.55)",
+              "VWORD WORD_OFF 0 0", ""]
+    # hold levels: bit lines and RGND follow VDDA, every word line and HS is off
+    ports = []
+    for net in ("BL", "BLB"):
+        ports += ["VDDA"] * mp.COLUMNS
+    ports += ["WORD_OFF"] * mp.COLUMNS
+    ports += ["VDDA"] * mp.COLUMNS
+    ports += ["WORD_OFF"] * (2 * mp.ROWS)
+    ports += [f"RBL{column}" for column in range(mp.COLUMNS)]
+    ports += [f"RD{column}" for column in range(mp.COLUMNS)]
+    ports += ["WORD_OFF", "VDDA", "0"]
+    lines.append("XA " + " ".join(ports[:40]))
+    for start in range(40, len(ports), 40):
+        lines.append("+ " + " ".join(ports[start:start + 40]))
+    lines.append("+ smidgeram_array")
+    lines.append("")
+    for row in range(mp.ROWS):
+        for column in range(mp.COLUMNS):
+            value = values[(row, column)]
+            lines.append(f".ic v(xa.xr{row}c{column}.q)={0.55 * value:g}")
+    saves = [f"v(xa.xr{row}c{column}.q)" for row in range(mp.ROWS) for column in range(mp.COLUMNS)]
+    lines += [""] + control_lines(9000.0, saves, "retention.raw")
+    return lines
+
+
+def main():
+    for name, builder in [("checkerboard", checkerboard),
+                          ("checkerboard_corners", checkerboard_corners),
+                          ("read_access", read_access),
+                          ("supply_current", supply_current),
+                          ("standby", standby),
+                          ("retention", retention)]:
+        (HERE / f"{name}.sp").write_text("\n".join(builder()) + "\n")
+
+
+if __name__ == "__main__":
+    main()

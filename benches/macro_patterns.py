@@ -1,0 +1,84 @@
+"""Access sequences of the macro benches, shared by the deck generator and the post scripts."""
+
+ROWS = 16
+COLUMNS = 16
+PERIOD_NS = 500.0
+RISE_NS = 250.0      # CLK 50 % rise inside each cycle
+EDGE_NS = 10.0
+
+# setup and hold windows of the corner checkerboard, from the pin table
+SETUP_NS = 40.0
+HOLD_NS = 20.0
+
+
+def physical_column(bit, select):
+    return 4 * bit + select
+
+
+def checker(row, column, inverse):
+    """Stored value of the physical checkerboard."""
+    return (row + column + inverse) % 2
+
+
+# CHECKERBOARD AT TYPICAL
+# cycle 0 idle, 1..8 write, 9..16 read, 17 idle
+def checkerboard_words(select, row_half):
+    return [(8 * row_half + index, select) for index in range(8)]
+
+
+def checkerboard_cycles(select, inverse, row_half):
+    """(kind, row, select, data) per cycle, kind in idle, write, read."""
+    words = checkerboard_words(select, row_half)
+    cycles = [("idle", 0, 0, 0)]
+    for row, sel in words:
+        cycles.append(("write", row, sel, checker(row, sel, inverse)))
+    for row, sel in words:
+        cycles.append(("read", row, sel, checker(row, sel, inverse)))
+    cycles.append(("idle", 0, 0, 0))
+    return cycles
+
+
+# CHECKERBOARD AT THE CORNERS
+# every column select, rows 0 and 15, alternating rows so that opposite data follow
+def corner_words():
+    return [(0, 0), (15, 0), (0, 1), (15, 1), (0, 2), (15, 2), (0, 3), (15, 3)]
+
+
+def corner_cycles():
+    words = corner_words()
+    cycles = [("idle", 0, 0, 0)]
+    for row, sel in words:
+        cycles.append(("write", row, sel, checker(row, sel, 0)))
+    for row, sel in words:
+        cycles.append(("read", row, sel, checker(row, sel, 0)))
+    cycles.append(("idle", 0, 0, 0))
+    return cycles
+
+
+def preload(targets, inverse):
+    """Initial value of every cell: the pattern, and its complement in the target words."""
+    target_cells = {(row, physical_column(bit, sel)) for row, sel in targets for bit in range(4)}
+    values = {}
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            value = checker(row, column, inverse)
+            values[(row, column)] = 1 - value if (row, column) in target_cells else value
+    return values
+
+
+def final(targets, inverse):
+    """Expected value of every cell after the run: the pattern everywhere."""
+    return {(row, column): checker(row, column, inverse)
+            for row in range(ROWS) for column in range(COLUMNS)}
+
+
+def cycle_start_ns(index):
+    return index * PERIOD_NS
+
+
+def clock_rise_ns(index):
+    return index * PERIOD_NS + RISE_NS
+
+
+def clock_fall_ns(index):
+    return (index + 1) * PERIOD_NS

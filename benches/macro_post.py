@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Figures of the macro benches from their raw files: checkerboard, corners, access."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import macro_patterns as mp  # noqa: E402
+from smidgeram_meas.access import access_time  # noqa: E402
+from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
+from smidgeram_meas.worst import worst_of  # noqa: E402
+
+
+def transient(name):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    plots = [plot for plot in read_raw(folder / name) if plot["plotname"] == "Transient Analysis"]
+    if len(plots) != 1:
+        raise SystemExit(f"{name}: expected one transient plot, found {len(plots)}")
+    return plots[0]
+
+
+def parameter(name):
+    return int(round(float(os.environ[f"SIGNOFF_{name.upper()}"])))
+
+
+def sample(plot, name, at_ns):
+    time = vector(plot, "time")
+    if at_ns * 1e-9 > time[-1]:
+        raise SystemExit(f"run ends at {time[-1] * 1e9:.0f} ns, before the sample at {at_ns:.0f} ns")
+    return float(np.interp(at_ns * 1e-9, time, vector(plot, name)))
+
+
+def cell_name(row, column, node="q"):
+    return f"v(xm.xarray.xr{row}c{column}.{node})"
+
+
+def readback(plot, cycles, targets, inverse, vdd):
+    """Target bits read back and stored correctly, less every other cell that changed."""
+    read_ok = {}
+    for index, (kind, row, select, data) in enumerate(cycles):
+        if kind != "read":
+            continue
+        # Q is held after REN falls, so take it well after the CLK fall
+        at = mp.clock_fall_ns(index) + 150.0
+        for bit in range(4):
+            value = sample(plot, f"v(q{bit})", at) > vdd / 2
+            read_ok[(row, mp.physical_column(bit, select))] = value == bool(data)
+
+    end = float(vector(plot, "time")[-1]) * 1e9
+    expected = mp.final(targets, inverse)
+    target_cells = {(row, mp.physical_column(bit, select)) for row, select in targets for bit in range(4)}
+    stored_ok = {}
+    for (row, column), value in expected.items():
+        stored_ok[(row, column)] = (sample(plot, cell_name(row, column), end) > vdd / 2) == bool(value)
+
+    correct = sum(1 for key in target_cells if read_ok.get(key) and stored_ok[key])
+    disturbed = sum(1 for key, good in stored_ok.items() if key not in target_cells and not good)
+    return correct, disturbed
+
+
+def half_select(plot, cycles, vdd):
+    """Lowest high node and highest low node of half-selected cells through each write."""
+    time = vector(plot, "time") * 1e9
+    lowest_high = vdd
+    highest_low = 0.0
+    for index, (kind, row, select, data) in enumerate(cycles):
+        if kind != "write":
+            continue
+        columns = [mp.physical_column(bit, select) for bit in range(4)]
+        half = [(row, column) for column in range(mp.COLUMNS) if column not in columns]
+        half += [(other, column) for other in range(mp.ROWS) if other != row for column in columns]
+        before = mp.clock_rise_ns(index) - 5.0
+        window = (time >= before) & (time <= mp.clock_fall_ns(index) + 150.0)
+        for cell_row, column in half:
+            q = vector(plot, cell_name(cell_row, column))
+            qb = vector(plot, cell_name(cell_row, column, "qb"))
+            high, low = (q, qb) if sample(plot, cell_name(cell_row, column), before) > vdd / 2 else (qb, q)
+            lowest_high = min(lowest_high, float(np.min(high[window])))
+            highest_low = max(highest_low, float(np.max(low[window])))
+    return lowest_high / vdd, highest_low / vdd
+
+
+def settle_time(time, signal, level, rising, after, before):
+    """Last moment between after and before at which the signal is still on the wrong side of level."""
+    wrong = signal < level if rising else signal > level
+    late = np.nonzero(wrong & (time > after) & (time < before))[0]
+    return after if late.size == 0 else float(time[late[-1]])
+
+
+def first_move(time, signal, level, rising, after):
+    """First moment after 'after' at which the signal passes level."""
+    moved = signal > level if rising else signal < level
+    early = np.nonzero(moved & (time > after))[0]
+    if early.size == 0:
+        raise SystemExit("a release edge never came")
+    return float(time[early[0]])
+
+
+def phase_order(plot, cycles, vdd):
+    """Time from the last access line at rest to the first release edge, in ns, worst cycle.
+
+    Lines at rest: WL, HS and RWL below 10 % of VDD, RGND above 90 %. Release edges:
+    WREL_N and PCH_N below 90 %, LATCH_OPEN above 10 %.
+    """
+    time = vector(plot, "time") * 1e9
+    low, high = 0.1 * vdd, 0.9 * vdd
+    margins = []
+    for index, (kind, row, select, data) in enumerate(cycles):
+        if kind == "idle":
+            continue
+        fall = mp.clock_fall_ns(index)
+        if kind == "write":
+            lines = [(f"v(xm.wl{row})", low, False), (f"v(xm.hs{select})", low, False)]
+            releases = [("v(xm.wrel_n)", high, False)]
+        else:
+            lines = [(f"v(xm.rwl{row})", low, False), (f"v(xm.rgnd{select})", high, True)]
+            releases = []
+        releases += [("v(xm.pch_n)", high, False), ("v(xm.latch_open)", low, True)]
+        # only the fall after this access counts, so look from CLK fall on
+        rest = max(settle_time(time, vector(plot, name), level, rising, fall, fall + mp.RISE_NS)
+                   for name, level, rising in lines)
+        move = min(first_move(time, vector(plot, name), level, rising, fall)
+                   for name, level, rising in releases)
+        margins.append(move - rest)
+    return worst_of(margins, "min")
+
+
+def main():
+    mode = sys.argv[1]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    if mode == "checkerboard":
+        select = parameter("column_select")
+        inverse = parameter("inverse")
+        row_half = parameter("row_half")
+        plot = transient("checkerboard.raw")
+        cycles = mp.checkerboard_cycles(select, inverse, row_half)
+        targets = mp.checkerboard_words(select, row_half)
+        correct, disturbed = readback(plot, cycles, targets, inverse, vdd)
+        print(f"bits_correct = {max(0, correct - disturbed)}")
+        print(f"other_cells_disturbed = {disturbed}")
+
+    elif mode == "corners":
+        plot = transient("checkerboard_corners.raw")
+        cycles = mp.corner_cycles()
+        correct, disturbed = readback(plot, cycles, mp.corner_words(), 0, vdd)
+        lowest_high, highest_low = half_select(plot, cycles, vdd)
+        print(f"bits_correct = {max(0, correct - disturbed)}")
+        print(f"other_cells_disturbed = {disturbed}")
+        print(f"half_select_min = {lowest_high:.4f}")
+        print(f"half_select_low_max = {highest_low:.4f}")
+        print(f"order_margin_ns = {phase_order(plot, cycles, vdd):.2f}")
+
+    elif mode == "access":
+        plot = transient("read_access.raw")
+        time = vector(plot, "time")
+        window = (mp.cycle_start_ns(2) * 1e-9, mp.cycle_start_ns(3) * 1e-9)
+        times = [access_time(time, vector(plot, "v(xm.rwl1)"), vector(plot, f"v(q{bit})"),
+                             vdd / 2, window=window) for bit in range(4)]
+        print(f"t_access_ns = {worst_of(times, 'max') * 1e9:.3f}")
+
+    elif mode == "retention":
+        plot = transient("retention.raw")
+        end = float(vector(plot, "time")[-1]) * 1e9
+        expected = mp.preload([], 0)
+        retained = sum(1 for (row, column), value in expected.items()
+                       if (sample(plot, f"v(xa.xr{row}c{column}.q)", end) > 0.275) == bool(value))
+        print(f"bits_retained = {retained}")
+
+    else:
+        raise SystemExit(f"unknown mode {mode}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,322 @@
+* standby: macro idle with CLK stopped low, array current from VDDA, typed out by benches/gen_macro_benches.py; edit the script, not this deck
+.include spice/smidgeram.spice
+.include spice/smidgeram_array.spice
+.include spice/smidgeram_io.spice
+
+VDD VDD 0 {vdd}
+VDDA VDDA 0 {vdd}
+VCLK CLK_SRC 0 0
+RCLK CLK_SRC CLK 20k
+XM CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 smidgeram
+CQ0 Q0 0 10f
+CQ1 Q1 0 10f
+CQ2 Q2 0 10f
+CQ3 Q3 0 10f
+VCE CE_SRC 0 pwl(0 {vdd*(0)}
++ )
+RCE CE_SRC CE 20k
+VWE WE_SRC 0 pwl(0 {vdd*(0)}
++ )
+RWE WE_SRC WE 20k
+VA0 A0_SRC 0 pwl(0 {vdd*(0)}
++ )
+RA0 A0_SRC A0 20k
+VA1 A1_SRC 0 pwl(0 {vdd*(0)}
++ )
+RA1 A1_SRC A1 20k
+VA2 A2_SRC 0 pwl(0 {vdd*(0)}
++ )
+RA2 A2_SRC A2 20k
+VA3 A3_SRC 0 pwl(0 {vdd*(0)}
++ )
+RA3 A3_SRC A3 20k
+VA4 A4_SRC 0 pwl(0 {vdd*(0)}
++ )
+RA4 A4_SRC A4 20k
+VA5 A5_SRC 0 pwl(0 {vdd*(0)}
++ )
+RA5 A5_SRC A5 20k
+VD0 D0_SRC 0 pwl(0 {vdd*(0)}
++ )
+RD0 D0_SRC D0 20k
+VD1 D1_SRC 0 pwl(0 {vdd*(0)}
++ )
+RD1 D1_SRC D1 20k
+VD2 D2_SRC 0 pwl(0 {vdd*(0)}
++ )
+RD2 D2_SRC D2 20k
+VD3 D3_SRC 0 pwl(0 {vdd*(0)}
++ )
+RD3 D3_SRC D3 20k
+
+.ic v(xm.xarray.xr0c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr0c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr0c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr1c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr1c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr2c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr2c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr3c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr3c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr4c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr4c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr5c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr5c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr6c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr6c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr7c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr7c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr8c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr8c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr9c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr9c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr10c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr10c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr11c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr11c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr12c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr12c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr13c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr13c15.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c0.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c1.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c2.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c3.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c4.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c5.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c6.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c7.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c8.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c9.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c10.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c11.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c12.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c13.q)={vdd*(1)}
+.ic v(xm.xarray.xr14c14.q)={vdd*(0)}
+.ic v(xm.xarray.xr14c15.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c0.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c1.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c2.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c3.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c4.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c5.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c6.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c7.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c8.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c9.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c10.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c11.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c12.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c13.q)={vdd*(0)}
+.ic v(xm.xarray.xr15c14.q)={vdd*(1)}
+.ic v(xm.xarray.xr15c15.q)={vdd*(0)}
+
+.control
+set num_threads=1
+save i(VDD)
+save i(VDDA)
+tran 1n 1000n 0 20n
+write standby.raw
+meas tran i_vdda avg i(VDDA) from=500n to=1000n
+meas tran i_vdd avg i(VDD) from=500n to=1000n
+let i_array_na = -i_vdda*1e9
+let i_periphery_na = -i_vdd*1e9
+echo "i_array_na = $&i_array_na"
+echo "i_periphery_na = $&i_periphery_na"
+.endc
+.end

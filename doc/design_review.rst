@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading only. Each
+finding below is a concrete failing case. The plan was changed for every one,
+and no limit was eased. Rows named here are in the sign-off configuration.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - Write margin at sf_cold against array leakage at fast_hot. Stacks at
+       minimum length gave about 0 mV of write margin at mean minus 3 sigma,
+       and long pull-ups that fixed it leaked about 213 nA in the array.
+     - The cell is sized first by single-cell DC benches at every corner,
+       with mismatch, sweeping stacks and pull-ups together. A write assist
+       is chosen only if no plain sizing meets the budget.
+     - write_margin and array_standby rows; the sizing table in the design
+       notes
+   * - DR2
+     - serious
+     - Standby measured on VDDA alone missed the write-stack leakage from
+       bit lines held high by a VDD driver.
+     - Bit-line and RGND driver output stages sit on VDDA. The standby bench
+       prints the VDD current beside the array figure.
+     - array_standby row (i_periphery_na printed beside it)
+   * - DR3
+     - serious
+     - Two writes in a row to adjacent rows with opposite data. Latches that
+       reopen at the falling CLK edge let new data reach the drivers while
+       WL and HS are still high.
+     - A second delay chain opens the latches (LATCH_OPEN) only after every
+       word line, HS and RGND has fallen.
+     - checkerboard rows (adjacent rows, opposite data); phase_order_margin
+       row at every corner
+   * - DR4
+     - serious
+     - Bit lines released to 0 at the same moment as WL and HS fall write a
+       0 into both nodes of the cell just written.
+     - Bit lines are held at VDDA, and WREL_N releases the drivers only after
+       WL and HS have fallen.
+     - checkerboard rows; phase_order_margin row
+   * - DR5
+     - serious
+     - A keeper sized to 20% of the read current at slow_cold reaches 120%
+       at sf_cold, so RBL never trips.
+     - The keeper is bounded at slow_cold and sf_cold from above, at
+       fast_hot and fs_hot from below, and drawn at L of 0.4 um or more.
+     - keeper_ratio row at every corner; checkerboard_corners at sf_cold
+   * - DR6
+     - minor
+     - In the written column the middle node of a half-selected cell keeps
+       old data, and its capacitance is a third of the storage node's.
+     - WL gates the device at the bit line, HS the one at the storage node,
+       and bit lines rest at VDDA. The measured dip replaces the rule of a
+       tenth.
+     - half_select_high_node row, with the highest low node beside it
+   * - DR7
+     - minor
+     - The falling edge of HS couples through the overlap of N5 and N6 into a
+       high node, 20% of VDD for a 2.9 um device.
+     - N5 and N6 stay narrow, and half_select_min is taken through both
+       edges.
+     - half_select_high_node row
+   * - DR8
+     - minor
+     - WE changing while CLK is high turned a write into a read, because the
+       phase generator read the raw pins.
+     - The phase generator takes the latched CE and WE.
+     - checkerboard rows
+   * - DR9
+     - minor
+     - A read of 1 after a read of 1 dips Q when the output latch opens, so a
+       first-crossing measure times the glitch.
+     - Access is timed on a 1 read after a 0 read, to the last crossing of Q.
+       The half-select figure follows the node that was high before each
+       write.
+     - read_access_slow row; access-time tests with a swapped edge
+   * - DR10
+     - minor
+     - Retention through macro reads and a single typical checkerboard run
+       would each take longer than the CI budget.
+     - Retention is an array-only bench, and the typical checkerboard is
+       split into 16 runs of 8 words.
+     - CPU time of each bench in the README
+   * - DR11
+     - minor
+     - A target word that already holds the data to be written reads back
+       correctly even if the write never happens.
+     - Targets are preloaded with the complement, so every write flips every
+       bit.
+     - checkerboard rows
+   * - DR12
+     - minor
+     - A fault aimed at the corner checkerboard reruns ten long runs, and a
+       layout fault there crashes on probes of unlabelled nodes.
+     - Circuit faults aim at one-corner rows, and the layout fault at DRC or
+       LVS of the array.
+     - the fault entries (not built yet, listed as pending)
+   * - DR13
+     - minor
+     - The RBL on/off ratio at fast_hot came out anywhere from 1,000 to
+       4,800, and a longer N8 lowers it.
+     - N8 stays at minimum length, and one column is measured before the
+       array is sized.
+     - rbl_on_off row (stretch)

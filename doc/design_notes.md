@@ -1,0 +1,41 @@
+# Design notes
+
+Each note records a design failure met while building the first cut, with its cause and the fix.
+
+## Bit cell sizing
+
+The cell was sized before the array, by single-cell DC benches at the five corners of the specification at 0.55 V. Write margin is the bit-line sweep (the smaller of the two sides), hold SNM the smaller butterfly lobe, and leakage the whole VDDA current of one cell in hold at fast_hot with the bit lines at VDDA. The sweep below is nominal (no mismatch). The chosen sizing was then run with 40 mismatch samples by `signoff sim signoff/smidgeram.toml write_margin` and `hold_snm` with `--samples 40 --at vdd=0.55`.
+
+Sizing key: P1/P2, N1/N2, N3/N4 (bit-line side), N5/N6 (storage side), as W x L in um. N7/N8 were 0.3/0.13 during the sweep.
+
+| Sizing | WM sf_cold (mV) | WM slow_cold (mV) | SNM fs_hot (mV) | Leakage fast_hot (nA) |
+|---|---|---|---|---|
+| 0.15x0.13, 0.3x0.13, 0.5x0.13, 0.5x0.13 (first guess) | 12 | 89 | 204 | 0.54 |
+| 0.15x0.13, 0.3x0.13, 0.8x0.13, 0.8x0.13 | 46 | 120 | 204 | 0.60 |
+| 0.15x0.3, 0.3x0.13, 0.8x0.13, 0.8x0.13 | 61 | 89 | 214 | 0.49 |
+| 0.15x0.5, 0.3x0.13, 0.8x0.13, 0.8x0.13 | 70 | 91 | 211 | 0.42 |
+| 0.15x0.8, 0.3x0.13, 0.8x0.13, 0.8x0.13 | 80 | 100 | 208 | 0.40 |
+| 0.15x5, 0.3x0.13, 0.8x0.3, 0.8x0.14 (chosen) | 173 (ss), 162 mean (sf) | 173 | 175 mean | 0.46 |
+
+With 40 samples at 0.55 V the chosen cell gives the following.
+
+| Corner | WM mean / sigma / mean - 3 sigma (mV) | SNM mean / sigma / mean - 3 sigma (mV) |
+|---|---|---|
+| typical | 228.4 / 10.0 / 198.5 | 218.0 / 6.6 / 198.3 |
+| slow_cold | 169.4 / 10.9 / 136.8 | 231.7 / 5.3 / 215.6 |
+| fast_hot | 291.4 / 8.4 / 266.0 | 190.0 / 8.4 / 164.7 |
+| sf_cold | 162.1 / 9.9 / 132.4 | 233.3 / 4.5 / 219.9 |
+| fs_hot | 301.3 / 9.4 / 273.1 | 175.0 / 8.8 / 148.6 |
+
+A plain sizing meets the 130 mV write-margin budget at sf_cold with 0.46 nA of cell leakage, so no write assist was built. The long pull-up is what made this work. Its off current is negligible and, although a long device gains less than its W/L on this kit, 0.15/5 um still gives only about a twentieth of a minimum pull-up's current at sf_cold.
+
+## Failures and fixes
+
+- **Write margin at sf_cold.** The first-guess cell wrote at only 12 mV of bit-line voltage at sf_cold, because a 0.15/0.13 um pull-up was as strong as the two series NMOS of the write stack. We lengthened the pull-ups to 5 um and the bit-line-side stack devices to 0.3 um (lower threshold on this kit, so stronger), and set the storage-side devices to 0.8/0.14 um. Write margin at mean minus 3 sigma is 132 mV.
+- **Slow read at slow_cold.** With 0.3 um read devices RWL to RD took 137 ns at slow_cold, because the stack gave only 0.2 uA into about 55 fF of RBL. Resizing the skewed inverter did not help, since its PMOS passes useful current only once RBL is near 0.1 V. N7 and N8 were widened to 0.8 um at minimum length, and the column bench now gives 77 ns.
+- **Keeper against leakage at fs_hot.** The wider read stack raised the column leakage, and a 0.15/10 um keeper then held only 9.6 times the leakage of 15 cells at fs_hot. The keeper's long device was shortened to 5 um, giving 18 times the leakage, while its current stays under 0.07 of the read current at sf_cold.
+- **Delay chain tracking.** A chain of minimum-size stacked inverters sped up 12 times from slow_cold to typical, against 7 times for a decoder replica, so at fast corners it would fall below the decoder delay. The delay line is now starved by long NMOS devices with their gates at VDD, and its ratio to the decoder delay stays between 1.5 and 2.1 at all five corners.
+- **Slow WEN fall.** WEN and REN first fell through a NAND3 and an inverter, four stages after CLK, and CLK fall to word-line fall took 62 ns at slow_cold. A NOR2 output stage pulled down by the inverted clock brought this to 32 ns.
+- **Latch opening order.** LATCH_OPEN taken from the delay line alone rose together with PCH_N. It now also waits for PCH_N and WREL_N to be sensed low by skewed inverters.
+- **Operating point at slow_cold.** With initial conditions on both storage nodes of all 256 cells, the macro's operating point failed after gmin and source stepping at slow_cold and took 95 s at typical. Only Q of each cell is now given, and the latch sets QB. The operating point then converges by gmin stepping in about 15 s.
+- **Timestep too small at the clock pin.** With method=gear and reltol=1e-4 the macro stopped at a clock edge with the timestep too small on CLK, whose only load was one gate behind 20 kohm. Each input pin now carries its 5 fF estimated wire load, and the macro runs with method=gear at the default tolerance.
