@@ -5,10 +5,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlists
 
-netlists: spice/smidgeram_array.spice benches/checkerboard.sp
+netlists: spice/smidgeram_array.spice spice/smidgeram_row_decoder.spice \
+          spice/smidgeram_column_decoder.spice benches/checkerboard.sp
 
 spice/smidgeram_array.spice: spice/gen_array.py
 	$(PYTHON) spice/gen_array.py
+
+spice/smidgeram_row_decoder.spice: spice/gen_row_decoder.py spice/gates.py
+	cd spice && $(PYTHON) gen_row_decoder.py
+
+spice/smidgeram_column_decoder.spice: spice/gen_column_decoder.py spice/gates.py
+	cd spice && $(PYTHON) gen_column_decoder.py
 
 benches/checkerboard.sp: benches/gen_macro_benches.py benches/macro_patterns.py
 	cd benches && $(PYTHON) gen_macro_benches.py

@@ -114,3 +114,54 @@ First review
      - N8 stays at minimum length, and one column is measured before the
        array is sized.
      - rbl_on_off row (stretch)
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. Each was checked
+against the first cut as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR1
+     - serious
+     - A dead row address bit (A3 stuck low) sends row 2 to row 0. With
+       alternating rows and one column select, both rows carry the same
+       data, so every read is correct although row 2 is never written.
+       The corner bench's rows 0 and 15 alias the same way.
+     - A bit counts as correct only if it reads back and the addressed
+       cell's own storage node holds it, and every cell not addressed in the
+       run must keep its preloaded value. Targets start at the complement,
+       so an aliased write leaves the real target wrong. The marching
+       pattern over all 64 words is still to be added as a make target.
+     - checkerboard rows (bits_correct, other_cells_disturbed printed); the
+       march target is on the pending list
+   * - SR2
+     - serious
+     - Inputs that change shortly after the rising edge, or settle just
+       before it, are never exercised, because every bench changed them at
+       the falling edge. A phase generator with almost no enable delay would
+       pass every row.
+     - The pin table gives a setup time of 40 ns and a hold time of 20 ns.
+       The corner checkerboard holds each input valid only inside that
+       window and drives its complement outside it.
+     - checkerboard_corners and half_select_high_node rows
+   * - SR3
+     - serious
+     - Read current and delay-chain delay vary steeply with threshold near
+       0.55 V. A cell with 50 mV high read devices at slow_cold could trip
+       RBL after CLK has fallen, and a 1.3 times chain margin covers only
+       about 12 mV of mean threshold difference. No mismatch run covers
+       either.
+     - Not done yet. Fixed-seed mismatch runs of one read column at
+       slow_cold and of each delay chain against its decoder or word-line
+       path are planned, sized so that mean plus 3 sigma meets 150 ns and
+       keeps the phase order.
+     - listed on the pending list as mismatch_read_phase

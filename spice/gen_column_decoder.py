@@ -3,33 +3,14 @@
 
 from pathlib import Path
 
+from gates import inverter, nand
+
 OUTPUT = Path(__file__).with_name("smidgeram_column_decoder.spice")
 
 
-def nmos(name, drain, gate, source, width, reason, fingers=1):
-    return f"XN{name} {drain} {gate} {source} VSS sg13_lv_nmos w={width}u l=0.13u ng={fingers} $ {reason}"
-
-
-def pmos(name, drain, gate, supply, width, reason, fingers=1):
-    return f"XP{name} {drain} {gate} {supply} {supply} sg13_lv_pmos w={width}u l=0.13u ng={fingers} $ {reason}"
-
-
-def inverter(name, output, input_, supply, p_width, n_width, p_reason, n_reason, p_fingers=1, n_fingers=1):
-    return [
-        pmos(name, output, input_, supply, p_width, p_reason, p_fingers),
-        nmos(name, output, input_, "VSS", n_width, n_reason, n_fingers),
-    ]
-
-
-def nand2(name, output, late, early, supply, p_width, n_width, p_reason, n_reason):
+def nand2(name, output, late, early, supply, *sizes_and_reasons):
     """The late input sits next to the output."""
-    middle = f"{name.lower()}_s"
-    return [
-        pmos(f"{name}_0", output, late, supply, p_width, p_reason),
-        pmos(f"{name}_1", output, early, supply, p_width, p_reason),
-        nmos(f"{name}_0", output, late, middle, n_width, n_reason),
-        nmos(f"{name}_1", middle, early, "VSS", n_width, n_reason),
-    ]
+    return nand(name, output, [late, early], supply, *sizes_and_reasons, names=[f"{name.lower()}_s"])
 
 
 def main():

@@ -3,35 +3,9 @@
 
 from pathlib import Path
 
+from gates import inverter, nand
+
 OUTPUT = Path(__file__).with_name("smidgeram_row_decoder.spice")
-
-
-def nmos(name, drain, gate, source, width, reason, fingers=1):
-    return f"XN{name} {drain} {gate} {source} VSS sg13_lv_nmos w={width}u l=0.13u ng={fingers} $ {reason}"
-
-
-def pmos(name, drain, gate, source, width, reason, fingers=1):
-    return f"XP{name} {drain} {gate} {source} VDD sg13_lv_pmos w={width}u l=0.13u ng={fingers} $ {reason}"
-
-
-def inverter(name, output, input_, p_width, n_width, p_reason, n_reason, p_fingers=1):
-    return [
-        pmos(name, output, input_, "VDD", p_width, p_reason, p_fingers),
-        nmos(name, output, input_, "VSS", n_width, n_reason, p_fingers),
-    ]
-
-
-def nand(name, output, inputs, p_width, n_width, p_reason, n_reason):
-    """Parallel PMOS, series NMOS with inputs[0] next to the output."""
-    lines = []
-    for k, gate in enumerate(inputs):
-        lines.append(pmos(f"{name}_{k}", output, gate, "VDD", p_width, p_reason))
-    node = output
-    for k, gate in enumerate(inputs):
-        below = "VSS" if k == len(inputs) - 1 else f"{name.lower()}_s{k}"
-        lines.append(nmos(f"{name}_{k}", node, gate, below, n_width, n_reason))
-        node = below
-    return lines
 
 
 def literal(bit, value):
@@ -49,7 +23,7 @@ def main():
         "* ADDRESS COMPLEMENTS",
     ]
     for bit in range(4):
-        lines += inverter(f"A{bit}", f"ra_n{bit}", f"RA{bit}", 0.3, 0.15,
+        lines += inverter(f"A{bit}", f"ra_n{bit}", f"RA{bit}", "VDD", 0.3, 0.15,
                           "drives 2 predecode inputs, about 3 fF",
                           "minimum width, fall is not critical")
 
@@ -59,10 +33,10 @@ def main():
             low = literal(bit_low, value & 1)
             high = literal(bit_high, value >> 1)
             name = f"P{group}{value}"
-            lines += nand(name, f"p{group.lower()}_n{value}", [high, low], 0.3, 0.3,
+            lines += nand(name, f"p{group.lower()}_n{value}", [high, low], "VDD", 0.3, 0.3,
                           "pulls up one inverter",
                           "2-stack at 2x minimum")
-            lines += inverter(name, f"p{group.lower()}{value}", f"p{group.lower()}_n{value}", 0.6, 0.3,
+            lines += inverter(name, f"p{group.lower()}{value}", f"p{group.lower()}_n{value}", "VDD", 0.6, 0.3,
                               "drives 8 row NAND3 inputs, about 20 fF, settles before WEN",
                               "half the PMOS for a balanced edge")
 
@@ -74,13 +48,13 @@ def main():
                 ("WEN", "W", "WL", 2.6, 1.6, "about 100 fF of WL (32 N3 N4 gates at 0.8/0.3, 32 fF wire)"),
                 ("REN", "R", "RWL", 1.5, 1.0, "about 45 fF of RWL (16 N8 gates, 32 fF wire)")):
             select = f"{line.lower()}_n{row}"
-            lines += nand(f"{tag}{row}", select, [enable, f"pl{low}", f"ph{high}"], 0.45, 0.6,
+            lines += nand(f"{tag}{row}", select, [enable, f"pl{low}", f"ph{high}"], "VDD", 0.45, 0.6,
                           "pulls up the driver gate, about 12 fF, in 5 ns at ss",
                           "3-stack at 4x minimum, enable next to the output")
-            lines += inverter(f"{tag}{row}", f"{line}{row}", select, p_width, n_width,
+            lines += inverter(f"{tag}{row}", f"{line}{row}", select, "VDD", p_width, n_width,
                               f"{load} rises in 15 ns at ss, 2 fingers",
                               "same load falls in 10 ns at ss, 2 fingers",
-                              p_fingers=2)
+                              p_fingers=2, n_fingers=2)
         lines.append("")
 
     lines.append(".ends")

@@ -1,0 +1,90 @@
+# SmidgeRAM
+
+SmidgeRAM is a 256-bit near-threshold SRAM hard macro for the always-on domain of a power-management chip on IHP SG13G2. It holds 64 words of 4 bits in 16 rows of 16 columns, 4-way column interleaved, and runs from one supply of 0.55 to 0.65 V (sg13_lv devices only) at 0 to 70 C with a 2 MHz clock. Reads complete within 150 ns at 0.55 V. Every block is static CMOS, hand-written in SPICE.
+
+The bit cell is a 10T cross-point cell. Its latch is written differentially from BL and BLB through two series NMOS in each stack, one gated by the row's WL and the other by the column's HS, and it is read single-ended through a two-device stack from RBL to the column's RGND, gated by Q and the row's RWL. Because WL and RWL run by row while HS and RGND run by column, only the cell at the crossing is written or read, and neither a write nor a read half-selects a cell.
+
+## Block diagram
+
+```
+            CLK ──► phase generator ──► LATCH_OPEN, PCH_N, WEN, REN, WREL_N
+                          ▲ CE_L, WE_L
+ CE WE A[5:0] D[3:0] ──► input latches ──► RA[3:0] ──► row decoder ──► WL[15:0], RWL[15:0]
+                                     └──► CA[1:0], DL[3:0] ──► column decoder ──► HS[3:0], RGND[3:0], BL/BLB[15:0]
+                                                                                   │
+                                             16 x 16 array of 10T cells ◄──────────┘
+                                                    │ RBL[15:0]
+                                             read columns (precharge, keeper, skewed inverter)
+                                                    │ RD[15:0]
+ Q[3:0] ◄── output latches ◄── column merges (OR of 4) ◄──┘
+```
+
+## Results
+
+Figures below come from `signoff sim` runs of the benches named, on the schematic (no block is drawn yet). The run that made each figure is named beside it. The rows that the specification sets on the extracted array are judged on the schematic until the array is drawn, and they stay on the pending list for that reason.
+
+RESULTS_TABLE
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Inputs are captured on the rising edge. The access runs while CLK is high, and the read bit lines precharge while it is low. |
+| CE | input | High to access in this cycle. With CE low the clock only toggles the input latches. |
+| WE | input | High for a write, low for a read. |
+| A[5:0] | input | Word address. A[1:0] is the column select, A[5:2] the row. |
+| D[3:0] | input | Write data. |
+| Q[3:0] | output | Read data, invalid from the start of a read until the access time, then held until the next read. |
+| VDD | supply | Periphery logic. |
+| VDDA | supply | Array, read columns, and the output stages of the bit-line and RGND drivers. Tie it to VDD. |
+| VSS | ground | |
+
+Inputs must be valid from 40 ns before the rising CLK edge (setup) to 20 ns after it (hold). The corner checkerboard drives every input with its complement outside that window. Bit i of the word at row r and column select c is the cell at row r, physical column 4i + c.
+
+## Architecture
+
+The rising CLK edge closes the input latches and turns the read precharge off. A starved delay line then raises WEN or REN from the latched CE and WE once the decoders have settled, and the decoded WL with HS, or RWL with RGND, follow. The falling edge drops WEN and REN through a stage pulled down by the inverted clock. A second stage of the delay line then releases the write drivers to VDDA (WREL_N), turns the precharge on and, last, opens the input latches (LATCH_OPEN), so new addresses and data never reach the decoders or bit lines while a word line is high.
+
+A read discharges the selected RBL through the cell against a weak keeper. The skewed inverter raises RD, the four RD lines of a bit group are merged, and the output latch, transparent while REN is high, passes the bit to Q. Q first goes low when REN rises and rises only when a stored 1 has discharged its RBL, so access is timed on a 1 read after a 0 read, from RWL rising to the last crossing of Q.
+
+No write assist is used. The single-cell sizing study in the design notes found a plain sizing (0.15/5 um pull-ups, 0.8/0.3 um bit-line-side and 0.8/0.14 um storage-side stack devices) that meets the write-margin budget at sf_cold with 0.46 nA of cell leakage at fast_hot.
+
+| Block | File |
+|---|---|
+| Bit cell | spice/smidgeram_bitcell.spice |
+| Read column | spice/smidgeram_read_column.spice |
+| Array | spice/smidgeram_array.spice, typed out by spice/gen_array.py |
+| Row decoder | spice/smidgeram_row_decoder.spice, typed out by spice/gen_row_decoder.py |
+| Column decoder and write drivers | spice/smidgeram_column_decoder.spice, typed out by spice/gen_column_decoder.py |
+| Phase generator | spice/smidgeram_phase_generator.spice |
+| Latch | spice/smidgeram_latch.spice |
+| Input and output | spice/smidgeram_io.spice |
+| Macro | spice/smidgeram.spice, with the periphery's estimated wire loads |
+
+The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas.
+
+## Commands
+
+Simulate the macro writing and reading 8 words at typical (about 7 minutes of CPU), and print the bits it read back correctly:
+
+    make demo
+
+Run the tests, which are the unit tests of the measurement code followed by `signoff run` on every configuration in signoff/:
+
+    make test
+
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which `.ci/run` prints.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| signoff | the project's sign-off command, required; it runs every bench at the specification's corners and judges each row |
+| ngspice 45 | every simulation |
+| IHP SG13G2 PDK under $PDK_ROOT | sg13_lv_nmos and sg13_lv_pmos models (PSP 103 through OSDI) |
+| Python 3 with numpy and pytest | measurement code and its tests |
+| GNU make | the targets above |
+
+## CPU time
+
+CPU_TABLE
