@@ -2,8 +2,14 @@
 .subckt smidgeram_phase_generator CLK CE_L WE_L LATCH_OPEN PCH_N WEN REN WREL_N VDD VSS
 
 * CLOCK BUFFERS
-XPC1 ckb CLK VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=1 $ drives 6 fF (both enable drivers and two inverters) in 1 ns at ss
-XNC1 ckb CLK VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ half the PMOS, trips near VDD/2 on the slow pin edge
+* The pin sees only a small inverter. With the 1.6 um clock inverter on the pin, the soft clock node
+* behind the 20 kohm source stopped ngspice with the timestep too small whenever the latches opened.
+XPI1 clk_n CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ minimum inverter, 0.5 fF of gate on the pin
+XNI1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
+XPI2 clk_in clk_n VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ drives the 2.4 um clock inverter, about 3 fF, in 2 ns at ss
+XNI2 clk_in clk_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ half the PMOS for a balanced edge
+XPC1 ckb clk_in VDD VDD sg13_lv_pmos w=1.60u l=0.13u ng=1 $ drives 6 fF (both enable drivers and two inverters) in 1 ns at ss
+XNC1 ckb clk_in VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ half the PMOS, trips near VDD/2 on the slow pin edge
 XPC2 ck ckb VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1 $ drives 5 logic inputs, about 4 fF, in 1 ns at ss
 XNC2 ck ckb VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 $ half the PMOS for a balanced edge
 XPC3 ckd ckb VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ drives the stage 1 gates, about 1 fF, in 1 ns at ss
