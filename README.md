@@ -23,7 +23,18 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 Figures below come from `signoff sim` runs of the benches named, on the schematic (no block is drawn yet). The run that made each figure is named beside it. The rows that the specification sets on the extracted array are judged on the schematic until the array is drawn, and they stay on the pending list for that reason.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | fs_hot, 0.55 V, 40 samples | schematic cell | `signoff sim signoff/smidgeram.toml hold_snm write_margin keeper_ratio rbl_ratio -j 4` |
+| Write margin, mean minus 3 sigma | at least 100 mV | 132.3 mV | sf_cold, 0.55 V, 40 samples | schematic cell | the same run |
+| Keeper over read current | at most 0.2 | 0.064 | sf_cold | schematic column | the same run |
+| RBL on/off ratio (stretch) | at least 1000 | 2935 | fast_hot | schematic column | the same run |
+| Checkerboard at typical | 32 bits a run | 32 bits, no other cell disturbed | typical, 0.55 V, column select 1, inverse 0, row half 1 | schematic macro | `signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 --at column_select=1 --at inverse=0 --at row_half=1` |
+| Checkerboard at typical | 32 bits a run | 32 bits in each run, no other cell disturbed | typical, 0.55 V, (column select, inverse, row half) = (0, 0, 1), (1, 1, 0) and (2, 0, 0) | schematic macro, committed netlist and settings | the checkerboard decks that signoff wrote for these three runs, run alone with `ngspice -b` and judged by `benches/macro_post.py checkerboard` |
+| Read access, RWL to Q | at most 150 ns | 80.7 ns | slow_cold | schematic macro | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold --samples 0` |
+| Array standby current | at most 200 nA | 171.3 nA (periphery 215 nA beside it) | fast_hot | schematic macro | `signoff sim signoff/smidgeram.toml standby --corner fast_hot --samples 0` |
+
+The first checkerboard run and the read-access and standby figures were made before the clock pin got its buffer and before the simulator settings of the configuration were last changed, so they stand for the first cut, not for the committed netlist. The other rows (checkerboard_corners, half_select_high_node, supply_current, retention_0v45, phase_order_margin, keeper_hold, and 13 of the 16 checkerboard runs) have benches but no recorded figure on the committed netlist yet. The sign-off run in CI gives every row, and its table (spec/table.md) is the record. No figure here comes from an extracted layout or from the model, since neither exists yet.
 
 ## Pins
 
@@ -87,4 +98,16 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 
 ## CPU time
 
-CPU_TABLE
+Each run is one ngspice process on one core. The macro has about 3,300 transistors, and its operating point takes about 15 s with the configuration's settings.
+
+| Bench | Runs in CI | CPU a run |
+|---|---|---|
+| hold_snm, write_margin | 200 each (5 corners, 40 samples) | under 0.5 s |
+| keeper_ratio, rbl_ratio | 5 and 1 | 1.5 to 2.5 s |
+| checkerboard | 16, 18 cycles each | about 7 minutes with the first settings, 15.5 to 16 minutes with the committed ones (three runs) |
+| checkerboard_corners | 10, 18 cycles each | not yet recorded |
+| read_access | 1, 4 cycles | about 4 to 8 minutes |
+| standby | 1 | about 3 minutes |
+| supply_current, retention | 1 and 5 | not yet recorded |
+
+With about 16 minutes a macro run, the 34 macro and array runs come to about 8.5 CPU hours, so a whole CI run takes about an hour on 8 cores, over the 30 minutes aimed at. Its wall time has not been recorded yet.
