@@ -13,459 +13,459 @@ CQ1 Q1 0 10f
 CQ2 Q2 0 10f
 CQ3 Q3 0 10f
 VCE CE_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(1)}
-+ 765n {vdd*(1)} 775n {vdd*(1-(1))}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
 + 2205n {vdd*(1-(1))} 2215n {vdd*(1)}
-+ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
 + 2705n {vdd*(1-(1))} 2715n {vdd*(1)}
-+ 2765n {vdd*(1)} 2775n {vdd*(1-(1))}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
 + 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(1)}
-+ 4765n {vdd*(1)} 4775n {vdd*(1-(1))}
++ 4785n {vdd*(1)} 4795n {vdd*(1-(1))}
 + 5205n {vdd*(1-(1))} 5215n {vdd*(1)}
-+ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
 + 5705n {vdd*(1-(1))} 5715n {vdd*(1)}
-+ 5765n {vdd*(1)} 5775n {vdd*(1-(1))}
++ 5785n {vdd*(1)} 5795n {vdd*(1-(1))}
 + 6205n {vdd*(1-(1))} 6215n {vdd*(1)}
-+ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
 + 6705n {vdd*(1-(1))} 6715n {vdd*(1)}
-+ 6765n {vdd*(1)} 6775n {vdd*(1-(1))}
++ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
 + 7205n {vdd*(1-(1))} 7215n {vdd*(1)}
-+ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
 + 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
-+ 7765n {vdd*(1)} 7775n {vdd*(1-(1))}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
 + 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
-+ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
 + 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RCE CE_SRC CE 20k
 VWE WE_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(1)}
-+ 765n {vdd*(1)} 775n {vdd*(1-(1))}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
 + 2205n {vdd*(1-(1))} 2215n {vdd*(1)}
-+ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
 + 2705n {vdd*(1-(1))} 2715n {vdd*(1)}
-+ 2765n {vdd*(1)} 2775n {vdd*(1-(1))}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
 + 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
 + 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
-+ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
 + 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
-+ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
 + 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RWE WE_SRC WE 20k
 VA0 A0_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(0)}
-+ 1265n {vdd*(0)} 1275n {vdd*(1-(0))}
++ 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
 + 1705n {vdd*(1-(0))} 1715n {vdd*(1)}
-+ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
 + 2205n {vdd*(1-(1))} 2215n {vdd*(1)}
-+ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
 + 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(0)}
-+ 3265n {vdd*(0)} 3275n {vdd*(1-(0))}
++ 3285n {vdd*(0)} 3295n {vdd*(1-(0))}
 + 3705n {vdd*(1-(0))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
 + 5705n {vdd*(1-(0))} 5715n {vdd*(1)}
-+ 5765n {vdd*(1)} 5775n {vdd*(1-(1))}
++ 5785n {vdd*(1)} 5795n {vdd*(1-(1))}
 + 6205n {vdd*(1-(1))} 6215n {vdd*(1)}
-+ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
 + 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
-+ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(1)}
-+ 7765n {vdd*(1)} 7775n {vdd*(1-(1))}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
 + 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
-+ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
 + 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RA0 A0_SRC A0 20k
 VA1 A1_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(0)}
-+ 1265n {vdd*(0)} 1275n {vdd*(1-(0))}
++ 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
 + 1705n {vdd*(1-(0))} 1715n {vdd*(0)}
-+ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
 + 2205n {vdd*(1-(0))} 2215n {vdd*(0)}
-+ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
 + 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
-+ 2765n {vdd*(1)} 2775n {vdd*(1-(1))}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
 + 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
 + 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
-+ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
 + 6705n {vdd*(1-(0))} 6715n {vdd*(1)}
-+ 6765n {vdd*(1)} 6775n {vdd*(1-(1))}
++ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
 + 7205n {vdd*(1-(1))} 7215n {vdd*(1)}
-+ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
 + 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
-+ 7765n {vdd*(1)} 7775n {vdd*(1-(1))}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
 + 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
-+ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
 + 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RA1 A1_SRC A1 20k
 VA2 A2_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
 + 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
 + 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
-+ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
 + 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
 + 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
 + 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
 + 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
 + 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RA2 A2_SRC A2 20k
 VA3 A3_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
 + 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
 + 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
-+ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
 + 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
 + 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
 + 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
 + 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
 + 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RA3 A3_SRC A3 20k
 VA4 A4_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
 + 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
 + 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
-+ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
 + 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
 + 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
 + 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
 + 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
 + 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RA4 A4_SRC A4 20k
 VA5 A5_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1765n {vdd*(0)} 1775n {vdd*(1-(0))}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
 + 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2265n {vdd*(1)} 2275n {vdd*(1-(1))}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
 + 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
-+ 3765n {vdd*(0)} 3775n {vdd*(1-(0))}
++ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
 + 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4265n {vdd*(1)} 4275n {vdd*(1-(1))}
++ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
 + 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5265n {vdd*(1)} 5275n {vdd*(1-(1))}
++ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
 + 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6265n {vdd*(1)} 6275n {vdd*(1-(1))}
++ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
 + 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7265n {vdd*(1)} 7275n {vdd*(1-(1))}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
 + 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8265n {vdd*(1)} 8275n {vdd*(1-(1))}
++ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
 + 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RA5 A5_SRC A5 20k
 VD0 D0_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
 + 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
-+ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
 + 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
-+ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
 + 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
-+ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
 + 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
-+ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
 + 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD0 D0_SRC D0 20k
 VD1 D1_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
 + 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
-+ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
 + 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
-+ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
 + 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
-+ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
 + 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
-+ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
 + 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD1 D1_SRC D1 20k
 VD2 D2_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
 + 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
-+ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
 + 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
-+ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
 + 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
-+ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
 + 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
-+ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
 + 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD2 D2_SRC D2 20k
 VD3 D3_SRC 0 pwl(0 {vdd*(0)}
-+ 265n {vdd*(0)} 275n {vdd*(1-(0))}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 765n {vdd*(0)} 775n {vdd*(1-(0))}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1265n {vdd*(1)} 1275n {vdd*(1-(1))}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
 + 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1765n {vdd*(1)} 1775n {vdd*(1-(1))}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
 + 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
-+ 2265n {vdd*(0)} 2275n {vdd*(1-(0))}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
 + 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2765n {vdd*(0)} 2775n {vdd*(1-(0))}
++ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
 + 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3265n {vdd*(1)} 3275n {vdd*(1-(1))}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3765n {vdd*(1)} 3775n {vdd*(1-(1))}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
 + 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
-+ 4265n {vdd*(0)} 4275n {vdd*(1-(0))}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
-+ 4765n {vdd*(0)} 4775n {vdd*(1-(0))}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5265n {vdd*(0)} 5275n {vdd*(1-(0))}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
 + 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
-+ 5765n {vdd*(0)} 5775n {vdd*(1-(0))}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
 + 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
-+ 6265n {vdd*(0)} 6275n {vdd*(1-(0))}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
 + 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
-+ 6765n {vdd*(0)} 6775n {vdd*(1-(0))}
++ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
 + 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
-+ 7265n {vdd*(0)} 7275n {vdd*(1-(0))}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
-+ 7765n {vdd*(0)} 7775n {vdd*(1-(0))}
++ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
 + 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8265n {vdd*(0)} 8275n {vdd*(1-(0))}
++ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
 + 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8765n {vdd*(0)} 8775n {vdd*(1-(0))}
++ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD3 D3_SRC D3 20k
 

@@ -8,7 +8,7 @@ EDGE_NS = 10.0
 
 # setup and hold windows of the corner checkerboard, from the pin table
 SETUP_NS = 40.0
-HOLD_NS = 20.0
+HOLD_NS = 40.0
 
 
 def physical_column(bit, select):

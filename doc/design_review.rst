@@ -149,7 +149,7 @@ against the first cut as built.
        before it, are never exercised, because every bench changed them at
        the falling edge. A phase generator with almost no enable delay would
        pass every row.
-     - The pin table gives a setup time of 40 ns and a hold time of 20 ns.
+     - The pin table gives a setup time of 40 ns and a hold time of 40 ns, twice the 20 ns that the latches take to close at slow_cold.
        The corner checkerboard holds each input valid only inside that
        window and drives its complement outside it.
      - checkerboard_corners and half_select_high_node rows

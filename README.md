@@ -50,7 +50,7 @@ The first checkerboard run and the read-access and standby figures were made bef
 | VDDA | supply | Array, read columns, and the output stages of the bit-line and RGND drivers. Tie it to VDD. |
 | VSS | ground | |
 
-Inputs must be valid from 40 ns before the rising CLK edge (setup) to 20 ns after it (hold). The corner checkerboard drives every input with its complement outside that window. Bit i of the word at row r and column select c is the cell at row r, physical column 4i + c.
+Inputs must be valid from 40 ns before the rising CLK edge (setup) to 40 ns after it (hold). The latches close about 20 ns after the rising edge at slow_cold. The corner checkerboard drives every input with its complement outside that window. Bit i of the word at row r and column select c is the cell at row r, physical column 4i + c.
 
 ## Architecture
 

@@ -40,3 +40,4 @@ A plain sizing meets the 130 mV write-margin budget at sf_cold with 0.46 nA of c
 - **Operating point at slow_cold.** With initial conditions on both storage nodes of all 256 cells, the macro's operating point failed after gmin and source stepping at slow_cold and took 95 s at typical. Only Q of each cell is now given, and the latch sets QB. The operating point then converges by gmin stepping in about 15 s.
 - **Timestep too small at the clock pin.** The macro runs stopped with the timestep too small on the CLK node each time the input latches opened, about 25 to 35 ns after a falling clock edge. The pin then carried the 1.6/0.8 um first clock inverter behind the 20 kohm source. A tighter reltol (1e-4), the gear method, gear limited to second order, the KLU solver and up to 200 fF on the pin each failed on at least one of two checkerboard decks. With a 200 ohm source, used only as a test, the same deck ran past the point where it had failed, which pointed at the soft pin. A minimum inverter pair now buffers the pin in the phase generator, and the deck that had failed at 527 ns ran past it.
 - **Slow operating point.** Even with Q alone given, the operating point took about 90 s a run at both typical and slow_cold, and some runs crawled near 20 minutes of CPU through the latch openings. The simulations now run with noopiter and a 1 Tohm shunt from every node to ground (the ngspice option rshunt). The shunt adds about 0.6 pA for each node at VDD, under 1 nA in the whole macro, and the operating point then takes about 15 s.
+- **Hold time.** The corner checkerboard first held each input for 20 ns after the rising edge. The phase generator bench then showed LATCH_OPEN at half supply 20.3 ns after CLK at slow_cold, so the complement would have reached the latch inputs while they were still open. The hold time in the pin table and the bench is now 40 ns.
