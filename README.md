@@ -31,10 +31,15 @@ Figures below come from `signoff sim` runs of the benches named, on the schemati
 | RBL on/off ratio (stretch) | at least 1000 | 2935 | fast_hot | schematic column | the same run |
 | Checkerboard at typical | 32 bits a run | 32 bits, no other cell disturbed | typical, 0.55 V, column select 1, inverse 0, row half 1 | schematic macro | `signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 --at column_select=1 --at inverse=0 --at row_half=1` |
 | Checkerboard at typical | 32 bits a run | 32 bits in each run, no other cell disturbed | typical, 0.55 V, (column select, inverse, row half) = (0, 0, 1), (1, 1, 0) and (2, 0, 0) | schematic macro, committed netlist and settings | the checkerboard decks that signoff wrote for these three runs, run alone with `ngspice -b` and judged by `benches/macro_post.py checkerboard` |
+| Corner checkerboard, inputs valid only from setup to hold | 32 bits | 32 bits, no other cell disturbed | typical, 0.55 V | schematic macro, committed netlist | `signoff sim signoff/smidgeram.toml retention supply_current checkerboard_corners --corner typical --samples 0 --at vdd=0.55 -j 3` |
+| Half-selected high node | at least 0.8 VDD | 0.945 VDD (highest low node 0.033 VDD) | typical, 0.55 V | schematic macro, committed netlist | the same run |
+| Phase order margin | above 0 ns | 3.46 ns | typical, 0.55 V | schematic macro, committed netlist | the same run |
+| Supply current at 2 MHz | at most 4 uA | 0.65 uA (VDDA 0.19 uA) | typical at 0.55 V, not the row's 0.6 V | schematic macro, committed netlist | the same run |
+| Retention | 256 bits | 256 bits | typical, taken to 0.55 V only, not the row's 0.45 V | schematic array, committed netlist | the same run |
 | Read access, RWL to Q | at most 150 ns | 80.7 ns | slow_cold | schematic macro | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold --samples 0` |
 | Array standby current | at most 200 nA | 171.3 nA (periphery 215 nA beside it) | fast_hot | schematic macro | `signoff sim signoff/smidgeram.toml standby --corner fast_hot --samples 0` |
 
-The first checkerboard run and the read-access and standby figures were made before the clock pin got its buffer and before the simulator settings of the configuration were last changed, so they stand for the first cut, not for the committed netlist. The other rows (checkerboard_corners, half_select_high_node, supply_current, retention_0v45, phase_order_margin, keeper_hold, and 13 of the 16 checkerboard runs) have benches but no recorded figure on the committed netlist yet. The sign-off run in CI gives every row, and its table (spec/table.md) is the record. No figure here comes from an extracted layout or from the model, since neither exists yet.
+The first checkerboard run and the read-access and standby figures were made before the clock pin got its buffer and before the simulator settings of the configuration were last changed, so they stand for the first cut, not for the committed netlist. The other corners of those rows, keeper_hold, and 13 of the 16 checkerboard runs have benches but no recorded figure on the committed netlist yet. The sign-off run in CI gives every row, and its table (spec/table.md) is the record. No figure here comes from an extracted layout or from the model, since neither exists yet.
 
 ## Pins
 
@@ -105,9 +110,9 @@ Each run is one ngspice process on one core. The macro has about 3,300 transisto
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | under 0.5 s |
 | keeper_ratio, rbl_ratio | 5 and 1 | 1.5 to 2.5 s |
 | checkerboard | 16, 18 cycles each | about 7 minutes with the first settings, 15.5 to 16 minutes with the committed ones (three runs) |
-| checkerboard_corners | 10, 18 cycles each | not yet recorded |
+| checkerboard_corners | 10, 18 cycles each | about 20 minutes at typical, with two other runs beside it |
 | read_access | 1, 4 cycles | about 4 to 8 minutes |
 | standby | 1 | about 3 minutes |
-| supply_current, retention | 1 and 5 | not yet recorded |
+| supply_current, retention | 1 and 5 | about 13 and 6 minutes at typical |
 
 With about 16 minutes a macro run, the 34 macro and array runs come to about 8.5 CPU hours, so a whole CI run takes about an hour on 8 cores, over the 30 minutes aimed at. Its wall time has not been recorded yet.
