@@ -110,9 +110,9 @@ Each run is one ngspice process on one core. The macro has about 3,300 transisto
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | under 0.5 s |
 | keeper_ratio, rbl_ratio | 5 and 1 | 1.5 to 2.5 s |
 | checkerboard | 16, 18 cycles each | about 7 minutes with the first settings, 15.5 to 16 minutes with the committed ones (three runs) |
-| checkerboard_corners | 10, 18 cycles each | about 20 minutes at typical, with two other runs beside it |
+| checkerboard_corners | 10, 18 cycles each | about 25 minutes of wall time at typical on a loaded machine |
 | read_access | 1, 4 cycles | about 4 to 8 minutes |
 | standby | 1 | about 3 minutes |
-| supply_current, retention | 1 and 5 | about 13 and 6 minutes at typical |
+| supply_current, retention | 1 and 5 | about 13 and 6 minutes of wall time at typical on a loaded machine |
 
 With about 16 minutes a macro run, the 34 macro and array runs come to about 8.5 CPU hours, so a whole CI run takes about an hour on 8 cores, over the 30 minutes aimed at. Its wall time has not been recorded yet.
