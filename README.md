@@ -77,6 +77,8 @@ No write assist is used. The single-cell sizing study in the design notes found 
 | Input and output | spice/smidgeram_io.spice |
 | Macro | spice/smidgeram.spice, with the periphery's estimated wire loads |
 
+The block benches benches/row_decoder.sp, column_decoder.sp, io_check.sp and cell_leakage.sp were used while sizing those blocks. They are not listed in the sign-off configuration, so they run only from a configuration that lists them.
+
 The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas.
 
 ## Commands
