@@ -31,6 +31,7 @@ Figures below come from `signoff sim` runs of the benches named, on the schemati
 | RBL on/off ratio (stretch) | at least 1000 | 2935 | fast_hot | schematic column | the same run |
 | Checkerboard at typical | 32 bits a run | 32 bits, no other cell disturbed | typical, 0.55 V, column select 1, inverse 0, row half 1 | schematic macro | `signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 --at column_select=1 --at inverse=0 --at row_half=1` |
 | Checkerboard at typical | 32 bits a run | 32 bits in each run, no other cell disturbed | typical, 0.55 V, (column select, inverse, row half) = (0, 0, 1), (1, 1, 0) and (2, 0, 0) | schematic macro, committed netlist and settings | the checkerboard decks that signoff wrote for these three runs, run alone with `ngspice -b` and judged by `benches/macro_post.py checkerboard` |
+| Checkerboard at typical, all 16 runs | 32 bits a run | 32 bits in every run | typical, 0.55 V | schematic macro, committed netlist | `.ci/run` on a clean clone of commit 83180c8 (its sign-off run had not finished when these were read) |
 | Corner checkerboard, inputs valid only from setup to hold | 32 bits | 32 bits, no other cell disturbed | typical, 0.55 V | schematic macro, committed netlist | `signoff sim signoff/smidgeram.toml retention supply_current checkerboard_corners --corner typical --samples 0 --at vdd=0.55 -j 3` |
 | Half-selected high node | at least 0.8 VDD | 0.945 VDD (highest low node 0.033 VDD) | typical, 0.55 V | schematic macro, committed netlist | the same run |
 | Phase order margin | above 0 ns | 3.46 ns | typical, 0.55 V | schematic macro, committed netlist | the same run |
@@ -39,7 +40,7 @@ Figures below come from `signoff sim` runs of the benches named, on the schemati
 | Read access, RWL to Q | at most 150 ns | 80.7 ns | slow_cold | schematic macro | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold --samples 0` |
 | Array standby current | at most 200 nA | 171.3 nA (periphery 215 nA beside it) | fast_hot | schematic macro | `signoff sim signoff/smidgeram.toml standby --corner fast_hot --samples 0` |
 
-The first checkerboard run and the read-access and standby figures were made before the clock pin got its buffer and before the simulator settings of the configuration were last changed, so they stand for the first cut, not for the committed netlist. The other corners of those rows, keeper_hold, and 13 of the 16 checkerboard runs have benches but no recorded figure on the committed netlist yet. The sign-off run in CI gives every row, and its table (spec/table.md) is the record. No figure here comes from an extracted layout or from the model, since neither exists yet.
+The first checkerboard run and the read-access and standby figures were made before the clock pin got its buffer and before the simulator settings of the configuration were last changed, so they stand for the first cut, not for the committed netlist. The other corners of those rows and keeper_hold have benches but no recorded figure on the committed netlist yet. In that CI run the corner checkerboard at sf_cold, 0.65 V stopped in ngspice with the timestep too small as the input latches closed, so checkerboard_corners, half_select_high_node and phase_order_margin are on the pending list. The sign-off run in CI gives every row, and its table (spec/table.md) is the record. No figure here comes from an extracted layout or from the model, since neither exists yet.
 
 ## Pins
 
