@@ -197,15 +197,21 @@ def checkerboard_corners():
     return lines
 
 
+def plain_deck(title, cycles, clock=True):
+    """Header, supplies, inputs and the plain checkerboard preload of a short macro bench."""
+    schedule = [pin_values(cycle) for cycle in cycles]
+    values = mp.preload([], 0)
+    lines = header(title)
+    common, stop = common_lines(cycles, clock)
+    lines += common + source_lines(schedule) + [""]
+    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    return lines, stop
+
+
 def read_access():
     # row 0 select 0 holds 0000 and row 1 select 0 holds 1111 in the checkerboard
     cycles = [("idle", 0, 0, 0), ("read", 0, 0, 0), ("read", 1, 0, 1), ("idle", 1, 0, 0)]
-    schedule = [pin_values(cycle) for cycle in cycles]
-    values = mp.preload([], 0)
-    lines = header("read_access: a 1 read after a 0 read, RWL to Q")
-    common, stop = common_lines(cycles)
-    lines += common + source_lines(schedule) + [""]
-    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    lines, stop = plain_deck("read_access: a 1 read after a 0 read, RWL to Q", cycles)
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xm.rwl1)", "v(clk)"]
     lines += control_lines(stop, saves, "read_access.raw")
     return lines
@@ -219,12 +225,7 @@ def supply_current():
         data = 1 - mp.checker(row, select, 0)
         cycles += [("write", row, select, data), ("read", row, select, data)]
     cycles.append(("idle", 0, 0, 0))
-    schedule = [pin_values(cycle) for cycle in cycles]
-    values = mp.preload([], 0)
-    lines = header("supply_current: alternating write and read at 2 MHz")
-    common, stop = common_lines(cycles)
-    lines += common + source_lines(schedule) + [""]
-    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    lines, stop = plain_deck("supply_current: alternating write and read at 2 MHz", cycles)
     start = mp.cycle_start_ns(1)
     end = mp.cycle_start_ns(len(cycles) - 1)
     extra = [
@@ -242,12 +243,7 @@ def supply_current():
 
 def standby():
     cycles = [("idle", 0, 0, 0)] * 2
-    schedule = [pin_values(cycle) for cycle in cycles]
-    values = mp.preload([], 0)
-    lines = header("standby: macro idle with CLK stopped low, array current from VDDA")
-    common, stop = common_lines(cycles, clock=False)
-    lines += common + source_lines(schedule) + [""]
-    lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
+    lines, stop = plain_deck("standby: macro idle with CLK stopped low, array current from VDDA", cycles, clock=False)
     extra = [
         f"meas tran i_vdda avg i(VDDA) from={ns(stop / 2)} to={ns(stop)}",
         f"meas tran i_vdd avg i(VDD) from={ns(stop / 2)} to={ns(stop)}",
