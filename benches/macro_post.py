@@ -13,7 +13,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_patterns as mp  # noqa: E402
 from smidgeram_meas.access import access_time  # noqa: E402
+from smidgeram_meas.half_select import half_select_levels  # noqa: E402
 from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
+from smidgeram_meas.timing import order_margin  # noqa: E402
 from smidgeram_meas.worst import worst_of  # noqa: E402
 
 
@@ -67,39 +69,28 @@ def readback(plot, cycles, targets, inverse, vdd):
 def half_select(plot, cycles, vdd):
     """Lowest high node and highest low node of half-selected cells through each write."""
     time = vector(plot, "time") * 1e9
-    lowest_high = vdd
-    highest_low = 0.0
+    lowest_high = []
+    highest_low = []
     for index, (kind, row, select, data) in enumerate(cycles):
         if kind != "write":
             continue
         columns = [mp.physical_column(bit, select) for bit in range(4)]
         half = [(row, column) for column in range(mp.COLUMNS) if column not in columns]
         half += [(other, column) for other in range(mp.ROWS) if other != row for column in columns]
-        before = mp.clock_rise_ns(index) - 5.0
-        window = (time >= before) & (time <= mp.clock_fall_ns(index) + 150.0)
-        for cell_row, column in half:
-            q = vector(plot, cell_name(cell_row, column))
-            qb = vector(plot, cell_name(cell_row, column, "qb"))
-            high, low = (q, qb) if sample(plot, cell_name(cell_row, column), before) > vdd / 2 else (qb, q)
-            lowest_high = min(lowest_high, float(np.min(high[window])))
-            highest_low = max(highest_low, float(np.max(low[window])))
-    return lowest_high / vdd, highest_low / vdd
+        cells = [(vector(plot, cell_name(cell_row, column)), vector(plot, cell_name(cell_row, column, "qb")))
+                 for cell_row, column in half]
+        window = (mp.clock_rise_ns(index) - 5.0, mp.clock_fall_ns(index) + 150.0)
+        try:
+            high, low = half_select_levels(time, cells, vdd, window)
+        except ValueError as error:
+            raise SystemExit(f"half-select, cycle {index}: {error}") from error
+        lowest_high.append(high)
+        highest_low.append(low)
+    return worst_of(lowest_high, "min"), worst_of(highest_low, "max")
 
 
-def settle_time(time, signal, level, rising, after, before):
-    """Last moment between after and before at which the signal is still on the wrong side of level."""
-    wrong = signal < level if rising else signal > level
-    late = np.nonzero(wrong & (time > after) & (time < before))[0]
-    return after if late.size == 0 else float(time[late[-1]])
-
-
-def first_move(time, signal, level, rising, after):
-    """First moment after 'after' at which the signal passes level."""
-    moved = signal > level if rising else signal < level
-    early = np.nonzero(moved & (time > after))[0]
-    if early.size == 0:
-        raise SystemExit("a release edge never came")
-    return float(time[early[0]])
+def edges(plot, nets):
+    return [(vector(plot, name), level, rising) for name, level, rising in nets]
 
 
 def phase_order(plot, cycles, vdd):
@@ -122,12 +113,12 @@ def phase_order(plot, cycles, vdd):
             lines = [(f"v(xm.rwl{row})", low, False), (f"v(xm.rgnd{select})", high, True)]
             releases = []
         releases += [("v(xm.pch_n)", high, False), ("v(xm.latch_open)", low, True)]
+        lines, releases = edges(plot, lines), edges(plot, releases)
         # only the fall after this access counts, so look from CLK fall on
-        rest = max(settle_time(time, vector(plot, name), level, rising, fall, fall + mp.RISE_NS)
-                   for name, level, rising in lines)
-        move = min(first_move(time, vector(plot, name), level, rising, fall)
-                   for name, level, rising in releases)
-        margins.append(move - rest)
+        try:
+            margins.append(order_margin(time, lines, releases, fall, fall + mp.RISE_NS))
+        except ValueError as error:
+            raise SystemExit(f"phase order, cycle {index}: {error}") from error
     return worst_of(margins, "min")
 
 
