@@ -25,7 +25,10 @@ XND1 dm1 ckd VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ switch, minimum width
 XNS1 dly1 VDD dm1 VSS sg13_lv_nmos w=0.15u l=6u ng=1 $ about 0.35 uA at ss into 7 fF of its own channel, 10 ns of the enable delay
 XPD2 dly2 dly1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ 2x stage 1, trips early on the slow stage 1 fall
 XND2 dm2 dly1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ switch, minimum width
-XNS2 dly2 VDD dm2 VSS sg13_lv_nmos w=0.15u l=8u ng=1 $ about 0.27 uA at ss into 9 fF of its own channel, 15 ns of the release delay
+* The release stage needs about 16 um of channel, and the kit's devices stop at 10 um, so two 8 um devices are
+* placed in series. One 8 um device left the word lines and HS at rest only 0.8 ns before the release at fast_hot.
+XNS2A dly2 VDD ns2 VSS sg13_lv_nmos w=0.15u l=8u ng=1 $ upper half, body effect slows it more at fast corners, 11 ns of margin at fast_hot, 0.65 V
+XNS2B ns2 VDD dm2 VSS sg13_lv_nmos w=0.15u l=8u ng=1 $ lower half, about 45 ns of the release delay at ss with the upper half
 XPD3 dly3 dly2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ 4x the NMOS, trips high on the slow stage 2 fall
 XND3 dly3 dly2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
 XPD4 dly dly3 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ drives 6 logic inputs, about 4 fF
