@@ -41,3 +41,24 @@ A plain sizing meets the 130 mV write-margin budget at sf_cold with 0.46 nA of c
 - **Timestep too small at the clock pin.** The macro runs stopped with the timestep too small on the CLK node each time the input latches opened, about 25 to 35 ns after a falling clock edge. The pin then carried the 1.6/0.8 um first clock inverter behind the 20 kohm source. A tighter reltol (1e-4), the gear method, gear limited to second order, the KLU solver and up to 200 fF on the pin each failed on at least one of two checkerboard decks. With a 200 ohm source, used only as a test, the same deck ran past the point where it had failed, which pointed at the soft pin. A minimum inverter pair now buffers the pin in the phase generator, and the deck that had failed at 527 ns ran past it.
 - **Slow operating point.** Even with Q alone given, the operating point took about 90 s a run at both typical and slow_cold, and some runs crawled near 20 minutes of CPU through the latch openings. The simulations now run with noopiter and a 1 Tohm shunt from every node to ground (the ngspice option rshunt). The shunt adds about 0.6 pA for each node at VDD, under 1 nA in the whole macro, and the operating point then takes about 15 s.
 - **Hold time.** The corner checkerboard first held each input for 20 ns after the rising edge. The phase generator bench then showed LATCH_OPEN at half supply 20.3 ns after CLK at slow_cold, so the complement would have reached the latch inputs while they were still open. The hold time in the pin table and the bench is now 40 ns.
+
+## Simulator stops
+
+The first cut's macro runs stopped now and then with "timestep too small", always within a few ns of a clock edge, an input ramp or the input latches opening, and the stop moved with every setting. We looked for the cause as follows.
+
+- **Periphery bench.** benches/periphery.sp holds the pins with their 20 kohm sources and wire loads, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads. On the present circuit it ran to its end at all ten corner and supply pairs, with ngspice's default tolerances and with the configuration's settings. One trial variant of the release stage (three 5 um devices in series) stopped it at typical, 0.65 V, as WEN rose, and changing any one of the lumped loads to a capacitor let that run finish. So the periphery can stop, but no single block does it.
+- **What the stop looks like.** At the failing point the Newton iteration does not converge at any step size down to 2.5e-20 s, even with 400 iterations a step, and the node that ngspice names is always the first free node of the netlist (CLK in the macro decks, A0 or CLK in the periphery bench). Every node fails at once, so the solution has gone non-finite in one step, and the run cannot recover from there.
+- **Bisection.** On a 1.5 us cut of the typical 0.65 V corner deck that stopped at the first latch opening (513.6 ns), removing the write stacks from every cell, or removing the 16 read columns, let the cut finish, while removing the read stacks did not. A sharper LATCH_OPEN edge, tried as a circuit fix, moved the stop instead of removing it.
+- **Cause.** PSP 103 has no voltage limiting, so a Newton step across a switching edge can throw a node far outside the rails. The step control decides how far to step from each node's charge error, and ngspice's default charge tolerance is 1e-14 C. A node of 1 fF at 0.55 V holds about 5e-16 C, so the step control did not see the edges of our small nodes at all and stepped across whole switching events. The first cut's trtol=3 and chgtol=1e-16 carried most runs for the same reason, at a high cost in time points.
+- **Fix.** The configuration now runs with chgtol=1e-17 and the KLU solver, and without trtol=3. The table below is from 1.5 us cuts of the corner checkerboard deck of the present circuit (typical, sf_cold, fs_hot and fast_hot at 0.65 V, typical and slow_cold at 0.55 V), run outside signoff with the same models.
+
+| Settings (with noopiter and rshunt=1e12) | Cuts that stopped | CPU for the typical 0.65 V cut |
+|---|---|---|
+| KLU, default tolerances | 6 of 6 | stopped at 0.75 us |
+| KLU, maximum step 5 ns | 3 of 6 | 104 s (fs_hot) |
+| KLU, trtol=3 | 5 of 6 | stopped at 1.02 us |
+| KLU, chgtol=1e-16 | 1 of 6 (slow_cold) | 97 s |
+| KLU, trtol=3, chgtol=1e-16 | 1 of 6 (sf_cold) | 150 s |
+| KLU, chgtol=1e-17 (chosen) | 0 of 6 | 116 s |
+
+The first cut's own circuit stopped once under the chosen settings (typical, 0.65 V, at the clock fall at 1.0 us) and passed with KLU and default tolerances, so the chosen settings lower the rate of stops without ruling them out. A stopped run voids its row, which then fails, and it is never skipped.
