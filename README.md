@@ -35,6 +35,7 @@ Figures below come from `signoff sim` runs of the benches named, on the schemati
 | Corner checkerboard, inputs valid only from setup to hold | 32 bits | 32 bits, no other cell disturbed | typical, 0.55 V | schematic macro, committed netlist | `signoff sim signoff/smidgeram.toml retention supply_current checkerboard_corners --corner typical --samples 0 --at vdd=0.55 -j 3` |
 | Half-selected high node | at least 0.8 VDD | 0.945 VDD (highest low node 0.033 VDD) | typical, 0.55 V | schematic macro, committed netlist | the same run |
 | Phase order margin | above 0 ns | 3.46 ns | typical, 0.55 V | schematic macro, committed netlist | the same run |
+| Phase order margin under mismatch, mean minus 3 sigma | at least 5 ns | 11.14 ns at fast_hot (mean 12.01, sigma 0.29), 11.66 ns at sf_cold (mean 13.76, sigma 0.70), 16.14 ns at slow_cold (mean 20.61, sigma 1.49) | 0.65 V, 40 samples at each corner | phase generator and decoders with lumped array loads | `signoff sim signoff/smidgeram.toml phase_order --corner NAME --at vdd=0.65 -j 1`, one corner at a time |
 | Supply current at 2 MHz | at most 4 uA | 0.65 uA (VDDA 0.19 uA) | typical at 0.55 V, not the row's 0.6 V | schematic macro, committed netlist | the same run |
 | Retention | 256 bits | 256 bits | typical, taken to 0.55 V only, not the row's 0.45 V | schematic array, committed netlist | the same run |
 | Read access, RWL to Q | at most 150 ns | 80.7 ns | slow_cold | schematic macro | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold --samples 0` |
@@ -78,6 +79,8 @@ No write assist is used. The single-cell sizing study in the design notes found 
 | Input and output | spice/smidgeram_io.spice |
 | Macro | spice/smidgeram.spice, with the periphery's estimated wire loads |
 
+The phase order under mismatch is judged on benches/phase_order.sp, which holds the phase generator and both decoders with the array as lumped loads and no input latches. Its latched inputs move on a 10 ns ramp that starts once LATCH_OPEN passes half VDD, so they change when the latches would pass them at every corner and sample. Its nominal margin at fast_hot, 0.65 V (11.88 ns) is within 0.03 ns of periphery.sp (11.91 ns), for about a third of the solver iterations.
+
 The block benches benches/row_decoder.sp, column_decoder.sp, io_check.sp and cell_leakage.sp were used while sizing those blocks. They are not listed in the sign-off configuration, so they run only from a configuration that lists them.
 
 The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas.
@@ -117,5 +120,6 @@ Each run is one ngspice process on one core. The macro has about 3,300 transisto
 | read_access | 1, 4 cycles | about 4 to 8 minutes |
 | standby | 1 | about 3 minutes |
 | supply_current, retention | 1 and 5 | about 13 and 6 minutes of wall time at typical on a loaded machine |
+| phase_order | 120 (3 corners, 40 samples) | 10 to 12 s on a loaded machine, where periphery.sp took 45 s |
 
 With about 16 minutes a macro run, the 34 macro and array runs come to about 8.5 CPU hours, so a whole CI run takes about an hour on 8 cores, over the 30 minutes aimed at. Its wall time has not been recorded yet.
