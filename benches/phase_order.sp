@@ -10,14 +10,10 @@ VCLK CLK_SRC 0 pwl(0 {vdd} 15n {vdd} 25n 0 265n 0 275n {vdd} 515n {vdd} 525n 0)
 RCLK CLK_SRC CLK 20k
 
 * LATCHED INPUTS THROUGH 20 KOHM
-* Write 1111 to row 0, select 0, then read row 15, select 3. SWAP ramps from 0 to 1 V in 10 ns once LATCH_OPEN
-* passes half VDD after the write, so the inputs move only when the latches would pass them, at every corner and
-* sample. Its current tapers off above 1 V and stops while the latches are closed, so it holds there.
-BSWAP 0 SWAP I = 100u*u(v(LATCH_OPEN) - 0.5*v(VDD))*(uramp(1.2 - v(SWAP)) - uramp(1 - v(SWAP)))*5
-CSWAP SWAP 0 1p
-RSWAP SWAP 0 1G
-BWE WE_SRC 0 V = v(VDD)*(1 - uramp(v(SWAP)) + uramp(v(SWAP) - 1))
-BADDR ADDR_SRC 0 V = v(VDD)*(uramp(v(SWAP)) - uramp(v(SWAP) - 1))
+* Write 1111 to row 0, select 0, then read row 15, select 3. The inputs move 130 ns after the write's CLK fall,
+* later than the latches open at any corner (116 ns at slow_cold, 0.55 V) and well before the read's rise.
+VWE WE_SRC 0 pwl(0 {vdd} 150n {vdd} 160n 0)
+VADDR ADDR_SRC 0 pwl(0 0 150n 0 160n {vdd})
 RCE VDD CE_L 20k
 RWE WE_SRC WE_L 20k
 RRA0 ADDR_SRC RA0 20k
@@ -74,7 +70,7 @@ CWBLB0 BLB0 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(swap) v(wl0) v(hs0) v(rwl15) v(rgnd3) v(wrel_n) v(pch_n) v(latch_open)
+save v(vdd) v(wl0) v(hs0) v(rwl15) v(rgnd3) v(wrel_n) v(pch_n) v(latch_open)
 tran 1n 720n 0 10n
 let vl = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
@@ -85,7 +81,6 @@ meas tran hs_rest when v(hs0)=$&vl fall=last from=20n to=270n
 meas tran wrel_move when v(wrel_n)=$&vhi fall=1 from=20n to=270n
 meas tran pch_move1 when v(pch_n)=$&vhi fall=1 from=20n to=270n
 meas tran open_move1 when v(latch_open)=$&vl rise=1 from=20n to=270n
-meas tran inputs_moved when v(swap)=1 rise=1 from=20n to=265n
 
 * READ, CLK FALL AT 520 NS
 meas tran rwl_rest when v(rwl15)=$&vl fall=last from=520n to=720n
@@ -105,12 +100,14 @@ let read_order_ns = (read_move - read_rest)*1e9
 let order_margin_ns = (write_order_ns + read_order_ns - abs(write_order_ns - read_order_ns))/2
 let t_open_write_ns = (open_move1 - 20n)*1e9
 let t_open_read_ns = (open_move2 - 520n)*1e9
-let t_inputs_ns = (inputs_moved - 20n)*1e9
+if open_move1 > 150n
+  echo "error: the latched inputs moved before the latches opened"
+  quit 1
+end
 echo "order_margin_ns = $&order_margin_ns"
 echo "write_order_ns = $&write_order_ns"
 echo "read_order_ns = $&read_order_ns"
 echo "t_open_write_ns = $&t_open_write_ns"
 echo "t_open_read_ns = $&t_open_read_ns"
-echo "t_inputs_ns = $&t_inputs_ns"
 .endc
 .end
