@@ -165,3 +165,93 @@ against the first cut as built.
        path are planned, sized so that mean plus 3 sigma meets 150 ns and
        keeps the phase order.
      - listed on the pending list as mismatch_read_phase
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists, decks and logs, and its rows were run
+again on clean clones. Figures are from those runs unless marked as a
+reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - The corner checkerboard stops in ngspice with the timestep too small
+       near clock edges, input ramps and latch openings, and the stop moves
+       with every setting.
+     - The periphery bench (pins, latches, phase generator and decoders with
+       lumped array loads) finishes at every corner and supply under two
+       settings, so no block stops on its own. The stop was traced to the
+       charge tolerance (1e-14 C by default, twenty times the charge of a
+       1 fF node at 0.55 V) together with PSP's lack of voltage limiting.
+       The configuration runs with chgtol=1e-17 and KLU. Full runs at
+       0.65 V still stop at some corners, and those rows are listed with a
+       reason that starts with 'tool:'.
+     - periphery_order_margin row at every corner and supply; every macro
+       run at every corner; the table in the design notes
+   * - R2
+     - serious
+     - A macro run costs 11 to 16 CPU minutes, about 5.6 CPU hours for the
+       whole suite, too long for a 2-core machine.
+     - Cost table of every run in the README; settings screened on short
+       cuts. The budget of 180 CPU minutes is not met yet and is listed as
+       pending with its figure.
+     - README cost table; CI CPU and wall time
+   * - R3
+     - serious
+     - Phase order margin 0.85 ns at sf_cold, 0.55 V and 2.07 ns at
+       fast_hot, 0.65 V.
+     - phase_order_margin raised to 5 ns. The release stage is two 8 um
+       starved devices in series, which gives 10.8 ns at fast_hot, 0.65 V
+       on the periphery bench.
+     - phase_order_margin; phase_order_mismatch (40 samples at slow_cold,
+       fast_hot and sf_cold, 0.65 V)
+   * - R4
+     - moderate
+     - Half-select, edge-order and settle-time code sat in a bench script
+       with no test.
+     - Moved into smidgeram_meas (half_select, timing) with known-answer
+       tests, a swapped edge giving a negative margin.
+     - pytest
+   * - R5
+     - moderate
+     - Array standby 172.2 nA at fast_hot against a 150 nA budget, and mean
+       leakage grows with mismatch.
+     - Standby by block and the mismatch mean of one cell's leakage in the
+       design notes.
+     - design notes, standby by block
+   * - R6
+     - minor
+     - README figures made before the last netlist or settings change.
+     - Every figure in the README names the run that made it on the
+       committed netlist.
+     - README results table
+   * - R7
+     - serious (reading)
+     - The array schematic holds 112 ideal wire capacitors, which signoff's
+       LVS refuses.
+     - The wire loads leave the array schematic when the array is drawn.
+     - LVS of the drawn array (not drawn yet, listed as drawn_array)
+   * - R8
+     - serious (reading)
+     - Preloads inside the macro subcircuit would miss the extracted array,
+       whose nodes signoff renames only at the top level of a deck.
+     - The decks will place the array at their top level when the extracted
+       array goes in.
+     - every extracted macro run (not built yet, listed as drawn_array)
+   * - R9
+     - moderate
+     - rbl_ratio gave no figure under the first cut's settings, because the
+       operating point settled the selected cell at 0, and a stretch row
+       gates nothing.
+     - The cells are held by .ic and the currents are read after a 40 ns
+       transient. A stretch row with no figure is listed as pending.
+     - rbl_on_off row

@@ -79,7 +79,7 @@ No write assist is used. The single-cell sizing study in the design notes found 
 | Input and output | spice/smidgeram_io.spice |
 | Macro | spice/smidgeram.spice, with the periphery's estimated wire loads |
 
-The phase order under mismatch is judged on benches/phase_order.sp, which holds the phase generator and both decoders with the array as lumped loads and no input latches. Its latched inputs move on a 10 ns ramp that starts once LATCH_OPEN passes half VDD, so they change when the latches would pass them at every corner and sample. Its nominal margin at fast_hot, 0.65 V (11.88 ns) is within 0.03 ns of periphery.sp (11.91 ns), for about a third of the solver iterations.
+Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V (11.88 ns) is within 0.03 ns of periphery.sp (11.91 ns).
 
 The block benches benches/row_decoder.sp, column_decoder.sp, io_check.sp and cell_leakage.sp were used while sizing those blocks. They are not listed in the sign-off configuration, so they run only from a configuration that lists them.
 

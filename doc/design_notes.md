@@ -42,6 +42,12 @@ A plain sizing meets the 130 mV write-margin budget at sf_cold with 0.46 nA of c
 - **Slow operating point.** Even with Q alone given, the operating point took about 90 s a run at both typical and slow_cold, and some runs crawled near 20 minutes of CPU through the latch openings. The simulations now run with noopiter and a 1 Tohm shunt from every node to ground (the ngspice option rshunt). The shunt adds about 0.6 pA for each node at VDD, under 1 nA in the whole macro, and the operating point then takes about 15 s.
 - **Hold time.** The corner checkerboard first held each input for 20 ns after the rising edge. The phase generator bench then showed LATCH_OPEN at half supply 20.3 ns after CLK at slow_cold, so the complement would have reached the latch inputs while they were still open. The hold time in the pin table and the bench is now 40 ns.
 
+## Corners and mismatch
+
+- **Phase order at fast corners.** The corner checkerboard of the first cut put the word lines and HS at rest only 0.85 ns before the first release edge at sf_cold, 0.55 V, and 2.07 ns at fast_hot, 0.65 V. The periphery bench showed the same shape (0.78 ns at fast_hot, 0.65 V), because the single 8 um starved device of the release stage sped up from slow to fast corners as much as the decoders did (about 12 times). A single 26 um device would have given 7.4 ns, but the kit's devices stop at 10 um. Two 8 um devices in series slow down more at the fast corners, because the upper one sits on the lower one's drain and loses overdrive to body effect, so the pair gives 10.8 ns at fast_hot, 0.65 V and 33 ns at slow_cold, 0.55 V on the periphery bench. The price is a later latch opening at slow_cold, 0.55 V (113 ns after the CLK fall instead of 89 ns), which still leaves the latches open well before the 40 ns setup window of the next cycle.
+- **LATCH_OPEN edge.** While chasing the simulator stops we tried a sharper LATCH_OPEN (a small NOR2 followed by two inverters, the last 1.6/0.8 um). It changed no margin and moved the stops rather than removing them, so it was not kept.
+- **RBL on/off bench.** Under the first cut's settings the rbl_ratio bench's operating point at fast_hot settled the selected cell at 0 and the bench gave no figure. The cells are now held by .ic and the currents are read at the end of a 40 ns transient, which gives 2936 at fast_hot.
+
 ## Simulator stops
 
 The first cut's macro runs stopped now and then with "timestep too small", always within a few ns of a clock edge, an input ramp or the input latches opening, and the stop moved with every setting. We looked for the cause as follows.
