@@ -1,7 +1,15 @@
 PYTHON ?= python3
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff demo clean
+# CROSSINGS
+# Each corner fixes its process, and --at sets the temperature and supply in place of the corner's own.
+CROSSING_BENCHES := hold_snm write_margin keeper_ratio read_path phase_order
+CROSSING_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
+CROSSING_TEMPS := 0,70
+CROSSING_VDDS := 0.55,0.65
+
+.PHONY: all netlists test pytest signoff demo crossings clean
 
 all: netlists
 
@@ -36,6 +44,22 @@ signoff: netlists
 demo: netlists
 	signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 \
 	  --at column_select=0 --at inverse=0 --at row_half=0
+
+# The shortest bench of each block at every process, temperature and supply, without mismatch.
+# signoff sim also exits non-zero when a figure misses a row's limit, which is a finding here and not a
+# failure, so the table decides the status and fails on any combination that gave no figure.
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  echo "== signoff sim $$bench"; \
+	  signoff sim signoff/smidgeram.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 \
+	    --at temp=$(CROSSING_TEMPS) --at vdd=$(CROSSING_VDDS) -j $(JOBS) --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1; \
+	  echo "exit $$?" >> build/crossings/$$bench.log; \
+	  tail -n 2 build/crossings/$$bench.log; \
+	done
+	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSING_BENCHES) \
+	  --corners $(CROSSING_CORNERS) --temps $(CROSSING_TEMPS) --vdds $(CROSSING_VDDS)
 
 clean:
 	rm -rf build spec
