@@ -87,7 +87,7 @@ The macro benches are typed out by benches/gen_macro_benches.py from the access 
 
 ## Commands
 
-Simulate the macro writing and reading 8 words at typical (about 7 minutes of CPU), and print the bits it read back correctly:
+Simulate the macro writing and reading 8 words at typical (about 12 minutes of CPU), and print the bits it read back correctly:
 
     make demo
 
@@ -96,6 +96,10 @@ Run the tests, which are the unit tests of the measurement code followed by `sig
     make test
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which `.ci/run` prints.
+
+Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read_path, phase_order) at every process, at 0 and 70 C and at 0.55 and 0.65 V, outside CI, and print the table that the design notes record (about 5 CPU minutes):
+
+    make crossings JOBS=2
 
 ## Tools
 
