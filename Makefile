@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff demo clean
+.PHONY: all netlists test pytest signoff demo layout layout-images clean
 
 all: netlists
 
@@ -36,6 +36,17 @@ signoff: netlists
 demo: netlists
 	signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 \
 	  --at column_select=0 --at inverse=0 --at row_half=0
+
+# The drawn core. KLayout finds the kit's PCells through KLAYOUT_PATH.
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/smidgeram_array.gds
+
+build/layout/smidgeram_array.gds: layout/smidgeram_array.py
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -t -rd output=$@ -r layout/smidgeram_array.py
+
+layout-images: build/layout/smidgeram_array.gds
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -t -rd gds=$< -r layout/snapshot.py
 
 clean:
 	rm -rf build spec
