@@ -9,7 +9,7 @@ CROSSING_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 CROSSING_TEMPS := 0,70
 CROSSING_VDDS := 0.55,0.65
 
-.PHONY: all netlists test pytest signoff demo crossings clean
+.PHONY: all netlists test pytest signoff demo crossings layout layout-images clean
 
 all: netlists
 
@@ -60,6 +60,17 @@ crossings: netlists
 	done
 	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSING_BENCHES) \
 	  --corners $(CROSSING_CORNERS) --temps $(CROSSING_TEMPS) --vdds $(CROSSING_VDDS)
+
+# The drawn core. KLayout finds the kit's PCells through KLAYOUT_PATH.
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/smidgeram_array.gds
+
+build/layout/smidgeram_array.gds: layout/smidgeram_array.py
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -t -rd output=$@ -r layout/smidgeram_array.py
+
+layout-images: build/layout/smidgeram_array.gds
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -t -rd gds=$< -r layout/snapshot.py
 
 clean:
 	rm -rf build spec
