@@ -13,10 +13,11 @@ CROSSING_VDDS := 0.55,0.65
 
 all: netlists
 
-netlists: spice/smidgeram_array.spice spice/smidgeram_row_decoder.spice \
+netlists: spice/smidgeram_array.spice spice/smidgeram_array_drawn.spice spice/smidgeram_row_decoder.spice \
           spice/smidgeram_column_decoder.spice benches/checkerboard.sp
 
-spice/smidgeram_array.spice: spice/gen_array.py
+spice/smidgeram_array.spice spice/smidgeram_array_drawn.spice: spice/gen_array.py spice/smidgeram_bitcell.spice \
+  spice/smidgeram_read_column.spice
 	$(PYTHON) spice/gen_array.py
 
 spice/smidgeram_row_decoder.spice: spice/gen_row_decoder.py spice/gates.py
@@ -34,7 +35,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

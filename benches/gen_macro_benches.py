@@ -257,18 +257,9 @@ def standby():
     return lines
 
 
-def retention():
-    """Array alone, written at 0.55 V, its supply taken down to the row's vdd and back."""
-    values = mp.preload([], 0)
-    nets = []
-    for net in ("BL", "BLB", "HS", "RGND"):
-        nets += [f"{net}{column}" for column in range(mp.COLUMNS)]
-    lines = [f"* retention: array preloaded at 0.55 V, VDDA ramped to vdd and back, "
-             f"typed out by benches/gen_macro_benches.py; edit the script, not this deck",
-             ".include spice/smidgeram_array.spice", ""]
-    lines += ["VDDA VDDA 0 pwl(0 0.55 1u 0.55 2u {vdd} 7u {vdd} 8u 0.55 9u 0.55)",
-              "VWORD WORD_OFF 0 0", ""]
-    # hold levels: bit lines and RGND follow VDDA, every word line and HS is off
+def hold_array_lines():
+    """The array alone at its hold levels: bit lines and RGND at VDDA, word lines and HS off, precharge on."""
+    lines = []
     ports = []
     for net in ("BL", "BLB"):
         ports += ["VDDA"] * mp.COLUMNS
@@ -283,6 +274,18 @@ def retention():
         lines.append("+ " + " ".join(ports[start:start + 40]))
     lines.append("+ smidgeram_array")
     lines.append("")
+    return lines
+
+
+def retention():
+    """Array alone, written at 0.55 V, its supply taken down to the row's vdd and back."""
+    values = mp.preload([], 0)
+    lines = [f"* retention: array preloaded at 0.55 V, VDDA ramped to vdd and back, "
+             f"typed out by benches/gen_macro_benches.py; edit the script, not this deck",
+             ".include spice/smidgeram_array.spice", ""]
+    lines += ["VDDA VDDA 0 pwl(0 0.55 1u 0.55 2u {vdd} 7u {vdd} 8u 0.55 9u 0.55)",
+              "VWORD WORD_OFF 0 0", ""]
+    lines += hold_array_lines()
     for row in range(mp.ROWS):
         for column in range(mp.COLUMNS):
             value = values[(row, column)]
@@ -292,13 +295,35 @@ def retention():
     return lines
 
 
+def array_leakage():
+    """Array alone at its hold levels, all of its current from VDDA."""
+    values = mp.preload([], 0)
+    # no include, because the array's own configuration supplies the drawn and extracted array
+    lines = ["* array_leakage: array alone holding the checkerboard, all of its current from VDDA, "
+             "typed out by benches/gen_macro_benches.py; edit the script, not this deck", ""]
+    lines += ["VDDA VDDA 0 {vdd}", "VWORD WORD_OFF 0 0", ""]
+    lines += hold_array_lines()
+    for row in range(mp.ROWS):
+        for column in range(mp.COLUMNS):
+            lines.append(f".ic v(xa.xr{row}c{column}.q)={{vdd*({values[(row, column)]})}}")
+    saves = ["i(VDDA)"] + [f"v(xa.xr{row}c{column}.q)" for row in range(mp.ROWS) for column in range(mp.COLUMNS)]
+    extra = [
+        "meas tran i_vdda avg i(VDDA) from=1u to=2u",
+        "let i_array_na = -i_vdda*1e9",
+        'echo "i_array_na = $&i_array_na"',
+    ]
+    lines += [""] + control_lines(2000.0, saves, "array_leakage.raw", extra)
+    return lines
+
+
 def main():
     for name, builder in [("checkerboard", checkerboard),
                           ("checkerboard_corners", checkerboard_corners),
                           ("read_access", read_access),
                           ("supply_current", supply_current),
                           ("standby", standby),
-                          ("retention", retention)]:
+                          ("retention", retention),
+                          ("array_leakage", array_leakage)]:
         (HERE / f"{name}.sp").write_text("\n".join(builder()) + "\n")
 
 

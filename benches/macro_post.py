@@ -164,6 +164,22 @@ def main():
                        if (sample(plot, f"v(xa.xr{row}c{column}.q)", end) > 0.275) == bool(value))
         print(f"bits_retained = {retained}")
 
+    elif mode == "leakage":
+        # The extracted array keeps the schematic's node names with _ for the hierarchy separator.
+        plot = transient("array_leakage.raw")
+        end = float(vector(plot, "time")[-1]) * 1e9
+        names = {name.lower() for name in plot["vectors"]}
+        expected = mp.preload([], 0)
+        held = 0
+        for (row, column), value in expected.items():
+            name = f"v(xa.xr{row}c{column}.q)"
+            if name not in names:
+                name = f"v(xa.xr{row}c{column}_q)"
+            held += (sample(plot, name, end) > vdd / 2) == bool(value)
+        if held != len(expected):
+            raise SystemExit(f"{len(expected) - held} cells lost their preload, so the current is not the array's hold current")
+        print(f"cells_held = {held}")
+
     else:
         raise SystemExit(f"unknown mode {mode}")
 

@@ -1,0 +1,310 @@
+* array_leakage: array alone holding the checkerboard, all of its current from VDDA, typed out by benches/gen_macro_benches.py; edit the script, not this deck
+
+VDDA VDDA 0 {vdd}
+VWORD WORD_OFF 0 0
+
+XA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF
++ WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF
++ WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7
++ RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 WORD_OFF VDDA 0
++ smidgeram_array
+
+.ic v(xa.xr0c0.q)={vdd*(0)}
+.ic v(xa.xr0c1.q)={vdd*(1)}
+.ic v(xa.xr0c2.q)={vdd*(0)}
+.ic v(xa.xr0c3.q)={vdd*(1)}
+.ic v(xa.xr0c4.q)={vdd*(0)}
+.ic v(xa.xr0c5.q)={vdd*(1)}
+.ic v(xa.xr0c6.q)={vdd*(0)}
+.ic v(xa.xr0c7.q)={vdd*(1)}
+.ic v(xa.xr0c8.q)={vdd*(0)}
+.ic v(xa.xr0c9.q)={vdd*(1)}
+.ic v(xa.xr0c10.q)={vdd*(0)}
+.ic v(xa.xr0c11.q)={vdd*(1)}
+.ic v(xa.xr0c12.q)={vdd*(0)}
+.ic v(xa.xr0c13.q)={vdd*(1)}
+.ic v(xa.xr0c14.q)={vdd*(0)}
+.ic v(xa.xr0c15.q)={vdd*(1)}
+.ic v(xa.xr1c0.q)={vdd*(1)}
+.ic v(xa.xr1c1.q)={vdd*(0)}
+.ic v(xa.xr1c2.q)={vdd*(1)}
+.ic v(xa.xr1c3.q)={vdd*(0)}
+.ic v(xa.xr1c4.q)={vdd*(1)}
+.ic v(xa.xr1c5.q)={vdd*(0)}
+.ic v(xa.xr1c6.q)={vdd*(1)}
+.ic v(xa.xr1c7.q)={vdd*(0)}
+.ic v(xa.xr1c8.q)={vdd*(1)}
+.ic v(xa.xr1c9.q)={vdd*(0)}
+.ic v(xa.xr1c10.q)={vdd*(1)}
+.ic v(xa.xr1c11.q)={vdd*(0)}
+.ic v(xa.xr1c12.q)={vdd*(1)}
+.ic v(xa.xr1c13.q)={vdd*(0)}
+.ic v(xa.xr1c14.q)={vdd*(1)}
+.ic v(xa.xr1c15.q)={vdd*(0)}
+.ic v(xa.xr2c0.q)={vdd*(0)}
+.ic v(xa.xr2c1.q)={vdd*(1)}
+.ic v(xa.xr2c2.q)={vdd*(0)}
+.ic v(xa.xr2c3.q)={vdd*(1)}
+.ic v(xa.xr2c4.q)={vdd*(0)}
+.ic v(xa.xr2c5.q)={vdd*(1)}
+.ic v(xa.xr2c6.q)={vdd*(0)}
+.ic v(xa.xr2c7.q)={vdd*(1)}
+.ic v(xa.xr2c8.q)={vdd*(0)}
+.ic v(xa.xr2c9.q)={vdd*(1)}
+.ic v(xa.xr2c10.q)={vdd*(0)}
+.ic v(xa.xr2c11.q)={vdd*(1)}
+.ic v(xa.xr2c12.q)={vdd*(0)}
+.ic v(xa.xr2c13.q)={vdd*(1)}
+.ic v(xa.xr2c14.q)={vdd*(0)}
+.ic v(xa.xr2c15.q)={vdd*(1)}
+.ic v(xa.xr3c0.q)={vdd*(1)}
+.ic v(xa.xr3c1.q)={vdd*(0)}
+.ic v(xa.xr3c2.q)={vdd*(1)}
+.ic v(xa.xr3c3.q)={vdd*(0)}
+.ic v(xa.xr3c4.q)={vdd*(1)}
+.ic v(xa.xr3c5.q)={vdd*(0)}
+.ic v(xa.xr3c6.q)={vdd*(1)}
+.ic v(xa.xr3c7.q)={vdd*(0)}
+.ic v(xa.xr3c8.q)={vdd*(1)}
+.ic v(xa.xr3c9.q)={vdd*(0)}
+.ic v(xa.xr3c10.q)={vdd*(1)}
+.ic v(xa.xr3c11.q)={vdd*(0)}
+.ic v(xa.xr3c12.q)={vdd*(1)}
+.ic v(xa.xr3c13.q)={vdd*(0)}
+.ic v(xa.xr3c14.q)={vdd*(1)}
+.ic v(xa.xr3c15.q)={vdd*(0)}
+.ic v(xa.xr4c0.q)={vdd*(0)}
+.ic v(xa.xr4c1.q)={vdd*(1)}
+.ic v(xa.xr4c2.q)={vdd*(0)}
+.ic v(xa.xr4c3.q)={vdd*(1)}
+.ic v(xa.xr4c4.q)={vdd*(0)}
+.ic v(xa.xr4c5.q)={vdd*(1)}
+.ic v(xa.xr4c6.q)={vdd*(0)}
+.ic v(xa.xr4c7.q)={vdd*(1)}
+.ic v(xa.xr4c8.q)={vdd*(0)}
+.ic v(xa.xr4c9.q)={vdd*(1)}
+.ic v(xa.xr4c10.q)={vdd*(0)}
+.ic v(xa.xr4c11.q)={vdd*(1)}
+.ic v(xa.xr4c12.q)={vdd*(0)}
+.ic v(xa.xr4c13.q)={vdd*(1)}
+.ic v(xa.xr4c14.q)={vdd*(0)}
+.ic v(xa.xr4c15.q)={vdd*(1)}
+.ic v(xa.xr5c0.q)={vdd*(1)}
+.ic v(xa.xr5c1.q)={vdd*(0)}
+.ic v(xa.xr5c2.q)={vdd*(1)}
+.ic v(xa.xr5c3.q)={vdd*(0)}
+.ic v(xa.xr5c4.q)={vdd*(1)}
+.ic v(xa.xr5c5.q)={vdd*(0)}
+.ic v(xa.xr5c6.q)={vdd*(1)}
+.ic v(xa.xr5c7.q)={vdd*(0)}
+.ic v(xa.xr5c8.q)={vdd*(1)}
+.ic v(xa.xr5c9.q)={vdd*(0)}
+.ic v(xa.xr5c10.q)={vdd*(1)}
+.ic v(xa.xr5c11.q)={vdd*(0)}
+.ic v(xa.xr5c12.q)={vdd*(1)}
+.ic v(xa.xr5c13.q)={vdd*(0)}
+.ic v(xa.xr5c14.q)={vdd*(1)}
+.ic v(xa.xr5c15.q)={vdd*(0)}
+.ic v(xa.xr6c0.q)={vdd*(0)}
+.ic v(xa.xr6c1.q)={vdd*(1)}
+.ic v(xa.xr6c2.q)={vdd*(0)}
+.ic v(xa.xr6c3.q)={vdd*(1)}
+.ic v(xa.xr6c4.q)={vdd*(0)}
+.ic v(xa.xr6c5.q)={vdd*(1)}
+.ic v(xa.xr6c6.q)={vdd*(0)}
+.ic v(xa.xr6c7.q)={vdd*(1)}
+.ic v(xa.xr6c8.q)={vdd*(0)}
+.ic v(xa.xr6c9.q)={vdd*(1)}
+.ic v(xa.xr6c10.q)={vdd*(0)}
+.ic v(xa.xr6c11.q)={vdd*(1)}
+.ic v(xa.xr6c12.q)={vdd*(0)}
+.ic v(xa.xr6c13.q)={vdd*(1)}
+.ic v(xa.xr6c14.q)={vdd*(0)}
+.ic v(xa.xr6c15.q)={vdd*(1)}
+.ic v(xa.xr7c0.q)={vdd*(1)}
+.ic v(xa.xr7c1.q)={vdd*(0)}
+.ic v(xa.xr7c2.q)={vdd*(1)}
+.ic v(xa.xr7c3.q)={vdd*(0)}
+.ic v(xa.xr7c4.q)={vdd*(1)}
+.ic v(xa.xr7c5.q)={vdd*(0)}
+.ic v(xa.xr7c6.q)={vdd*(1)}
+.ic v(xa.xr7c7.q)={vdd*(0)}
+.ic v(xa.xr7c8.q)={vdd*(1)}
+.ic v(xa.xr7c9.q)={vdd*(0)}
+.ic v(xa.xr7c10.q)={vdd*(1)}
+.ic v(xa.xr7c11.q)={vdd*(0)}
+.ic v(xa.xr7c12.q)={vdd*(1)}
+.ic v(xa.xr7c13.q)={vdd*(0)}
+.ic v(xa.xr7c14.q)={vdd*(1)}
+.ic v(xa.xr7c15.q)={vdd*(0)}
+.ic v(xa.xr8c0.q)={vdd*(0)}
+.ic v(xa.xr8c1.q)={vdd*(1)}
+.ic v(xa.xr8c2.q)={vdd*(0)}
+.ic v(xa.xr8c3.q)={vdd*(1)}
+.ic v(xa.xr8c4.q)={vdd*(0)}
+.ic v(xa.xr8c5.q)={vdd*(1)}
+.ic v(xa.xr8c6.q)={vdd*(0)}
+.ic v(xa.xr8c7.q)={vdd*(1)}
+.ic v(xa.xr8c8.q)={vdd*(0)}
+.ic v(xa.xr8c9.q)={vdd*(1)}
+.ic v(xa.xr8c10.q)={vdd*(0)}
+.ic v(xa.xr8c11.q)={vdd*(1)}
+.ic v(xa.xr8c12.q)={vdd*(0)}
+.ic v(xa.xr8c13.q)={vdd*(1)}
+.ic v(xa.xr8c14.q)={vdd*(0)}
+.ic v(xa.xr8c15.q)={vdd*(1)}
+.ic v(xa.xr9c0.q)={vdd*(1)}
+.ic v(xa.xr9c1.q)={vdd*(0)}
+.ic v(xa.xr9c2.q)={vdd*(1)}
+.ic v(xa.xr9c3.q)={vdd*(0)}
+.ic v(xa.xr9c4.q)={vdd*(1)}
+.ic v(xa.xr9c5.q)={vdd*(0)}
+.ic v(xa.xr9c6.q)={vdd*(1)}
+.ic v(xa.xr9c7.q)={vdd*(0)}
+.ic v(xa.xr9c8.q)={vdd*(1)}
+.ic v(xa.xr9c9.q)={vdd*(0)}
+.ic v(xa.xr9c10.q)={vdd*(1)}
+.ic v(xa.xr9c11.q)={vdd*(0)}
+.ic v(xa.xr9c12.q)={vdd*(1)}
+.ic v(xa.xr9c13.q)={vdd*(0)}
+.ic v(xa.xr9c14.q)={vdd*(1)}
+.ic v(xa.xr9c15.q)={vdd*(0)}
+.ic v(xa.xr10c0.q)={vdd*(0)}
+.ic v(xa.xr10c1.q)={vdd*(1)}
+.ic v(xa.xr10c2.q)={vdd*(0)}
+.ic v(xa.xr10c3.q)={vdd*(1)}
+.ic v(xa.xr10c4.q)={vdd*(0)}
+.ic v(xa.xr10c5.q)={vdd*(1)}
+.ic v(xa.xr10c6.q)={vdd*(0)}
+.ic v(xa.xr10c7.q)={vdd*(1)}
+.ic v(xa.xr10c8.q)={vdd*(0)}
+.ic v(xa.xr10c9.q)={vdd*(1)}
+.ic v(xa.xr10c10.q)={vdd*(0)}
+.ic v(xa.xr10c11.q)={vdd*(1)}
+.ic v(xa.xr10c12.q)={vdd*(0)}
+.ic v(xa.xr10c13.q)={vdd*(1)}
+.ic v(xa.xr10c14.q)={vdd*(0)}
+.ic v(xa.xr10c15.q)={vdd*(1)}
+.ic v(xa.xr11c0.q)={vdd*(1)}
+.ic v(xa.xr11c1.q)={vdd*(0)}
+.ic v(xa.xr11c2.q)={vdd*(1)}
+.ic v(xa.xr11c3.q)={vdd*(0)}
+.ic v(xa.xr11c4.q)={vdd*(1)}
+.ic v(xa.xr11c5.q)={vdd*(0)}
+.ic v(xa.xr11c6.q)={vdd*(1)}
+.ic v(xa.xr11c7.q)={vdd*(0)}
+.ic v(xa.xr11c8.q)={vdd*(1)}
+.ic v(xa.xr11c9.q)={vdd*(0)}
+.ic v(xa.xr11c10.q)={vdd*(1)}
+.ic v(xa.xr11c11.q)={vdd*(0)}
+.ic v(xa.xr11c12.q)={vdd*(1)}
+.ic v(xa.xr11c13.q)={vdd*(0)}
+.ic v(xa.xr11c14.q)={vdd*(1)}
+.ic v(xa.xr11c15.q)={vdd*(0)}
+.ic v(xa.xr12c0.q)={vdd*(0)}
+.ic v(xa.xr12c1.q)={vdd*(1)}
+.ic v(xa.xr12c2.q)={vdd*(0)}
+.ic v(xa.xr12c3.q)={vdd*(1)}
+.ic v(xa.xr12c4.q)={vdd*(0)}
+.ic v(xa.xr12c5.q)={vdd*(1)}
+.ic v(xa.xr12c6.q)={vdd*(0)}
+.ic v(xa.xr12c7.q)={vdd*(1)}
+.ic v(xa.xr12c8.q)={vdd*(0)}
+.ic v(xa.xr12c9.q)={vdd*(1)}
+.ic v(xa.xr12c10.q)={vdd*(0)}
+.ic v(xa.xr12c11.q)={vdd*(1)}
+.ic v(xa.xr12c12.q)={vdd*(0)}
+.ic v(xa.xr12c13.q)={vdd*(1)}
+.ic v(xa.xr12c14.q)={vdd*(0)}
+.ic v(xa.xr12c15.q)={vdd*(1)}
+.ic v(xa.xr13c0.q)={vdd*(1)}
+.ic v(xa.xr13c1.q)={vdd*(0)}
+.ic v(xa.xr13c2.q)={vdd*(1)}
+.ic v(xa.xr13c3.q)={vdd*(0)}
+.ic v(xa.xr13c4.q)={vdd*(1)}
+.ic v(xa.xr13c5.q)={vdd*(0)}
+.ic v(xa.xr13c6.q)={vdd*(1)}
+.ic v(xa.xr13c7.q)={vdd*(0)}
+.ic v(xa.xr13c8.q)={vdd*(1)}
+.ic v(xa.xr13c9.q)={vdd*(0)}
+.ic v(xa.xr13c10.q)={vdd*(1)}
+.ic v(xa.xr13c11.q)={vdd*(0)}
+.ic v(xa.xr13c12.q)={vdd*(1)}
+.ic v(xa.xr13c13.q)={vdd*(0)}
+.ic v(xa.xr13c14.q)={vdd*(1)}
+.ic v(xa.xr13c15.q)={vdd*(0)}
+.ic v(xa.xr14c0.q)={vdd*(0)}
+.ic v(xa.xr14c1.q)={vdd*(1)}
+.ic v(xa.xr14c2.q)={vdd*(0)}
+.ic v(xa.xr14c3.q)={vdd*(1)}
+.ic v(xa.xr14c4.q)={vdd*(0)}
+.ic v(xa.xr14c5.q)={vdd*(1)}
+.ic v(xa.xr14c6.q)={vdd*(0)}
+.ic v(xa.xr14c7.q)={vdd*(1)}
+.ic v(xa.xr14c8.q)={vdd*(0)}
+.ic v(xa.xr14c9.q)={vdd*(1)}
+.ic v(xa.xr14c10.q)={vdd*(0)}
+.ic v(xa.xr14c11.q)={vdd*(1)}
+.ic v(xa.xr14c12.q)={vdd*(0)}
+.ic v(xa.xr14c13.q)={vdd*(1)}
+.ic v(xa.xr14c14.q)={vdd*(0)}
+.ic v(xa.xr14c15.q)={vdd*(1)}
+.ic v(xa.xr15c0.q)={vdd*(1)}
+.ic v(xa.xr15c1.q)={vdd*(0)}
+.ic v(xa.xr15c2.q)={vdd*(1)}
+.ic v(xa.xr15c3.q)={vdd*(0)}
+.ic v(xa.xr15c4.q)={vdd*(1)}
+.ic v(xa.xr15c5.q)={vdd*(0)}
+.ic v(xa.xr15c6.q)={vdd*(1)}
+.ic v(xa.xr15c7.q)={vdd*(0)}
+.ic v(xa.xr15c8.q)={vdd*(1)}
+.ic v(xa.xr15c9.q)={vdd*(0)}
+.ic v(xa.xr15c10.q)={vdd*(1)}
+.ic v(xa.xr15c11.q)={vdd*(0)}
+.ic v(xa.xr15c12.q)={vdd*(1)}
+.ic v(xa.xr15c13.q)={vdd*(0)}
+.ic v(xa.xr15c14.q)={vdd*(1)}
+.ic v(xa.xr15c15.q)={vdd*(0)}
+
+.control
+set num_threads=1
+save i(VDDA)
+save v(xa.xr0c0.q) v(xa.xr0c1.q) v(xa.xr0c2.q) v(xa.xr0c3.q) v(xa.xr0c4.q) v(xa.xr0c5.q) v(xa.xr0c6.q) v(xa.xr0c7.q)
+save v(xa.xr0c8.q) v(xa.xr0c9.q) v(xa.xr0c10.q) v(xa.xr0c11.q) v(xa.xr0c12.q) v(xa.xr0c13.q) v(xa.xr0c14.q) v(xa.xr0c15.q)
+save v(xa.xr1c0.q) v(xa.xr1c1.q) v(xa.xr1c2.q) v(xa.xr1c3.q) v(xa.xr1c4.q) v(xa.xr1c5.q) v(xa.xr1c6.q) v(xa.xr1c7.q)
+save v(xa.xr1c8.q) v(xa.xr1c9.q) v(xa.xr1c10.q) v(xa.xr1c11.q) v(xa.xr1c12.q) v(xa.xr1c13.q) v(xa.xr1c14.q) v(xa.xr1c15.q)
+save v(xa.xr2c0.q) v(xa.xr2c1.q) v(xa.xr2c2.q) v(xa.xr2c3.q) v(xa.xr2c4.q) v(xa.xr2c5.q) v(xa.xr2c6.q) v(xa.xr2c7.q)
+save v(xa.xr2c8.q) v(xa.xr2c9.q) v(xa.xr2c10.q) v(xa.xr2c11.q) v(xa.xr2c12.q) v(xa.xr2c13.q) v(xa.xr2c14.q) v(xa.xr2c15.q)
+save v(xa.xr3c0.q) v(xa.xr3c1.q) v(xa.xr3c2.q) v(xa.xr3c3.q) v(xa.xr3c4.q) v(xa.xr3c5.q) v(xa.xr3c6.q) v(xa.xr3c7.q)
+save v(xa.xr3c8.q) v(xa.xr3c9.q) v(xa.xr3c10.q) v(xa.xr3c11.q) v(xa.xr3c12.q) v(xa.xr3c13.q) v(xa.xr3c14.q) v(xa.xr3c15.q)
+save v(xa.xr4c0.q) v(xa.xr4c1.q) v(xa.xr4c2.q) v(xa.xr4c3.q) v(xa.xr4c4.q) v(xa.xr4c5.q) v(xa.xr4c6.q) v(xa.xr4c7.q)
+save v(xa.xr4c8.q) v(xa.xr4c9.q) v(xa.xr4c10.q) v(xa.xr4c11.q) v(xa.xr4c12.q) v(xa.xr4c13.q) v(xa.xr4c14.q) v(xa.xr4c15.q)
+save v(xa.xr5c0.q) v(xa.xr5c1.q) v(xa.xr5c2.q) v(xa.xr5c3.q) v(xa.xr5c4.q) v(xa.xr5c5.q) v(xa.xr5c6.q) v(xa.xr5c7.q)
+save v(xa.xr5c8.q) v(xa.xr5c9.q) v(xa.xr5c10.q) v(xa.xr5c11.q) v(xa.xr5c12.q) v(xa.xr5c13.q) v(xa.xr5c14.q) v(xa.xr5c15.q)
+save v(xa.xr6c0.q) v(xa.xr6c1.q) v(xa.xr6c2.q) v(xa.xr6c3.q) v(xa.xr6c4.q) v(xa.xr6c5.q) v(xa.xr6c6.q) v(xa.xr6c7.q)
+save v(xa.xr6c8.q) v(xa.xr6c9.q) v(xa.xr6c10.q) v(xa.xr6c11.q) v(xa.xr6c12.q) v(xa.xr6c13.q) v(xa.xr6c14.q) v(xa.xr6c15.q)
+save v(xa.xr7c0.q) v(xa.xr7c1.q) v(xa.xr7c2.q) v(xa.xr7c3.q) v(xa.xr7c4.q) v(xa.xr7c5.q) v(xa.xr7c6.q) v(xa.xr7c7.q)
+save v(xa.xr7c8.q) v(xa.xr7c9.q) v(xa.xr7c10.q) v(xa.xr7c11.q) v(xa.xr7c12.q) v(xa.xr7c13.q) v(xa.xr7c14.q) v(xa.xr7c15.q)
+save v(xa.xr8c0.q) v(xa.xr8c1.q) v(xa.xr8c2.q) v(xa.xr8c3.q) v(xa.xr8c4.q) v(xa.xr8c5.q) v(xa.xr8c6.q) v(xa.xr8c7.q)
+save v(xa.xr8c8.q) v(xa.xr8c9.q) v(xa.xr8c10.q) v(xa.xr8c11.q) v(xa.xr8c12.q) v(xa.xr8c13.q) v(xa.xr8c14.q) v(xa.xr8c15.q)
+save v(xa.xr9c0.q) v(xa.xr9c1.q) v(xa.xr9c2.q) v(xa.xr9c3.q) v(xa.xr9c4.q) v(xa.xr9c5.q) v(xa.xr9c6.q) v(xa.xr9c7.q)
+save v(xa.xr9c8.q) v(xa.xr9c9.q) v(xa.xr9c10.q) v(xa.xr9c11.q) v(xa.xr9c12.q) v(xa.xr9c13.q) v(xa.xr9c14.q) v(xa.xr9c15.q)
+save v(xa.xr10c0.q) v(xa.xr10c1.q) v(xa.xr10c2.q) v(xa.xr10c3.q) v(xa.xr10c4.q) v(xa.xr10c5.q) v(xa.xr10c6.q) v(xa.xr10c7.q)
+save v(xa.xr10c8.q) v(xa.xr10c9.q) v(xa.xr10c10.q) v(xa.xr10c11.q) v(xa.xr10c12.q) v(xa.xr10c13.q) v(xa.xr10c14.q) v(xa.xr10c15.q)
+save v(xa.xr11c0.q) v(xa.xr11c1.q) v(xa.xr11c2.q) v(xa.xr11c3.q) v(xa.xr11c4.q) v(xa.xr11c5.q) v(xa.xr11c6.q) v(xa.xr11c7.q)
+save v(xa.xr11c8.q) v(xa.xr11c9.q) v(xa.xr11c10.q) v(xa.xr11c11.q) v(xa.xr11c12.q) v(xa.xr11c13.q) v(xa.xr11c14.q) v(xa.xr11c15.q)
+save v(xa.xr12c0.q) v(xa.xr12c1.q) v(xa.xr12c2.q) v(xa.xr12c3.q) v(xa.xr12c4.q) v(xa.xr12c5.q) v(xa.xr12c6.q) v(xa.xr12c7.q)
+save v(xa.xr12c8.q) v(xa.xr12c9.q) v(xa.xr12c10.q) v(xa.xr12c11.q) v(xa.xr12c12.q) v(xa.xr12c13.q) v(xa.xr12c14.q) v(xa.xr12c15.q)
+save v(xa.xr13c0.q) v(xa.xr13c1.q) v(xa.xr13c2.q) v(xa.xr13c3.q) v(xa.xr13c4.q) v(xa.xr13c5.q) v(xa.xr13c6.q) v(xa.xr13c7.q)
+save v(xa.xr13c8.q) v(xa.xr13c9.q) v(xa.xr13c10.q) v(xa.xr13c11.q) v(xa.xr13c12.q) v(xa.xr13c13.q) v(xa.xr13c14.q) v(xa.xr13c15.q)
+save v(xa.xr14c0.q) v(xa.xr14c1.q) v(xa.xr14c2.q) v(xa.xr14c3.q) v(xa.xr14c4.q) v(xa.xr14c5.q) v(xa.xr14c6.q) v(xa.xr14c7.q)
+save v(xa.xr14c8.q) v(xa.xr14c9.q) v(xa.xr14c10.q) v(xa.xr14c11.q) v(xa.xr14c12.q) v(xa.xr14c13.q) v(xa.xr14c14.q) v(xa.xr14c15.q)
+save v(xa.xr15c0.q) v(xa.xr15c1.q) v(xa.xr15c2.q) v(xa.xr15c3.q) v(xa.xr15c4.q) v(xa.xr15c5.q) v(xa.xr15c6.q) v(xa.xr15c7.q)
+save v(xa.xr15c8.q) v(xa.xr15c9.q) v(xa.xr15c10.q) v(xa.xr15c11.q) v(xa.xr15c12.q) v(xa.xr15c13.q) v(xa.xr15c14.q) v(xa.xr15c15.q)
+tran 1n 2000n 0 20n
+write array_leakage.raw
+meas tran i_vdda avg i(VDDA) from=1u to=2u
+let i_array_na = -i_vdda*1e9
+echo "i_array_na = $&i_array_na"
+.endc
+.end
