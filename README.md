@@ -21,27 +21,42 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-Figures below come from `signoff sim` runs of the benches named, on the schematic (no block is drawn yet). The run that made each figure is named beside it. The rows that the specification sets on the extracted array are judged on the schematic until the array is drawn, and they stay on the pending list for that reason.
+The figures below come from one `.ci/run` on a clean clone of commit 18a2291 (SIGNOFF OPEN, exit 0, 47 min 23 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. They are simulated on the schematic, because the macro benches still use the schematic array with its estimated wire loads. The drawn array is judged on its own layout in signoff/smidgeram_array.toml, and its figures come from `signoff run signoff/smidgeram_array.toml` on commit a2a029b. No figure comes from the model, which does not exist yet.
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | fs_hot, 0.55 V, 40 samples | schematic cell | `signoff sim signoff/smidgeram.toml hold_snm write_margin keeper_ratio rbl_ratio -j 4` |
-| Write margin, mean minus 3 sigma | at least 100 mV | 132.3 mV | sf_cold, 0.55 V, 40 samples | schematic cell | the same run |
-| Keeper over read current | at most 0.2 | 0.064 | sf_cold | schematic column | the same run |
-| RBL on/off ratio (stretch) | at least 1000 | 2935 | fast_hot | schematic column | the same run |
-| Checkerboard at typical | 32 bits a run | 32 bits, no other cell disturbed | typical, 0.55 V, column select 1, inverse 0, row half 1 | schematic macro | `signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 --at column_select=1 --at inverse=0 --at row_half=1` |
-| Checkerboard at typical | 32 bits a run | 32 bits in each run, no other cell disturbed | typical, 0.55 V, (column select, inverse, row half) = (0, 0, 1), (1, 1, 0) and (2, 0, 0) | schematic macro, committed netlist and settings | the checkerboard decks that signoff wrote for these three runs, run alone with `ngspice -b` and judged by `benches/macro_post.py checkerboard` |
-| Checkerboard at typical, all 16 runs | 32 bits a run | 32 bits in every run | typical, 0.55 V | schematic macro, committed netlist | `.ci/run` on a clean clone of commit 83180c8 (its sign-off run had not finished when these were read) |
-| Corner checkerboard, inputs valid only from setup to hold | 32 bits | 32 bits, no other cell disturbed | typical, 0.55 V | schematic macro, committed netlist | `signoff sim signoff/smidgeram.toml retention supply_current checkerboard_corners --corner typical --samples 0 --at vdd=0.55 -j 3` |
-| Half-selected high node | at least 0.8 VDD | 0.945 VDD (highest low node 0.033 VDD) | typical, 0.55 V | schematic macro, committed netlist | the same run |
-| Phase order margin | above 0 ns | 3.46 ns | typical, 0.55 V | schematic macro, committed netlist | the same run |
-| Phase order margin under mismatch, mean minus 3 sigma | at least 5 ns | 11.14 ns at fast_hot (mean 12.01, sigma 0.29), 11.66 ns at sf_cold (mean 13.76, sigma 0.70), 16.14 ns at slow_cold (mean 20.61, sigma 1.49) | 0.65 V, 40 samples at each corner | phase generator and decoders with lumped array loads | `signoff sim signoff/smidgeram.toml phase_order --corner NAME --at vdd=0.65 -j 1`, one corner at a time |
-| Supply current at 2 MHz | at most 4 uA | 0.65 uA (VDDA 0.19 uA) | typical at 0.55 V, not the row's 0.6 V | schematic macro, committed netlist | the same run |
-| Retention | 256 bits | 256 bits | typical, taken to 0.55 V only, not the row's 0.45 V | schematic array, committed netlist | the same run |
-| Read access, RWL to Q | at most 150 ns | 80.7 ns | slow_cold | schematic macro | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold --samples 0` |
-| Array standby current | at most 200 nA | 171.3 nA (periphery 215 nA beside it) | fast_hot | schematic macro | `signoff sim signoff/smidgeram.toml standby --corner fast_hot --samples 0` |
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | typical, 0.55 V | schematic macro |
+| Checkerboard at every corner | 32 bits a run | 32 bits in the 7 runs that finish, no other cell disturbed; typical, fast_hot and sf_cold at 0.65 V stop in ngspice (pending, 'tool:') | every corner at 0.55 and 0.65 V | schematic macro |
+| Half-selected high node | at least 0.8 VDD | 0.929 VDD in the 7 runs that finish (highest low node 0.040 VDD, at sf_cold) | fs_hot, 0.55 V | schematic macro |
+| Read access, RWL to Q | at most 150 ns | 85.9 ns | slow_cold | schematic macro |
+| Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | fs_hot, 0.55 V, 40 samples | schematic cell |
+| Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | sf_cold, 0.55 V, 40 samples | schematic cell |
+| Array standby current | at most 200 nA | 172.2 nA | fast_hot | schematic macro |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.72 uA | typical, 0.6 V | schematic macro |
+| Model access time against the macro | within 15% | no model yet (pending) | every corner | |
+| Retention at 0.45 V (stretch) | 256 bits | 256 bits at every corner | 0.45 V | schematic array |
+| RBL on/off current ratio (stretch) | at least 1000 | 2936 | fast_hot | schematic column |
+| Phase order margin in the macro | at least 5 ns | 14.1 ns in the 7 runs that finish | fast_hot, 0.55 V | schematic macro |
+| Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | fast_hot, 0.65 V | schematic periphery |
+| Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
+| Keeper over read current | at most 0.2 | 0.064 | sf_cold | schematic column |
+| Keeper over the leakage of 15 cells | at least 10 | 17.8 | fs_hot | schematic column |
+| RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 82.5 ns | slow_cold, 40 samples | schematic column and decoders |
+| Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | sf_cold, 40 samples | schematic column |
+| Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | fast_hot | extracted array |
+| Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | drawn array |
 
-The first checkerboard run and the read-access and standby figures were made before the clock pin got its buffer and before the simulator settings of the configuration were last changed, so they stand for the first cut, not for the committed netlist. The other corners of those rows and keeper_hold have benches but no recorded figure on the committed netlist yet. In that CI run the corner checkerboard at sf_cold, 0.65 V stopped in ngspice with the timestep too small as the input latches closed, so checkerboard_corners, half_select_high_node and phase_order_margin are on the pending list. The sign-off run in CI gives every row, and its table (spec/table.md) is the record. No figure here comes from an extracted layout or from the model, since neither exists yet.
+Three rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in three of the ten corner runs at 0.65 V. The design notes describe the stops, what was tried and why the periphery bench stands in for the phase order. Every other row is met.
+
+## Layout
+
+The drawn core is the 16 by 16 array with its 16 read columns, placed from the kit's PCells (SG13_dev) by layout/smidgeram_array.py (`make layout`). The bit cell is 6.5 by 3.7 um. Its two long pull-ups run side by side across the cell and carry Q and QB on their gates, and rows are mirrored in pairs so that neighbours share the VSS edge (bit-line, RBL and source contacts) and the VDDA edge (n-well and its ties). Column lines (BL, BLB, HS, RBL, RGND) run on Metal2 and row lines (WL, RWL, VSS) on Metal3. Every cell has its own substrate and n-well tie. The read column is drawn once at the cell pitch and repeated below the array.
+
+![Bit cell](doc/layout_cell.png)
+
+![Corner of the array](doc/layout_corner.png)
+
+The kit's KLayout DRC deck reports no error on the array. It includes the latch-up tie rule LU.b, which the DRC report lists in build/signoff/smidgeram_array/drc/front.lyrdb, and the wide-metal spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.a, TM2.b), which it lists in back.lyrdb, so the project writes no rule script of its own. LVS matches the layout to spice/smidgeram_array_drawn.spice, the devices-only array that spice/gen_array.py types out. The extraction gives 2.6 pF of wiring in all. Its word-line loads are several times the schematic's estimate (55 fF against 8 fF on WL0), which the macro benches will see once the extracted array replaces the schematic one.
 
 ## Pins
 
@@ -71,7 +86,8 @@ No write assist is used. The single-cell sizing study in the design notes found 
 |---|---|
 | Bit cell | spice/smidgeram_bitcell.spice |
 | Read column | spice/smidgeram_read_column.spice |
-| Array | spice/smidgeram_array.spice, typed out by spice/gen_array.py |
+| Array | spice/smidgeram_array.spice, typed out by spice/gen_array.py, with estimated wire loads until the extracted array replaces it |
+| Array as drawn | layout/smidgeram_array.py, checked against spice/smidgeram_array_drawn.spice (devices only, also typed out by spice/gen_array.py) |
 | Row decoder | spice/smidgeram_row_decoder.spice, typed out by spice/gen_row_decoder.py |
 | Column decoder and write drivers | spice/smidgeram_column_decoder.spice, typed out by spice/gen_column_decoder.py |
 | Phase generator | spice/smidgeram_phase_generator.spice |
@@ -79,7 +95,7 @@ No write assist is used. The single-cell sizing study in the design notes found 
 | Input and output | spice/smidgeram_io.spice |
 | Macro | spice/smidgeram.spice, with the periphery's estimated wire loads |
 
-Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V (11.88 ns) is within 0.03 ns of periphery.sp (11.91 ns).
+Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V is 10.42 ns (`make crossings` on commit 7c6d2aa), against 10.82 ns from periphery.sp in the CI run, so leaving the latches out costs little accuracy.
 
 The block benches benches/row_decoder.sp, column_decoder.sp, io_check.sp and cell_leakage.sp were used while sizing those blocks. They are not listed in the sign-off configuration, so they run only from a configuration that lists them.
 
@@ -107,23 +123,31 @@ Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read
 |---|---|
 | signoff | the project's sign-off command, required; it runs every bench at the specification's corners and judges each row |
 | ngspice 45 | every simulation |
-| IHP SG13G2 PDK under $PDK_ROOT | sg13_lv_nmos and sg13_lv_pmos models (PSP 103 through OSDI) |
+| IHP SG13G2 PDK under $PDK_ROOT | sg13_lv_nmos and sg13_lv_pmos models (PSP 103 through OSDI), the PCells and the DRC deck |
+| KLayout | layout/smidgeram_array.py (`make layout`) and the kit's DRC deck, which signoff runs |
+| Magic and Netgen | extraction and LVS of the array, run by signoff |
 | Python 3 with numpy and pytest | measurement code and its tests |
 | GNU make | the targets above |
 
 ## CPU time
 
-Each run is one ngspice process on one core. The macro has about 3,300 transistors, and its operating point takes about 15 s with the configuration's settings.
+Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors. Its operating point takes about 17 s and reading the netlist about 11 s, and most of a run goes into evaluating the kit's transistor models, about 40 s for each 500 ns clock cycle.
 
-| Bench | Runs in CI | CPU a run |
+The table gives the wall time of each run during the CI run named under Results, on 8 cores shared with other work, so a run's CPU time is somewhat lower. That CI run took 47 min 23 s of wall time and 303 CPU minutes (18,148 s user and 63 s system, from /usr/bin/time). signoff/smidgeram_array.toml adds under a minute (DRC 22 s, LVS 8 s, extraction 8 s, array_leakage about 30 s, and its layout fault 15 s), and the keeper fault adds five keeper_ratio runs.
+
+| Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| hold_snm, write_margin | 200 each (5 corners, 40 samples) | under 0.5 s |
-| keeper_ratio, rbl_ratio | 5 and 1 | 1.5 to 2.5 s |
-| checkerboard | 16, 18 cycles each | about 7 minutes with the first settings, 15.5 to 16 minutes with the committed ones (three runs) |
-| checkerboard_corners | 10, 18 cycles each | about 25 minutes of wall time at typical on a loaded machine |
-| read_access | 1, 4 cycles | about 4 to 8 minutes |
-| standby | 1 | about 3 minutes |
-| supply_current, retention | 1 and 5 | about 13 and 6 minutes of wall time at typical on a loaded machine |
-| phase_order | 120 (3 corners, 40 samples) | 10 to 12 s on a loaded machine, where periphery.sp took 45 s |
+| checkerboard | 16, 18 cycles each | 12.3 min (11.7 to 12.9) |
+| checkerboard_corners | 10, 18 cycles each | 13 to 18 min for the 7 runs that finish, 5 to 10 min for the 3 that stop |
+| read_access | 1, 4 cycles | 3.9 min |
+| supply_current | 1, 10 cycles | 5.8 min |
+| standby | 1, CLK stopped | 31 s |
+| retention | 5, array alone | 33 s |
+| periphery | 10 | 41 s |
+| phase_order | 120 (3 corners, 40 samples) | 7.9 s |
+| read_path | 40 | 3.7 s |
+| keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1.2 s |
+| hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.4 and 0.7 s |
+| rbl_ratio | 1 | 1.1 s |
 
-With about 16 minutes a macro run, the 34 macro and array runs come to about 8.5 CPU hours, so a whole CI run takes about an hour on 8 cores, over the 30 minutes aimed at. Its wall time has not been recorded yet.
+The 26 macro runs of 18 cycles take 330 of the 374 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 303 CPU minutes this is not met, and it is on the pending list. The settings that were tried, and what each cost, are in the design notes.
