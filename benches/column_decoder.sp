@@ -233,7 +233,19 @@ set num_threads=1
 option method=gear reltol=1e-4
 save vdd wen ren wrel_n wl3 rwl3 rwl7 hs1 rgnd1 bl1 blb1 blb13 bl13 rbl1 rbl13 rd1 rd5 rd9 rd13
 + xc3_1.q xc3_5.q xc3_9.q xc3_13.qb
+* HALF-SELECTED CELLS OF THE WRITTEN COLUMNS
+save xc0_1.q xc0_1.qb xc1_1.q xc1_1.qb xc2_1.q xc2_1.qb xc4_1.q xc4_1.qb xc5_1.q xc5_1.qb xc6_1.q xc6_1.qb
++ xc7_1.q xc7_1.qb xc8_1.q xc8_1.qb xc9_1.q xc9_1.qb xc10_1.q xc10_1.qb xc11_1.q xc11_1.qb xc12_1.q xc12_1.qb
++ xc13_1.q xc13_1.qb xc14_1.q xc14_1.qb xc15_1.q xc15_1.qb xc0_5.q xc0_5.qb xc1_5.q xc1_5.qb xc2_5.q xc2_5.qb
++ xc4_5.q xc4_5.qb xc5_5.q xc5_5.qb xc6_5.q xc6_5.qb xc7_5.q xc7_5.qb xc8_5.q xc8_5.qb xc9_5.q xc9_5.qb
++ xc10_5.q xc10_5.qb xc11_5.q xc11_5.qb xc12_5.q xc12_5.qb xc13_5.q xc13_5.qb xc14_5.q xc14_5.qb xc15_5.q xc15_5.qb
++ xc0_9.q xc0_9.qb xc1_9.q xc1_9.qb xc2_9.q xc2_9.qb xc4_9.q xc4_9.qb xc5_9.q xc5_9.qb xc6_9.q xc6_9.qb
++ xc7_9.q xc7_9.qb xc8_9.q xc8_9.qb xc9_9.q xc9_9.qb xc10_9.q xc10_9.qb xc11_9.q xc11_9.qb xc12_9.q xc12_9.qb
++ xc13_9.q xc13_9.qb xc14_9.q xc14_9.qb xc15_9.q xc15_9.qb xc0_13.q xc0_13.qb xc1_13.q xc1_13.qb xc2_13.q xc2_13.qb
++ xc4_13.q xc4_13.qb xc5_13.q xc5_13.qb xc6_13.q xc6_13.qb xc7_13.q xc7_13.qb xc8_13.q xc8_13.qb xc9_13.q xc9_13.qb
++ xc10_13.q xc10_13.qb xc11_13.q xc11_13.qb xc12_13.q xc12_13.qb xc13_13.q xc13_13.qb xc14_13.q xc14_13.qb xc15_13.q xc15_13.qb
 tran 0.2n 1400n 0 2n
+write column_decoder.raw
 let supply = v(vdd)[0]
 let half = supply / 2
 let low = supply * 0.1

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the macro benches: checkerboard, checkerboard_corners, read_access, supply_current, standby."""
+"""Types out the macro benches: checkerboard, checkerboard_corners, read_access, supply_current, standby,
+and the array benches retention and standby_blocks."""
 
 from pathlib import Path
 
@@ -316,6 +317,98 @@ def array_leakage():
     return lines
 
 
+def standby_blocks():
+    """Standby current of the array, one read column and the column decoder, each on meters of its own."""
+    values = mp.preload([], 0)
+    lines = ["* standby_blocks: array, read column and column decoder idle as in standby, "
+             "typed out by benches/gen_macro_benches.py; edit the script, not this deck",
+             ".include spice/smidgeram_array.spice", ""]
+
+    lines += [
+        "* SUPPLIES AND IDLE LEVELS",
+        "VDDA VDDA 0 {vdd}",
+        "VBL BL_IDLE 0 {vdd}",
+        "VRGND RGND_IDLE 0 {vdd}",
+        "VOFF OFF 0 0",
+        "VCOLUMN COLUMN_SUPPLY 0 {vdd}",
+        "VDD VDD 0 {vdd}",
+        "VDRIVER DRIVER_SUPPLY 0 {vdd}",
+        "VDBL DRIVER_BL 0 {vdd}",
+        "VDRGND DRIVER_RGND 0 {vdd}",
+        "",
+    ]
+
+    # CLK low: precharge on, word lines, HS and enables off, bit lines and RGND at VDDA
+    lines.append("* ARRAY")
+    ports = ["BL_IDLE"] * (2 * mp.COLUMNS) + ["OFF"] * mp.COLUMNS + ["RGND_IDLE"] * mp.COLUMNS
+    ports += ["OFF"] * (2 * mp.ROWS)
+    ports += [f"RBL{column}" for column in range(mp.COLUMNS)]
+    ports += [f"RD{column}" for column in range(mp.COLUMNS)]
+    ports += ["OFF", "VDDA", "0"]
+    lines.append("XA " + " ".join(ports[:40]))
+    for start in range(40, len(ports), 40):
+        lines.append("+ " + " ".join(ports[start:start + 40]))
+    lines += ["+ smidgeram_array", ""]
+
+    lines += ["* ONE READ COLUMN WITHOUT CELLS",
+              "XRC RBL_ALONE OFF RD_ALONE COLUMN_SUPPLY 0 smidgeram_read_column", ""]
+
+    # Every input latch holds 0 as in the standby bench. The bit-line and RGND outputs are
+    # held at VDDA by sources, so that each source carries its drivers' pull-down leakage.
+    lines.append("* COLUMN DECODER")
+    ports = ["OFF"] * 9 + [f"HS_IDLE{select}" for select in range(4)] + ["DRIVER_RGND"] * 4
+    ports += ["DRIVER_BL"] * (2 * mp.COLUMNS) + ["VDD", "DRIVER_SUPPLY", "0"]
+    lines.append("XCOL " + " ".join(ports[:40]))
+    lines += ["+ " + " ".join(ports[40:]), "+ smidgeram_column_decoder", ""]
+
+    expected = []
+    for row in range(mp.ROWS):
+        for column in range(mp.COLUMNS):
+            value = values[(row, column)]
+            expected.append((f"v(xa.xr{row}c{column}.q)", value))
+            lines.append(f".ic v(xa.xr{row}c{column}.q)={{vdd*({value})}}")
+
+    saves = ["v(VDDA)", "i(VDDA)", "i(VBL)", "i(VRGND)", "i(VCOLUMN)", "i(VDD)", "i(VDRIVER)", "i(VDBL)", "i(VDRGND)"]
+    saves += [node for node, _ in expected]
+    extra = ["", "* PRELOAD CHECK",
+             "let last = length(time) - 1",
+             "let half = v(vdda)[last] / 2",
+             "let kept = 0"]
+    for node, value in expected:
+        test = "gt" if value else "lt"
+        extra.append(f"let kept = kept + ({node}[last] {test} half)")
+    cells = mp.ROWS * mp.COLUMNS
+    extra += [f"if kept < {cells}",
+              f'  echo "error: $&kept of {cells} cells kept their data"',
+              "  quit 1",
+              "end",
+              "", "* CURRENT BY BLOCK"]
+    start, stop = "500n", "1000n"
+    for source, name in [("VDDA", "array_supply"), ("VBL", "array_bitline"), ("VRGND", "array_rgnd"),
+                         ("VCOLUMN", "column"), ("VDD", "decoder_vdd"), ("VDRIVER", "decoder_vdda"),
+                         ("VDBL", "bitline_drivers"), ("VDRGND", "rgnd_drivers")]:
+        extra.append(f"meas tran {name} avg i({source}) from={start} to={stop}")
+    extra += [
+        "let i_array_na = -(array_supply + array_bitline + array_rgnd)*1e9",
+        "let i_array_supply_na = -array_supply*1e9",
+        "let i_array_bitline_na = -array_bitline*1e9",
+        "let i_array_rgnd_na = -array_rgnd*1e9",
+        "let i_read_column_na = -column*1e9",
+        f"let i_cells_na = i_array_na - {mp.COLUMNS}*i_read_column_na",
+        "let i_bitline_drivers_na = -bitline_drivers*1e9",
+        "let i_rgnd_drivers_na = -rgnd_drivers*1e9",
+        "let i_decoder_vdda_na = -decoder_vdda*1e9",
+        "let i_decoder_vdd_na = -decoder_vdd*1e9",
+        "let i_vdda_total_na = i_array_na + i_bitline_drivers_na + i_rgnd_drivers_na + i_decoder_vdda_na",
+    ]
+    for name in ["i_array_na", "i_array_supply_na", "i_array_bitline_na", "i_array_rgnd_na",
+                 "i_read_column_na", "i_cells_na", "i_bitline_drivers_na", "i_rgnd_drivers_na",
+                 "i_decoder_vdda_na", "i_decoder_vdd_na", "i_vdda_total_na"]:
+        extra.append(f'echo "{name} = $&{name}"')
+    lines += [""] + control_lines(1000.0, saves, "standby_blocks.raw", extra)
+    return lines
+
+
 def main():
     for name, builder in [("checkerboard", checkerboard),
                           ("checkerboard_corners", checkerboard_corners),
@@ -323,7 +416,8 @@ def main():
                           ("supply_current", supply_current),
                           ("standby", standby),
                           ("retention", retention),
-                          ("array_leakage", array_leakage)]:
+                          ("array_leakage", array_leakage),
+                          ("standby_blocks", standby_blocks)]:
         (HERE / f"{name}.sp").write_text("\n".join(builder()) + "\n")
 
 
