@@ -55,7 +55,7 @@ The first cut's macro runs stopped now and then with "timestep too small", alway
 - **Periphery bench.** benches/periphery.sp holds the pins with their 20 kohm sources and wire loads, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads. On the present circuit it ran to its end at all ten corner and supply pairs, with ngspice's default tolerances and with the configuration's settings. One trial variant of the release stage (three 5 um devices in series) stopped it at typical, 0.65 V, as WEN rose, and changing any one of the lumped loads to a capacitor let that run finish. So the periphery can stop, but no single block does it.
 - **What the stop looks like.** At the failing point the Newton iteration does not converge at any step size down to 2.5e-20 s, even with 400 iterations a step, and the node that ngspice names is always the first free node of the netlist (CLK in the macro decks, A0 or CLK in the periphery bench). Every node fails at once, so the solution has gone non-finite in one step, and the run cannot recover from there.
 - **Bisection.** On a 1.5 us cut of the typical 0.65 V corner deck that stopped at the first latch opening (513.6 ns), removing the write stacks from every cell, or removing the 16 read columns, let the cut finish, while removing the read stacks did not. A sharper LATCH_OPEN edge, tried as a circuit fix, moved the stop instead of removing it.
-- **Cause.** PSP 103 has no voltage limiting, so a Newton step across a switching edge can throw a node far outside the rails. The step control decides how far to step from each node's charge error, and ngspice's default charge tolerance is 1e-14 C. A node of 1 fF at 0.55 V holds about 5e-16 C, so the step control did not see the edges of our small nodes at all and stepped across whole switching events. The first cut's trtol=3 and chgtol=1e-16 carried most runs for the same reason, at a high cost in time points.
+- **Likely cause.** PSP 103 has no voltage limiting (its Verilog-A source in the kit uses no $limit), so a Newton step across a switching edge can throw a node far outside the rails. The step control decides how far to step from each node's charge error, and ngspice's default charge tolerance is 1e-14 C. A node of 1 fF at 0.55 V holds about 5e-16 C, so the step control did not see the edges of our small nodes at all and stepped across whole switching events. The first cut's trtol=3 and chgtol=1e-16 carried most runs for the same reason, at a high cost in time points. This explains why a finer charge tolerance lowers the rate of stops, but not why some remain, so the cause is not fully established.
 - **Fix.** The configuration now runs with chgtol=1e-17 and the KLU solver, and without trtol=3. The table below is from 1.5 us cuts of the corner checkerboard deck of the present circuit (typical, sf_cold, fs_hot and fast_hot at 0.65 V, typical and slow_cold at 0.55 V), run outside signoff with the same models.
 
 | Settings (with noopiter and rshunt=1e12) | Cuts that stopped | CPU for the typical 0.65 V cut |
@@ -72,3 +72,80 @@ The first cut's own circuit stopped once under the chosen settings (typical, 0.6
 - **Whole corner runs.** Under the chosen settings 7 of the 10 corner checkerboard runs finish, every one at 0.55 V among them. Typical, fast_hot and sf_cold at 0.65 V stop at 5.71, 3.51 and 2.75 us, at an input ramp, a latch opening and a clock rise. The CI run on commit 18a2291 stopped at exactly the same instants as a `signoff sim` of the same runs earlier, so on one machine the stops repeat. A tenfold smaller charge tolerance (chgtol=1e-18) still stopped typical at 0.65 V, at 5.21 us, and cost more.
 - **Where the rows stand.** checkerboard_corners, half_select_high_node and phase_order_margin are listed as pending with reasons that start with 'tool:'. The periphery bench stands in for the phase order at every corner and supply (periphery_order_margin), and phase_order_mismatch covers it under mismatch. No setting tried carries the three stopped runs, so the read-back at those three points has no stand-in yet.
 - **Cost.** A macro run of 18 cycles costs 12 to 18 minutes under the chosen settings, and the CI run 303 CPU minutes, against a budget of 180. The three recorded attempts at a cheaper setting were KLU with default tolerances (about 13 s of CPU a cycle on the cuts, but every cut stopped), KLU with a 5 ns maximum step (3 of 6 cuts stopped) and KLU with chgtol=1e-16 (about 20% cheaper than the chosen settings, 1 of 6 cuts stopped). The budget stays on the pending list.
+
+## Standby current by block
+
+The array_standby row gives 172.2 nA at fast_hot, over the 150 nA that the plan budgets for all of VDDA, although within the specification's 200 nA. We split it by block with benches/standby_blocks.sp, which holds the array in the checkerboard, one read column without cells and the column decoder at their standby levels, each on meters of its own. The figures come from `signoff sim signoff/smidgeram.toml standby_blocks cell_leakage --corner fast_hot --samples 0 -j 2` on commit 1df4423.
+
+| Block at fast_hot, 0.65 V | Current (nA) |
+|---|---|
+| 256 cells, latches (cell_leakage: 0.219 nA a cell) | 56.2 |
+| 256 cells, write stacks from the bit lines (0.246 nA a cell) | 62.3 |
+| 256 cells, read stacks | 0.2 |
+| 16 read columns | 20.7 |
+| 32 bit-line drivers, output stages on VDDA | 22.1 |
+| 4 RGND drivers, output stages on VDDA | 10.7 |
+| Rest of the column decoder on VDDA | 0.1 |
+| All of VDDA | 172.2 |
+| Column decoder logic on VDD, beside it | 52.8 |
+
+The blocks add up to the macro's own standby figure (172.18 nA in the CI run). The cells and read columns alone come to 139.3 nA on the schematic and 138.9 nA on the extracted array (array_leakage_fast), within their 150 nA share, so the excess over the plan's budget is the 33 nA of the drivers.
+
+Mismatch raises the leakage. With 40 samples at fast_hot the mean cell was 0.470 nA against 0.470 nA nominal (sigma 0.095 nA), too few samples to resolve it. With 300 samples the mean was 0.501 nA, 6.6% above nominal, and standby_blocks with mismatch in every device gave 179 to 183 nA in four draws. Most of the growth is in the latch pull-downs, the smallest devices of the cell. Those runs were made with the same benches on a branch of this change set, under its earlier simulator settings.
+
+We looked for a change that pays for itself. These were run on copies of the netlists and are not in the design:
+
+- A 0.3 um pull-up in the read column's skewed inverter leaks about a fifth as much at fast_hot and still drives 15% more at slow_cold. It saves 16.6 nA and speeds the read at slow_cold (85.3 to 77.6 ns). It is not applied yet, because the drawn read column must change with it and the whole macro must be run again.
+- Stacking each latch pull-down saves 33.5 nA and raises both margins, but it makes the cell 12T, while the specification fixes a 10T cell with a latch of two inverters. We do not take it.
+- Halving the RGND driver pull-down saves 5.3 nA but slows the read by 19 ns at slow_cold. Halving the bit-line driver pull-downs saves 12 nA but delays the write by 23 ns. Shortening XN5 and XN6 to 0.13 um saves 9.3 nA but drops the write margin to 120 mV, below the 130 mV budget. None of these is taken.
+
+## Crossings
+
+We ran the shortest bench of each block once, without mismatch, at every combination of process (tt, ss, ff, sf, fs), temperature (0 and 70 C) and supply (0.55 and 0.65 V). That is 20 combinations a bench and 100 runs in all. Each of the five corners fixes one process (typical tt, slow_cold ss, fast_hot ff, sf_cold sf, fs_hot fs), and `--at` replaces the corner's own temperature and supply. The run decks show this, for example fast_hot at 0 C is written with `.temp 0.0`.
+
+Every figure below comes from `make crossings JOBS=2` on commit 7c6d2aa. For each bench it runs
+
+    signoff sim signoff/smidgeram.toml BENCH --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 --at temp=0,70 --at vdd=0.55,0.65 -j 2 --out build/crossings/BENCH
+
+and benches/crossings_table.py then prints every figure by bench and combination. The target fails if any combination gave no figure. All 100 runs finished with every figure, and none stopped with the timestep too small. The target took 291 s of CPU and 2 min 35 s of wall time on two cores.
+
+| Bench | Figure | Worst | Where | Limit | The row's own conditions |
+|---|---|---|---|---|---|
+| hold_snm | Hold SNM | 179.3 mV | fs, 70 C, 0.55 V | at least 60 mV | mean minus 3 sigma with mismatch, 0.55 V, five corners |
+| write_margin | Write margin | 165.9 mV | sf, 0 C, 0.55 V | at least 100 mV | mean minus 3 sigma with mismatch, 0.55 V, five corners |
+| keeper_ratio | Keeper over read current | 0.064 | sf, 0 C, 0.55 V | at most 0.2 | five corners (keeper_ratio) |
+| keeper_ratio | Keeper over leakage of 15 cells | 17.8 | fs, 70 C, 0.55 V | at least 10 | fast_hot and fs_hot (keeper_hold) |
+| read_path | RWL to RD | 56.65 ns | ss, 0 C, 0.55 V | at most 110 ns | mean plus 3 sigma with mismatch, slow_cold |
+| phase_order | Order margin | 9.32 ns | ff, 0 C, 0.65 V | at least 5 ns | mean minus 3 sigma with mismatch, slow_cold, fast_hot and sf_cold at 0.65 V |
+
+No combination misses a limit. The hold SNM and write margin here are nominal, while their limits apply to mean minus 3 sigma. Taking three times the largest sigma of the mismatch runs in the cell sizing section (8.8 mV for SNM, 10.9 mV for write margin) off the worst figures still leaves 153 mV and 133 mV.
+
+- Hold SNM, write margin, keeper ratio and RWL to RD are worst at the corners the specification already names for them (fs_hot, sf_cold, sf_cold and slow_cold at their own temperature and 0.55 V). Keeper over leakage is lowest at fs, 70 C, 0.55 V, which is the fs_hot point of keeper_hold.
+- The order margin is smallest at ff, 0 C, 0.65 V (9.32 ns), 1.1 ns below ff at 70 C (10.42 ns), which is the fast_hot point of phase_order_mismatch. At 0 C the read's RWL and RGND come to rest about 1 ns later and the precharge turns on about 0.9 ns earlier than at 70 C. The mismatch row does not run this point. With the 0.29 ns sigma found at fast_hot, its mean minus 3 sigma would be near 8.4 ns, an estimate, not a run.
+
+The macro holds no kit passives. Its only devices are sg13_lv_nmos and sg13_lv_pmos, and its wire loads are fixed capacitances (estimated now, extracted later), so there are no passives to cross with the transistor corners. The resistor, capacitor and HBT corners that slow_cold and fast_hot select change no figure here.
+
+The judged figure of each bench at every combination, from the same run:
+
+| Process | Temp (C) | VDD (V) | SNM (mV) | WM (mV) | Keeper over read | Keeper over leakage | RWL to RD (ns) | Order margin (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.55 | 229.4 | 209.3 | 0.026 | 1462 | 16.89 | 19.37 |
+| tt | 0 | 0.65 | 276.2 | 273.1 | 0.017 | 3014 | 5.44 | 13.69 |
+| tt | 70 | 0.55 | 208.5 | 267.8 | 0.017 | 58.8 | 9.32 | 17.07 |
+| tt | 70 | 0.65 | 247.6 | 330.4 | 0.012 | 106 | 4.24 | 12.94 |
+| ss | 0 | 0.55 | 236.0 | 172.3 | 0.029 | 2666 | 56.65 | 33.74 |
+| ss | 0 | 0.65 | 285.9 | 232.2 | 0.017 | 7599 | 11.58 | 20.20 |
+| ss | 70 | 0.55 | 221.6 | 229.9 | 0.019 | 342 | 25.05 | 30.17 |
+| ss | 70 | 0.65 | 267.7 | 289.0 | 0.012 | 766 | 7.63 | 19.82 |
+| ff | 0 | 0.55 | 226.3 | 237.4 | 0.024 | 446 | 6.76 | 12.82 |
+| ff | 0 | 0.65 | 262.7 | 306.2 | 0.016 | 739 | 3.07 | 9.32 |
+| ff | 70 | 0.55 | 195.6 | 297.5 | 0.016 | 19.8 | 4.46 | 12.94 |
+| ff | 70 | 0.65 | 225.8 | 364.4 | 0.011 | 30.4 | 2.52 | 10.42 |
+| sf | 0 | 0.55 | 239.5 | 165.9 | 0.064 | 6514 | 20.74 | 17.70 |
+| sf | 0 | 0.65 | 285.1 | 233.3 | 0.029 | 11494 | 5.97 | 13.66 |
+| sf | 70 | 0.55 | 228.2 | 223.0 | 0.033 | 268 | 10.74 | 18.79 |
+| sf | 70 | 0.65 | 268.6 | 288.8 | 0.019 | 445 | 4.37 | 12.53 |
+| fs | 0 | 0.55 | 200.1 | 249.7 | 0.011 | 361 | 16.48 | 20.29 |
+| fs | 0 | 0.65 | 248.8 | 310.3 | 0.009 | 875 | 5.47 | 14.03 |
+| fs | 70 | 0.55 | 179.3 | 310.6 | 0.009 | 17.8 | 9.15 | 20.58 |
+| fs | 70 | 0.65 | 218.9 | 369.5 | 0.007 | 35.5 | 4.12 | 14.54 |
