@@ -46,7 +46,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 18a2291 (SI
 | Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | fast_hot | extracted array |
 | Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | drawn array |
 
-Three rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in three of the ten corner runs at 0.65 V. The design notes describe the stops, what was tried and why the periphery bench stands in for the phase order. Every other row is met.
+Three rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in three of the ten corner runs at 0.65 V. The design notes describe the stops, what was tried and why the periphery bench stands in for the phase order. Every other row is met. Of the 172.2 nA of standby, the cells and read columns draw 139 nA and the VDDA output stages of the bit-line and RGND drivers 33 nA (design notes, standby current by block).
 
 ## Layout
 
@@ -97,7 +97,7 @@ No write assist is used. The single-cell sizing study in the design notes found 
 
 Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V is 10.42 ns (`make crossings` on commit 7c6d2aa), against 10.82 ns from periphery.sp in the CI run, so leaving the latches out costs little accuracy.
 
-The block benches benches/row_decoder.sp, column_decoder.sp, io_check.sp and cell_leakage.sp were used while sizing those blocks. They are not listed in the sign-off configuration, so they run only from a configuration that lists them.
+The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder and standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter) are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out.
 
 The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas.
 
