@@ -133,7 +133,7 @@ Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors. Its operating point takes about 17 s and reading the netlist about 11 s, and most of a run goes into evaluating the kit's transistor models, about 40 s for each 500 ns clock cycle.
 
-The table gives the wall time of each run during the CI run named under Results, on 8 cores shared with other work, so a run's CPU time is somewhat lower. That CI run took 47 min 23 s of wall time and 303 CPU minutes (18,148 s user and 63 s system, from /usr/bin/time). signoff/smidgeram_array.toml adds under a minute (DRC 22 s, LVS 8 s, extraction 8 s, array_leakage about 30 s, and its layout fault 15 s), and the keeper fault adds five keeper_ratio runs.
+The table gives the wall time of each run during the CI run named under Results, on 8 cores shared with other work, so a run's CPU time is somewhat lower. That CI run took 47 min 23 s of wall time and 303 CPU minutes (18,148 s user and 63 s system, from /usr/bin/time), on a machine that also ran other simulations. The later `.ci/run` on a clean clone of commit 008b596, which adds the array's configuration and both faults, gave the same sign-off table and took 36 min 56 s of wall time and 289 CPU minutes (17,288 s user and 65 s system) on a quieter machine. signoff/smidgeram_array.toml adds under a minute (DRC 22 s, LVS 8 s, extraction 8 s, array_leakage about 30 s, and its layout fault 15 s), and the keeper fault adds five keeper_ratio runs.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
@@ -150,4 +150,4 @@ The table gives the wall time of each run during the CI run named under Results,
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.4 and 0.7 s |
 | rbl_ratio | 1 | 1.1 s |
 
-The 26 macro runs of 18 cycles take 330 of the 374 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 303 CPU minutes this is not met, and it is on the pending list. The settings that were tried, and what each cost, are in the design notes.
+The 26 macro runs of 18 cycles take 330 of the 374 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 289 to 303 CPU minutes this is not met, and it is on the pending list. The settings that were tried, and what each cost, are in the design notes.
