@@ -258,18 +258,14 @@ def standby():
     return lines
 
 
-def hold_array_lines():
-    """The array alone at its hold levels: bit lines and RGND at VDDA, word lines and HS off, precharge on."""
+def hold_array_lines(bit_lines="VDDA", rgnd="VDDA", off="WORD_OFF"):
+    """The array alone at its hold levels: bit lines and RGND high, word lines and HS off, precharge on."""
     lines = []
-    ports = []
-    for net in ("BL", "BLB"):
-        ports += ["VDDA"] * mp.COLUMNS
-    ports += ["WORD_OFF"] * mp.COLUMNS
-    ports += ["VDDA"] * mp.COLUMNS
-    ports += ["WORD_OFF"] * (2 * mp.ROWS)
+    ports = [bit_lines] * (2 * mp.COLUMNS) + [off] * mp.COLUMNS + [rgnd] * mp.COLUMNS
+    ports += [off] * (2 * mp.ROWS)
     ports += [f"RBL{column}" for column in range(mp.COLUMNS)]
     ports += [f"RD{column}" for column in range(mp.COLUMNS)]
-    ports += ["WORD_OFF", "VDDA", "0"]
+    ports += [off, "VDDA", "0"]
     lines.append("XA " + " ".join(ports[:40]))
     for start in range(40, len(ports), 40):
         lines.append("+ " + " ".join(ports[start:start + 40]))
@@ -340,15 +336,7 @@ def standby_blocks():
 
     # CLK low: precharge on, word lines, HS and enables off, bit lines and RGND at VDDA
     lines.append("* ARRAY")
-    ports = ["BL_IDLE"] * (2 * mp.COLUMNS) + ["OFF"] * mp.COLUMNS + ["RGND_IDLE"] * mp.COLUMNS
-    ports += ["OFF"] * (2 * mp.ROWS)
-    ports += [f"RBL{column}" for column in range(mp.COLUMNS)]
-    ports += [f"RD{column}" for column in range(mp.COLUMNS)]
-    ports += ["OFF", "VDDA", "0"]
-    lines.append("XA " + " ".join(ports[:40]))
-    for start in range(40, len(ports), 40):
-        lines.append("+ " + " ".join(ports[start:start + 40]))
-    lines += ["+ smidgeram_array", ""]
+    lines += hold_array_lines(bit_lines="BL_IDLE", rgnd="RGND_IDLE", off="OFF")
 
     lines += ["* ONE READ COLUMN WITHOUT CELLS",
               "XRC RBL_ALONE OFF RD_ALONE COLUMN_SUPPLY 0 smidgeram_read_column", ""]

@@ -89,6 +89,19 @@ def half_select(plot, cycles, vdd):
     return worst_of(lowest_high, "min"), worst_of(highest_low, "max")
 
 
+def held_cells(plot, threshold):
+    """Cells of the array alone (instance xa) that end the run holding the plain checkerboard."""
+    # The extracted array keeps the schematic's node names with _ for the hierarchy separator.
+    end = float(vector(plot, "time")[-1]) * 1e9
+    held = 0
+    for (row, column), value in mp.preload([], 0).items():
+        name = f"v(xa.xr{row}c{column}.q)"
+        if name not in plot["vectors"]:
+            name = f"v(xa.xr{row}c{column}_q)"
+        held += (sample(plot, name, end) > threshold) == bool(value)
+    return held
+
+
 def edges(plot, nets):
     return [(vector(plot, name), level, rising) for name, level, rising in nets]
 
@@ -158,26 +171,12 @@ def main():
 
     elif mode == "retention":
         plot = transient("retention.raw")
-        end = float(vector(plot, "time")[-1]) * 1e9
-        expected = mp.preload([], 0)
-        retained = sum(1 for (row, column), value in expected.items()
-                       if (sample(plot, f"v(xa.xr{row}c{column}.q)", end) > 0.275) == bool(value))
-        print(f"bits_retained = {retained}")
+        print(f"bits_retained = {held_cells(plot, 0.275)}")
 
     elif mode == "leakage":
-        # The extracted array keeps the schematic's node names with _ for the hierarchy separator.
-        plot = transient("array_leakage.raw")
-        end = float(vector(plot, "time")[-1]) * 1e9
-        names = {name.lower() for name in plot["vectors"]}
-        expected = mp.preload([], 0)
-        held = 0
-        for (row, column), value in expected.items():
-            name = f"v(xa.xr{row}c{column}.q)"
-            if name not in names:
-                name = f"v(xa.xr{row}c{column}_q)"
-            held += (sample(plot, name, end) > vdd / 2) == bool(value)
-        if held != len(expected):
-            raise SystemExit(f"{len(expected) - held} cells lost their preload, so the current is not the array's hold current")
+        held = held_cells(transient("array_leakage.raw"), vdd / 2)
+        if held != mp.ROWS * mp.COLUMNS:
+            raise SystemExit(f"{mp.ROWS * mp.COLUMNS - held} cells lost their preload, so the current is not the array's hold current")
         print(f"cells_held = {held}")
 
     else:
