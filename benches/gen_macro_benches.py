@@ -7,8 +7,9 @@ from pathlib import Path
 import macro_patterns as mp
 
 HERE = Path(__file__).resolve().parent
-# levels that the configuration does not list, because they hold other blocks
-LEVELS_ABOVE_LEAVES = ["smidgeram", "smidgeram_array", "smidgeram_io"]
+# levels that the configuration does not list, because they hold other blocks; the array is listed,
+# and the configuration supplies it, extracted from its layout
+LEVELS_ABOVE_LEAVES = ["smidgeram", "smidgeram_io"]
 PINS = ["CE", "WE"] + [f"A{bit}" for bit in range(6)] + [f"D{bit}" for bit in range(4)]
 
 
@@ -72,8 +73,10 @@ def source_lines(schedule, window=None):
 
 def common_lines(cycles, clock=True):
     stop = len(cycles) * mp.PERIOD_NS
+    # The supply net is VDD_PIN, not VDD: ngspice put the parameter {vdd} in place of a net named VDD on the
+    # periphery's long instance line, and the periphery ran unpowered (design notes, "Failures and fixes").
     lines = [
-        "VDD VDD 0 {vdd}",
+        "VDD VDD_PIN 0 {vdd}",
         "VDDA VDDA 0 {vdd}",
     ]
     if clock:
@@ -83,7 +86,9 @@ def common_lines(cycles, clock=True):
         lines.append("VCLK CLK_SRC 0 0")
     lines += [
         "RCLK CLK_SRC CLK 20k",
-        "XM CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 VDD VDDA 0 smidgeram",
+    ]
+    lines += macro_lines()
+    lines += [
         "CQ0 Q0 0 10f",
         "CQ1 Q1 0 10f",
         "CQ2 Q2 0 10f",
@@ -92,8 +97,37 @@ def common_lines(cycles, clock=True):
     return lines, stop
 
 
+def bus(name, count):
+    return [f"{name}{index}" for index in range(count)]
+
+
+def macro_lines():
+    """The macro as its periphery (XM) and its array (XARRAY) side by side at the deck's top level.
+
+    spice/smidgeram.spice joins the same two for a user. The array sits at the top level so that the
+    configuration can put the extracted array in its place and rename a probe such as
+    xarray.xr0c0.q to the extracted node xarray.xr0c0_q.
+    """
+    inner = bus("BL", mp.COLUMNS) + bus("BLB", mp.COLUMNS) + bus("HS", 4) + bus("RGND", 4)
+    inner += bus("WL", mp.ROWS) + bus("RWL", mp.ROWS) + bus("RD", mp.COLUMNS) + ["PCH_N"]
+    lines = ["XM CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3",
+             "+ " + " ".join(inner[:32]), "+ " + " ".join(inner[32:]),
+             "+ VDD_PIN VDDA 0 smidgeram_periphery"]
+    # HS and RGND of select c run down physical columns c, c+4, c+8 and c+12
+    ports = bus("BL", mp.COLUMNS) + bus("BLB", mp.COLUMNS)
+    ports += [f"HS{column % 4}" for column in range(mp.COLUMNS)]
+    ports += [f"RGND{column % 4}" for column in range(mp.COLUMNS)]
+    ports += bus("WL", mp.ROWS) + bus("RWL", mp.ROWS) + bus("RBL", mp.COLUMNS) + bus("RD", mp.COLUMNS)
+    ports += ["PCH_N", "VDDA", "0"]
+    lines.append("XARRAY " + " ".join(ports[:32]))
+    for start in range(32, len(ports), 32):
+        lines.append("+ " + " ".join(ports[start:start + 32]))
+    lines.append("+ smidgeram_array")
+    return lines
+
+
 def cell(row, column, node="q"):
-    return f"v(xm.xarray.xr{row}c{column}.{node})"
+    return f"v(xarray.xr{row}c{column}.{node})"
 
 
 def preload_lines(value_expr):
@@ -138,9 +172,9 @@ def cell_saves(nodes=("q",)):
 
 
 def phase_saves():
-    nets = ["clk", "xm.wrel_n", "xm.pch_n", "xm.latch_open"]
-    nets += [f"xm.{net}{row}" for net in ("wl", "rwl") for row in (0, 15)]
-    nets += [f"xm.{net}{select}" for net in ("hs", "rgnd") for select in range(4)]
+    nets = ["clk", "xm.wrel_n", "pch_n", "xm.latch_open"]
+    nets += [f"{net}{row}" for net in ("wl", "rwl") for row in (0, 15)]
+    nets += [f"{net}{select}" for net in ("hs", "rgnd") for select in range(4)]
     return [f"v({net})" for net in nets]
 
 
@@ -213,7 +247,7 @@ def read_access():
     # row 0 select 0 holds 0000 and row 1 select 0 holds 1111 in the checkerboard
     cycles = [("idle", 0, 0, 0), ("read", 0, 0, 0), ("read", 1, 0, 1), ("idle", 1, 0, 0)]
     lines, stop = plain_deck("read_access: a 1 read after a 0 read, RWL to Q", cycles)
-    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xm.rwl1)", "v(clk)"]
+    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(rwl1)", "v(clk)"] + cell_saves()
     lines += control_lines(stop, saves, "read_access.raw")
     return lines
 
@@ -237,7 +271,7 @@ def supply_current():
         'echo "i_avg_ua = $&i_avg_ua"',
         'echo "i_vdda_ua = $&i_vdda_ua"',
     ]
-    saves = ["i(VDD)", "i(VDDA)", "v(q0)"]
+    saves = ["i(VDD)", "i(VDDA)", "v(q0)"] + cell_saves()
     lines += control_lines(stop, saves, "supply_current.raw", extra)
     return lines
 
@@ -253,7 +287,7 @@ def standby():
         'echo "i_array_na = $&i_array_na"',
         'echo "i_periphery_na = $&i_periphery_na"',
     ]
-    saves = ["i(VDD)", "i(VDDA)"]
+    saves = ["i(VDD)", "i(VDDA)"] + cell_saves()
     lines += control_lines(stop, saves, "standby.raw", extra)
     return lines
 
@@ -279,7 +313,7 @@ def retention():
     values = mp.preload([], 0)
     lines = [f"* retention: array preloaded at 0.55 V, VDDA ramped to vdd and back, "
              f"typed out by benches/gen_macro_benches.py; edit the script, not this deck",
-             ".include spice/smidgeram_array.spice", ""]
+             "* no include of the array: the configuration supplies it, extracted from its layout", ""]
     lines += ["VDDA VDDA 0 pwl(0 0.55 1u 0.55 2u {vdd} 7u {vdd} 8u 0.55 9u 0.55)",
               "VWORD WORD_OFF 0 0", ""]
     lines += hold_array_lines()
@@ -318,7 +352,7 @@ def standby_blocks():
     values = mp.preload([], 0)
     lines = ["* standby_blocks: array, read column and column decoder idle as in standby, "
              "typed out by benches/gen_macro_benches.py; edit the script, not this deck",
-             ".include spice/smidgeram_array.spice", ""]
+             "* no include of the array: the configuration supplies it, extracted from its layout", ""]
 
     lines += [
         "* SUPPLIES AND IDLE LEVELS",

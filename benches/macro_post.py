@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the macro benches from their raw files: checkerboard, corners, access."""
+"""Figures of the macro benches from their raw files: checkerboard, corners, access, retention and leakage,
+and the preload check of every macro bench."""
 
 import os
 import sys
@@ -38,8 +39,32 @@ def sample(plot, name, at_ns):
     return float(np.interp(at_ns * 1e-9, time, vector(plot, name)))
 
 
-def cell_name(row, column, node="q"):
-    return f"v(xm.xarray.xr{row}c{column}.{node})"
+def cell_name(row, column, node="q", instance="xarray", plot=None):
+    """A cell's storage node, as the schematic array names it or as the extracted array does.
+
+    The extracted array keeps the schematic's node names with _ for the hierarchy separator.
+    """
+    name = f"v({instance}.xr{row}c{column}.{node})"
+    if plot is not None and name not in plot["vectors"]:
+        extracted = f"v({instance}.xr{row}c{column}_{node})"
+        if extracted in plot["vectors"]:
+            return extracted
+    return name
+
+
+def check_preload(plot, values, vdd, instance="xarray"):
+    """Fail the run unless every cell starts at its preload: ngspice drops an initial condition on a node that
+    does not exist, and the run would go on from the operating point's values."""
+    missed = []
+    for (row, column), value in values.items():
+        name = cell_name(row, column, instance=instance, plot=plot)
+        if name not in plot["vectors"]:
+            raise SystemExit(f"preload check: {name} was not saved")
+        start = float(vector(plot, name)[0])
+        if (start > vdd / 2) != bool(value):
+            missed.append(f"{name}={start:.3f}")
+    if missed:
+        raise SystemExit(f"preload did not take in {len(missed)} of {len(values)} cells: " + " ".join(missed[:8]))
 
 
 def readback(plot, cycles, targets, inverse, vdd):
@@ -59,7 +84,7 @@ def readback(plot, cycles, targets, inverse, vdd):
     target_cells = {(row, mp.physical_column(bit, select)) for row, select in targets for bit in range(4)}
     stored_ok = {}
     for (row, column), value in expected.items():
-        stored_ok[(row, column)] = (sample(plot, cell_name(row, column), end) > vdd / 2) == bool(value)
+        stored_ok[(row, column)] = (sample(plot, cell_name(row, column, plot=plot), end) > vdd / 2) == bool(value)
 
     correct = sum(1 for key in target_cells if read_ok.get(key) and stored_ok[key])
     disturbed = sum(1 for key, good in stored_ok.items() if key not in target_cells and not good)
@@ -77,7 +102,8 @@ def half_select(plot, cycles, vdd):
         columns = [mp.physical_column(bit, select) for bit in range(4)]
         half = [(row, column) for column in range(mp.COLUMNS) if column not in columns]
         half += [(other, column) for other in range(mp.ROWS) if other != row for column in columns]
-        cells = [(vector(plot, cell_name(cell_row, column)), vector(plot, cell_name(cell_row, column, "qb")))
+        cells = [(vector(plot, cell_name(cell_row, column, plot=plot)),
+                  vector(plot, cell_name(cell_row, column, "qb", plot=plot)))
                  for cell_row, column in half]
         window = (mp.clock_rise_ns(index) - 5.0, mp.clock_fall_ns(index) + 150.0)
         try:
@@ -91,13 +117,10 @@ def half_select(plot, cycles, vdd):
 
 def held_cells(plot, threshold):
     """Cells of the array alone (instance xa) that end the run holding the plain checkerboard."""
-    # The extracted array keeps the schematic's node names with _ for the hierarchy separator.
     end = float(vector(plot, "time")[-1]) * 1e9
     held = 0
     for (row, column), value in mp.preload([], 0).items():
-        name = f"v(xa.xr{row}c{column}.q)"
-        if name not in plot["vectors"]:
-            name = f"v(xa.xr{row}c{column}_q)"
+        name = cell_name(row, column, instance="xa", plot=plot)
         held += (sample(plot, name, end) > threshold) == bool(value)
     return held
 
@@ -120,12 +143,12 @@ def phase_order(plot, cycles, vdd):
             continue
         fall = mp.clock_fall_ns(index)
         if kind == "write":
-            lines = [(f"v(xm.wl{row})", low, False), (f"v(xm.hs{select})", low, False)]
+            lines = [(f"v(wl{row})", low, False), (f"v(hs{select})", low, False)]
             releases = [("v(xm.wrel_n)", high, False)]
         else:
-            lines = [(f"v(xm.rwl{row})", low, False), (f"v(xm.rgnd{select})", high, True)]
+            lines = [(f"v(rwl{row})", low, False), (f"v(rgnd{select})", high, True)]
             releases = []
-        releases += [("v(xm.pch_n)", high, False), ("v(xm.latch_open)", low, True)]
+        releases += [("v(pch_n)", high, False), ("v(xm.latch_open)", low, True)]
         lines, releases = edges(plot, lines), edges(plot, releases)
         # only the fall after this access counts, so look from CLK fall on
         try:
@@ -146,6 +169,7 @@ def main():
         plot = transient("checkerboard.raw")
         cycles = mp.checkerboard_cycles(select, inverse, row_half)
         targets = mp.checkerboard_words(select, row_half)
+        check_preload(plot, mp.preload(targets, inverse), vdd)
         correct, disturbed = readback(plot, cycles, targets, inverse, vdd)
         print(f"bits_correct = {max(0, correct - disturbed)}")
         print(f"other_cells_disturbed = {disturbed}")
@@ -153,6 +177,7 @@ def main():
     elif mode == "corners":
         plot = transient("checkerboard_corners.raw")
         cycles = mp.corner_cycles()
+        check_preload(plot, mp.preload(mp.corner_words(), 0), vdd)
         correct, disturbed = readback(plot, cycles, mp.corner_words(), 0, vdd)
         lowest_high, highest_low = half_select(plot, cycles, vdd)
         print(f"bits_correct = {max(0, correct - disturbed)}")
@@ -163,18 +188,27 @@ def main():
 
     elif mode == "access":
         plot = transient("read_access.raw")
+        check_preload(plot, mp.preload([], 0), vdd)
         time = vector(plot, "time")
         window = (mp.cycle_start_ns(2) * 1e-9, mp.cycle_start_ns(3) * 1e-9)
-        times = [access_time(time, vector(plot, "v(xm.rwl1)"), vector(plot, f"v(q{bit})"),
+        times = [access_time(time, vector(plot, "v(rwl1)"), vector(plot, f"v(q{bit})"),
                              vdd / 2, window=window) for bit in range(4)]
         print(f"t_access_ns = {worst_of(times, 'max') * 1e9:.3f}")
 
+    elif mode in ("standby", "supply"):
+        # the deck prints its own figures; this checks that the array started from its preload
+        check_preload(transient(f"{'standby' if mode == 'standby' else 'supply_current'}.raw"), mp.preload([], 0), vdd)
+        print("preload_checked = 1")
+
     elif mode == "retention":
         plot = transient("retention.raw")
+        check_preload(plot, mp.preload([], 0), 0.55, instance="xa")
         print(f"bits_retained = {held_cells(plot, 0.275)}")
 
     elif mode == "leakage":
-        held = held_cells(transient("array_leakage.raw"), vdd / 2)
+        plot = transient("array_leakage.raw")
+        check_preload(plot, mp.preload([], 0), vdd, instance="xa")
+        held = held_cells(plot, vdd / 2)
         if held != mp.ROWS * mp.COLUMNS:
             raise SystemExit(f"{mp.ROWS * mp.COLUMNS - held} cells lost their preload, so the current is not the array's hold current")
         print(f"cells_held = {held}")

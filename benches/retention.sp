@@ -1,5 +1,5 @@
 * retention: array preloaded at 0.55 V, VDDA ramped to vdd and back, typed out by benches/gen_macro_benches.py; edit the script, not this deck
-.include spice/smidgeram_array.spice
+* no include of the array: the configuration supplies it, extracted from its layout
 
 VDDA VDDA 0 pwl(0 0.55 1u 0.55 2u {vdd} 7u {vdd} 8u 0.55 9u 0.55)
 VWORD WORD_OFF 0 0

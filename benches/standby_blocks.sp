@@ -1,5 +1,5 @@
 * standby_blocks: array, read column and column decoder idle as in standby, typed out by benches/gen_macro_benches.py; edit the script, not this deck
-.include spice/smidgeram_array.spice
+* no include of the array: the configuration supplies it, extracted from its layout
 
 * SUPPLIES AND IDLE LEVELS
 VDDA VDDA 0 {vdd}

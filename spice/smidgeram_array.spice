@@ -276,118 +276,4 @@ XRC12 RBL12 PCH_N RD12 VDDA VSS smidgeram_read_column
 XRC13 RBL13 PCH_N RD13 VDDA VSS smidgeram_read_column
 XRC14 RBL14 PCH_N RD14 VDDA VSS smidgeram_read_column
 XRC15 RBL15 PCH_N RD15 VDDA VSS smidgeram_read_column
-
-* WIRE LOADS
-CWBL0 BL0 VSS 12.8f
-CWBLB0 BLB0 VSS 12.8f
-CWHS0 HS0 VSS 12.8f
-CWRGND0 RGND0 VSS 12.8f
-CWRBL0 RBL0 VSS 12.8f
-CWBL1 BL1 VSS 12.8f
-CWBLB1 BLB1 VSS 12.8f
-CWHS1 HS1 VSS 12.8f
-CWRGND1 RGND1 VSS 12.8f
-CWRBL1 RBL1 VSS 12.8f
-CWBL2 BL2 VSS 12.8f
-CWBLB2 BLB2 VSS 12.8f
-CWHS2 HS2 VSS 12.8f
-CWRGND2 RGND2 VSS 12.8f
-CWRBL2 RBL2 VSS 12.8f
-CWBL3 BL3 VSS 12.8f
-CWBLB3 BLB3 VSS 12.8f
-CWHS3 HS3 VSS 12.8f
-CWRGND3 RGND3 VSS 12.8f
-CWRBL3 RBL3 VSS 12.8f
-CWBL4 BL4 VSS 12.8f
-CWBLB4 BLB4 VSS 12.8f
-CWHS4 HS4 VSS 12.8f
-CWRGND4 RGND4 VSS 12.8f
-CWRBL4 RBL4 VSS 12.8f
-CWBL5 BL5 VSS 12.8f
-CWBLB5 BLB5 VSS 12.8f
-CWHS5 HS5 VSS 12.8f
-CWRGND5 RGND5 VSS 12.8f
-CWRBL5 RBL5 VSS 12.8f
-CWBL6 BL6 VSS 12.8f
-CWBLB6 BLB6 VSS 12.8f
-CWHS6 HS6 VSS 12.8f
-CWRGND6 RGND6 VSS 12.8f
-CWRBL6 RBL6 VSS 12.8f
-CWBL7 BL7 VSS 12.8f
-CWBLB7 BLB7 VSS 12.8f
-CWHS7 HS7 VSS 12.8f
-CWRGND7 RGND7 VSS 12.8f
-CWRBL7 RBL7 VSS 12.8f
-CWBL8 BL8 VSS 12.8f
-CWBLB8 BLB8 VSS 12.8f
-CWHS8 HS8 VSS 12.8f
-CWRGND8 RGND8 VSS 12.8f
-CWRBL8 RBL8 VSS 12.8f
-CWBL9 BL9 VSS 12.8f
-CWBLB9 BLB9 VSS 12.8f
-CWHS9 HS9 VSS 12.8f
-CWRGND9 RGND9 VSS 12.8f
-CWRBL9 RBL9 VSS 12.8f
-CWBL10 BL10 VSS 12.8f
-CWBLB10 BLB10 VSS 12.8f
-CWHS10 HS10 VSS 12.8f
-CWRGND10 RGND10 VSS 12.8f
-CWRBL10 RBL10 VSS 12.8f
-CWBL11 BL11 VSS 12.8f
-CWBLB11 BLB11 VSS 12.8f
-CWHS11 HS11 VSS 12.8f
-CWRGND11 RGND11 VSS 12.8f
-CWRBL11 RBL11 VSS 12.8f
-CWBL12 BL12 VSS 12.8f
-CWBLB12 BLB12 VSS 12.8f
-CWHS12 HS12 VSS 12.8f
-CWRGND12 RGND12 VSS 12.8f
-CWRBL12 RBL12 VSS 12.8f
-CWBL13 BL13 VSS 12.8f
-CWBLB13 BLB13 VSS 12.8f
-CWHS13 HS13 VSS 12.8f
-CWRGND13 RGND13 VSS 12.8f
-CWRBL13 RBL13 VSS 12.8f
-CWBL14 BL14 VSS 12.8f
-CWBLB14 BLB14 VSS 12.8f
-CWHS14 HS14 VSS 12.8f
-CWRGND14 RGND14 VSS 12.8f
-CWRBL14 RBL14 VSS 12.8f
-CWBL15 BL15 VSS 12.8f
-CWBLB15 BLB15 VSS 12.8f
-CWHS15 HS15 VSS 12.8f
-CWRGND15 RGND15 VSS 12.8f
-CWRBL15 RBL15 VSS 12.8f
-CWWL0 WL0 VSS 8.0f
-CWRWL0 RWL0 VSS 8.0f
-CWWL1 WL1 VSS 8.0f
-CWRWL1 RWL1 VSS 8.0f
-CWWL2 WL2 VSS 8.0f
-CWRWL2 RWL2 VSS 8.0f
-CWWL3 WL3 VSS 8.0f
-CWRWL3 RWL3 VSS 8.0f
-CWWL4 WL4 VSS 8.0f
-CWRWL4 RWL4 VSS 8.0f
-CWWL5 WL5 VSS 8.0f
-CWRWL5 RWL5 VSS 8.0f
-CWWL6 WL6 VSS 8.0f
-CWRWL6 RWL6 VSS 8.0f
-CWWL7 WL7 VSS 8.0f
-CWRWL7 RWL7 VSS 8.0f
-CWWL8 WL8 VSS 8.0f
-CWRWL8 RWL8 VSS 8.0f
-CWWL9 WL9 VSS 8.0f
-CWRWL9 RWL9 VSS 8.0f
-CWWL10 WL10 VSS 8.0f
-CWRWL10 RWL10 VSS 8.0f
-CWWL11 WL11 VSS 8.0f
-CWRWL11 RWL11 VSS 8.0f
-CWWL12 WL12 VSS 8.0f
-CWRWL12 RWL12 VSS 8.0f
-CWWL13 WL13 VSS 8.0f
-CWRWL13 RWL13 VSS 8.0f
-CWWL14 WL14 VSS 8.0f
-CWRWL14 RWL14 VSS 8.0f
-CWWL15 WL15 VSS 8.0f
-CWRWL15 RWL15 VSS 8.0f
 .ends smidgeram_array
