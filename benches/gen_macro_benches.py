@@ -73,8 +73,9 @@ def source_lines(schedule, window=None):
 
 def common_lines(cycles, clock=True):
     stop = len(cycles) * mp.PERIOD_NS
-    # The supply net is VDD_PIN, not VDD: ngspice put the parameter {vdd} in place of a net named VDD on the
-    # periphery's long instance line, and the periphery ran unpowered (design notes, "Failures and fixes").
+    # The supply net is VDD_PIN, not VDD, which is also the name of the bench's parameter: ngspice put {vdd}
+    # in place of the net VDD at the 107th place on the periphery's instance line, and the periphery ran
+    # unpowered (design notes, "Failures and fixes"). The periphery's supplies now also come first.
     lines = [
         "VDD VDD_PIN 0 {vdd}",
         "VDDA VDDA 0 {vdd}",
@@ -110,9 +111,9 @@ def macro_lines():
     """
     inner = bus("BL", mp.COLUMNS) + bus("BLB", mp.COLUMNS) + bus("HS", 4) + bus("RGND", 4)
     inner += bus("WL", mp.ROWS) + bus("RWL", mp.ROWS) + bus("RD", mp.COLUMNS) + ["PCH_N"]
-    lines = ["XM CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3",
+    lines = ["XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3",
              "+ " + " ".join(inner[:32]), "+ " + " ".join(inner[32:]),
-             "+ VDD_PIN VDDA 0 smidgeram_periphery"]
+             "+ smidgeram_periphery"]
     # HS and RGND of select c run down physical columns c, c+4, c+8 and c+12
     ports = bus("BL", mp.COLUMNS) + bus("BLB", mp.COLUMNS)
     ports += [f"HS{column % 4}" for column in range(mp.COLUMNS)]

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import macro_patterns as mp  # noqa: E402
 from smidgeram_meas.access import access_time  # noqa: E402
 from smidgeram_meas.half_select import half_select_levels  # noqa: E402
+from smidgeram_meas.preload import cell_node, preload_misses  # noqa: E402
 from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
 from smidgeram_meas.timing import order_margin  # noqa: E402
 from smidgeram_meas.worst import worst_of  # noqa: E402
@@ -40,31 +41,19 @@ def sample(plot, name, at_ns):
 
 
 def cell_name(row, column, node="q", instance="xarray", plot=None):
-    """A cell's storage node, as the schematic array names it or as the extracted array does.
-
-    The extracted array keeps the schematic's node names with _ for the hierarchy separator.
-    """
-    name = f"v({instance}.xr{row}c{column}.{node})"
-    if plot is not None and name not in plot["vectors"]:
-        extracted = f"v({instance}.xr{row}c{column}_{node})"
-        if extracted in plot["vectors"]:
-            return extracted
-    return name
+    """A cell's storage node, as the schematic array names it or as the extracted array does."""
+    return cell_node(plot["vectors"] if plot is not None else {}, row, column, node, instance)
 
 
 def check_preload(plot, values, vdd, instance="xarray"):
-    """Fail the run unless every cell starts at its preload: ngspice drops an initial condition on a node that
-    does not exist, and the run would go on from the operating point's values."""
-    missed = []
-    for (row, column), value in values.items():
-        name = cell_name(row, column, instance=instance, plot=plot)
-        if name not in plot["vectors"]:
-            raise SystemExit(f"preload check: {name} was not saved")
-        start = float(vector(plot, name)[0])
-        if (start > vdd / 2) != bool(value):
-            missed.append(f"{name}={start:.3f}")
-    if missed:
-        raise SystemExit(f"preload did not take in {len(missed)} of {len(values)} cells: " + " ".join(missed[:8]))
+    """Fail the run unless every cell starts at its preload."""
+    try:
+        misses = preload_misses(plot["vectors"], values, vdd, instance)
+    except KeyError as error:
+        raise SystemExit(f"preload check: {error}") from error
+    if misses:
+        raise SystemExit(f"preload did not take in {len(misses)} of {len(values)} cells: "
+                         + " ".join(f"{name}={start:.3f}" for name, start in misses[:8]))
 
 
 def readback(plot, cycles, targets, inverse, vdd):
