@@ -237,15 +237,23 @@ reading.
      - serious (reading)
      - The array schematic holds 112 ideal wire capacitors, which signoff's
        LVS refuses.
-     - The wire loads leave the array schematic when the array is drawn.
-     - LVS of the drawn array (not drawn yet, listed as drawn_array)
+     - The array is drawn, and spice/smidgeram_array.spice holds its cells
+       and read columns only. The macro benches simulate the array extracted
+       from the layout; the periphery keeps the estimated loads of its own
+       routes outside the drawn array, and PCH_N's estimate, whose wire now
+       crosses the drawn read columns, is gone.
+     - LVS of the drawn array in both configurations; every macro bench on
+       the extracted array
    * - R8
      - serious (reading)
      - Preloads inside the macro subcircuit would miss the extracted array,
        whose nodes signoff renames only at the top level of a deck.
-     - The decks will place the array at their top level when the extracted
-       array goes in.
-     - every extracted macro run (not built yet, listed as drawn_array)
+     - Every macro deck places the periphery (smidgeram_periphery) and the
+       array side by side at its top level; spice/smidgeram.spice keeps the
+       whole macro for users. macro_post fails a run whose cells did not
+       start from their initial conditions.
+     - preload check in every macro bench (smidgeram_meas.preload, with
+       known-answer tests in pytest)
    * - R9
      - moderate
      - rbl_ratio gave no figure under the first cut's settings, because the

@@ -86,20 +86,20 @@ No write assist is used. The single-cell sizing study in the design notes found 
 |---|---|
 | Bit cell | spice/smidgeram_bitcell.spice |
 | Read column | spice/smidgeram_read_column.spice |
-| Array | spice/smidgeram_array.spice, typed out by spice/gen_array.py, with estimated wire loads until the extracted array replaces it |
+| Array | spice/smidgeram_array.spice, typed out by spice/gen_array.py: cells and read columns only, with no wire loads. The macro benches simulate the array extracted from its layout in its place |
 | Array as drawn | layout/smidgeram_array.py, checked against spice/smidgeram_array_drawn.spice (devices only, also typed out by spice/gen_array.py) |
 | Row decoder | spice/smidgeram_row_decoder.spice, typed out by spice/gen_row_decoder.py |
 | Column decoder and write drivers | spice/smidgeram_column_decoder.spice, typed out by spice/gen_column_decoder.py |
 | Phase generator | spice/smidgeram_phase_generator.spice |
 | Latch | spice/smidgeram_latch.spice |
 | Input and output | spice/smidgeram_io.spice |
-| Macro | spice/smidgeram.spice, with the periphery's estimated wire loads |
+| Macro | spice/smidgeram.spice: the periphery (smidgeram_periphery) with the estimated wire loads of its routes outside the drawn array, and the whole macro (smidgeram), the periphery beside the schematic array, for a user's simulation |
 
 Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V is 10.42 ns (`make crossings` on commit 7c6d2aa), against 10.82 ns from periphery.sp in the CI run, so leaving the latches out costs little accuracy.
 
 The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder and standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter) are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out.
 
-The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas.
+The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas. Each macro deck places the periphery and the array side by side at its top level, so that signoff puts the array extracted from build/layout/smidgeram_array.gds (capacitance only) in the schematic array's place and renames a probe such as xarray.xr0c0.q to the extracted node xarray.xr0c0_q. Every macro bench fails when a cell does not start from its initial condition, since ngspice drops an initial condition on a node that does not exist.
 
 ## Commands
 

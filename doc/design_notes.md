@@ -41,6 +41,7 @@ A plain sizing meets the 130 mV write-margin budget at sf_cold with 0.46 nA of c
 - **Timestep too small at the clock pin.** The macro runs stopped with the timestep too small on the CLK node each time the input latches opened, about 25 to 35 ns after a falling clock edge. The pin then carried the 1.6/0.8 um first clock inverter behind the 20 kohm source. A tighter reltol (1e-4), the gear method, gear limited to second order, the KLU solver and up to 200 fF on the pin each failed on at least one of two checkerboard decks. With a 200 ohm source, used only as a test, the same deck ran past the point where it had failed, which pointed at the soft pin. A minimum inverter pair now buffers the pin in the phase generator, and the deck that had failed at 527 ns ran past it.
 - **Slow operating point.** Even with Q alone given, the operating point took about 90 s a run at both typical and slow_cold, and some runs crawled near 20 minutes of CPU through the latch openings. The simulations now run with noopiter and a 1 Tohm shunt from every node to ground (the ngspice option rshunt). The shunt adds about 0.6 pA for each node at VDD, under 1 nA in the whole macro, and the operating point then takes about 15 s.
 - **Hold time.** The corner checkerboard first held each input for 20 ns after the rising edge. The phase generator bench then showed LATCH_OPEN at half supply 20.3 ns after CLK at slow_cold, so the complement would have reached the latch inputs while they were still open. The hold time in the pin table and the bench is now 40 ns.
+- **Unpowered periphery after the array went to the top level.** The first read_access run with the extracted array (slow_cold) read nothing: RWL1 never rose and LATCH_OPEN stayed low. ngspice's listing showed a node named {vdd} on every PMOS source of the periphery: on the periphery's new instance line, whose 107th net was VDD, ngspice had put the bench's parameter vdd in place of the net. A test deck with one 100-net subcircuit and a parameter vdd shows the same at the 100th place or later, and not before it. The periphery's supplies now come first on its port list, and the macro decks name their supply net VDD_PIN, so that no net shares a parameter's name. The run then gave 69.3 ns.
 
 ## Corners and mismatch
 
