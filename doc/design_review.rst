@@ -189,11 +189,12 @@ reading.
        with every setting.
      - The periphery bench (pins, latches, phase generator and decoders with
        lumped array loads) finishes at every corner and supply under two
-       settings. The stops are most likely the charge tolerance (1e-14 C by
-       default, twenty times the charge of a 1 fF node at 0.55 V) together
-       with PSP's lack of voltage limiting. The configuration runs with
-       chgtol=1e-17 and KLU. Three corner runs at 0.65 V still stop, and
-       those rows are listed with a reason that starts with 'tool:'.
+       settings. The configuration runs with chgtol=1e-17 and KLU, which
+       lowers the rate of stops. The stops most likely come from ngspice
+       restarting an OSDI device from its last failed Newton iterate, with
+       no voltage limiting in PSP 103 (design notes). With the extracted
+       array five corner runs stop, and those rows are listed with a reason
+       that starts with 'tool:'.
      - periphery_order_margin row at every corner and supply; every macro
        run at every corner; the table in the design notes
    * - R2
