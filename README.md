@@ -21,32 +21,48 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 18a2291 (SIGNOFF OPEN, exit 0, 47 min 23 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. They are simulated on the schematic, because the macro benches still use the schematic array with its estimated wire loads. The drawn array is judged on its own layout in signoff/smidgeram_array.toml, and its figures come from `signoff run signoff/smidgeram_array.toml` on commit a2a029b. No figure comes from the model, which does not exist yet.
+The figures below come from one `.ci/run` on a clean clone of commit d895a2d (52 min 34 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. That run ended in SIGNOFF FAIL, because the supply_current run stopped in ngspice and its row was not yet on the pending list; the row is now listed with a reason that starts with 'tool:', and the netlists, benches and settings are unchanged since (the CI run that lands it is under CPU time). The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | typical, 0.55 V | schematic macro |
-| Checkerboard at every corner | 32 bits a run | 32 bits in the 7 runs that finish, no other cell disturbed; typical, fast_hot and sf_cold at 0.65 V stop in ngspice (pending, 'tool:') | every corner at 0.55 and 0.65 V | schematic macro |
-| Half-selected high node | at least 0.8 VDD | 0.929 VDD in the 7 runs that finish (highest low node 0.040 VDD, at sf_cold) | fs_hot, 0.55 V | schematic macro |
-| Read access, RWL to Q | at most 150 ns | 85.9 ns | slow_cold | schematic macro |
+| Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | typical, 0.55 V | macro, extracted array |
+| Checkerboard at every corner | 32 bits a run | 32 bits in the 5 runs that finish, no other cell disturbed; typical, sf_cold, fs_hot and fast_hot at 0.65 V and fast_hot at 0.55 V stop in ngspice (pending, 'tool:') | every corner at 0.55 and 0.65 V | macro, extracted array |
+| Half-selected high node | at least 0.8 VDD | 0.928 VDD in the 5 runs that finish | fs_hot, 0.55 V | macro, extracted array |
+| Read access, RWL to Q | at most 150 ns | 69.3 ns | slow_cold | macro, extracted array |
 | Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | fs_hot, 0.55 V, 40 samples | schematic cell |
 | Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | sf_cold, 0.55 V, 40 samples | schematic cell |
-| Array standby current | at most 200 nA | 172.2 nA | fast_hot | schematic macro |
-| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.72 uA | typical, 0.6 V | schematic macro |
+| Array standby current | at most 200 nA | 171.8 nA | fast_hot | macro, extracted array |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | no figure: the run stops in ngspice at 4.25 us of 5 us (pending, 'tool:'); 0.75 uA averaged up to the stop | typical, 0.6 V | macro, extracted array |
 | Model access time against the macro | within 15% | no model yet (pending) | every corner | |
-| Retention at 0.45 V (stretch) | 256 bits | 256 bits at every corner | 0.45 V | schematic array |
+| Retention at 0.45 V (stretch) | 256 bits | 256 bits at every corner | 0.45 V | extracted array |
 | RBL on/off current ratio (stretch) | at least 1000 | 2936 | fast_hot | schematic column |
-| Phase order margin in the macro | at least 5 ns | 14.1 ns in the 7 runs that finish | fast_hot, 0.55 V | schematic macro |
+| Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | drawn array |
+| Phase order margin in the macro | at least 5 ns | 16.97 ns in the 5 runs that finish | sf_cold, 0.55 V | macro, extracted array |
 | Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | fast_hot, 0.65 V | schematic periphery |
 | Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
 | Keeper over read current | at most 0.2 | 0.064 | sf_cold | schematic column |
 | Keeper over the leakage of 15 cells | at least 10 | 17.8 | fs_hot | schematic column |
 | RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 82.5 ns | slow_cold, 40 samples | schematic column and decoders |
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | sf_cold, 40 samples | schematic column |
-| Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | fast_hot | extracted array |
-| Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | drawn array |
+| Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | fast_hot | extracted array, signoff/smidgeram_array.toml on commit a2a029b |
 
-Three rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in three of the ten corner runs at 0.65 V. The design notes describe the stops, what was tried and why the periphery bench stands in for the phase order. Every other row is met. Of the 172.2 nA of standby, the cells and read columns draw 139 nA and the VDDA output stages of the bit-line and RGND drivers 33 nA (design notes, standby current by block).
+Four rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in five of the ten corner runs and in the supply-current run. The design notes describe the stops, their most likely mechanism, what was tried and why the periphery bench stands in for the phase order. Every other row is met. Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
+
+### What extraction changed
+
+The same benches on the schematic array with its estimated wire loads (CI run on commit 18a2291) and on the extracted array (CI run on commit d895a2d):
+
+| | Schematic array | Extracted array |
+|---|---|---|
+| Read access, slow_cold | 85.9 ns | 69.3 ns |
+| Array standby, fast_hot | 172.2 nA | 171.8 nA |
+| Corner checkerboard runs that stop in ngspice | 3 of 10 | 5 of 10 |
+| supply_current run | finishes, 0.72 uA | stops at 4.25 us |
+| Wall time of a checkerboard run (18 cycles) | 12.3 min | 13.6 to 14.5 min |
+| Wall time of a corner run that finishes | 13 to 18 min | 18.5 to 21.4 min |
+| Whole CI run | 289 CPU minutes (commit 008b596) | 415 CPU minutes, part of the rise from a slower machine (CPU time) |
+
+The extraction holds 15,653 capacitors, 14,211 of them between nets. Its word lines carry more wire than estimated (WL0 55 fF, RWL0 34 fF, against 8 fF each), and RBL0 19 fF against 12.8 fF, yet the read is faster. Read from the two netlists: each read-stack drain on RBL is drawn with 0.152 um2 of diffusion and a 1.18 um perimeter, shared with the neighbouring cell, against the schematic's default of 0.272 um2 and 2.28 um, so the 16 drains on RBL carry about half the junction capacitance. The extracted devices also carry the kit's post-layout setting pre_layout=0, which trims the modelled gate overlap capacitance that the extraction then counts as wiring. Which of these moves the access time most was not simulated apart.
 
 ## Layout
 
@@ -56,7 +72,7 @@ The drawn core is the 16 by 16 array with its 16 read columns, placed from the k
 
 ![Corner of the array](doc/layout_corner.png)
 
-The kit's KLayout DRC deck reports no error on the array. It includes the latch-up tie rule LU.b, which the DRC report lists in build/signoff/smidgeram_array/drc/front.lyrdb, and the wide-metal spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.a, TM2.b), which it lists in back.lyrdb, so the project writes no rule script of its own. LVS matches the layout to spice/smidgeram_array_drawn.spice, the devices-only array that spice/gen_array.py types out. The extraction gives 2.6 pF of wiring in all. Its word-line loads are several times the schematic's estimate (55 fF against 8 fF on WL0), which the macro benches will see once the extracted array replaces the schematic one.
+The kit's KLayout DRC deck reports no error on the array. It includes the latch-up tie rule LU.b, which the DRC report lists in build/signoff/smidgeram_array/drc/front.lyrdb, and the wide-metal spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.a, TM2.b), which it lists in back.lyrdb, so the project writes no rule script of its own. LVS matches the layout to spice/smidgeram_array_drawn.spice, the devices-only array that spice/gen_array.py types out. The extraction gives 2.6 pF of wiring in all, and every macro bench simulates it in place of the schematic array (Results, what extraction changed).
 
 ## Pins
 
@@ -131,23 +147,25 @@ Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read
 
 ## CPU time
 
-Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors. Its operating point takes about 17 s and reading the netlist about 11 s, and most of a run goes into evaluating the kit's transistor models, about 40 s for each 500 ns clock cycle.
+Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The table gives the wall time of each run during the CI run named under Results, on 8 cores shared with other work, so a run's CPU time is somewhat lower. That CI run took 47 min 23 s of wall time and 303 CPU minutes (18,148 s user and 63 s system, from /usr/bin/time), on a machine that also ran other simulations. The later `.ci/run` on a clean clone of commit 008b596, which adds the array's configuration and both faults, gave the same sign-off table and took 36 min 56 s of wall time and 289 CPU minutes (17,288 s user and 65 s system) on a quieter machine. signoff/smidgeram_array.toml adds under a minute (DRC 22 s, LVS 8 s, extraction 8 s, array_leakage about 30 s, and its layout fault 15 s), and the keeper fault adds five keeper_ratio runs.
+The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time). It stopped after the macro's configuration failed on the supply_current row, so it did not reach signoff/smidgeram_array.toml, which added under a minute in earlier runs (DRC 22 s, LVS 8 s, extraction 8 s, array_leakage about 30 s and its layout fault 15 s).
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| checkerboard | 16, 18 cycles each | 12.3 min (11.7 to 12.9) |
-| checkerboard_corners | 10, 18 cycles each | 13 to 18 min for the 7 runs that finish, 5 to 10 min for the 3 that stop |
-| read_access | 1, 4 cycles | 3.9 min |
-| supply_current | 1, 10 cycles | 5.8 min |
+| checkerboard | 16, 18 cycles each | 13.9 min (13.6 to 14.5) |
+| checkerboard_corners | 10, 18 cycles each | 18.5 to 21.4 min for the 5 runs that finish, 2.8 to 16.1 min for the 5 that stop |
+| read_access | 1, 4 cycles | 3.6 min |
+| supply_current | 1, 10 cycles | 7.4 min to its stop at 4.25 us of 5 us |
 | standby | 1, CLK stopped | 31 s |
 | retention | 5, array alone | 33 s |
-| periphery | 10 | 41 s |
-| phase_order | 120 (3 corners, 40 samples) | 7.9 s |
-| read_path | 40 | 3.7 s |
-| keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1.2 s |
-| hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.4 and 0.7 s |
-| rbl_ratio | 1 | 1.1 s |
+| periphery | 10 | 44 s |
+| phase_order | 120 (3 corners, 40 samples) | 11.7 s |
+| read_path | 40 | 5.1 s |
+| keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1.6 s |
+| hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.3 and 0.6 s |
+| rbl_ratio | 1 | 1.0 s |
 
-The 26 macro runs of 18 cycles take 330 of the 374 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 289 to 303 CPU minutes this is not met, and it is on the pending list. The settings that were tried, and what each cost, are in the design notes.
+The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 415 CPU minutes this is not met, and it is on the pending list. The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
+
+LANDING_CI_PLACEHOLDER
