@@ -167,5 +167,3 @@ The table gives the wall time of each run during the `.ci/run` on a clean clone 
 | rbl_ratio | 1 | 1.0 s |
 
 The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 415 CPU minutes this is not met, and it is on the pending list. The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
-
-LANDING_CI_PLACEHOLDER
