@@ -41,15 +41,15 @@ signoff: netlists layout
 	  signoff run $$config || exit 1; \
 	done
 
-# One checkerboard run at typical: 8 words written and read back.
-demo: netlists
+# One checkerboard run at typical: 8 words written and read back, with the array extracted from its layout.
+demo: netlists layout
 	signoff sim signoff/smidgeram.toml checkerboard --corner typical --samples 0 \
 	  --at column_select=0 --at inverse=0 --at row_half=0
 
 # The shortest bench of each block at every process, temperature and supply, without mismatch.
 # signoff sim also exits non-zero when a figure misses a row's limit, which is a finding here and not a
 # failure, so the table decides the status and fails on any combination that gave no figure.
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  echo "== signoff sim $$bench"; \

@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit d895a2d (52 min 34 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. That run ended in SIGNOFF FAIL, because the supply_current run stopped in ngspice and its row was not yet on the pending list; the row is now listed with a reason that starts with 'tool:', and the netlists, benches and settings are unchanged since (the CI run that lands it is under CPU time). The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
+The figures below come from the `.ci/run` on a clean clone of commit 0e3b210 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 43 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. An earlier CI run on commit d895a2d, with the same netlists, benches and settings, gave the same table line for line; it ended in SIGNOFF FAIL only because the supply_current row was not yet on the pending list. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -44,13 +44,13 @@ The figures below come from one `.ci/run` on a clean clone of commit d895a2d (52
 | Keeper over the leakage of 15 cells | at least 10 | 17.8 | fs_hot | schematic column |
 | RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 82.5 ns | slow_cold, 40 samples | schematic column and decoders |
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | sf_cold, 40 samples | schematic column |
-| Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | fast_hot | extracted array, signoff/smidgeram_array.toml on commit a2a029b |
+| Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | fast_hot | extracted array, signoff/smidgeram_array.toml |
 
 Four rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in five of the ten corner runs and in the supply-current run. The design notes describe the stops, their most likely mechanism, what was tried and why the periphery bench stands in for the phase order. Every other row is met. Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
 ### What extraction changed
 
-The same benches on the schematic array with its estimated wire loads (CI run on commit 18a2291) and on the extracted array (CI run on commit d895a2d):
+The same benches on the schematic array with its estimated wire loads (CI run on commit 18a2291) and on the extracted array (CI run on commit d895a2d; the run on 0e3b210 gave the same figures):
 
 | | Schematic array | Extracted array |
 |---|---|---|
@@ -119,7 +119,7 @@ The macro benches are typed out by benches/gen_macro_benches.py from the access 
 
 ## Commands
 
-Simulate the macro writing and reading 8 words at typical (about 12 minutes of CPU), and print the bits it read back correctly:
+Simulate the macro writing and reading 8 words at typical, with the array extracted from its layout (about 14 minutes of CPU), and print the bits it read back correctly:
 
     make demo
 
@@ -149,7 +149,7 @@ Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time). It stopped after the macro's configuration failed on the supply_current row, so it did not reach signoff/smidgeram_array.toml, which added under a minute in earlier runs (DRC 22 s, LVS 8 s, extraction 8 s, array_leakage about 30 s and its layout fault 15 s).
+The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time); it stopped after the macro's configuration failed on the supply_current row. The landing `.ci/run` on a clean clone of commit 0e3b210, which lists that row as pending and runs both configurations, took 51 min 43 s of wall time and 406 CPU minutes (24,257 s user and 94 s system) on 8 cores with nothing else running, exit 0. In it signoff/smidgeram_array.toml took under a minute (DRC 17 s, LVS 8 s, extraction 8 s, array_leakage and area 25 s, and its layout fault 11 s), and the keeper fault 4 s.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
@@ -166,4 +166,4 @@ The table gives the wall time of each run during the `.ci/run` on a clean clone 
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.3 and 0.6 s |
 | rbl_ratio | 1 | 1.0 s |
 
-The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 415 CPU minutes this is not met, and it is on the pending list. The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 406 to 415 CPU minutes this is not met, and it is on the pending list. The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
