@@ -126,7 +126,7 @@ No combination misses a limit. The hold SNM and write margin here are nominal, w
 - Hold SNM, write margin, keeper ratio and RWL to RD are worst at the corners the specification already names for them (fs_hot, sf_cold, sf_cold and slow_cold at their own temperature and 0.55 V). Keeper over leakage is lowest at fs, 70 C, 0.55 V, which is the fs_hot point of keeper_hold.
 - The order margin is smallest at ff, 0 C, 0.65 V (9.32 ns), 1.1 ns below ff at 70 C (10.42 ns), which is the fast_hot point of phase_order_mismatch. At 0 C the read's RWL and RGND come to rest about 1 ns later and the precharge turns on about 0.9 ns earlier than at 70 C. The mismatch row does not run this point. With the 0.29 ns sigma found at fast_hot, its mean minus 3 sigma would be near 8.4 ns, an estimate, not a run.
 
-The macro holds no kit passives. Its only devices are sg13_lv_nmos and sg13_lv_pmos, and its wire loads are fixed capacitances (estimated now, extracted later), so there are no passives to cross with the transistor corners. The resistor, capacitor and HBT corners that slow_cold and fast_hot select change no figure here.
+The macro holds no kit passives. Its only devices are sg13_lv_nmos and sg13_lv_pmos, and its wire loads are fixed capacitances (the periphery's estimates and the drawn array's capacitance-only extraction), so there are no passives to cross with the transistor corners. The resistor, capacitor and HBT corners that slow_cold and fast_hot select change no figure here.
 
 The judged figure of each bench at every combination, from the same run:
 
