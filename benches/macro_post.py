@@ -40,11 +40,6 @@ def sample(plot, name, at_ns):
     return float(np.interp(at_ns * 1e-9, time, vector(plot, name)))
 
 
-def cell_name(row, column, node="q", instance="xarray", plot=None):
-    """A cell's storage node, as the schematic array names it or as the extracted array does."""
-    return cell_node(plot["vectors"] if plot is not None else {}, row, column, node, instance)
-
-
 def check_preload(plot, values, vdd, instance="xarray"):
     """Fail the run unless every cell starts at its preload."""
     try:
@@ -73,7 +68,7 @@ def readback(plot, cycles, targets, inverse, vdd):
     target_cells = {(row, mp.physical_column(bit, select)) for row, select in targets for bit in range(4)}
     stored_ok = {}
     for (row, column), value in expected.items():
-        stored_ok[(row, column)] = (sample(plot, cell_name(row, column, plot=plot), end) > vdd / 2) == bool(value)
+        stored_ok[(row, column)] = (sample(plot, cell_node(plot["vectors"], row, column), end) > vdd / 2) == bool(value)
 
     correct = sum(1 for key in target_cells if read_ok.get(key) and stored_ok[key])
     disturbed = sum(1 for key, good in stored_ok.items() if key not in target_cells and not good)
@@ -91,8 +86,8 @@ def half_select(plot, cycles, vdd):
         columns = [mp.physical_column(bit, select) for bit in range(4)]
         half = [(row, column) for column in range(mp.COLUMNS) if column not in columns]
         half += [(other, column) for other in range(mp.ROWS) if other != row for column in columns]
-        cells = [(vector(plot, cell_name(cell_row, column, plot=plot)),
-                  vector(plot, cell_name(cell_row, column, "qb", plot=plot)))
+        cells = [(vector(plot, cell_node(plot["vectors"], cell_row, column)),
+                  vector(plot, cell_node(plot["vectors"], cell_row, column, "qb")))
                  for cell_row, column in half]
         window = (mp.clock_rise_ns(index) - 5.0, mp.clock_fall_ns(index) + 150.0)
         try:
@@ -109,7 +104,7 @@ def held_cells(plot, threshold):
     end = float(vector(plot, "time")[-1]) * 1e9
     held = 0
     for (row, column), value in mp.preload([], 0).items():
-        name = cell_name(row, column, instance="xa", plot=plot)
+        name = cell_node(plot["vectors"], row, column, instance="xa")
         held += (sample(plot, name, end) > threshold) == bool(value)
     return held
 
@@ -186,7 +181,8 @@ def main():
 
     elif mode in ("standby", "supply"):
         # the deck prints its own figures; this checks that the array started from its preload
-        check_preload(transient(f"{'standby' if mode == 'standby' else 'supply_current'}.raw"), mp.preload([], 0), vdd)
+        raw = {"standby": "standby.raw", "supply": "supply_current.raw"}[mode]
+        check_preload(transient(raw), mp.preload([], 0), vdd)
         print("preload_checked = 1")
 
     elif mode == "retention":
