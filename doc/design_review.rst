@@ -193,8 +193,8 @@ reading.
        lowers the rate of stops. The stops most likely come from ngspice
        restarting an OSDI device from its last failed Newton iterate, with
        no voltage limiting in PSP 103 (design notes). With the extracted
-       array five corner runs stop, and those rows are listed with a reason
-       that starts with 'tool:'.
+       array five corner runs and the supply-current run stop, and those
+       rows are listed with a reason that starts with 'tool:'.
      - periphery_order_margin row at every corner and supply; every macro
        run at every corner; the table in the design notes
    * - R2
