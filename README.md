@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 0e3b210 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 43 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. An earlier CI run on commit d895a2d, with the same netlists, benches and settings, gave the same table line for line; it ended in SIGNOFF FAIL only because the supply_current row was not yet on the pending list. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
+The figures below come from the `.ci/run` on a clean clone of commit 654f501 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 2 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Earlier CI runs on commits 0e3b210 and d895a2d, with the same netlists, benches and settings, gave the same table line for line; the one on d895a2d it ended in SIGNOFF FAIL only because the supply_current row was not yet on the pending list. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -149,7 +149,7 @@ Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time); it stopped after the macro's configuration failed on the supply_current row. The landing `.ci/run` on a clean clone of commit 0e3b210, which lists that row as pending and runs both configurations, took 51 min 43 s of wall time and 406 CPU minutes (24,257 s user and 94 s system) on 8 cores with nothing else running, exit 0. In it signoff/smidgeram_array.toml took under a minute (DRC 17 s, LVS 8 s, extraction 8 s, array_leakage and area 25 s, and its layout fault 11 s), and the keeper fault 4 s.
+The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time); it stopped after the macro's configuration failed on the supply_current row. The `.ci/run` on a clean clone of commit 0e3b210, which lists that row as pending and runs both configurations, took 51 min 43 s of wall time and 406 CPU minutes (24,257 s user and 94 s system) on 8 cores with nothing else running, exit 0. The landing `.ci/run` on a clean clone of commit 654f501 (the same circuits, benches and settings, with the post script's node lookup simplified) took 51 min 2 s of wall time and 401 CPU minutes (23,978 s user and 90 s system), exit 0, with the same sign-off tables. In it signoff/smidgeram_array.toml took under a minute (DRC 17 s, LVS 8 s, extraction 8 s, array_leakage and area 25 s, and its layout fault 11 s), and the keeper fault 4 s.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
@@ -166,4 +166,4 @@ The table gives the wall time of each run during the `.ci/run` on a clean clone 
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.3 and 0.6 s |
 | rbl_ratio | 1 | 1.0 s |
 
-The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 406 to 415 CPU minutes this is not met, and it is on the pending list. The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 401 to 415 CPU minutes this is not met, and it is on the pending list. The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
