@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 654f501 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 2 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Earlier CI runs on commits 0e3b210 and d895a2d, with the same netlists, benches and settings, gave the same table line for line; the one on d895a2d it ended in SIGNOFF FAIL only because the supply_current row was not yet on the pending list. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
+The figures below come from the `.ci/run` on a clean clone of commit 654f501 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 2 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Earlier CI runs on commits 0e3b210 and d895a2d, with the same netlists, benches and settings, gave the same table line for line; the one on d895a2d ended in SIGNOFF FAIL only because the supply_current row was not yet on the pending list. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
