@@ -1,0 +1,422 @@
+#!/usr/bin/env python3
+"""Characterise the real-number model at one corner from block simulations, and hold it to the macro.
+
+Run by signoff as a command bench, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
+SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set.
+
+    python3 model/characterise.py parameters   block simulations and the corner's parameter set
+    python3 model/characterise.py agreement    the same, then the model in Icarus against the macro
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import macro_patterns as mp  # noqa: E402
+from smidgeram_meas.access import access_time, crossings  # noqa: E402
+from smidgeram_meas.preload import preload_misses  # noqa: E402
+from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
+from smidgeram_meas.worst import worst_of  # noqa: E402
+
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+READ_COLUMNS = [mp.physical_column(bit, 0) for bit in range(4)]  # the columns of select 0
+READ_ROW = 1
+RAMP_NS = (20.0, 60.0)
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+# SIMULATION
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def write_spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    for name in OSDI:
+        path = kit / name
+        if not path.is_file():
+            raise CharacterisationError(f"missing device model {path}")
+        lines.append(f"osdi {path}")
+    (folder() / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def includes():
+    return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+
+
+def simulate(name, lines):
+    """Run one deck in the run folder and return its raw file's plots."""
+    deck = folder() / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = folder() / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"timestep too small|simulation\(s\) aborted|Error", text):
+        raise CharacterisationError(f"{name}: ngspice failed, see {log}")
+    raw = folder() / f"{name}.raw"
+    if not raw.is_file():
+        raise CharacterisationError(f"{name}: no raw file")
+    return read_raw(raw)
+
+
+def only_plot(plots, kind):
+    chosen = [plot for plot in plots if plot["plotname"].startswith(kind)]
+    if len(chosen) != 1:
+        raise CharacterisationError(f"expected one {kind} plot, found {len(chosen)}")
+    return chosen[0]
+
+
+def net_capacitance(net):
+    """Extracted capacitance of one array net, coupling counted as to ground, in F."""
+    total = 0.0
+    inside = False
+    for line in Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "smidgeram_array"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "cC" and net in words[1:3]:
+            total += float(words[3])
+    if total <= 0:
+        raise CharacterisationError(f"no extracted capacitance on {net}")
+    return total
+
+
+# BLOCKS
+
+def read_stack_and_column(vdd):
+    """Cell read current, keeper current and trip point over the RBL swing, in DC."""
+    lines = ["* model characterisation: read stack and read column in DC", *includes(),
+             f"VSUP SUP 0 {vdd}",
+             "VOFF OFF 0 0",
+             f"VRBL RBL 0 {vdd}",
+             "VCELL RBL RBL_CELL 0",
+             "VCOLUMN RBL RBL_COLUMN 0",
+             "XCELL SUP SUP OFF OFF SUP RBL_CELL OFF SUP 0 smidgeram_bitcell",
+             "XCOLUMN RBL_COLUMN SUP RD SUP 0 smidgeram_read_column",
+             f".nodeset v(xcell.q)={vdd} v(xcell.qb)=0",
+             ".control", "dc VRBL 0 {:g} 0.002".format(vdd), "write read_stack.raw", ".endc", ".end"]
+    plot = only_plot(simulate("read_stack", lines), "DC")
+    rbl = vector(plot, "v(rbl)")
+    read = vector(plot, "i(vcell)")
+    keeper = -vector(plot, "i(vcolumn)")
+    rd = vector(plot, "v(rd)")
+
+    marks = crossings(rbl, rd, vdd / 2)
+    if len(marks) != 1 or marks[0][1] != -1:
+        raise CharacterisationError("the read buffer does not switch once over the RBL sweep")
+    trip = marks[0][0]
+    swing = rbl >= trip
+    if np.count_nonzero(swing) < 10:
+        raise CharacterisationError("too few points between the trip point and VDD")
+    return {"TRIP_POINT_V": trip,
+            "READ_CURRENT_UA": float(np.mean(read[swing])) * 1e6,
+            "KEEPER_CURRENT_UA": float(np.mean(keeper[swing])) * 1e6}
+
+
+def leakage(vdd):
+    """Hold leakage of one cell (both states), one read column and the column decoder, in DC."""
+    cell = "SUP SUP OFF OFF OFF SUP SUP SUP"  # BL BLB WL HS RWL RBL RGND VDDA
+    lines = ["* model characterisation: standby leakage", *includes(),
+             f"VSUP SUP 0 {vdd}",
+             "VOFF OFF 0 0",
+             "VHIGH SINK_HIGH 0 0",
+             "VLOW SINK_LOW 0 0",
+             "VREADCOLUMN SINK_COLUMN 0 0",
+             f"VDRIVER DRIVER_SUPPLY 0 {vdd}",
+             f"VDRIVEN DRIVEN 0 {vdd}",
+             f"XHIGH {cell} SINK_HIGH smidgeram_bitcell",
+             f"XLOW {cell} SINK_LOW smidgeram_bitcell",
+             "XCOLUMN RBL_IDLE OFF RD_IDLE SUP SINK_COLUMN smidgeram_read_column",
+             "XDRIVERS " + " ".join(["OFF"] * 9) + " HS0 HS1 HS2 HS3 " + " ".join(["DRIVEN"] * 36)
+             + " SUP DRIVER_SUPPLY 0 smidgeram_column_decoder",
+             f".ic v(xhigh.q)={vdd} v(xhigh.qb)=0 v(xlow.q)=0 v(xlow.qb)={vdd}",
+             ".control", "tran 1n 400n 0 10n", "write leakage.raw", ".endc", ".end"]
+    plot = only_plot(simulate("leakage", lines), "Transient")
+    time = vector(plot, "time")
+    late = time >= 200e-9
+
+    # idle current from a transient, since an operating point can leave a latch between its states
+    def value(name):
+        return float(np.trapezoid(vector(plot, name)[late], time[late]) / (time[-1] - 200e-9))
+
+    if value("v(xhigh.q)") < vdd / 2 or value("v(xlow.q)") > vdd / 2:
+        raise CharacterisationError("a leakage cell did not hold its state")
+    # the cells and the read column sink into their own VSS sources, the drivers draw from theirs
+    cells = (value("i(vhigh)") + value("i(vlow)")) / 2
+    return {"CELL_LEAKAGE_NA": cells * 1e9,
+            "COLUMN_LEAKAGE_NA": value("i(vreadcolumn)") * 1e9,
+            "DRIVER_LEAKAGE_NA": -value("i(vdriver)") * 1e9}
+
+
+def array_port_nets(ramped):
+    """Every port of the extracted array, idle, with the read columns' RBL on their ramp sources."""
+    nets = ["SUP"] * 32                                                  # BL, BLB released to VDDA
+    nets += ["OFF"] * 16                                                 # HS
+    nets += ["OFF" if column in READ_COLUMNS else "SUP" for column in range(mp.COLUMNS)]  # RGND
+    nets += ["OFF"] * 32                                                 # WL, RWL
+    nets += [f"RBL{column}" if column in ramped else f"RBL_FREE{column}" for column in range(mp.COLUMNS)]
+    nets += [f"RD{column}" for column in range(mp.COLUMNS)]
+    nets += ["SUP", "SUP", "0"]                                          # PCH_N off, VDDA, VSS
+    return nets
+
+
+def rbl_capacitance(vdd, trip):
+    """RBL capacitance of the extracted array over the swing to the trip point.
+
+    Two ramps of different length move the same charge into the capacitance, while the keeper and leakage
+    move charge in proportion to time, so the two charges give the capacitance alone.
+    """
+    short, long = RAMP_NS
+    points = [(0, vdd), (20, vdd), (20 + short, trip), (40 + short, trip), (60 + short, vdd),
+              (80 + short, vdd), (80 + short + long, trip), (100 + short + long, trip)]
+    pwl = " ".join(f"{time:g}n {level:.6g}" for time, level in points)
+    values = mp.preload([], 0)
+    lines = ["* model characterisation: RBL capacitance of the extracted array", *includes(),
+             f"VSUP SUP 0 {vdd}",
+             "VOFF OFF 0 0",
+             f"VRAMP RAMP 0 pwl({pwl})"]
+    # a series resistor on each RBL, since ideal sources in parallel across the extracted coupling
+    # capacitors stopped the run at its first time point
+    for column in READ_COLUMNS:
+        lines.append(f"VRBL{column} RAMP FEED{column} 0")
+        lines.append(f"RRBL{column} FEED{column} RBL{column} 1k")
+    nets = array_port_nets(READ_COLUMNS)
+    lines.append("XARRAY " + " ".join(nets[:40]))
+    for start in range(40, len(nets), 40):
+        lines.append("+ " + " ".join(nets[start:start + 40]))
+    lines.append("+ smidgeram_array")
+    for row in range(mp.ROWS):
+        for column in range(mp.COLUMNS):
+            lines.append(f".ic v(xarray.xr{row}c{column}_q)={vdd * values[(row, column)]:g}")
+    saves = " ".join(f"i(vrbl{column})" for column in READ_COLUMNS)
+    cells = " ".join(f"v(xarray.xr{row}c{column}_q)" for row in range(mp.ROWS) for column in range(mp.COLUMNS))
+    lines += [".control", f"save v(ramp) {saves}", f"save {cells}",
+              f"tran 0.05n {100 + short + long:g}n 0 0.25n", "write rbl_capacitance.raw", ".endc", ".end"]
+    plot = only_plot(simulate("rbl_capacitance", lines), "Transient")
+    check_preload(plot, values, vdd)
+
+    time = vector(plot, "time")
+    swing = vdd - trip
+    capacitances = []
+    for column in READ_COLUMNS:
+        current = vector(plot, f"i(vrbl{column})")
+
+        def charge(begin, end):
+            inside = (time >= begin * 1e-9) & (time <= end * 1e-9)
+            return -float(np.trapezoid(current[inside], time[inside]))
+
+        first = charge(20, 20 + short)
+        second = charge(80 + short, 80 + short + long)
+        capacitances.append((first * long - second * short) / (swing * (long - short)))
+    return {"RBL_CAPACITANCE_FF": worst_of(capacitances, "max") * 1e15}
+
+
+def periphery_pins(vdd, stop_ns):
+    """CLK and the input pins through 20 kohm, CE high from the second cycle, reading row 1."""
+    lines = [f"VCLK CLK_SRC 0 pulse(0 {vdd} {mp.RISE_NS - mp.EDGE_NS / 2:g}n {mp.EDGE_NS:g}n {mp.EDGE_NS:g}n "
+             f"{mp.PERIOD_NS / 2 - mp.EDGE_NS:g}n {mp.PERIOD_NS:g}n)",
+             "RCLK CLK_SRC CLK 20k",
+             f"VCE CE_SRC 0 pwl(0 0 {mp.PERIOD_NS:g}n 0 {mp.PERIOD_NS + mp.EDGE_NS:g}n {vdd})",
+             "RCE CE_SRC CE 20k"]
+    for pin in ["WE", "A0", "A1", "A3", "A4", "A5", "D0", "D1", "D2", "D3"]:
+        lines.append(f"R{pin} OFF {pin} 20k")
+    lines.append("RA2 SUP A2 20k")
+    return lines
+
+
+def clock_to_rwl(vdd):
+    """CLK pin to the read word line, periphery with the extracted load of one RWL."""
+    wire = net_capacitance(f"RWL{READ_ROW}")
+    inner = [f"BL{column}" for column in range(16)] + [f"BLB{column}" for column in range(16)]
+    inner += [f"HS{select}" for select in range(4)] + [f"RGND{select}" for select in range(4)]
+    inner += [f"WL{row}" for row in range(16)] + [f"RWL{row}" for row in range(16)]
+    inner += ["OFF"] * 16 + ["PCH_N"]                                    # RD held low
+    lines = ["* model characterisation: CLK to RWL", *includes(),
+             f".include {ROOT / 'spice/smidgeram.spice'}", f".include {ROOT / 'spice/smidgeram_io.spice'}",
+             f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
+             *periphery_pins(vdd, 2 * mp.PERIOD_NS),
+             "XM SUP SUP 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3",
+             "+ " + " ".join(inner[:40]), "+ " + " ".join(inner[40:]), "+ smidgeram_periphery",
+             # 16 read-stack gates as one kit device, and the extracted wire
+             f"XLOAD 0 RWL{READ_ROW} 0 0 sg13_lv_nmos w=12.8u l=0.13u ng=16",
+             f"CWIRE RWL{READ_ROW} 0 {wire:.4g}",
+             ".control", f"save v(clk) v(rwl{READ_ROW})", f"tran 0.1n {2 * mp.PERIOD_NS:g}n 0 1n",
+             "write clock_to_rwl.raw", ".endc", ".end"]
+    plot = only_plot(simulate("clock_to_rwl", lines), "Transient")
+    time = vector(plot, "time")
+    window = ((mp.PERIOD_NS + mp.EDGE_NS) * 1e-9, 2 * mp.PERIOD_NS * 1e-9)
+    delay = access_time(time, vector(plot, "v(clk)"), vector(plot, f"v(rwl{READ_ROW})"), vdd / 2,
+                        window=window)
+    return {"CLOCK_TO_RWL_NS": delay * 1e9}
+
+
+def output_delay(vdd, parameters):
+    """RBL crossing the trip point to Q, read column and output path, RBL falling at the modelled rate."""
+    trip = parameters["TRIP_POINT_V"]
+    current = parameters["READ_CURRENT_UA"] - parameters["KEEPER_CURRENT_UA"]
+    if current <= 0:
+        raise CharacterisationError("the keeper current exceeds the read current")
+    fall_ns = parameters["RBL_CAPACITANCE_FF"] * vdd / current
+    start_ns = 20.0
+    wire = net_capacitance("RD0")
+    io_pins = " ".join(["OFF"] * 12) + " Q0 Q1 Q2 Q3 OFF SUP RD0 " + " ".join(["OFF"] * 15)
+    io_pins += " CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 SUP 0"
+    lines = ["* model characterisation: read buffer and output path", *includes(),
+             f".include {ROOT / 'spice/smidgeram_io.spice'}",
+             f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
+             f"VRBL RBL 0 pwl(0 {vdd} {start_ns:g}n {vdd} {start_ns + fall_ns:.6g}n 0)",
+             "XCOLUMN RBL SUP RD0 SUP 0 smidgeram_read_column",
+             f"XIO {io_pins} smidgeram_io",
+             f"CWIRE RD0 0 {wire + 3e-15:.4g}",                          # extracted, and the periphery's 3 fF
+             "CQ0 Q0 0 10f", "CQ1 Q1 0 10f", "CQ2 Q2 0 10f", "CQ3 Q3 0 10f",
+             ".control", "save v(rbl) v(rd0) v(q0)", f"tran 0.05n {start_ns + 2 * fall_ns + 50:.6g}n 0 0.5n",
+             "write output_delay.raw", ".endc", ".end"]
+    plot = only_plot(simulate("output_delay", lines), "Transient")
+    time = vector(plot, "time")
+    delay = access_time(time, vector(plot, "v(rbl)"), vector(plot, "v(q0)"), vdd / 2,
+                        start_edge="fall") - (vdd / 2 - trip) * fall_ns * 1e-9 / vdd
+    return {"OUTPUT_DELAY_NS": delay * 1e9}
+
+
+# PARAMETER SET
+
+UNITS = [
+    ("SUPPLY_V", "characterisation supply"),
+    ("TEMPERATURE_C", "characterisation temperature"),
+    ("CLOCK_TO_RWL_NS", "CLK pin to RWL, periphery with the extracted RWL load"),
+    ("RBL_CAPACITANCE_FF", "extracted array, over the swing to the trip point"),
+    ("READ_CURRENT_UA", "cell read stack, mean over the swing"),
+    ("KEEPER_CURRENT_UA", "read column keeper, mean over the swing"),
+    ("TRIP_POINT_V", "read buffer input at RD = VDD/2"),
+    ("OUTPUT_DELAY_NS", "RBL at the trip point to Q, read buffer, merge and output latch"),
+    ("CELL_LEAKAGE_NA", "one cell holding, mean of both states"),
+    ("COLUMN_LEAKAGE_NA", "one read column, precharge on"),
+    ("DRIVER_LEAKAGE_NA", "VDDA output stages of the bit-line and RGND drivers"),
+]
+
+
+def characterise():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    write_spiceinit()
+    parameters = {"SUPPLY_V": vdd, "TEMPERATURE_C": float(os.environ["SIGNOFF_TEMP"])}
+    parameters.update(read_stack_and_column(vdd))
+    parameters.update(leakage(vdd))
+    parameters.update(rbl_capacitance(vdd, parameters["TRIP_POINT_V"]))
+    parameters.update(clock_to_rwl(vdd))
+    parameters.update(output_delay(vdd, parameters))
+    return parameters
+
+
+def write_parameters(parameters, path):
+    corner = os.environ["SIGNOFF_CORNER"]
+    lines = [f"// Generated by model/characterise.py from block simulations at the {corner} corner "
+             "(make model writes the committed sets); do not edit."]
+    for name, note in UNITS:
+        lines.append(f"parameter real {name} = {parameters[name]:.6g};".ljust(48) + f"// {note}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# MODEL AND MACRO
+
+def run_model(parameters_folder):
+    build = folder() / "model.vvp"
+    compile_command = ["iverilog", "-g2012", "-I", str(parameters_folder), "-o", str(build),
+                       str(ROOT / "model/smidgeram.sv"), str(ROOT / "model/agreement_tb.sv")]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CharacterisationError("the model does not compile:\n" + result.stdout + result.stderr)
+    result = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, cwd=folder())
+    (folder() / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacterisationError("the model bench failed, see model.log")
+    figures = {}
+    for line in result.stdout.splitlines():
+        found = re.fullmatch(r"\s*(model_access_ns|model_standby_na)\s*=\s*([-+0-9.eE]+)\s*", line)
+        if found:
+            figures[found.group(1)] = float(found.group(2))
+    if set(figures) != {"model_access_ns", "model_standby_na"}:
+        raise CharacterisationError("the model bench did not print its access time and standby")
+    return figures
+
+
+def macro_deck(bench):
+    """A committed macro deck with the configuration's netlists and the extracted array's node names."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not line.startswith(".include spice/")]
+    body = [re.sub(r"xarray\.xr(\d+)c(\d+)\.(\w+)", r"xarray.xr\1c\2_\3", line) for line in body]
+    return [lines[0], *includes(), f".include {ROOT / 'spice/smidgeram.spice'}",
+            f".include {ROOT / 'spice/smidgeram_io.spice'}", *body]
+
+
+def check_preload(plot, values, vdd):
+    misses = preload_misses(plot["vectors"], values, vdd)
+    if misses:
+        raise CharacterisationError(f"preload did not take in {len(misses)} cells")
+
+
+def macro_access(vdd):
+    plot = only_plot(simulate("read_access", macro_deck("read_access")), "Transient")
+    check_preload(plot, mp.preload([], 0), vdd)
+    time = vector(plot, "time")
+    window = (mp.cycle_start_ns(2) * 1e-9, mp.cycle_start_ns(3) * 1e-9)
+    times = [access_time(time, vector(plot, f"v(rwl{READ_ROW})"), vector(plot, f"v(q{bit})"), vdd / 2,
+                         window=window) for bit in range(4)]
+    return worst_of(times, "max") * 1e9
+
+
+def macro_standby(vdd):
+    plot = only_plot(simulate("standby", macro_deck("standby")), "Transient")
+    check_preload(plot, mp.preload([], 0), vdd)
+    time = vector(plot, "time")
+    late = time >= 500e-9
+    return -float(np.trapezoid(vector(plot, "i(vdda)")[late], time[late]) / (time[-1] - 500e-9)) * 1e9
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) == 2 else ""
+    if mode not in ("parameters", "agreement"):
+        raise SystemExit("usage: characterise.py parameters|agreement")
+    try:
+        parameters = characterise()
+        write_parameters(parameters, folder() / "params/smidgeram_parameters.svh")
+        for name, _ in UNITS[2:]:
+            print(f"{name.lower()} = {parameters[name]:.6g}")
+        if mode == "agreement":
+            vdd = parameters["SUPPLY_V"]
+            model = run_model(folder() / "params")
+            access = macro_access(vdd)
+            standby = macro_standby(vdd)
+            print(f"model_access_ns = {model['model_access_ns']:.3f}")
+            print(f"macro_access_ns = {access:.3f}")
+            print(f"access_error_pct = {abs(model['model_access_ns'] - access) / access * 100:.2f}")
+            print(f"model_standby_na = {model['model_standby_na']:.3f}")
+            print(f"macro_standby_na = {standby:.3f}")
+            print(f"standby_error_pct = {abs(model['model_standby_na'] - standby) / standby * 100:.2f}")
+    except (CharacterisationError, ValueError, KeyError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
