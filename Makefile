@@ -9,7 +9,13 @@ CROSSING_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 CROSSING_TEMPS := 0,70
 CROSSING_VDDS := 0.55,0.65
 
-.PHONY: all netlists test pytest signoff demo crossings layout layout-images clean
+# MODEL
+# The model's testbench at each corner, compiled against that corner's parameter file.
+MODEL_CORNERS := typical slow_cold fast_hot sf_cold fs_hot
+MODEL_PARAMS ?= model/params
+MODEL_TIME_LIMIT_S := 300
+
+.PHONY: all netlists test pytest model-test signoff demo crossings layout layout-images clean
 
 all: netlists
 
@@ -29,11 +35,40 @@ spice/smidgeram_column_decoder.spice: spice/gen_column_decoder.py spice/gates.py
 benches/checkerboard.sp: benches/gen_macro_benches.py benches/macro_patterns.py
 	cd benches && $(PYTHON) gen_macro_benches.py
 
-# The whole check: unit tests, then every sign-off configuration.
-test: pytest signoff
+# The whole check: unit tests, the model's testbench, then every sign-off configuration.
+test: pytest model-test signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# A corner fails on a missing parameter file, a failed compile or run, a time-out, a missing result
+# line or any failure the testbench counts.
+model-test:
+	@status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	  params=$(MODEL_PARAMS)/$$corner; \
+	  out=build/model/$$corner; \
+	  mkdir -p $$out; \
+	  if [ ! -f $$params/smidgeram_parameters.svh ]; then \
+	    echo "$$corner: FAIL, no $$params/smidgeram_parameters.svh"; status=1; continue; \
+	  fi; \
+	  if ! iverilog -g2012 -I $$params -o $$out/smidgeram_tb.vvp model/smidgeram_tb.sv model/smidgeram.sv \
+	      > $$out/compile.log 2>&1; then \
+	    cat $$out/compile.log; echo "$$corner: FAIL, compile"; status=1; continue; \
+	  fi; \
+	  timeout $(MODEL_TIME_LIMIT_S) vvp -n $$out/smidgeram_tb.vvp > $$out/smidgeram_tb.log 2>&1; \
+	  code=$$?; \
+	  access=$$(sed -n 's/^access_ns = //p' $$out/smidgeram_tb.log); \
+	  standby=$$(sed -n 's/^standby_na = //p' $$out/smidgeram_tb.log); \
+	  failures=$$(sed -n 's/^failures = //p' $$out/smidgeram_tb.log); \
+	  if [ $$code -ne 0 ] || [ "$$failures" != 0 ] || [ -z "$$access" ] || [ -z "$$standby" ]; then \
+	    grep -E 'FAIL|FATAL' $$out/smidgeram_tb.log; \
+	    echo "$$corner: FAIL, exit $$code, failures $${failures:-missing}, log $$out/smidgeram_tb.log"; status=1; \
+	  else \
+	    printf '%-10s access %s ns, standby %s nA, failures %s\n' $$corner $$access $$standby $$failures; \
+	  fi; \
+	done; \
+	exit $$status
 
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
