@@ -152,3 +152,7 @@ The judged figure of each bench at every combination, from the same run:
 | fs | 0 | 0.65 | 248.8 | 310.3 | 0.009 | 875 | 5.47 | 14.03 |
 | fs | 70 | 0.55 | 179.3 | 310.6 | 0.009 | 17.8 | 9.15 | 20.58 |
 | fs | 70 | 0.65 | 218.9 | 369.5 | 0.007 | 35.5 | 4.12 | 14.54 |
+
+## Behavioural model
+
+- **Spurious input warnings under Icarus.** The first run of the model's testbench warned of an unknown input at rising clock edges whose inputs were all known. Icarus Verilog 13 returns 1 from $isunknown of an expression such as `pins & relevant`, whatever its value, while it answers correctly on a variable or a bit-select. The model now stores the masked inputs in a variable before the test, and the testbench fails if its clean sequence gives any warning.
