@@ -15,7 +15,7 @@ MODEL_CORNERS := typical slow_cold fast_hot sf_cold fs_hot
 MODEL_PARAMS ?= model/params
 MODEL_TIME_LIMIT_S := 300
 
-.PHONY: all netlists test pytest model-test signoff demo crossings layout layout-images clean
+.PHONY: all netlists test pytest model model-test signoff demo crossings layout layout-images clean
 
 all: netlists
 
@@ -40,6 +40,16 @@ test: pytest model-test signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The committed parameter sets, from the block simulations of the model_parameters bench at every corner.
+model: netlists layout
+	signoff sim signoff/smidgeram.toml model_parameters --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) \
+	  --samples 0 -j $(JOBS) --out build/model/characterise
+	@for corner in $(MODEL_CORNERS); do \
+	  mkdir -p model/params/$$corner; \
+	  cp build/model/characterise/spec/model_parameters/$$corner/params/smidgeram_parameters.svh \
+	    model/params/$$corner/ || exit 1; \
+	done
 
 # A corner fails on a missing parameter file, a failed compile or run, a time-out, a missing result
 # line or any failure the testbench counts.

@@ -3,8 +3,10 @@
 
 module agreement_tb;
 
-  localparam real PERIOD_NS = 500.0;
-  localparam real HALF_NS = 250.0;
+  // CLK stays high for 1 us, four times as long as at 2 MHz, so that a slow parameter set still ends its
+  // read and its access time is measured in full. smidgeram_tb checks the reads at 2 MHz.
+  localparam real PERIOD_NS = 2000.0;
+  localparam real HALF_NS = 1000.0;
   localparam real TIME_LIMIT_NS = 1.0e5;
 
   real vdd = 0.0;

@@ -97,9 +97,11 @@ module smidgeram (
     return in_range(VDD - VSS) && in_range(VDDA - VSS);
   endfunction
 
-  // The read bit line is precharged to VDDA, so its swing is taken from the array supply.
+  // The read bit line is precharged to VDDA, so its swing is taken from the array supply. The cell
+  // discharges it only once RGND has fallen as well as RWL risen.
   function automatic real access_time_ns();
-    return RBL_CAPACITANCE_FF * (VDDA - VSS - TRIP_POINT_V) / (READ_CURRENT_UA - KEEPER_CURRENT_UA)
+    return READ_GROUND_LAG_NS
+           + RBL_CAPACITANCE_FF * (VDDA - VSS - TRIP_POINT_V) / (READ_CURRENT_UA - KEEPER_CURRENT_UA)
            + OUTPUT_DELAY_NS;
   endfunction
 

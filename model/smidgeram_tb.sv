@@ -104,7 +104,7 @@ module smidgeram_tb;
 
     vdd = dut.SUPPLY_V;
     vdda = dut.SUPPLY_V;
-    expected_access_ns = dut.RBL_CAPACITANCE_FF * (dut.SUPPLY_V - dut.TRIP_POINT_V)
+    expected_access_ns = dut.READ_GROUND_LAG_NS + dut.RBL_CAPACITANCE_FF * (dut.SUPPLY_V - dut.TRIP_POINT_V)
                          / (dut.READ_CURRENT_UA - dut.KEEPER_CURRENT_UA) + dut.OUTPUT_DELAY_NS;
     $display("smidgeram_tb: parameter set at %.3f V and %.1f C", dut.SUPPLY_V, dut.TEMPERATURE_C);
 
