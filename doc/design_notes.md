@@ -156,3 +156,15 @@ The judged figure of each bench at every combination, from the same run:
 ## Behavioural model
 
 - **Spurious input warnings under Icarus.** The first run of the model's testbench warned of an unknown input at rising clock edges whose inputs were all known. Icarus Verilog 13 returns 1 from $isunknown of an expression such as `pins & relevant`, whatever its value, while it answers correctly on a variable or a bit-select. The model now stores the masked inputs in a variable before the test, and the testbench fails if its clean sequence gives any warning.
+
+## Model characterisation
+
+The first cuts of the characterisation missed the macro by more than the 15% the agreement allows, or stopped. Each failure and its fix, all at slow_cold on the extracted array unless noted (`signoff sim signoff/smidgeram.toml model_parameters` and `model_agreement` during the work on commit 48dfa59 and before it):
+
+- **Leakage cells between states.** The leakage deck took its currents from `.op` with `.nodeset` on the cells, and both cells settled with Q and QB at 0.251 V. With noopiter the operating point goes straight to gmin stepping, which drops the nodesets. The deck now runs 400 ns of transient from `.ic` and averages the last 200 ns.
+- **RBL capacitance deck stopped at its first time point.** Four ideal sources fed RBL0, RBL4, RBL8 and RBL12 from one ramp, across the extracted coupling capacitors between those lines. A 1 kohm resistor in series with each source fixed it (20 ps with 20 fF, far below the 20 ns ramp).
+- **Output path too fast by 18 ns.** A linear RBL ramp at the modelled rate gave 35.9 ns from the trip point to Q against 54.0 ns in the macro. The read buffer switches only in the slow tail of the discharge, well below its DC trip point, so a real cell must drive RBL. One schematic cell on the lumped extracted capacitance still gave 45.1 ns, because two things that slow the tail were missing. These were the charge of the unselected cells' read stacks, which join RBL once it falls below Q less a threshold, and the 10.5 fF of coupling between RBL and RGND, which run side by side down the column. The output path is now timed on the extracted array itself, with RWL and RGND replaying the periphery deck's edges (49.2 ns).
+- **Discharged bit lines at the start.** With the precharge off, the operating point of the array deck settled with every RBL low, which the keeper also holds. The deck now sets every RBL to VDD with `.ic`.
+- **RGND settles above ground.** The four cells of a read share one RGND line, and their current holds it at about 7 mV for 20 ns in the macro, which slows the tail further. The periphery deck now loads RGND with the four read cells on precharged lumped bit lines, so the replayed edge carries that offset. The output path rose to 55.8 ns and the model's access time to 70.06 ns against 69.33 ns in the macro (1.1%).
+- **Drivers' leakage undercounted.** The drivers' outputs were held by sources, which then supplied the off pull-downs' leakage that the drivers' own pull-ups supply in the macro. Counting the current into the outputs as the drivers' raised the model's standby at typical from 3.41 to 4.22 nA (macro 5.02 nA), and it is 170.3 nA against 171.6 nA at fast_hot.
+
