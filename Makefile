@@ -9,7 +9,7 @@ CROSSING_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 CROSSING_TEMPS := 0,70
 CROSSING_VDDS := 0.55,0.65
 
-.PHONY: all netlists test pytest signoff demo crossings layout layout-images clean
+.PHONY: all netlists test pytest signoff demo crossings plots layout layout-images clean
 
 all: netlists
 
@@ -61,6 +61,35 @@ crossings: netlists layout
 	done
 	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSING_BENCHES) \
 	  --corners $(CROSSING_CORNERS) --temps $(CROSSING_TEMPS) --vdds $(CROSSING_VDDS)
+
+# PLOTS
+# The datasheet's figures, outside CI. Each bench runs into its own folder under build/plots, and doc/plots.py
+# draws from the raw files and logs there. A bench runs again only when its deck, the netlists, the
+# configuration or the layout change, so remove its log to repeat it.
+PLOT_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
+PLOT_BENCHES := hold_snm write_margin read_access standby
+PLOT_ARGS_hold_snm := --corner $(PLOT_CORNERS) --at vdd=0.55
+PLOT_ARGS_write_margin := --corner sf_cold
+PLOT_ARGS_read_access := --corner $(PLOT_CORNERS) --at vdd=0.55,0.65
+PLOT_ARGS_standby := --corner $(PLOT_CORNERS) --at temp=0,27,70
+
+plots: $(PLOT_BENCHES:%=build/plots/%.log) build/layout/smidgeram_array.gds
+	$(PYTHON) doc/plots.py build/plots
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -t -rd gds=build/layout/smidgeram_array.gds -rd views=array \
+	  -r layout/snapshot.py
+
+# signoff sim also exits non-zero when a figure misses a row's limit, so the log keeps the exit status
+# and doc/plots.py fails on every run that gave no figure.
+build/plots/%.log: benches/%.sp $(wildcard spice/*.spice) signoff/smidgeram.toml signoff/smidgeram.limits.toml \
+  build/layout/smidgeram_array.gds | netlists
+	@mkdir -p build/plots
+	@echo "== signoff sim $* on commit $$(git rev-parse --short HEAD)"
+	@{ echo "commit $$(git rev-parse HEAD)$$(git diff --quiet HEAD -- spice benches signoff layout || echo ', with local changes')"; \
+	  echo "signoff sim signoff/smidgeram.toml $* $(PLOT_ARGS_$*) --samples 0 -j $(JOBS) --out build/plots/$*"; \
+	  signoff sim signoff/smidgeram.toml $* $(PLOT_ARGS_$*) --samples 0 -j $(JOBS) --out build/plots/$* 2>&1; \
+	  echo "exit $$?"; } > $@.part
+	@mv $@.part $@
+	@tail -n 2 $@
 
 # The drawn core. KLayout finds the kit's PCells through KLAYOUT_PATH.
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
