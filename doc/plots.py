@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from smidgeram_meas.access import access_time, crossings  # noqa: E402
 from smidgeram_meas.rawfile import RawFileError, read_raw, vector  # noqa: E402
 from smidgeram_meas.snm import butterfly_snm  # noqa: E402
 from smidgeram_meas.write_margin import bitline_margin  # noqa: E402
@@ -32,8 +33,11 @@ VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)", re.MULTILINE)
 BL_RAMP = (1e-6, 21e-6)
 BLB_RAMP = (24e-6, 44e-6)
 
-# Reads of row 0 (0000) and row 1 (1111) in benches/read_access.sp, CLK rising at 750 and 1250 ns
+# Reads of row 0 (0000) and row 1 (1111) in benches/read_access.sp, CLK rising at 750 and 1250 ns.
+# CLK to Q is timed in the second read's cycle, as benches/macro_post.py times RWL to Q, but from 1050 ns
+# so that the previous CLK fall at 1000 ns is left out.
 READ_WINDOW_NS = (600.0, 1750.0)
+ACCESS_CYCLE = (1050e-9, 1500e-9)
 
 
 class Run:
@@ -109,6 +113,7 @@ def hold_butterflies(folder, out, corners, problems):
         except (OSError, RawFileError, ValueError) as error:
             problems.append(f"{run.label()}: no butterfly ({error})")
             continue
+        print(f"hold_snm {run.label()}: snm_mv={snm:.2f}")
         colour = COLOURS[run.corner]
         process = corners[run.corner]["process"]
         axes.plot(q1, qb1, color=colour, lw=1.2,
@@ -148,6 +153,8 @@ def write_sweep(folder, out, problems):
             problems.append(f"{run.label()}: no write margin on {line.upper()} ({error})")
             return
 
+    print(f"write_margin {run.label()}: wm_q_mv={1000 * margins[0]:.2f}, wm_qb_mv={1000 * margins[1]:.2f}")
+
     # The BLB sweep mirrors the BL sweep, so only the BL sweep is drawn
     inside = (time >= BL_RAMP[0]) & (time <= BL_RAMP[1])
     bitline = vector(plot, "v(bl)")[inside]
@@ -169,30 +176,62 @@ def write_sweep(folder, out, problems):
 
 # READ ACCESS
 
+def transient(run, name):
+    plots = [plot for plot in run.raw(name) if plot["plotname"] == "Transient Analysis"]
+    if len(plots) != 1:
+        raise RawFileError(f"{name}: expected one transient plot, found {len(plots)}")
+    return plots[0]
+
+
+def clock_to_q(run):
+    plot = transient(run, "read_access.raw")
+    time = vector(plot, "time")
+    times = [access_time(time, vector(plot, "v(clk)"), vector(plot, f"v(q{bit})"), run.vdd / 2,
+                         window=ACCESS_CYCLE) for bit in range(4)]
+    return 1e9 * max(times)
+
+
 def access_plot(folder, out, problems):
     figure, axes = plt.subplots(figsize=SIZE)
     table = {}
     for run in runs(folder, "read_access"):
         table.setdefault(run.corner, []).append(run)
+    print("\n| Corner | Temp (C) | VDD (V) | RWL to Q (ns) | CLK to Q (ns) |\n|---|---|---|---|---|")
     for corner in CORNERS:
         points = sorted(table.get(corner, []), key=lambda run: run.vdd)
         if not points:
             problems.append(f"read_access {corner}: no run")
             continue
-        done = [run for run in points if "t_access_ns" in run.figures]
+        done = []
         for run in points:
-            if run not in done:
+            if "t_access_ns" not in run.figures:
                 problems.append(run.lack("t_access_ns"))
-                axes.plot(run.vdd, 0, marker="x", color=COLOURS[corner], ms=8, clip_on=False)
-        axes.plot([run.vdd for run in done], [run.figures["t_access_ns"] for run in done], marker="o",
-                  color=COLOURS[corner], label=f"{corner} ({points[0].temp:g} C)")
-    axes.axhline(150, color="black", ls="--", lw=1, label="limit at slow_cold, 150 ns")
+                axes.plot(run.vdd, 1, marker="x", color=COLOURS[corner], ms=8, clip_on=False)
+                print(f"| {corner} | {run.temp:g} | {run.vdd:g} | {run.lack('figure')} | |")
+                continue
+            try:
+                run.figures["clk_to_q_ns"] = clock_to_q(run)
+            except (OSError, RawFileError, ValueError) as error:
+                problems.append(f"{run.label()}: no CLK to Q ({error})")
+                continue
+            done.append(run)
+            print(f"| {corner} | {run.temp:g} | {run.vdd:g} | {run.figures['t_access_ns']:.2f} "
+                  f"| {run.figures['clk_to_q_ns']:.2f} |")
+        vdds = [run.vdd for run in done]
+        axes.plot(vdds, [run.figures["t_access_ns"] for run in done], marker="o", color=COLOURS[corner],
+                  label=f"{corner} ({points[0].temp:g} C)")
+        axes.plot(vdds, [run.figures["clk_to_q_ns"] for run in done], marker="s", mfc="none", ls="--",
+                  color=COLOURS[corner])
+    axes.axhline(150, color="black", ls=":", lw=1, label="RWL to Q limit at slow_cold")
+    axes.plot([], [], color="grey", marker="o", label="RWL to Q")
+    axes.plot([], [], color="grey", marker="s", mfc="none", ls="--", label="CLK to Q")
     axes.set_xlabel("VDD = VDDA (V)")
-    axes.set_ylabel("RWL to Q (ns)")
-    axes.set_ylim(bottom=0)
-    axes.set_title("Read access, macro with extracted array, 1 after 0", fontsize=10)
+    axes.set_ylabel("Access time (ns)")
+    axes.set_yscale("log")
+    axes.set_ylim(1, 400)
+    axes.set_title("Read access, macro with extracted array, a 1 after a 0", fontsize=10)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=2, loc="upper right")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
     finish(figure, out / "read_access.png")
 
 
@@ -203,23 +242,39 @@ def read_cycle(folder, out, problems):
         return
     run = selected[0]
     try:
-        plot = [plot for plot in run.raw("read_access.raw") if plot["plotname"] == "Transient Analysis"][0]
-    except (OSError, RawFileError, IndexError) as error:
+        plot = transient(run, "read_access.raw")
+    except (OSError, RawFileError) as error:
         problems.append(f"{run.label()}: no read waveform ({error})")
         return
     time = vector(plot, "time") * 1e9
     inside = (time >= READ_WINDOW_NS[0]) & (time <= READ_WINDOW_NS[1])
     figure, axes = plt.subplots(figsize=SIZE)
-    traces = [("clk", "CLK", "black", 2.4), ("rwl1", "RWL1", "tab:blue", 1.6)]
-    traces += [(f"q{bit}", f"Q{bit}", "tab:red", 0.8 - 0.01 * bit) for bit in range(4)]
+    traces = [("clk", "CLK", "black", 2.0), ("rwl1", "RWL1", "tab:blue", 1.0)]
+    traces += [(f"q{bit}", "Q[3:0]" if bit == 0 else None, "tab:red", 0.0) for bit in range(4)]
     for name, label, colour, offset in traces:
-        axes.plot(time[inside], vector(plot, f"v({name})")[inside] / run.vdd + offset, color=colour, lw=1.2)
-        axes.text(READ_WINDOW_NS[0] - 8, offset + 0.3, label, ha="right", va="center", fontsize=8)
-    if "t_access_ns" in run.figures:
-        axes.set_title(f"Read of a 1 after a 0, slow_cold, {run.vdd:g} V: "
-                       f"RWL to Q {run.figures['t_access_ns']:.1f} ns", fontsize=10)
+        axes.plot(time[inside], 0.8 * vector(plot, f"v({name})")[inside] / run.vdd + offset, color=colour, lw=1.2)
+        if label:
+            axes.text(READ_WINDOW_NS[0] - 10, offset + 0.4, label, ha="right", va="center", fontsize=8)
+
+    # the second read's edges at half supply
+    later = time >= ACCESS_CYCLE[0] * 1e9
+    rises = [moment for moment, way in crossings(time[later], vector(plot, "v(clk)")[later], run.vdd / 2) if way > 0]
+    if "t_access_ns" in run.figures and rises:
+        clock = rises[0]
+        output = clock + clock_to_q(run)
+        word_line = output - run.figures["t_access_ns"]
+        for moment in (clock, word_line, output):
+            axes.axvline(moment, color="grey", ls=":", lw=0.8)
+        axes.annotate("", (clock, -0.25), (output, -0.25), arrowprops={"arrowstyle": "<->", "lw": 0.8})
+        axes.text((clock + output) / 2, -0.45, f"CLK to Q {output - clock:.1f} ns", ha="center", fontsize=8)
+        axes.annotate("", (word_line, 0.9), (output, 0.9), arrowprops={"arrowstyle": "<->", "lw": 0.8})
+        axes.text(output + 8, 0.9, f"RWL to Q {run.figures['t_access_ns']:.1f} ns", va="center", fontsize=8)
+    else:
+        problems.append(f"{run.label()}: no access marks on the read waveform")
+    axes.set_title(f"Reads of 0000 then 1111, slow_cold, {run.vdd:g} V, {run.temp:g} C", fontsize=10)
     axes.set_yticks([])
-    axes.set_xlim(READ_WINDOW_NS[0] - 60, READ_WINDOW_NS[1])
+    axes.set_ylim(-0.55, 2.95)
+    axes.set_xlim(READ_WINDOW_NS[0] - 90, READ_WINDOW_NS[1])
     axes.set_xlabel("Time (ns)")
     axes.grid(alpha=0.3, axis="x")
     finish(figure, out / "read_cycle.png")
@@ -232,30 +287,39 @@ def standby_plot(folder, out, problems):
     table = {}
     for run in runs(folder, "standby"):
         table.setdefault(run.corner, []).append(run)
+    print("\n| Corner | Temp (C) | VDD (V) | VDDA (nA) | VDD (nA) |\n|---|---|---|---|---|")
+    # the post script checks the preload, so a run without its line has no valid current
+    wanted = ("i_array_na", "i_periphery_na", "preload_checked")
     for corner in CORNERS:
         points = sorted(table.get(corner, []), key=lambda run: run.temp)
         if not points:
             problems.append(f"standby {corner}: no run")
             continue
+        done = []
         for run in points:
-            for name in ("i_array_na", "i_periphery_na"):
-                if name not in run.figures:
-                    problems.append(run.lack(name))
-        done = [run for run in points if "i_array_na" in run.figures and "i_periphery_na" in run.figures]
+            lacking = [name for name in wanted if name not in run.figures]
+            if lacking:
+                problems.append(run.lack(" or ".join(lacking)))
+                print(f"| {corner} | {run.temp:g} | {run.vdd:g} | {run.lack('figure')} | |")
+                continue
+            done.append(run)
+            print(f"| {corner} | {run.temp:g} | {run.vdd:g} | {run.figures['i_array_na']:.2f} "
+                  f"| {run.figures['i_periphery_na']:.2f} |")
         temps = [run.temp for run in done]
         axes.plot(temps, [run.figures["i_array_na"] for run in done], marker="o", color=COLOURS[corner],
                   label=f"{corner} ({points[0].vdd:g} V)")
         axes.plot(temps, [run.figures["i_periphery_na"] for run in done], marker="s", ls="--", mfc="none",
                   color=COLOURS[corner])
-    axes.axhline(200, color="black", ls=":", lw=1, label="VDDA limit at fast_hot, 200 nA")
+    axes.axhline(200, color="black", ls=":", lw=1, label="VDDA limit at fast_hot")
     axes.plot([], [], color="grey", marker="o", label="VDDA (array)")
     axes.plot([], [], color="grey", marker="s", ls="--", mfc="none", label="VDD (periphery)")
     axes.set_yscale("log")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Standby current (nA)")
     axes.set_title("Standby, CLK stopped low, macro with extracted array", fontsize=10)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    axes.set_ylim(0.2, 500)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
     finish(figure, out / "standby_current.png")
 
 
