@@ -74,9 +74,9 @@ PLOT_ARGS_read_access := --corner $(PLOT_CORNERS) --at vdd=0.55,0.65
 PLOT_ARGS_standby := --corner $(PLOT_CORNERS) --at temp=0,27,70
 
 plots: $(PLOT_BENCHES:%=build/plots/%.log) build/layout/smidgeram_array.gds
-	$(PYTHON) doc/plots.py build/plots
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -t -rd gds=build/layout/smidgeram_array.gds -rd views=array \
 	  -r layout/snapshot.py
+	$(PYTHON) doc/plots.py build/plots
 
 # signoff sim also exits non-zero when a figure misses a row's limit, so the log keeps the exit status
 # and doc/plots.py fails on every run that gave no figure.

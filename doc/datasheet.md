@@ -1,0 +1,189 @@
+# SmidgeRAM datasheet
+
+SmidgeRAM is a 256-bit static RAM hard macro on IHP SG13G2 for an always-on domain at near-threshold supply. It holds 64 words of 4 bits, runs from one supply of 0.55 to 0.65 V at 0 to 70 C with a 2 MHz clock, and uses sg13_lv devices only. Every access is synchronous to the rising CLK edge. A write stores D[3:0] at address A[5:0], and a read puts the word on Q[3:0] while CLK is high and holds it there until the next read.
+
+The array is 16 rows of 16 columns of a 10T cross-point cell, 4-way column interleaved. The cell is written differentially through two series NMOS in each stack, one gated by the row's WL and one by the column's HS, and read single-ended through a two-device stack from RBL to the column's RGND. Only the cell at a crossing is written or read, so no access half-selects a cell.
+
+This is a first draft. Every figure below comes from simulation with ngspice and the kit's PSP models, and the Runs section gives the command and commit of each. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery. Only the array with its read columns is drawn, so the macro's outline, pin placement and total area are not known yet.
+
+## Block diagram
+
+```
+            CLK ──► phase generator ──► LATCH_OPEN, PCH_N, WEN, REN, WREL_N
+                          ▲ CE_L, WE_L
+ CE WE A[5:0] D[3:0] ──► input latches ──► RA[3:0] ──► row decoder ──► WL[15:0], RWL[15:0]
+                                     └──► CA[1:0], DL[3:0] ──► column decoder ──► HS[3:0], RGND[3:0], BL/BLB[15:0]
+                                                                                   │
+                                             16 x 16 array of 10T cells ◄──────────┘
+                                                    │ RBL[15:0]
+                                             read columns (precharge, keeper, skewed inverter)
+                                                    │ RD[15:0]
+ Q[3:0] ◄── output latches ◄── column merges (OR of 4) ◄──┘
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Inputs are captured on the rising edge. The access runs while CLK is high, and the read bit lines precharge while it is low. |
+| CE | input | High to access in this cycle. With CE low the macro does nothing but toggle its input latches, and Q holds. |
+| WE | input | High for a write, low for a read. |
+| A[5:0] | input | Word address. A[5:2] selects the row and A[1:0] the column group. |
+| D[3:0] | input | Write data. |
+| Q[3:0] | output | Read data. It changes only during a read and holds the last word read otherwise. |
+| VDD | supply | Periphery logic. |
+| VDDA | supply | Array, read columns, and the output stages of the bit-line and RGND drivers. It must be tied to VDD. |
+| VSS | ground | |
+
+Bit i of the word at row r and column group c is the cell at row r, physical column 4i + c.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| VDD = VDDA | 0.55 to 0.65 V |
+| Temperature | 0 to 70 C |
+| Clock | 2 MHz, 50 % duty cycle (250 ns high, 250 ns low) |
+| Input drive in the benches | 20 kohm source, 10 ns edges |
+| Load on each Q in the benches | 10 fF |
+
+The macro is characterized at five corners. The slow and fast corners also select the kit's worst and best resistor, capacitor and HBT models, which change nothing here because the macro contains MOS devices only.
+
+| Corner | Process | Temperature | VDD |
+|---|---|---|---|
+| typical | tt | 27 C | 0.60 V |
+| slow_cold | ss | 0 C | 0.55 V |
+| fast_hot | ff | 70 C | 0.65 V |
+| sf_cold | sf | 0 C | 0.55 V |
+| fs_hot | fs | 70 C | 0.55 V |
+
+## Timing
+
+```
+             CLK fall                  CLK rise                               CLK fall
+                |                         |                                      |
+ CLK        ‾‾‾‾\_________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+                |<------- 250 ns -------->|<------------- 250 ns --------------->|
+                                   40 ns  |  40 ns
+                                |<------->|<------->|
+ CE WE A D  xxxxxxxxxxxxxxxxxxxx<======== valid ========>xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx
+                                          |
+                                          |<-->| Q hold
+                                          |<------------ CLK to Q ---------->|
+ Q (read)   ==== last word read ===============xxxxxxxxxxxxxxxxxxxxxxxxxxxxxx<=== this word ===
+```
+
+| Parameter | Min | Max | Worst at | Source | Run |
+|---|---|---|---|---|---|
+| CLK period | 500 ns | | | | characterized at 2 MHz only |
+| CLK high and CLK low | 250 ns | | | | characterized at 50 % duty cycle only |
+| Setup of CE, WE, A, D to CLK rise | 40 ns | | | requirement | SmidgeRAM, Pins |
+| Hold of CE, WE, A, D after CLK rise | 40 ns | | | requirement | SmidgeRAM, Pins |
+| Input latches closed after CLK rise | | 19.97 ns | slow_cold, 0.55 V | schematic periphery | datasheet/periphery |
+| CLK rise to Q valid | | 169.3 ns | slow_cold, 0.55 V | extracted | plots/read_access |
+| Q held after CLK rise | 6.2 ns | | fast_hot, 0.65 V | schematic periphery | datasheet/periphery |
+
+The input latches close at most 19.97 ns after the rising edge, so the 40 ns hold leaves 20 ns of margin at slow_cold. The checkerboard benches drive every input with its complement outside the setup and hold window, so a violation would show as a wrong read-back. The periphery figures come from benches/periphery.sp, which holds the pins, the input latches, the phase generator and both decoders as schematics with the array as lumped loads, at every corner at 0.55 and 0.65 V.
+
+Q holds the last word read until REN rises in the next read, and the periphery bench puts REN at least 6.2 ns after the rising edge (fast_hot, 0.65 V). That is a lower bound on the hold of Q, taken at REN with lumped array loads, and Q itself has not been timed at that edge. A flop that samples Q on the rising edge after the read therefore sees the word read if its own hold requirement is below 6.2 ns.
+
+The read must also finish while CLK is high, because the output latch closes when REN falls after the CLK fall. CLK to Q is at most 169.3 ns, so at 2 MHz and 50 % duty cycle 81 ns of the high phase are left at slow_cold, 0.55 V. Other clock frequencies and duty cycles have not been simulated.
+
+## Read and write cycles
+
+A cycle starts at the rising CLK edge. The edge closes the input latches and turns the read precharge off. A starved delay line then raises WEN for a write or REN for a read, once the decoders have settled (6.2 to 71.2 ns after the edge over the five corners at 0.55 and 0.65 V, datasheet/periphery). The falling CLK edge ends the access. WEN or REN falls, the word lines come to rest, and only then are the write drivers released to VDDA, the precharge turned on and, last, the input latches opened. New inputs therefore never reach the decoders or bit lines while a word line is high.
+
+In a write cycle (CE and WE high) the selected row's WL and the selected column group's HS rise, and the bit-line drivers put D[3:0] and its complement on BL and BLB of the four columns of the group. Each cell at a crossing of WL and HS is written while CLK is high. Q does not change.
+
+In a read cycle (CE high, WE low) the selected row's RWL rises and the selected group's RGND falls. Each of the four cells at the crossings discharges its RBL against a weak keeper if it stores a 1. The read column's skewed inverter raises RD, the four RD lines of each bit are merged, and the output latch, transparent while REN is high, passes the bit to Q. Q first goes low when REN rises and rises only when a stored 1 has discharged its RBL, so the access time is that of a 1 read after a 0 read. The output latch holds Q after REN falls.
+
+With CE low the clock only toggles the input latches. Standby is specified with CLK stopped low and every input low, which leaves the read bit lines precharged.
+
+## Characteristics
+
+Each figure is given at every corner at that corner's own temperature and supply unless the conditions say otherwise. The source column says what was simulated.
+
+| Source | What was simulated |
+|---|---|
+| extracted | The macro driven at its pins, with the array extracted from its layout (capacitance only) beside the schematic periphery and its estimated wire loads |
+| extracted array | The extracted array alone |
+| schematic | The schematic cell, or a column of schematic cells |
+| model | The real-number model of the macro |
+
+| Characteristic | Conditions | typical | slow_cold | fast_hot | sf_cold | fs_hot | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| Read access, RWL to Q (ns) | 0.55 V | 15.09 | 69.33 | 4.64 | 24.86 | 9.69 | at most 150 at slow_cold, 0.55 V | extracted | plots/read_access |
+| Read access, RWL to Q (ns) | 0.65 V | 5.31 | 13.56 | 2.39 | 6.79 | 4.14 | | extracted | plots/read_access |
+| Read access, CLK to Q (ns) | 0.55 V | 42.96 | 169.31 | 16.83 | 60.36 | 33.63 | none set | extracted | plots/read_access |
+| Read access, CLK to Q (ns) | 0.65 V | 18.41 | 41.10 | 9.88 | 21.88 | 16.03 | none set | extracted | plots/read_access |
+| Read access of the model (ns) | as the macro | to come from model_agreement | to come from model_agreement | to come from model_agreement | to come from model_agreement | to come from model_agreement | within 15 % of the macro | model | model_agreement |
+| Supply current at 2 MHz, alternating write and read (uA) | VDD and VDDA together, 0.5 to 4.5 us | no figure, stopped at 4.250 us | 0.641 | 1.269 | 0.668 | 0.763 | at most 4 at typical | extracted | datasheet/supply_current |
+| Supply current at 2 MHz, of which VDDA (uA) | 0.5 to 4.5 us | no figure, stopped at 4.250 us | 0.160 | 0.424 | 0.173 | 0.243 | | extracted | datasheet/supply_current |
+| Standby current of VDDA (nA) | CLK stopped low | 5.03 | 0.83 | 171.80 | 1.79 | 59.75 | at most 200 at fast_hot | extracted | plots/standby |
+| Standby current of VDD (nA) | CLK stopped low | 4.17 | 0.35 | 214.44 | 3.23 | 15.11 | none set | extracted | plots/standby |
+| Standby current of VDD and VDDA (nA) | CLK stopped low | 9.20 | 1.18 | 386.24 | 5.02 | 74.85 | none set | extracted | plots/standby |
+| Standby current of the model (nA) | CLK stopped low | to come from model_agreement | to come from model_agreement | to come from model_agreement | to come from model_agreement | to come from model_agreement | | model | model_agreement |
+| Hold SNM, mean (mV) | 0.55 V, 40 samples | 218.0 | 231.2 | 190.0 | 233.3 | 175.0 | | schematic | datasheet/hold_snm |
+| Hold SNM, sigma (mV) | 0.55 V, 40 samples | 6.55 | 5.24 | 8.42 | 4.46 | 8.79 | | schematic | datasheet/hold_snm |
+| Hold SNM, mean minus 3 sigma (mV) | 0.55 V, 40 samples | 198.3 | 215.5 | 164.7 | 219.9 | 148.6 | at least 60 | schematic | datasheet/hold_snm |
+| Write margin, mean (mV) | 0.55 V, 40 samples | 228.1 | 168.8 | 291.1 | 161.8 | 301.0 | | schematic | datasheet/write_margin |
+| Write margin, sigma (mV) | 0.55 V, 40 samples | 9.95 | 10.73 | 8.49 | 9.87 | 9.32 | | schematic | datasheet/write_margin |
+| Write margin, mean minus 3 sigma (mV) | 0.55 V, 40 samples | 198.3 | 136.7 | 265.7 | 132.2 | 273.0 | at least 100 | schematic | datasheet/write_margin |
+| Bits retained at 0.45 V | VDDA 0.45 V for 5 us | 256 | 256 | 256 | 256 | 256 | 256 (stretch) | extracted array | datasheet/retention |
+| RBL on/off current ratio | | 37335 | 104300 | 2936 | 112460 | 2329 | at least 1000 at fast_hot (stretch) | schematic | datasheet/rbl_ratio |
+| Area of the drawn array with its read columns | | 6825.5 um2 (105.8 by 64.5 um) | | | | | (stretch) | drawn array | CI run on commit 654f501 (SmidgeRAM, Results) |
+
+Every row with a limit meets it where the specification sets it, except the supply current at typical, which gave no figure (below). We note the following for integration.
+
+- CLK to Q is 169.3 ns at slow_cold, 0.55 V. The specification's 150 ns is met as it is defined (RWL to Q, 69.3 ns), but a reader who takes "reads within 150 ns" from the clock edge will find it exceeded by 19 ns. RWL rises 100 ns after the CLK edge, once the input latches, the delay line and the row decoder have switched.
+- The periphery draws more standby current on VDD than the array draws on VDDA at fast_hot (214.4 against 171.8 nA), so the macro's total standby there is 386.2 nA. The specification bounds the array's share alone.
+- Standby figures of about 1 nA are at the level of the simulator's shunts. Every run places 1 Tohm from each node to ground (design notes, Failures and fixes), which adds about 0.6 pA for each node at VDD and under 1 nA in the whole macro, so the slow_cold figures are upper bounds.
+- Hold SNM and write margin come from the schematic cell with mismatch at 0.55 V, where they are smallest. They are not taken from the macro.
+- The retention run ramps VDDA of the array alone from 0.55 to 0.45 V, holds it for 5 us and ramps it back, then counts the cells that kept their checkerboard. Longer times at 0.45 V have not been simulated.
+
+The supply-current run at typical (0.60 V, 27 C) stopped in ngspice with the timestep too small at 4.250 us of its 5 us, in the last read of its ten cycles, with the trouble reported at node xm.xio.xlce_l.en_n. It gives no figure, and the row stays open. Up to the stop ngspice averaged 0.75 uA from both supplies (0.55 uA on VDD and 0.20 uA on VDDA, from 0.5 us to 4.250 us), well under the 4 uA limit, and the other four corners finished with at most 1.27 uA (fast_hot). The landing CI run on commit 654f501 stopped this run at 4.25 us as well (SmidgeRAM, Results), and the design notes (Simulator stops) describe these stops.
+
+## Plots
+
+![Hold butterflies](hold_snm_butterfly.png)
+
+Hold butterflies of the schematic cell at every corner at 0.55 V, without mismatch (plots/hold_snm). The legend gives each corner's SNM. With mismatch the smallest mean minus 3 sigma is 148.6 mV at fs_hot (datasheet/hold_snm).
+
+![Write margin sweep](write_margin_sweep.png)
+
+Bit-line sweep write of the schematic cell at sf_cold, 0.55 V, without mismatch (plots/write_margin). BL falls slowly from VDD with WL and HS high, and the write margin is the bit-line voltage at which Q falls through VDD/2. The BLB sweep gives the same figure.
+
+![Read access](read_access.png)
+
+Read access against supply at every corner, RWL to Q and CLK to Q, on the macro with the extracted array (plots/read_access).
+
+![Read waveform](read_cycle.png)
+
+Two reads at slow_cold, 0.55 V, the word 0000 from row 0 and then 1111 from row 1 (plots/read_access, the slow_cold run at 0.55 V).
+
+![Standby current](standby_current.png)
+
+Standby current of VDDA and VDD against temperature at every process, each at its corner's supply, with CLK stopped low (plots/standby). The table takes each corner's figure at its own temperature from the same runs.
+
+![Drawn array](layout_array.png)
+
+The drawn array of 16 by 16 cells with its 16 read columns below it, 105.8 by 64.5 um, drawn by layout/smidgeram_array.py (`make layout`) and pictured by layout/snapshot.py in `make plots`.
+
+## Runs
+
+The plots and the rows marked plots/ come from `make plots`, which runs each bench into its own folder under build/plots and then draws with doc/plots.py. The rows marked datasheet/ come from single commands run one after the other. Each command ran with at most two ngspice processes at a time.
+
+| Run | Command | Commit | CPU and wall time |
+|---|---|---|---|
+| plots/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55 --samples 0 -j 2 --out build/plots/hold_snm` | da910d3 | 33 min CPU and 17 min wall for the four plots/ runs together, with `make plots` |
+| plots/write_margin | `signoff sim signoff/smidgeram.toml write_margin --corner sf_cold --samples 0 -j 2 --out build/plots/write_margin` | da910d3 | |
+| plots/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 2 --out build/plots/read_access` | da910d3 | |
+| plots/standby | `signoff sim signoff/smidgeram.toml standby --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at temp=0,27,70 --samples 0 -j 2 --out build/plots/standby` | da910d3 | |
+| datasheet/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --samples 40 -j 2 --out build/datasheet/hold_snm` | dea50ce | 104 s CPU, 65 s wall |
+| datasheet/write_margin | `signoff sim signoff/smidgeram.toml write_margin --samples 40 -j 2 --out build/datasheet/write_margin` | dea50ce | 142 s CPU, 99 s wall |
+| datasheet/rbl_ratio | `signoff sim signoff/smidgeram.toml rbl_ratio --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 -j 2 --out build/datasheet/rbl_ratio` | dea50ce | 4 s CPU, 3 s wall |
+| datasheet/retention | `signoff sim signoff/smidgeram.toml retention --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.45 --samples 0 -j 2 --out build/datasheet/retention` | dea50ce | 150 s CPU, 93 s wall |
+| datasheet/periphery | `signoff sim signoff/smidgeram.toml periphery --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 2 --out build/datasheet/periphery` | dea50ce | 296 s CPU, 149 s wall |
+| datasheet/supply_current | `signoff sim signoff/smidgeram.toml supply_current --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 -j 2 --out build/datasheet/supply_current` | dea50ce | 34 min CPU, 18 min wall, exit 1 because the typical run stopped |
+
+Commits da910d3 and dea50ce add only the plot script, its Makefile target, its plots and the layout snapshot's whole-array view to commit cd27e04, whose circuits and benches equal those of commit 654f501, so every run here simulates what the landing CI run simulated. The hold SNM and write margin statistics are read from each run's spec/values.csv, which holds mean minus and plus 3 sigma, and CLK to Q is computed by doc/plots.py from the read_access raw files with the measurement package's access timing, in the same read cycle as the bench's own RWL to Q.
