@@ -227,19 +227,30 @@ def rbl_capacitance(vdd, trip):
     check_preload(plot, values, vdd)
 
     time = vector(plot, "time")
-    swing = vdd - trip
-    capacitances = []
-    for column in READ_COLUMNS:
-        current = vector(plot, f"i(vrbl{column})")
-
-        def charge(begin, end):
-            inside = (time >= begin * 1e-9) & (time <= end * 1e-9)
-            return -float(np.trapezoid(current[inside], time[inside]))
-
-        first = charge(20, 20 + short)
-        second = charge(80 + short, 80 + short + long)
-        capacitances.append((first * long - second * short) / (swing * (long - short)))
+    windows = ((20e-9, (20 + short) * 1e-9), ((80 + short) * 1e-9, (80 + short + long) * 1e-9))
+    capacitances = [two_ramp_capacitance(time, vector(plot, f"i(vrbl{column})"), *windows, vdd - trip)
+                    for column in READ_COLUMNS]
     return {"RBL_CAPACITANCE_FF": worst_of(capacitances, "max") * 1e15}
+
+
+def two_ramp_capacitance(time, current, short, long, swing):
+    """Capacitance from the current into a node over two falling ramps of the same swing, in F.
+
+    short and long are the (begin, end) times of the ramps. A steady current moves charge in proportion to
+    a ramp's length, and the capacitance the same charge in both, so the two charges separate them.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    lengths = [end - begin for begin, end in (short, long)]
+    if swing <= 0 or not 0 < lengths[0] < lengths[1]:
+        raise ValueError("need a positive swing and a short ramp before a longer one")
+    charges = []
+    for begin, end in (short, long):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 3:
+            raise ValueError("too few points in a ramp")
+        charges.append(-float(np.trapezoid(current[inside], time[inside])))
+    return (charges[0] * lengths[1] - charges[1] * lengths[0]) / (swing * (lengths[1] - lengths[0]))
 
 
 def periphery_pins(vdd, stop_ns):

@@ -117,6 +117,30 @@ The block benches benches/row_decoder.sp and io_check.sp were used while sizing 
 
 The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas. Each macro deck places the periphery and the array side by side at its top level, so that signoff puts the array extracted from build/layout/smidgeram_array.gds (capacitance only) in the schematic array's place and renames a probe such as xarray.xr0c0.q to the extracted node xarray.xr0c0_q. Every macro bench fails when a cell does not start from its initial condition, since ngspice drops an initial condition on a node that does not exist.
 
+## Real-number model
+
+model/smidgeram.sv is a real-number SystemVerilog model of the macro for chip-level simulation. It has the macro's pins, with VDD, VDDA and VSS as real ports in volts, and it is compiled with one corner's parameter set, for example `iverilog -g2012 -I model/params/slow_cold model/smidgeram.sv ...`. A write stores the word at the rising CLK edge. A read sets Q unknown at the edge and puts the word on Q after the clock-to-RWL delay and the access time, and Q then holds until the next read. The model prints its standby current at the start and the access time of every read.
+
+The access time is counted from RWL rising to the last change of Q, as the read_access bench counts it:
+
+    t_access = t_lag + C_RBL (VDDA - V_trip) / (I_read - I_keeper) + t_out
+    I_standby = 256 I_cell + 16 I_column + I_drivers
+
+| Parameter | Unit | Block simulation |
+|---|---|---|
+| CLOCK_TO_RWL_NS | ns | CLK pin to RWL, the periphery with the extracted RWL and RGND loads |
+| READ_GROUND_LAG_NS (t_lag) | ns | RWL rising to RGND falling in the same deck, with the four read cells loading RGND |
+| RBL_CAPACITANCE_FF (C_RBL) | fF | RBL of the extracted array over the swing to the trip point, from two ramps of different length |
+| READ_CURRENT_UA (I_read) | uA | schematic cell's read stack in DC, mean over the swing |
+| KEEPER_CURRENT_UA (I_keeper) | uA | schematic read column's keeper in DC, mean over the swing |
+| TRIP_POINT_V (V_trip) | V | read buffer input where RD is at VDD/2 |
+| OUTPUT_DELAY_NS (t_out) | ns | RBL at the trip point to Q, the extracted array read into the output latches with the periphery deck's RWL and RGND edges |
+| CELL_LEAKAGE_NA, COLUMN_LEAKAGE_NA, DRIVER_LEAKAGE_NA | nA | a holding cell (mean of both states), a read column with its precharge on, and the VDDA output stages of the bit-line and RGND drivers |
+
+The model never passes silently over a condition that the macro would not survive. An input that is unknown, or that moves inside the 40 ns setup or hold window, corrupts the words the access could reach (or Q, for a read) and prints a warning. So does a supply outside 0.55 to 0.65 V at an access, and a read that has not reached Q when CLK falls. A supply below 0.45 V, the lowest at which the array was simulated holding every bit, makes every word unknown.
+
+The command bench model_agreement (model/characterise.py) runs at every corner in the sign-off. It simulates the blocks above through the configuration's own netlists, writes that corner's parameter set, runs the model in Icarus on the read_access sequence (model/agreement_tb.sv), and simulates the read_access and standby decks of the macro with the extracted array beside it. It prints access_error_pct, the magnitude of the model's error against the macro, and the model's standby beside the macro's. `make model` runs the same characterisation (the bench model_parameters) and writes the committed sets in model/params/. `make model-test`, part of `make test`, runs the self-checking testbench model/smidgeram_tb.sv against every committed set.
+
 ## Commands
 
 Simulate the macro writing and reading 8 words at typical, with the array extracted from its layout (about 14 minutes of CPU), and print the bits it read back correctly:

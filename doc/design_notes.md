@@ -167,4 +167,5 @@ The first cuts of the characterisation missed the macro by more than the 15% the
 - **Discharged bit lines at the start.** With the precharge off, the operating point of the array deck settled with every RBL low, which the keeper also holds. The deck now sets every RBL to VDD with `.ic`.
 - **RGND settles above ground.** The four cells of a read share one RGND line, and their current holds it at about 7 mV for 20 ns in the macro, which slows the tail further. The periphery deck now loads RGND with the four read cells on precharged lumped bit lines, so the replayed edge carries that offset. The output path rose to 55.8 ns and the model's access time to 70.06 ns against 69.33 ns in the macro (1.1%).
 - **Drivers' leakage undercounted.** The drivers' outputs were held by sources, which then supplied the off pull-downs' leakage that the drivers' own pull-ups supply in the macro. Counting the current into the outputs as the drivers' raised the model's standby at typical from 3.41 to 4.22 nA (macro 5.02 nA), and it is 170.3 nA against 171.6 nA at fast_hot.
+- **The model-moving fault is not caught.** The planted fault narrows the read stack (XN7 and XN8) in the cell netlist and the layout script together, and it is aimed at the row model_access_slow (at most 150 ns at slow_cold). At 0.3 um the model's access time rose from 70.1 to 112.6 ns (read current 0.21 uA, output path 79.8 ns, macro 90.6 ns). At 0.15 um, the narrowest device of the kit, it rose to 123.9 ns (read current 0.16 uA, output path 83.9 ns, macro 94.8 ns). Both were `signoff sim signoff/smidgeram.toml model_agreement --corner slow_cold` on a patched copy of commit 48dfa59. The discharge to the trip point is a small part of the access time, and the output path's tail, which dominates, grows by far less than the read current falls, so no narrowing passes 150 ns. The fault stays in the configuration at 0.3 um, where LVS and DRC of the array still pass, and it is listed as not caught in signoff/pending. At both widths the model overstates the macro's access by 24 and 31%, so the model is less accurate for a weaker cell than the one it was built for.
 
