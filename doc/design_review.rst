@@ -106,7 +106,7 @@ First review
        layout fault there crashes on probes of unlabelled nodes.
      - Circuit faults aim at one-corner rows, and the layout fault at DRC or
        LVS of the array.
-     - the fault entries (not built yet, listed as pending)
+     - the fault entries, each aimed at a one-corner row or at LVS
    * - DR13
      - minor
      - The RBL on/off ratio at fast_hot came out anywhere from 1,000 to
@@ -263,3 +263,27 @@ reading.
      - The cells are held by .ic and the currents are read after a 40 ns
        transient. A stretch row with no figure is listed as pending.
      - rbl_on_off row
+   * - R10
+     - serious (reading)
+     - The first planned model fault, a leakier read stack seen in the
+       model's standby, could move nothing, because in standby RBL is
+       precharged and RGND held at VDDA. Nothing bounded the model's own
+       figures either.
+     - Project rows bound the model's access at slow_cold (150 ns) and its
+       standby at fast_hot (200 nA), and the fault narrows the read stack
+       in the cell netlist and the layout script together. Narrowing moves
+       the model's access at slow_cold to 112.6 ns at 0.3 um and 123.9 ns
+       at 0.15 um, so the fault is still not caught (design notes, Model
+       characterisation).
+     - model_access_slow and model_standby_fast rows; the read-stack fault,
+       listed as not caught
+   * - R11
+     - moderate (reading)
+     - A model access time counted from the clock would differ from
+       read_access's RWL to Q by the word-line delay and fail the agreement
+       by construction, and a signed error meets a lone maximum by being
+       negative.
+     - Both are counted from RWL rising to the last crossing of Q, the
+       clock-to-RWL delay is a parameter of its own, and the error is
+       printed as a magnitude.
+     - model_access_agreement row at every corner

@@ -23,28 +23,30 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 The figures below come from the `.ci/run` on a clean clone of commit 654f501 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 2 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Earlier CI runs on commits 0e3b210 and d895a2d, with the same netlists, benches and settings, gave the same table line for line; the one on d895a2d ended in SIGNOFF FAIL only because the supply_current row was not yet on the pending list. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. No figure comes from the model, which does not exist yet.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | typical, 0.55 V | macro, extracted array |
-| Checkerboard at every corner | 32 bits a run | 32 bits in the 5 runs that finish, no other cell disturbed; typical, sf_cold, fs_hot and fast_hot at 0.65 V and fast_hot at 0.55 V stop in ngspice (pending, 'tool:') | every corner at 0.55 and 0.65 V | macro, extracted array |
-| Half-selected high node | at least 0.8 VDD | 0.928 VDD in the 5 runs that finish | fs_hot, 0.55 V | macro, extracted array |
-| Read access, RWL to Q | at most 150 ns | 69.3 ns | slow_cold | macro, extracted array |
-| Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | fs_hot, 0.55 V, 40 samples | schematic cell |
-| Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | sf_cold, 0.55 V, 40 samples | schematic cell |
-| Array standby current | at most 200 nA | 171.8 nA | fast_hot | macro, extracted array |
-| Supply current at 2 MHz, alternating write and read | at most 4 uA | no figure: the run stops in ngspice at 4.25 us of 5 us (pending, 'tool:'); 0.75 uA averaged up to the stop | typical, 0.6 V | macro, extracted array |
-| Model access time against the macro | within 15% | no model yet (pending) | every corner | |
-| Retention at 0.45 V (stretch) | 256 bits | 256 bits at every corner | 0.45 V | extracted array |
-| RBL on/off current ratio (stretch) | at least 1000 | 2936 | fast_hot | schematic column |
-| Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | drawn array |
-| Phase order margin in the macro | at least 5 ns | 16.97 ns in the 5 runs that finish | sf_cold, 0.55 V | macro, extracted array |
-| Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | fast_hot, 0.65 V | schematic periphery |
-| Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
-| Keeper over read current | at most 0.2 | 0.064 | sf_cold | schematic column |
-| Keeper over the leakage of 15 cells | at least 10 | 17.8 | fs_hot | schematic column |
-| RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 82.5 ns | slow_cold, 40 samples | schematic column and decoders |
-| Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | sf_cold, 40 samples | schematic column |
-| Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | fast_hot | extracted array, signoff/smidgeram_array.toml |
+| Row | Limit | Figure | Model | Where | Source |
+|---|---|---|---|---|---|
+| Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | | typical, 0.55 V | macro, extracted array |
+| Checkerboard at every corner | 32 bits a run | 32 bits in the 5 runs that finish, no other cell disturbed; typical, sf_cold, fs_hot and fast_hot at 0.65 V and fast_hot at 0.55 V stop in ngspice (pending, 'tool:') | | every corner at 0.55 and 0.65 V | macro, extracted array |
+| Half-selected high node | at least 0.8 VDD | 0.928 VDD in the 5 runs that finish | | fs_hot, 0.55 V | macro, extracted array |
+| Read access, RWL to Q | at most 150 ns | 69.3 ns | 70.06 ns | slow_cold | macro, extracted array |
+| Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | | fs_hot, 0.55 V, 40 samples | schematic cell |
+| Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | | sf_cold, 0.55 V, 40 samples | schematic cell |
+| Array standby current | at most 200 nA | 171.8 nA | 170.3 nA | fast_hot | macro, extracted array |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | no figure: the run stops in ngspice at 4.25 us of 5 us (pending, 'tool:'); 0.75 uA averaged up to the stop | | typical, 0.6 V | macro, extracted array |
+| Model access time against the macro | within 15% | worst 5.3% (fs_hot); 1.9, 1.1, 0.4 and 3.6% at typical, slow_cold, fast_hot and sf_cold | | every corner | model against the macro with the extracted array |
+| Model access time, RWL to Q | at most 150 ns | | 70.06 ns | slow_cold | model |
+| Model standby current | at most 200 nA | | 170.3 nA | fast_hot | model |
+| Retention at 0.45 V (stretch) | 256 bits | 256 bits at every corner | | 0.45 V | extracted array |
+| RBL on/off current ratio (stretch) | at least 1000 | 2936 | | fast_hot | schematic column |
+| Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | | drawn array |
+| Phase order margin in the macro | at least 5 ns | 16.97 ns in the 5 runs that finish | | sf_cold, 0.55 V | macro, extracted array |
+| Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | | fast_hot, 0.65 V | schematic periphery |
+| Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
+| Keeper over read current | at most 0.2 | 0.064 | | sf_cold | schematic column |
+| Keeper over the leakage of 15 cells | at least 10 | 17.8 | | fs_hot | schematic column |
+| RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 82.5 ns | | slow_cold, 40 samples | schematic column and decoders |
+| Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | | sf_cold, 40 samples | schematic column |
+| Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | | fast_hot | extracted array, signoff/smidgeram_array.toml |
 
 Four rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in five of the ten corner runs and in the supply-current run. The design notes describe the stops, their most likely mechanism, what was tried and why the periphery bench stands in for the phase order. Every other row is met. Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
@@ -138,6 +140,18 @@ The access time is counted from RWL rising to the last change of Q, as the read_
 | CELL_LEAKAGE_NA, COLUMN_LEAKAGE_NA, DRIVER_LEAKAGE_NA | nA | a holding cell (mean of both states), a read column with its precharge on, and the VDDA output stages of the bit-line and RGND drivers |
 
 The model never passes silently over a condition that the macro would not survive. An input that is unknown, or that moves inside the 40 ns setup or hold window, corrupts the words the access could reach (or Q, for a read) and prints a warning. So does a supply outside 0.55 to 0.65 V at an access, and a read that has not reached Q when CLK falls. A supply below 0.45 V, the lowest at which the array was simulated holding every bit, makes every word unknown.
+
+The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit CICOMMIT):
+
+| Corner | Macro, RWL to Q | Model, RWL to Q | Error | Macro standby, VDDA | Model standby | Model, CLK to RWL |
+|---|---|---|---|---|---|---|
+| typical | 8.52 ns | 8.36 ns | 1.9% | 5.02 nA | 4.22 nA | 18.8 ns |
+| slow_cold | 69.33 ns | 70.06 ns | 1.1% | 0.83 nA | 0.18 nA | 100.7 ns |
+| fast_hot | 2.394 ns | 2.385 ns | 0.4% | 171.6 nA | 170.3 nA | 7.5 ns |
+| sf_cold | 24.86 ns | 25.75 ns | 3.6% | 1.79 nA | 1.13 nA | 35.9 ns |
+| fs_hot | 9.69 ns | 9.18 ns | 5.3% | 59.69 nA | 58.81 nA | 23.8 ns |
+
+At the cold corners the macro's standby of under 2 nA is mostly the simulator's 1 Tohm shunts on its many nodes, which the small characterisation decks do not have, so the two standby figures part there. Where leakage matters, at fast_hot and fs_hot, they agree within 1.5%.
 
 The command bench model_agreement (model/characterise.py) runs at every corner in the sign-off. It simulates the blocks above through the configuration's own netlists, writes that corner's parameter set, runs the model in Icarus on the read_access sequence (model/agreement_tb.sv), and simulates the read_access and standby decks of the macro with the extracted array beside it. It prints access_error_pct, the magnitude of the model's error against the macro, and the model's standby beside the macro's. `make model` runs the same characterisation (the bench model_parameters) and writes the committed sets in model/params/. `make model-test`, part of `make test`, runs the self-checking testbench model/smidgeram_tb.sv against every committed set.
 
