@@ -9,7 +9,7 @@ CROSSING_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 CROSSING_TEMPS := 0,70
 CROSSING_VDDS := 0.55,0.65
 
-.PHONY: all netlists test pytest signoff demo crossings layout layout-images clean
+.PHONY: all netlists test pytest signoff demo crossings march layout layout-images clean
 
 all: netlists
 
@@ -61,6 +61,27 @@ crossings: netlists layout
 	done
 	$(PYTHON) benches/crossings_table.py build/crossings $(CROSSING_BENCHES) \
 	  --corners $(CROSSING_CORNERS) --temps $(CROSSING_TEMPS) --vdds $(CROSSING_VDDS)
+
+# MARCH
+# March C- over all 64 words at typical, in segments that each start from the fault-free state. The
+# segments are benches of a configuration typed out into build/march, outside signoff/, so that CI never
+# runs them. A segment's exit status is kept for the summary, which gives the verdict of the whole run.
+# The folder is emptied first except for make.log, which a run in the background may be writing.
+MARCH := build/march
+MARCH_JOBS = $(if $(filter command line environment%,$(origin JOBS)),$(JOBS),4)
+
+march: netlists layout
+	mkdir -p $(MARCH) && find $(MARCH) -mindepth 1 -maxdepth 1 ! -name make.log -exec rm -rf {} +
+	$(PYTHON) benches/gen_march.py --out $(MARCH)
+	{ git rev-parse HEAD; git status --porcelain; } > $(MARCH)/commit
+	date +%s > $(MARCH)/started
+	ls $(MARCH)/seg*.sp | sed 's|.*/||; s|\.sp$$||' | xargs -P $(MARCH_JOBS) -n 1 sh -c \
+	  '/usr/bin/time -f "%U %S %e" -o $(MARCH)/$$1.time \
+	     signoff sim $(MARCH)/march.toml $$1 --corner typical --samples 0 --out $(MARCH)/$$1 \
+	     > $(MARCH)/$$1.log 2>&1; \
+	   status=$$?; echo $$status > $(MARCH)/$$1.exit; echo "$$1 exit $$status at $$(date +%T)"' segment
+	date +%s > $(MARCH)/finished
+	$(PYTHON) benches/march_summary.py $(MARCH) --record doc/march.md --command "make march JOBS=$(MARCH_JOBS)"
 
 # The drawn core. KLayout finds the kit's PCells through KLAYOUT_PATH.
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
