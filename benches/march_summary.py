@@ -143,7 +143,8 @@ def record(outcomes, verdicts, commit, command, cpu, wall):
               "on the storage node of every cell, and runs an idle cycle before and after its operations. "
               "Each bit of Q is sampled 150 ns after the CLK fall that ends its read, and every storage "
               "node is compared with the fault-free state at the end of the segment. Before M0 every cell "
-              "holds 1.", ""]
+              "holds 1. Each segment is one `signoff sim` run, and its CPU time includes the extraction of "
+              "the array that the run makes.", ""]
     lines += ["| Item | Value |", "|---|---|",
               f"| Commit | {commit} |",
               f"| Command | `{command}` |",
