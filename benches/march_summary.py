@@ -9,7 +9,7 @@ from pathlib import Path
 
 import march_patterns as march
 
-STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
+STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+).*?trouble with node \"([^\"]+)\"")
 RECORD_LINE = "<!-- Written by benches/march_summary.py from the runs in build/march (make march); edit the script, not this record -->"
 
 
@@ -53,7 +53,8 @@ def segment_outcome(folder, entry):
     if stop:
         time_ns = float(stop.group(1)) * 1e9
         operation = operation_at(first, time_ns)
-        where = f"{time_ns / 1000:.3f} us"
+        into_cycle = time_ns - march.mp.cycle_start_ns(int(time_ns // march.mp.PERIOD_NS))
+        where = f"{time_ns / 1000:.4f} us ({into_cycle:.1f} ns into its cycle, node {stop.group(2)})"
         if operation is not None and operation < end:
             _, word, kind, _ = march.operations()[operation]
             where += f", in operation {operation} ({kind} of word {word})"
@@ -119,8 +120,8 @@ def describe_segment(outcome):
         return f"{outcome['status']}: {outcome['reason']}"
     result = outcome["result"]
     failed = [read for read in result["reads"] if not read["ok"]]
-    parts = [f"{len(result['reads']) - len(failed)} of {len(result['reads'])} reads correct",
-             f"{len(result['cells_wrong'])} cells wrong at the end"]
+    parts = [f"{len(result['reads']) - len(failed)} of {len(result['reads'])} reads correct" if result["reads"]
+             else "no reads", f"{len(result['cells_wrong'])} cells wrong at the end"]
     for read in failed:
         parts.append(f"read of word {read['word']} gave {''.join(str(bit) for bit in reversed(read['read']))}")
     for cell in result["cells_wrong"]:
@@ -134,6 +135,10 @@ def record(outcomes, verdicts, commit, command, cpu, wall):
         first, last = element_operations.get(element, (index, index))
         element_operations[element] = (min(first, index), max(last, index))
     stopped = [outcome for outcome in outcomes if outcome["status"] != "finished"]
+    finished = [outcome["result"] for outcome in outcomes if outcome["status"] == "finished"]
+    reads = sum(len(result["reads"]) for result in finished)
+    reads_failed = sum(1 for result in finished for read in result["reads"] if not read["ok"])
+    cells_wrong = sum(len(result["cells_wrong"]) for result in finished)
     length = max(outcome["end"] - outcome["first"] for outcome in outcomes)
 
     lines = [RECORD_LINE, "", "# March C- at typical", ""]
@@ -157,9 +162,12 @@ def record(outcomes, verdicts, commit, command, cpu, wall):
         name = f"{element} {order}({','.join(kind[0] + str(value) for kind, value in steps)})"
         lines.append(f"| {name} | {first} to {last} | {describe_element(verdict)} |")
     lines.append("")
+    lines += [f"The {len(finished)} segments that ran to their end made {reads} reads, of which {reads_failed} "
+              f"failed, and left {cells_wrong} cells away from the fault-free state.", ""]
     if stopped:
         lines += [f"{len(stopped)} of {len(outcomes)} segments gave no verdict, so the march is not passed "
-                  "for their operations. They are listed below with where each stopped or failed.", ""]
+                  "for their operations. They are listed below with where each stopped or failed. The CLK "
+                  f"source crosses half supply {march.mp.RISE_NS:g} ns into each cycle.", ""]
     else:
         lines += ["Every segment ran to its end and was checked.", ""]
 

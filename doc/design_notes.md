@@ -73,6 +73,7 @@ The first cut's own circuit stopped once under the chosen settings (typical, 0.6
 - **Whole corner runs.** Under the chosen settings 7 of the 10 corner checkerboard runs finish, every one at 0.55 V among them. Typical, fast_hot and sf_cold at 0.65 V stop at 5.71, 3.51 and 2.75 us, at an input ramp, a latch opening and a clock rise. The CI run on commit 18a2291 stopped at exactly the same instants as a `signoff sim` of the same runs earlier, so on one machine the stops repeat. A tenfold smaller charge tolerance (chgtol=1e-18) still stopped typical at 0.65 V, at 5.21 us, and cost more.
 - **With the extracted array.** With the drawn array's extraction in place of the schematic array (15,653 capacitors, 14,211 of them between nets), the same settings carried 5 of the 10 corner runs to the end in `signoff sim signoff/smidgeram.toml checkerboard_corners` on commit 81ea4f1. Typical, sf_cold, fs_hot and fast_hot at 0.65 V stopped at 2.75, 1.25, 1.75 and 6.51 us, and fast_hot at 0.55 V at 8.52 us, 130 ns before its last read is sampled. The five that finish read 32 of 32 bits with no other cell disturbed, the lowest half-selected high node is 0.928 VDD (fs_hot, 0.55 V) and the smallest order margin 16.97 ns (sf_cold, 0.55 V). The CI run on commit d895a2d stopped the same five runs at the same instants, and it also stopped the supply_current run at typical, 0.6 V at 4.25 us, in the last read of its ten cycles, which had finished on the schematic array (0.72 uA); that row is now pending with a 'tool:' reason too.
 - **What the stop most likely is.** We read ngspice's load routine for OSDI devices in its public source, a later version than the installed ngspice 45, whose source is not on this machine. An OSDI device is evaluated at the last Newton iterate in every mode. When a time point fails, ngspice cuts the step and starts again from that iterate, while its built-in MOS models start again from a prediction made from their accepted states and limit the change of their junction voltages. PSP 103 has no limiting of its own. So one Newton iteration that throws a node far outside the rails, from where the exponential subthreshold current overflows, leaves every later attempt starting from the same place. This fits every stop seen: all nodes fail at once, the step falls to 2.5e-20 s, and the node ngspice names is the first free node. Two runs support it. With the transient iteration limit itl4 raised from 10 to 30 and to 100, sf_cold and fs_hot at 0.65 V stopped at the same instants (1.25112 and 1.75236 us) after the same number of time points, so the failing point does not fail for want of iterations. Not established: which device diverges first, and whether ngspice 45's routine is the same as the one read.
+- **March C- at typical.** The March C- run at typical, 0.60 V (`make march JOBS=5` on commit 80ede21) stopped in 8 of its 20 segments of 34 cycles, each at a rising clock edge, within 0.5 ns of the CLK source's half-supply point. ngspice named clk in four of them, the CE input latch's enable xm.xio.xlce_l.en_n in three and the latched row address xm.ra3 in one. The stops fell in reads and writes alike and at no particular word (segments seg03, seg06, seg07, seg08, seg12, seg13, seg15 and seg17; the March C- record gives each instant). Of the 575 clock rises simulated, 408 in the segments that finished and 167 up to and including each stop, about one in 70 stopped, while the 16 checkerboard runs at 0.55 V (288 cycles) all finish. The 12 segments that finished read all 192 reads correctly and left no cell away from the fault-free state, so the run shows no design failure. The operations of the stopped segments have no verdict and were not run again.
 - **Where the rows stand.** checkerboard_corners, half_select_high_node and phase_order_margin are listed as pending with reasons that start with 'tool:'. The periphery bench stands in for the phase order at every corner and supply (periphery_order_margin), and phase_order_mismatch covers it under mismatch. No setting tried carries the stopped runs (five of ten on the extracted array), so the read-back at those points has no stand-in: a shorter macro bench would stop in the same way, and it would add to a CI run that is already over its budget.
 - **Cost.** A macro run of 18 cycles costs 12 to 18 minutes under the chosen settings, and the CI run 303 CPU minutes, against a budget of 180. The three recorded attempts at a cheaper setting were KLU with default tolerances (about 13 s of CPU a cycle on the cuts, but every cut stopped), KLU with a 5 ns maximum step (3 of 6 cuts stopped) and KLU with chgtol=1e-16 (about 20% cheaper than the chosen settings, 1 of 6 cuts stopped). A fourth attempt, on the extracted array, first measured where the time goes. ngspice's rusage on 1 us of the typical 0.55 V corner deck (commit 81ea4f1) counts 2,372 Newton iterations over 660 time points, 161 of them rejected. Of the 67 s of transient time, 56 s go into loading the devices (about 23 ms an iteration for 3,307 transistors and the extracted capacitors) and 8 s into factoring, so the cost is set by the number of iterations. On that cut, reltol=2e-3 saved 37% of the transient time, trtol=10 saved 17%, and gear cost 49% more. reltol=2e-3 with trtol=10 on all ten corner decks stopped 9 of the 9 runs that reached an end, most of them at the first latch opening near 0.53 us, against 5 of 10 under the chosen settings. Every setting that saves time takes larger steps across the edges and stops more often, so no cheaper setting is usable while the stops last. The budget stays on the pending list.
 
