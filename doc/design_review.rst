@@ -139,10 +139,10 @@ against the first cut as built.
      - A bit counts as correct only if it reads back and the addressed
        cell's own storage node holds it, and every cell not addressed in the
        run must keep its preloaded value. Targets start at the complement,
-       so an aliased write leaves the real target wrong. The marching
-       pattern over all 64 words is still to be added as a make target.
-     - checkerboard rows (bits_correct, other_cells_disturbed printed); the
-       march target is on the pending list
+       so an aliased write leaves the real target wrong. March C- over all
+       64 words is a make target, run outside CI.
+     - checkerboard rows (bits_correct, other_cells_disturbed printed);
+       make march, whose record is doc/march.md
    * - SR2
      - serious
      - Inputs that change shortly after the rising edge, or settle just
