@@ -1,6 +1,6 @@
 # SmidgeRAM
 
-SmidgeRAM is a 256-bit near-threshold SRAM hard macro for the always-on domain of a power-management chip on IHP SG13G2. It holds 64 words of 4 bits in 16 rows of 16 columns, 4-way column interleaved, and runs from one supply of 0.55 to 0.65 V (sg13_lv devices only) at 0 to 70 C with a 2 MHz clock. Reads complete within 150 ns at 0.55 V. Every block is static CMOS, hand-written in SPICE.
+SmidgeRAM is a 256-bit near-threshold SRAM hard macro for the always-on domain of a power-management chip on IHP SG13G2. It holds 64 words of 4 bits in 16 rows of 16 columns, 4-way column interleaved, and runs from one supply of 0.55 to 0.65 V (sg13_lv devices only) at 0 to 70 C with a 2 MHz clock. Reads complete within 150 ns at 0.55 V. Every block is static CMOS, hand-written in SPICE. The datasheet for integration is [doc/datasheet.md](doc/datasheet.md), and the record of the March C- run is [doc/march.md](doc/march.md).
 
 The bit cell is a 10T cross-point cell. Its latch is written differentially from BL and BLB through two series NMOS in each stack, one gated by the row's WL and the other by the column's HS, and it is read single-ended through a two-device stack from RBL to the column's RGND, gated by Q and the row's RWL. Because WL and RWL run by row while HS and RGND run by column, only the cell at the crossing is written or read, and neither a write nor a read half-selects a cell.
 
@@ -73,6 +73,8 @@ The drawn core is the 16 by 16 array with its 16 read columns, placed from the k
 ![Bit cell](doc/layout_cell.png)
 
 ![Corner of the array](doc/layout_corner.png)
+
+![Whole array](doc/layout_array.png)
 
 The kit's KLayout DRC deck reports no error on the array. It includes the latch-up tie rule LU.b, which the DRC report lists in build/signoff/smidgeram_array/drc/front.lyrdb, and the wide-metal spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.a, TM2.b), which it lists in back.lyrdb, so the project writes no rule script of its own. LVS matches the layout to spice/smidgeram_array_drawn.spice, the devices-only array that spice/gen_array.py types out. The extraction gives 2.6 pF of wiring in all, and every macro bench simulates it in place of the schematic array (Results, what extraction changed).
 
@@ -161,7 +163,7 @@ Simulate the macro writing and reading 8 words at typical, with the array extrac
 
     make demo
 
-Run the tests, which are the unit tests of the measurement code followed by `signoff run` on every configuration in signoff/:
+Run the tests, which are the unit tests of the measurement code, the model's self-checking testbench at every corner (`make model-test`) and `signoff run` on every configuration in signoff/:
 
     make test
 
@@ -170,6 +172,18 @@ Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN 
 Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read_path, phase_order) at every process, at 0 and 70 C and at 0.55 and 0.65 V, outside CI, and print the table that the design notes record (about 5 CPU minutes):
 
     make crossings JOBS=2
+
+Characterise the model at every corner and rewrite its committed parameter sets in model/params (about 12 CPU minutes):
+
+    make model JOBS=2
+
+Run March C- over all 64 words at typical on the macro with the extracted array, outside CI, and write its record in doc/march.md (about 6 CPU hours, 84 minutes on 5 cores):
+
+    make march JOBS=5
+
+Run the benches behind the datasheet's plots and draw them into doc/ (about 33 CPU minutes):
+
+    make plots JOBS=2
 
 ## Tools
 
@@ -180,7 +194,9 @@ Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read
 | IHP SG13G2 PDK under $PDK_ROOT | sg13_lv_nmos and sg13_lv_pmos models (PSP 103 through OSDI), the PCells and the DRC deck |
 | KLayout | layout/smidgeram_array.py (`make layout`) and the kit's DRC deck, which signoff runs |
 | Magic and Netgen | extraction and LVS of the array, run by signoff |
+| Icarus Verilog (iverilog, vvp) | the real-number model and its testbenches; `.ci/run` installs it where it is missing |
 | Python 3 with numpy and pytest | measurement code and its tests |
+| matplotlib | the datasheet's plots (`make plots`) |
 | GNU make | the targets above |
 
 ## CPU time
