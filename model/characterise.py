@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Characterise the real-number model at one corner from block simulations, and hold it to the macro.
-
-Run by signoff as a command bench, from the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set.
-
-    python3 model/characterise.py parameters   block simulations and the corner's parameter set
-    python3 model/characterise.py agreement    the same, then the model in Icarus against the macro
-"""
+"""Characterise the real-number model at one corner from block simulations, and hold it to the macro."""
 
 import os
 import re
