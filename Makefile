@@ -5,13 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # CROSSINGS
 # Each corner fixes its process, and --at sets the temperature and supply in place of the corner's own.
 CROSSING_BENCHES := hold_snm write_margin keeper_ratio read_path phase_order
-CROSSING_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
+CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
+comma := ,
+CROSSING_CORNERS := $(CORNERS)
 CROSSING_TEMPS := 0,70
 CROSSING_VDDS := 0.55,0.65
 
 # MODEL
 # The model's testbench at each corner, compiled against that corner's parameter file.
-MODEL_CORNERS := typical slow_cold fast_hot sf_cold fs_hot
+MODEL_CORNERS := $(subst $(comma), ,$(CORNERS))
 MODEL_PARAMS ?= model/params
 MODEL_TIME_LIMIT_S := 300
 
@@ -43,7 +45,7 @@ pytest:
 
 # The committed parameter sets, from the block simulations of the model_parameters bench at every corner.
 model: netlists layout
-	signoff sim signoff/smidgeram.toml model_parameters --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) \
+	signoff sim signoff/smidgeram.toml model_parameters --corner $(CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/model/characterise
 	@for corner in $(MODEL_CORNERS); do \
 	  mkdir -p model/params/$$corner; \
@@ -111,12 +113,11 @@ crossings: netlists layout
 # The datasheet's figures, outside CI. Each bench runs into its own folder under build/plots, and doc/plots.py
 # draws from the raw files and logs there. A bench runs again only when its deck, the netlists, the
 # configuration or the layout change, so remove its log to repeat it.
-PLOT_CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 PLOT_BENCHES := hold_snm write_margin read_access standby
-PLOT_ARGS_hold_snm := --corner $(PLOT_CORNERS) --at vdd=0.55
+PLOT_ARGS_hold_snm := --corner $(CORNERS) --at vdd=0.55
 PLOT_ARGS_write_margin := --corner sf_cold
-PLOT_ARGS_read_access := --corner $(PLOT_CORNERS) --at vdd=0.55,0.65
-PLOT_ARGS_standby := --corner $(PLOT_CORNERS) --at temp=0,27,70
+PLOT_ARGS_read_access := --corner $(CORNERS) --at vdd=0.55,0.65
+PLOT_ARGS_standby := --corner $(CORNERS) --at temp=0,27,70
 
 plots: $(PLOT_BENCHES:%=build/plots/%.log) build/layout/smidgeram_array.gds
 	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -t -rd gds=build/layout/smidgeram_array.gds -rd views=array \

@@ -32,6 +32,14 @@ def pin_values(cycle, select_expr=None, row_half_expr=None, data_expr=None):
     return values
 
 
+def hold_data(schedule, cycles):
+    """Idle and read cycles keep the data of the cycle before them."""
+    for index in range(1, len(schedule)):
+        if cycles[index][0] != "write":
+            for bit in range(4):
+                schedule[index][f"D{bit}"] = schedule[index - 1][f"D{bit}"]
+
+
 def complement(expr):
     return f"1-({expr})"
 
@@ -194,11 +202,7 @@ def checkerboard():
         if kind == "idle":
             values["A5"] = "row_half"
         schedule.append(values)
-    # idle and read cycles keep the data of the write before them
-    for index in range(1, len(schedule)):
-        if cycles[index][0] != "write":
-            for bit in range(4):
-                schedule[index][f"D{bit}"] = schedule[index - 1][f"D{bit}"]
+    hold_data(schedule, cycles)
 
     def value(row, column):
         pattern = f"{row + column}+inverse-2*floor(({row + column}+inverse)/2)"
@@ -217,10 +221,7 @@ def checkerboard():
 def checkerboard_corners():
     cycles = mp.corner_cycles()
     schedule = [pin_values(cycle) for cycle in cycles]
-    for index in range(1, len(schedule)):
-        if cycles[index][0] != "write":
-            for bit in range(4):
-                schedule[index][f"D{bit}"] = schedule[index - 1][f"D{bit}"]
+    hold_data(schedule, cycles)
     values = mp.preload(mp.corner_words(), 0)
 
     lines = header("checkerboard_corners: 8 words at every column select in rows 0 and 15, "

@@ -6,7 +6,6 @@ import json
 from pathlib import Path
 
 import gen_macro_benches as gm
-import macro_patterns as mp
 import march_patterns as march
 
 RAW = "march.raw"
@@ -21,12 +20,8 @@ def segment_deck(index, count, bounds):
     cycles = march.segment_cycles(bounds)
     element = march.operations()[start][0]
 
-    # idle and read cycles keep the data of the cycle before them
     schedule = [gm.pin_values(cycle) for cycle in cycles]
-    for position in range(1, len(schedule)):
-        if cycles[position][0] != "write":
-            for bit in range(march.BITS):
-                schedule[position][f"D{bit}"] = schedule[position - 1][f"D{bit}"]
+    gm.hold_data(schedule, cycles)
 
     values = march.cell_values(march.words_before(start))
     lines = [f"* March C- segment {index} of {count}, {element}, operations {start} to {end - 1}, "

@@ -142,6 +142,15 @@ def phase_order(plot, cycles, vdd):
     return worst_of(margins, "min")
 
 
+def read_access_ns(plot, vdd):
+    """RWL to the last crossing of Q in the read_access deck's 1 read, slowest bit, in ns."""
+    time = vector(plot, "time")
+    window = (mp.cycle_start_ns(2) * 1e-9, mp.cycle_start_ns(3) * 1e-9)
+    times = [access_time(time, vector(plot, "v(rwl1)"), vector(plot, f"v(q{bit})"),
+                         vdd / 2, window=window) for bit in range(4)]
+    return worst_of(times, "max") * 1e9
+
+
 def main():
     mode = sys.argv[1]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -173,11 +182,7 @@ def main():
     elif mode == "access":
         plot = transient("read_access.raw")
         check_preload(plot, mp.preload([], 0), vdd)
-        time = vector(plot, "time")
-        window = (mp.cycle_start_ns(2) * 1e-9, mp.cycle_start_ns(3) * 1e-9)
-        times = [access_time(time, vector(plot, "v(rwl1)"), vector(plot, f"v(q{bit})"),
-                             vdd / 2, window=window) for bit in range(4)]
-        print(f"t_access_ns = {worst_of(times, 'max') * 1e9:.3f}")
+        print(f"t_access_ns = {read_access_ns(plot, vdd):.3f}")
 
     elif mode in ("standby", "supply"):
         # the deck prints its own figures; this checks that the array started from its preload

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_patterns as mp  # noqa: E402
+from macro_post import read_access_ns  # noqa: E402
 from smidgeram_meas.access import access_time, crossings  # noqa: E402
 from smidgeram_meas.preload import preload_misses  # noqa: E402
 from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
@@ -172,16 +173,24 @@ def leakage(vdd):
             "DRIVER_LEAKAGE_NA": -(value("i(vdriver)") + value("i(vdriven)")) * 1e9}
 
 
-def array_port_nets(ramped):
-    """Every port of the extracted array, idle, with the read columns' RBL on their ramp sources."""
-    nets = ["SUP"] * 32                                                  # BL, BLB released to VDDA
-    nets += ["OFF"] * 16                                                 # HS
-    nets += ["OFF" if column in READ_COLUMNS else "SUP" for column in range(mp.COLUMNS)]  # RGND
-    nets += ["OFF"] * 32                                                 # WL, RWL
-    nets += [f"RBL{column}" if column in ramped else f"RBL_FREE{column}" for column in range(mp.COLUMNS)]
-    nets += [f"RD{column}" for column in range(mp.COLUMNS)]
+def array_lines(vdd, rgnd, rwl):
+    """The extracted array with every RBL, RD and storage node named and every cell preloaded with the
+    checkerboard, its RGND of select 0 and RWL of the read row on the nets given, and every other line
+    idle; then the saves of its storage nodes."""
+    values = mp.preload([], 0)
+    nets = ["SUP"] * 32 + ["OFF"] * 16                                  # BL, BLB released to VDDA, HS
+    nets += [rgnd if column in READ_COLUMNS else "SUP" for column in range(mp.COLUMNS)]
+    nets += ["OFF"] * 16 + [rwl if row == READ_ROW else "OFF" for row in range(mp.ROWS)]
+    nets += [f"RBL{column}" for column in range(mp.COLUMNS)] + [f"RD{column}" for column in range(mp.COLUMNS)]
     nets += ["SUP", "SUP", "0"]                                          # PCH_N off, VDDA, VSS
-    return nets
+    lines = ["XARRAY " + " ".join(nets[:40])]
+    lines += ["+ " + " ".join(nets[start:start + 40]) for start in range(40, len(nets), 40)]
+    lines.append("+ smidgeram_array")
+    lines += [f".ic v(xarray.xr{row}c{column}_q)={vdd * values[(row, column)]:g}"
+              for row in range(mp.ROWS) for column in range(mp.COLUMNS)]
+    saves = "save " + " ".join(f"v(xarray.xr{row}c{column}_q)"
+                               for row in range(mp.ROWS) for column in range(mp.COLUMNS))
+    return lines, saves, values
 
 
 def rbl_capacitance(vdd, trip):
@@ -194,7 +203,7 @@ def rbl_capacitance(vdd, trip):
     points = [(0, vdd), (20, vdd), (20 + short, trip), (40 + short, trip), (60 + short, vdd),
               (80 + short, vdd), (80 + short + long, trip), (100 + short + long, trip)]
     pwl = " ".join(f"{time:g}n {level:.6g}" for time, level in points)
-    values = mp.preload([], 0)
+    array, cell_saves, values = array_lines(vdd, "OFF", "OFF")
     lines = ["* model characterisation: RBL capacitance of the extracted array", *includes(),
              f"VSUP SUP 0 {vdd}",
              "VOFF OFF 0 0",
@@ -204,17 +213,8 @@ def rbl_capacitance(vdd, trip):
     for column in READ_COLUMNS:
         lines.append(f"VRBL{column} RAMP FEED{column} 0")
         lines.append(f"RRBL{column} FEED{column} RBL{column} 1k")
-    nets = array_port_nets(READ_COLUMNS)
-    lines.append("XARRAY " + " ".join(nets[:40]))
-    for start in range(40, len(nets), 40):
-        lines.append("+ " + " ".join(nets[start:start + 40]))
-    lines.append("+ smidgeram_array")
-    for row in range(mp.ROWS):
-        for column in range(mp.COLUMNS):
-            lines.append(f".ic v(xarray.xr{row}c{column}_q)={vdd * values[(row, column)]:g}")
     saves = " ".join(f"i(vrbl{column})" for column in READ_COLUMNS)
-    cells = " ".join(f"v(xarray.xr{row}c{column}_q)" for row in range(mp.ROWS) for column in range(mp.COLUMNS))
-    lines += [".control", f"save v(ramp) {saves}", f"save {cells}",
+    lines += array + [".control", f"save v(ramp) {saves}", cell_saves,
               f"tran 0.05n {100 + short + long:g}n 0 0.25n", "write rbl_capacitance.raw", ".endc", ".end"]
     plot = only_plot(simulate("rbl_capacitance", lines), "Transient")
     check_preload(plot, values, vdd)
@@ -246,7 +246,7 @@ def two_ramp_capacitance(time, current, short, long, swing):
     return (charges[0] * lengths[1] - charges[1] * lengths[0]) / (swing * (lengths[1] - lengths[0]))
 
 
-def periphery_pins(vdd, stop_ns):
+def periphery_pins(vdd):
     """CLK and the input pins through 20 kohm, CE high from the second cycle, reading row 1."""
     lines = [f"VCLK CLK_SRC 0 pulse(0 {vdd} {mp.RISE_NS - mp.EDGE_NS / 2:g}n {mp.EDGE_NS:g}n {mp.EDGE_NS:g}n "
              f"{mp.PERIOD_NS / 2 - mp.EDGE_NS:g}n {mp.PERIOD_NS:g}n)",
@@ -271,7 +271,7 @@ def clock_to_rwl(vdd, parameters_rbl):
     lines = ["* model characterisation: CLK to RWL and RGND", *includes(),
              f".include {ROOT / 'spice/smidgeram.spice'}", f".include {ROOT / 'spice/smidgeram_io.spice'}",
              f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
-             *periphery_pins(vdd, 2 * mp.PERIOD_NS),
+             *periphery_pins(vdd),
              "XM SUP SUP 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3",
              "+ " + " ".join(inner[:40]), "+ " + " ".join(inner[40:]), "+ smidgeram_periphery",
              # the cells' gates and diffusions as kit devices, and the extracted wire
@@ -322,13 +322,7 @@ def output_delay(vdd, parameters, edges):
     simulated here rather than a lumped bit line.
     """
     trip = parameters["TRIP_POINT_V"]
-    values = mp.preload([], 0)
-    nets = ["SUP"] * 32 + ["OFF"] * 16
-    nets += ["RGND" if column in READ_COLUMNS else "SUP" for column in range(mp.COLUMNS)]
-    nets += ["OFF"] * 16
-    nets += ["RWL" if row == READ_ROW else "OFF" for row in range(mp.ROWS)]
-    nets += [f"RBL{column}" for column in range(mp.COLUMNS)] + [f"RD{column}" for column in range(mp.COLUMNS)]
-    nets += ["SUP", "SUP", "0"]                                          # PCH_N off, VDDA, VSS
+    array, cell_saves, values = array_lines(vdd, "RGND", "RWL")
     io_pins = " ".join(["OFF"] * 12) + " Q0 Q1 Q2 Q3 OFF SUP " + " ".join(f"RD{column}" for column in range(16))
     io_pins += " CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 SUP 0"
     lines = ["* model characterisation: read of the extracted array into the output path", *includes(),
@@ -336,21 +330,14 @@ def output_delay(vdd, parameters, edges):
              f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
              f"VRWL RWL 0 {pwl(edges, 'rwl')}",
              f"VRGND RGND 0 {pwl(edges, 'rgnd')}",
-             "XARRAY " + " ".join(nets[:40])]
-    for begin in range(40, len(nets), 40):
-        lines.append("+ " + " ".join(nets[begin:begin + 40]))
-    lines += ["+ smidgeram_array",
-              f"XIO {io_pins} smidgeram_io",
-              *[f"CRD{column} RD{column} 0 3f" for column in range(16)],  # the periphery's RD wire
-              "CQ0 Q0 0 10f", "CQ1 Q1 0 10f", "CQ2 Q2 0 10f", "CQ3 Q3 0 10f"]
-    for row in range(mp.ROWS):
-        for column in range(mp.COLUMNS):
-            lines.append(f".ic v(xarray.xr{row}c{column}_q)={vdd * values[(row, column)]:g}")
+             *array,
+             f"XIO {io_pins} smidgeram_io",
+             *[f"CRD{column} RD{column} 0 3f" for column in range(16)],  # the periphery's RD wire
+             "CQ0 Q0 0 10f", "CQ1 Q1 0 10f", "CQ2 Q2 0 10f", "CQ3 Q3 0 10f"]
     # precharged, since with the precharge off the keeper also holds a discharged bit line
     lines += [f".ic v(rbl{column})={vdd:g}" for column in range(mp.COLUMNS)]
-    cells = " ".join(f"v(xarray.xr{row}c{column}_q)" for row in range(mp.ROWS) for column in range(mp.COLUMNS))
     lines += [".control", "save " + " ".join(f"v(rbl{column}) v(q{bit})" for bit, column in enumerate(READ_COLUMNS)),
-              f"save {cells}", "tran 0.05n 600n 0 0.5n", "write output_delay.raw", ".endc", ".end"]
+              cell_saves, "tran 0.05n 600n 0 0.5n", "write output_delay.raw", ".endc", ".end"]
     plot = only_plot(simulate("output_delay", lines), "Transient")
     check_preload(plot, values, vdd)
     time = vector(plot, "time")
@@ -449,19 +436,17 @@ def check_preload(plot, values, vdd):
 def macro_access(vdd):
     plot = only_plot(simulate("read_access", macro_deck("read_access")), "Transient")
     check_preload(plot, mp.preload([], 0), vdd)
-    time = vector(plot, "time")
-    window = (mp.cycle_start_ns(2) * 1e-9, mp.cycle_start_ns(3) * 1e-9)
-    times = [access_time(time, vector(plot, f"v(rwl{READ_ROW})"), vector(plot, f"v(q{bit})"), vdd / 2,
-                         window=window) for bit in range(4)]
-    return worst_of(times, "max") * 1e9
+    return read_access_ns(plot, vdd)
 
 
 def macro_standby(vdd):
+    """The array's standby as the standby deck itself prints it."""
     plot = only_plot(simulate("standby", macro_deck("standby")), "Transient")
     check_preload(plot, mp.preload([], 0), vdd)
-    time = vector(plot, "time")
-    late = time >= 500e-9
-    return -float(np.trapezoid(vector(plot, "i(vdda)")[late], time[late]) / (time[-1] - 500e-9)) * 1e9
+    found = re.findall(r"^i_array_na = ([-+0-9.eE]+)\s*$", (folder() / "standby.log").read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise CharacterisationError("the standby deck did not print i_array_na once")
+    return float(found[0])
 
 
 def main():

@@ -143,17 +143,17 @@ The access time is counted from RWL rising to the last change of Q, as the read_
 
 The model never passes silently over a condition that the macro would not survive. An input that is unknown, or that moves inside the 40 ns setup or hold window, corrupts the words the access could reach (or Q, for a read) and prints a warning. So does a supply outside 0.55 to 0.65 V at an access, and a read that has not reached Q when CLK falls. A supply below 0.45 V, the lowest at which the array was simulated holding every bit, makes every word unknown.
 
-The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit c2b4e8c):
+The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit c2b4e8c for access; the macro's standby is the standby deck's own figure, which model_agreement takes since the commit after it, from `signoff sim signoff/smidgeram.toml model_agreement` at every corner, with every access figure and parameter unchanged):
 
 | Corner | Macro, RWL to Q | Model, RWL to Q | Error | Macro standby, VDDA | Model standby | Model, CLK to RWL |
 |---|---|---|---|---|---|---|
-| typical | 8.52 ns | 8.36 ns | 1.9% | 5.02 nA | 4.22 nA | 18.8 ns |
+| typical | 8.52 ns | 8.36 ns | 1.9% | 5.03 nA | 4.22 nA | 18.8 ns |
 | slow_cold | 69.33 ns | 70.06 ns | 1.1% | 0.83 nA | 0.18 nA | 100.7 ns |
-| fast_hot | 2.394 ns | 2.385 ns | 0.4% | 171.6 nA | 170.3 nA | 7.5 ns |
-| sf_cold | 24.86 ns | 25.75 ns | 3.6% | 1.79 nA | 1.13 nA | 35.9 ns |
-| fs_hot | 9.69 ns | 9.18 ns | 5.3% | 59.69 nA | 58.81 nA | 23.8 ns |
+| fast_hot | 2.394 ns | 2.385 ns | 0.4% | 171.8 nA | 170.3 nA | 7.5 ns |
+| sf_cold | 24.86 ns | 25.75 ns | 3.6% | 1.80 nA | 1.13 nA | 35.9 ns |
+| fs_hot | 9.69 ns | 9.18 ns | 5.3% | 59.75 nA | 58.81 nA | 23.8 ns |
 
-At the cold corners the macro's standby of under 2 nA is mostly the simulator's 1 Tohm shunts on its many nodes, which the small characterisation decks do not have, so the two standby figures part there. Where leakage matters, at fast_hot and fs_hot, they agree within 1.5%.
+At the cold corners the macro's standby of under 2 nA is mostly the simulator's 1 Tohm shunts on its many nodes, which the small characterisation decks do not have, so the two standby figures part there. Where leakage matters, at fast_hot and fs_hot, they agree within 1.6%.
 
 The command bench model_agreement (model/characterise.py) runs at every corner in the sign-off. It simulates the blocks above through the configuration's own netlists, writes that corner's parameter set, runs the model in Icarus on the read_access sequence (model/agreement_tb.sv), and simulates the read_access and standby decks of the macro with the extracted array beside it. It prints access_error_pct, the magnitude of the model's error against the macro, and the model's standby beside the macro's. `make model` runs the same characterisation (the bench model_parameters) and writes the committed sets in model/params/. `make model-test`, part of `make test`, runs the self-checking testbench model/smidgeram_tb.sv against every committed set.
 

@@ -141,7 +141,7 @@ Every row with a limit meets it where the specification sets it, except the supp
 - CLK to Q is 169.3 ns at slow_cold, 0.55 V. The specification's 150 ns is met as it is defined (RWL to Q, 69.3 ns), but a reader who takes "reads within 150 ns" from the clock edge will find it exceeded by 19 ns. RWL rises 100 ns after the CLK edge, once the input latches, the delay line and the row decoder have switched.
 - The periphery draws more standby current on VDD than the array draws on VDDA at fast_hot (214.4 against 171.8 nA), so the macro's total standby there is 386.2 nA. The specification bounds the array's share alone.
 - Standby figures of about 1 nA are at the level of the simulator's shunts. Every run places 1 Tohm from each node to ground (design notes, Failures and fixes), which adds about 0.6 pA for each node at VDD and under 1 nA in the whole macro, so the slow_cold figures are upper bounds.
-- The real-number model (model/smidgeram.sv, README, Real-number model) agrees with the macro's read access within 5.3% at every corner. Its standby agrees within 1.5% at fast_hot and fs_hot. At the cold corners the macro's standby of under 2 nA is mostly the simulator's shunts on its many nodes, which the model's small characterisation decks do not have, so the two differ there by 37 to 78% of a figure below 2 nA. The model's CLK to Q adds the clock-to-RWL delay of the periphery deck to its access time.
+- The real-number model (model/smidgeram.sv, README, Real-number model) agrees with the macro's read access within 5.3% at every corner. Its standby agrees within 1.6% of the standby bench's figure at fast_hot and fs_hot. At the cold corners the macro's standby of under 2 nA is mostly the simulator's shunts on its many nodes, which the model's small characterisation decks do not have, so the two differ there by 37 to 78% of a figure below 2 nA. The model's CLK to Q adds the clock-to-RWL delay of the periphery deck to its access time.
 - Hold SNM and write margin come from the schematic cell with mismatch at 0.55 V, where they are smallest. They are not taken from the macro.
 - The retention run ramps VDDA of the array alone from 0.55 to 0.45 V, holds it for 5 us and ramps it back, then counts the cells that kept their checkerboard. Longer times at 0.45 V have not been simulated.
 
