@@ -62,11 +62,15 @@ module smidgeram_tb;
 
   // CYCLES
   // Every task starts at the beginning of a cycle and returns at the beginning of the next one.
-  task automatic cycle(input logic ce_in, input logic we_in, input logic [5:0] a_in, input logic [3:0] d_in);
+  task automatic drive(input logic ce_in, input logic we_in, input logic [5:0] a_in, input logic [3:0] d_in);
     ce = ce_in;
     we = we_in;
     a = a_in;
     d = d_in;
+  endtask
+
+  task automatic cycle(input logic ce_in, input logic we_in, input logic [5:0] a_in, input logic [3:0] d_in);
+    drive(ce_in, we_in, a_in, d_in);
     #(PERIOD_NS);
   endtask
 
@@ -79,9 +83,7 @@ module smidgeram_tb;
   endtask
 
   task automatic read(input logic [5:0] address, input logic [3:0] expected);
-    ce = 1'b1;
-    we = 1'b0;
-    a = address;
+    drive(1'b1, 1'b0, address, d);
     #(PERIOD_NS - 1.0);
     check_q(expected, $sformatf("read of word %0d", address));
     #1.0;
@@ -158,19 +160,17 @@ module smidgeram_tb;
     // READ TIMING
     // A 1111 read after a 0000 read, probed just either side of RWL rising and of Q taking the word.
     read(0, 4'b0000);
-    ce = 1'b1;
-    we = 1'b0;
-    a = 63;
+    drive(1'b1, 1'b0, 63, d);
     #(HALF_NS);
     edge_at = $realtime;
     #1.0;
     check_q(4'bxxxx, "Q just after a read starts");
     #(dut.CLOCK_TO_RWL_NS - 1.0 - TIMING_TOLERANCE_NS);
-    check(dut.rwl === 1'b0, "RWL low warnings_before its time");
+    check(dut.rwl === 1'b0, "RWL low before its time");
     #(2 * TIMING_TOLERANCE_NS);
     check(dut.rwl === 1'b1, "RWL high after its time");
     #(expected_access_ns - 2 * TIMING_TOLERANCE_NS);
-    check_q(4'bxxxx, "Q just warnings_before the access time");
+    check_q(4'bxxxx, "Q just before the access time");
     #(2 * TIMING_TOLERANCE_NS);
     check_q(4'b1111, "Q just after the access time");
     q_at = $realtime - TIMING_TOLERANCE_NS;
@@ -248,10 +248,7 @@ module smidgeram_tb;
     // CLK goes unknown for 10 ns in its low half while a write is set up.
     write(30, 4'b1011);
     warnings_before = dut.warnings;
-    ce = 1'b1;
-    we = 1'b1;
-    a = 30;
-    d = 4'b0100;
+    drive(1'b1, 1'b1, 30, 4'b0100);
     #100.0;
     clock_unknown = 1'b1;
     #10.0;
@@ -266,22 +263,16 @@ module smidgeram_tb;
     write(12, 4'b0110);
     write(13, 4'b1001);
     warnings_before = dut.warnings;
-    ce = 1'b1;
-    we = 1'b1;
-    a = 12;
-    d = 4'b1111;
+    drive(1'b1, 1'b1, 12, 4'b1111);
     #(HALF_NS - 20.0);
     a = 13;
     #(HALF_NS + 20.0);
-    check_warnings(warnings_before, 1, "A[0] changed 20 ns warnings_before the edge");
-    check_word(12, 4'bxxxx, "A[0] changed 20 ns warnings_before the edge");
-    check_word(13, 4'bxxxx, "A[0] changed 20 ns warnings_before the edge");
+    check_warnings(warnings_before, 1, "A[0] changed 20 ns before the edge");
+    check_word(12, 4'bxxxx, "A[0] changed 20 ns before the edge");
+    check_word(13, 4'bxxxx, "A[0] changed 20 ns before the edge");
 
     warnings_before = dut.warnings;
-    ce = 1'b1;
-    we = 1'b1;
-    a = 14;
-    d = 4'b1001;
+    drive(1'b1, 1'b1, 14, 4'b1001);
     #(HALF_NS + 20.0);
     d = 4'b0001;
     #(HALF_NS - 20.0);
@@ -289,12 +280,10 @@ module smidgeram_tb;
     check_word(14, 4'bx001, "D[3] changed 20 ns after the edge");
 
     // READ CUT SHORT BY THE CLK FALL
-    // The clock is pulled low 5 ns after it rises, warnings_before RWL.
+    // The clock is pulled low 5 ns after it rises, before RWL.
     write(15, 4'b1100);
     warnings_before = dut.warnings;
-    ce = 1'b1;
-    we = 1'b0;
-    a = 15;
+    drive(1'b1, 1'b0, 15, d);
     #(HALF_NS + 5.0);
     clock_cut = 1'b1;
     #(HALF_NS - 5.0);

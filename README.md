@@ -143,7 +143,7 @@ The access time is counted from RWL rising to the last change of Q, as the read_
 
 The model never passes silently over a condition that the macro would not survive. An input that is unknown, or that moves inside the 40 ns setup or hold window, corrupts the words the access could reach (or Q, for a read) and prints a warning. So does a supply outside 0.55 to 0.65 V at an access, and a read that has not reached Q when CLK falls. A supply below 0.45 V, the lowest at which the array was simulated holding every bit, makes every word unknown.
 
-The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit c2b4e8c for access; the macro's standby is the standby deck's own figure, which model_agreement takes since the commit after it, from `signoff sim signoff/smidgeram.toml model_agreement` at every corner, with every access figure and parameter unchanged):
+The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit c2b4e8c, and for the macro's standby `signoff sim signoff/smidgeram.toml model_agreement` at every corner on commit e7259ff, which takes it as the standby deck prints it and left every access figure and parameter unchanged):
 
 | Corner | Macro, RWL to Q | Model, RWL to Q | Error | Macro standby, VDDA | Model standby | Model, CLK to RWL |
 |---|---|---|---|---|---|---|
