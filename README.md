@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit c2b4e8c (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 57 min 1 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Every row that the earlier landing run on commit 654f501 also judged gave the same figure. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit 353a5a1 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 13 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. The run on commit c2b4e8c gave the same tables line for line, and every row that the earlier landing run on commit 654f501 also judged gave the same figure. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
@@ -143,7 +143,7 @@ The access time is counted from RWL rising to the last change of Q, as the read_
 
 The model never passes silently over a condition that the macro would not survive. An input that is unknown, or that moves inside the 40 ns setup or hold window, corrupts the words the access could reach (or Q, for a read) and prints a warning. So does a supply outside 0.55 to 0.65 V at an access, and a read that has not reached Q when CLK falls. A supply below 0.45 V, the lowest at which the array was simulated holding every bit, makes every word unknown.
 
-The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit c2b4e8c, and for the macro's standby `signoff sim signoff/smidgeram.toml model_agreement` at every corner on commit e7259ff, which takes it as the standby deck prints it and left every access figure and parameter unchanged):
+The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit 353a5a1):
 
 | Corner | Macro, RWL to Q | Model, RWL to Q | Error | Macro standby, VDDA | Model standby | Model, CLK to RWL |
 |---|---|---|---|---|---|---|
@@ -203,7 +203,7 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time); it stopped after the macro's configuration failed on the supply_current row. The `.ci/run` on a clean clone of commit 0e3b210, which lists that row as pending and runs both configurations, took 51 min 43 s of wall time and 406 CPU minutes (24,257 s user and 94 s system) on 8 cores with nothing else running, exit 0. The landing `.ci/run` on a clean clone of commit 654f501 (the same circuits, benches and settings, with the post script's node lookup simplified) took 51 min 2 s of wall time and 401 CPU minutes (23,978 s user and 90 s system), exit 0, with the same sign-off tables. In it signoff/smidgeram_array.toml took under a minute (DRC 17 s, LVS 8 s, extraction 8 s, array_leakage and area 25 s, and its layout fault 11 s), and the keeper fault 4 s. The `.ci/run` on a clean clone of commit c2b4e8c, which adds the model's testbench, the model_agreement bench at every corner and the read-stack fault, took 57 min 1 s of wall time and 407 CPU minutes (24,340 s user and 94 s system), exit 0, on 8 cores with nothing else running. Its model_agreement runs took 5.6 to 7.1 min each (block decks about 2.4 min, the macro's read_access and standby decks the rest), and the read-stack fault 5.9 min, as the last run of the configuration with nothing beside it. These add about 38 CPU minutes, yet the total rose by only 6 minutes over the run on 654f501, so the other runs took about 32 CPU minutes less this time. Which of them ran faster was not measured.
+The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time); it stopped after the macro's configuration failed on the supply_current row. The `.ci/run` on a clean clone of commit 0e3b210, which lists that row as pending and runs both configurations, took 51 min 43 s of wall time and 406 CPU minutes (24,257 s user and 94 s system) on 8 cores with nothing else running, exit 0. The landing `.ci/run` on a clean clone of commit 654f501 (the same circuits, benches and settings, with the post script's node lookup simplified) took 51 min 2 s of wall time and 401 CPU minutes (23,978 s user and 90 s system), exit 0, with the same sign-off tables. In it signoff/smidgeram_array.toml took under a minute (DRC 17 s, LVS 8 s, extraction 8 s, array_leakage and area 25 s, and its layout fault 11 s), and the keeper fault 4 s. The `.ci/run` on a clean clone of commit c2b4e8c, which adds the model's testbench, the model_agreement bench at every corner and the read-stack fault, took 57 min 1 s of wall time and 407 CPU minutes (24,340 s user and 94 s system), exit 0, on 8 cores with nothing else running. Its model_agreement runs took 5.6 to 7.1 min each (block decks about 2.4 min, the macro's read_access and standby decks the rest), and the read-stack fault 5.9 min, as the last run of the configuration with nothing beside it. These add about 38 CPU minutes, yet the total rose by only 6 minutes over the run on 654f501, so the other runs took about 32 CPU minutes less this time. Which of them ran faster was not measured. The `.ci/run` on a clean clone of commit 353a5a1, with the same benches and figures, took 51 min 13 s of wall time and 364 CPU minutes (21,755 s user and 79 s system), exit 0, on 8 cores with nothing else running, so the machine's speed moves the total by about 10%.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
@@ -221,4 +221,4 @@ The table gives the wall time of each run during the `.ci/run` on a clean clone 
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.3 and 0.6 s |
 | rbl_ratio | 1 | 1.0 s |
 
-The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 401 to 415 CPU minutes (407 on commit c2b4e8c) this is not met, and it is on the pending list. The march (`make march`, outside CI) took 364 CPU minutes and 84 minutes of wall time on 5 cores (doc/march.md). The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 364 to 415 CPU minutes (364 on commit 353a5a1) this is not met, and it is on the pending list. The march (`make march`, outside CI) took 364 CPU minutes and 84 minutes of wall time on 5 cores (doc/march.md). The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.

@@ -183,7 +183,7 @@ The plots and the rows marked plots/ come from `make plots`, which runs each ben
 | plots/write_margin | `signoff sim signoff/smidgeram.toml write_margin --corner sf_cold --samples 0 -j 2 --out build/plots/write_margin` | da910d3 | |
 | plots/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 2 --out build/plots/read_access` | da910d3 | |
 | plots/standby | `signoff sim signoff/smidgeram.toml standby --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at temp=0,27,70 --samples 0 -j 2 --out build/plots/standby` | da910d3 | |
-| model_agreement | `signoff sim signoff/smidgeram.toml model_agreement --corner typical,slow_cold,fast_hot --samples 0 -j 3`, then the same with `--corner sf_cold,fs_hot -j 2`; the CI run on commit c2b4e8c gave the same figures | 48dfa59 | 5.6 to 7.1 CPU minutes a corner in the CI run |
+| model_agreement | `signoff sim signoff/smidgeram.toml model_agreement --corner typical,slow_cold,fast_hot --samples 0 -j 3`, then the same with `--corner sf_cold,fs_hot -j 2`; the CI runs on commits c2b4e8c and 353a5a1 gave the same access figures, and from 353a5a1 on the macro's standby is the standby deck's own figure | 48dfa59 | 5.6 to 7.1 CPU minutes a corner in the CI run on c2b4e8c |
 | datasheet/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --samples 40 -j 2 --out build/datasheet/hold_snm` | dea50ce | 104 s CPU, 65 s wall |
 | datasheet/write_margin | `signoff sim signoff/smidgeram.toml write_margin --samples 40 -j 2 --out build/datasheet/write_margin` | dea50ce | 142 s CPU, 99 s wall |
 | datasheet/rbl_ratio | `signoff sim signoff/smidgeram.toml rbl_ratio --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 -j 2 --out build/datasheet/rbl_ratio` | dea50ce | 4 s CPU, 3 s wall |
