@@ -2,6 +2,8 @@
 .include spice/smidgeram.spice
 .include spice/smidgeram_io.spice
 
+.options reltol=1e-4
+
 VDD VDD_PIN 0 {vdd}
 VDDA VDDA 0 {vdd}
 VCLK CLK_SRC 0 pulse(0 {vdd} 245n 10n 10n 240n 500n)

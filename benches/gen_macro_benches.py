@@ -13,6 +13,12 @@ LEVELS_ABOVE_LEAVES = ["smidgeram", "smidgeram_io"]
 PINS = ["CE", "WE"] + [f"A{bit}" for bit in range(6)] + [f"D{bit}" for bit in range(4)]
 
 
+# RD of a read 1 rises after the slowest corner's RWL (about 100 ns behind CLK at slow_cold) and falls after
+# the precharge has restored RBL
+OUTPUT_PATH_RD_DELAY_NS = 150.0
+OUTPUT_PATH_RD_HOLD_NS = 30.0
+
+
 def ns(value):
     return f"{value:g}n"
 
@@ -110,6 +116,14 @@ def bus(name, count):
     return [f"{name}{index}" for index in range(count)]
 
 
+def periphery_lines():
+    inner = bus("BL", mp.COLUMNS) + bus("BLB", mp.COLUMNS) + bus("HS", 4) + bus("RGND", 4)
+    inner += bus("WL", mp.ROWS) + bus("RWL", mp.ROWS) + bus("RD", mp.COLUMNS) + ["PCH_N"]
+    return ["XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3",
+            "+ " + " ".join(inner[:32]), "+ " + " ".join(inner[32:]),
+            "+ smidgeram_periphery"]
+
+
 def macro_lines():
     """The macro as its periphery (XM) and its array (XARRAY) side by side at the deck's top level.
 
@@ -117,11 +131,7 @@ def macro_lines():
     configuration can put the extracted array in its place and rename a probe such as
     xarray.xr0c0.q to the extracted node xarray.xr0c0_q.
     """
-    inner = bus("BL", mp.COLUMNS) + bus("BLB", mp.COLUMNS) + bus("HS", 4) + bus("RGND", 4)
-    inner += bus("WL", mp.ROWS) + bus("RWL", mp.ROWS) + bus("RD", mp.COLUMNS) + ["PCH_N"]
-    lines = ["XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3",
-             "+ " + " ".join(inner[:32]), "+ " + " ".join(inner[32:]),
-             "+ smidgeram_periphery"]
+    lines = periphery_lines()
     # HS and RGND of select c run down physical columns c, c+4, c+8 and c+12
     ports = bus("BL", mp.COLUMNS) + bus("BLB", mp.COLUMNS)
     ports += [f"HS{column % 4}" for column in range(mp.COLUMNS)]
@@ -150,6 +160,14 @@ def preload_lines(value_expr):
         for column in range(mp.COLUMNS):
             lines.append(f".ic {cell(row, column)}={{vdd*({value_expr(row, column)})}}")
     return lines
+
+
+def tight_tolerance_lines():
+    """reltol=1e-4 for the whole-macro runs whose figures need it, on top of the configuration's options."""
+    # ngspice 45 retries a rejected time point from the failed Newton iterate, which PSP 103 does not limit,
+    # so at the default reltol a run can stop at a clock edge, and at fast_hot, 0.65 V it accepts steps in
+    # which the output latches flip. reltol=1e-4 carries every such run (design notes, Simulator stops).
+    return [".options reltol=1e-4", ""]
 
 
 def control_lines(stop, saves, raw, extra=()):
@@ -226,6 +244,7 @@ def checkerboard_corners():
 
     lines = header("checkerboard_corners: 8 words at every column select in rows 0 and 15, "
                    "inputs valid only around the rising edge")
+    lines += tight_tolerance_lines()
     common, stop = common_lines(cycles)
     lines += common + source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
@@ -263,6 +282,7 @@ def supply_current():
         cycles += [("write", row, select, data), ("read", row, select, data)]
     cycles.append(("idle", 0, 0, 0))
     lines, stop = plain_deck("supply_current: alternating write and read at 2 MHz", cycles)
+    lines += tight_tolerance_lines()
     start = mp.cycle_start_ns(1)
     end = mp.cycle_start_ns(len(cycles) - 1)
     extra = [
@@ -291,6 +311,54 @@ def standby():
     ]
     saves = ["i(VDD)", "i(VDDA)"] + cell_saves()
     lines += control_lines(stop, saves, "standby.raw", extra)
+    return lines
+
+
+def read_data_lines(cycles):
+    """RD of each physical column through 20 kohm, high in the reads of a stored 1 as the read columns drive it."""
+    lines = []
+    for column in range(mp.COLUMNS):
+        points = ["0 0"]
+        for index, (kind, row, select, data) in enumerate(cycles):
+            if kind == "read" and column % 4 == select and data:
+                rise = mp.clock_rise_ns(index) + OUTPUT_PATH_RD_DELAY_NS
+                fall = mp.clock_fall_ns(index) + OUTPUT_PATH_RD_HOLD_NS
+                points.append(f"{ns(rise)} 0 {ns(rise + mp.EDGE_NS)} {{vdd}} "
+                              f"{ns(fall)} {{vdd}} {ns(fall + mp.EDGE_NS)} 0")
+        lines.append(f"VRD{column} RD{column}_SRC 0 pwl(" + " ".join(points) + ")")
+        lines.append(f"RRD{column} RD{column}_SRC RD{column} 20k")
+    return lines
+
+
+def output_path():
+    """The corner checkerboard's inputs into the periphery alone, RD driven as the array's reads would drive it."""
+    cycles = mp.corner_cycles()
+    schedule = [pin_values(cycle) for cycle in cycles]
+    hold_data(schedule, cycles)
+    stop = len(cycles) * mp.PERIOD_NS
+
+    lines = [f"* output_path: clock and REN drivers, merges and output latches through the corner checkerboard, "
+             f"typed out by benches/gen_macro_benches.py; edit the script, not this deck",
+             ".include spice/smidgeram.spice",
+             ".include spice/smidgeram_io.spice",
+             "",
+             "VDD VDD_PIN 0 {vdd}",
+             "VDDA VDDA 0 {vdd}",
+             f"VCLK CLK_SRC 0 pulse(0 {{vdd}} {ns(mp.RISE_NS - mp.EDGE_NS / 2)} {ns(mp.EDGE_NS)} {ns(mp.EDGE_NS)} "
+             f"{ns(mp.PERIOD_NS / 2 - mp.EDGE_NS)} {ns(mp.PERIOD_NS)})",
+             "RCLK CLK_SRC CLK 20k",
+             ""]
+    # The array's lines carry only their drivers and the periphery's wire, and RD takes the 20 kohm of a
+    # source in place of the read buffer.
+    lines += periphery_lines()
+    lines += source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
+    lines += read_data_lines(cycles) + [""]
+    lines += [f"CQ{bit} Q{bit} 0 10f" for bit in range(4)] + [""]
+    # the output latches start holding 0, as after a read of 0
+    lines += [f".ic v(xm.xio.xql{bit}.x)={{vdd}}" for bit in range(4)] + [""]
+    saves = ["v(clk)", "v(xm.ren)"] + [f"v(q{bit})" for bit in range(4)]
+    saves += [f"v(xm.xio.xql{bit}.x)" for bit in range(4)] + [f"v(xm.xio.mrg{bit})" for bit in range(4)]
+    lines += control_lines(stop, saves, "output_path.raw")
     return lines
 
 
@@ -441,7 +509,8 @@ def main():
                           ("standby", standby),
                           ("retention", retention),
                           ("array_leakage", array_leakage),
-                          ("standby_blocks", standby_blocks)]:
+                          ("standby_blocks", standby_blocks),
+                          ("output_path", output_path)]:
         (HERE / f"{name}.sp").write_text("\n".join(builder()) + "\n")
 
 

@@ -28,6 +28,7 @@ def segment_deck(index, count, bounds):
              f"typed out by benches/gen_march.py",
              *[f".include spice/{level}.spice" for level in gm.LEVELS_ABOVE_LEAVES],
              ""]
+    lines += gm.tight_tolerance_lines()
     common, stop = gm.common_lines(cycles)
     lines += common + gm.source_lines(schedule) + [""]
     lines += gm.preload_lines(lambda row, column: str(values[(row, column)])) + [""]
@@ -55,7 +56,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/march", help="folder under the project's root")
     parser.add_argument("--length", type=int, default=march.SEGMENT_OPERATIONS, help="operations a segment")
-    parser.add_argument("--minutes", type=int, default=60, help="time-out of each run")
+    parser.add_argument("--minutes", type=int, default=360,
+                        help="time-out of each run, long enough for a loaded machine")
     args = parser.parse_args()
 
     root = Path(__file__).resolve().parents[1]

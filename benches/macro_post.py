@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the macro benches from their raw files: checkerboard, corners, access, retention and leakage,
-and the preload check of every macro bench."""
+"""Figures of the macro benches from their raw files: checkerboard, corners, access, retention, leakage and
+the output path, and the preload check of every macro bench."""
 
 import os
 import sys
@@ -17,7 +17,7 @@ from smidgeram_meas.access import access_time  # noqa: E402
 from smidgeram_meas.half_select import half_select_levels  # noqa: E402
 from smidgeram_meas.preload import cell_node, preload_misses  # noqa: E402
 from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
-from smidgeram_meas.timing import order_margin  # noqa: E402
+from smidgeram_meas.timing import crossings_outside, order_margin  # noqa: E402
 from smidgeram_meas.worst import worst_of  # noqa: E402
 
 
@@ -183,6 +183,30 @@ def main():
         plot = transient("read_access.raw")
         check_preload(plot, mp.preload([], 0), vdd)
         print(f"t_access_ns = {read_access_ns(plot, vdd):.3f}")
+
+    elif mode == "output_path":
+        plot = transient("output_path.raw")
+        cycles = mp.corner_cycles()
+        time = vector(plot, "time") * 1e9
+        correct = 0
+        reads = []
+        for index, (kind, row, select, data) in enumerate(cycles):
+            if kind != "read":
+                continue
+            reads.append((mp.clock_rise_ns(index), mp.clock_fall_ns(index) + 25.0))
+            at = mp.clock_fall_ns(index) + 150.0
+            correct += sum((sample(plot, f"v(q{bit})", at) > vdd / 2) == bool(data) for bit in range(4))
+        changes = []
+        for bit in range(4):
+            try:
+                moments = crossings_outside(time, vector(plot, f"v(q{bit})"), vdd / 2, reads)
+            except ValueError as error:
+                raise SystemExit(f"Q{bit}: {error}") from error
+            changes += [(moment, bit) for moment in moments]
+        for moment, bit in sorted(changes)[:8]:
+            print(f"Q{bit} changes outside a read at {moment:.2f} ns")
+        print(f"bits_correct = {correct}")
+        print(f"q_changes_outside_reads = {len(changes)}")
 
     elif mode in ("standby", "supply"):
         # the deck prints its own figures; this checks that the array started from its preload

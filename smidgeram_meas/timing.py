@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from smidgeram_meas.access import crossings
+
 
 def _samples(time, signal):
     time = np.asarray(time, dtype=float)
@@ -69,3 +71,13 @@ def order_margin(time, lines, releases, after, before):
     move = min(first_move(time, signal, level, rising, after)
                for signal, level, rising in releases)
     return move - rest
+
+
+def crossings_outside(time, signal, level, windows):
+    """Times at which the signal crosses level in either direction outside every (start, end) window."""
+    time, signal = _samples(time, signal)
+    for start, end in windows:
+        if not start < end:
+            raise ValueError(f"the window {start:g} to {end:g} is empty")
+    return [moment for moment, _ in crossings(time, signal, level)
+            if not any(start <= moment <= end for start, end in windows)]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from smidgeram_meas.timing import first_move, order_margin, settle_time
+from smidgeram_meas.timing import crossings_outside, first_move, order_margin, settle_time
 
 VDD = 0.55
 LOW = 0.1 * VDD
@@ -123,3 +123,37 @@ def test_unequal_lengths_fail():
 def test_time_running_backwards_fails():
     with pytest.raises(ValueError, match="backwards"):
         settle_time(TIME[::-1], line_falling_at(20.0), LOW, False, FALL, WINDOW_END)
+
+
+# CROSSINGS OUTSIDE WINDOWS
+def pulse(start, end):
+    return wave([0, start - 0.05, start + 0.05, end - 0.05, end + 0.05, 100], [0, 0, VDD, VDD, 0, 0])
+
+
+def test_crossings_outside_windows():
+    q = pulse(30.0, 70.0)
+    moments = crossings_outside(TIME, q, VDD / 2, [(25.0, 35.0)])
+    assert moments == [pytest.approx(70.0, abs=0.011)]
+
+
+def test_crossings_inside_windows_are_not_counted():
+    q = pulse(30.0, 70.0)
+    assert crossings_outside(TIME, q, VDD / 2, [(25.0, 35.0), (65.0, 75.0)]) == []
+
+
+def test_every_crossing_counts_without_windows():
+    q = pulse(30.0, 70.0) + pulse(80.0, 90.0)
+    moments = crossings_outside(TIME, q, VDD / 2, [])
+    assert moments == [pytest.approx(value, abs=0.011) for value in (30.0, 70.0, 80.0, 90.0)]
+
+
+def test_crossing_window_must_not_be_empty():
+    with pytest.raises(ValueError, match="empty"):
+        crossings_outside(TIME, pulse(30.0, 70.0), VDD / 2, [(40.0, 40.0)])
+
+
+def test_crossings_of_garbled_signal_fail():
+    q = pulse(30.0, 70.0)
+    q[500] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        crossings_outside(TIME, q, VDD / 2, [])
