@@ -82,10 +82,15 @@ model-test:
 	done; \
 	exit $$status
 
+# Ten slots, so that the ten corner checkerboard runs (about 40 CPU minutes each at their reltol=1e-4) run side
+# by side. With one slot a core, two of them start only when the first eight end, which puts about 118 minutes
+# on 8 cores against about 104 with ten slots (estimated from the CI run on commit a503071).
+SIGNOFF_JOBS ?= 10
+
 signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # One checkerboard run at typical: 8 words written and read back, with the array extracted from its layout.
