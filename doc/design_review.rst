@@ -190,11 +190,11 @@ reading.
      - The periphery bench (pins, latches, phase generator and decoders with
        lumped array loads) finishes at every corner and supply under two
        settings. The configuration runs with chgtol=1e-17 and KLU, which
-       lowers the rate of stops. The stops most likely come from ngspice
-       restarting an OSDI device from its last failed Newton iterate, with
-       no voltage limiting in PSP 103 (design notes). With the extracted
-       array five corner runs and the supply-current run stop, and those
-       rows are listed with a reason that starts with 'tool:'.
+       lowers the rate of stops. The stops come from ngspice restarting an
+       OSDI device from its last failed Newton iterate, with no voltage
+       limiting in PSP 103, as traced later (R13). With the extracted array
+       five corner runs and the supply-current run stopped, and those rows
+       were listed as pending until the decks took reltol=1e-4 (R13).
      - periphery_order_margin row at every corner and supply; every macro
        run at every corner; the table in the design notes
    * - R2
@@ -287,3 +287,50 @@ reading.
        clock-to-RWL delay is a parameter of its own, and the error is
        printed as a magnitude.
      - model_access_agreement row at every corner
+
+Review of the landed macro
+--------------------------
+
+The landed macro was run again from a clean clone, read as netlists,
+benches, model and documents, and its stopped runs were traced in a build of
+ngspice 45 from its own source. Figures are from those runs unless marked as
+a reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - serious
+     - Five corner runs (typical, sf_cold, fs_hot and fast_hot at 0.65 V,
+       fast_hot at 0.55 V) and the supply_current run stop with the
+       timestep too small, so checkerboard_corners, half_select_high_node,
+       phase_order_margin and supply_current have no figure there. Traced,
+       one Newton attempt across a clock edge leaves nodes far outside the
+       rails, and ngspice retries from that failed iterate, because OSDI
+       devices get no prediction and PSP 103 has no voltage limiting.
+     - checkerboard_corners, supply_current and the march segments run at
+       reltol=1e-4 in their own decks, at about 2.5 times the CPU. The other
+       benches keep the configuration's settings, after a comparison of
+       every other macro bench under both tolerances (design notes,
+       Simulator stops).
+     - checkerboard_corners, half_select_high_node, phase_order_margin and
+       supply_current rows at every point; make march (doc/march.md)
+   * - R21
+     - serious
+     - At fast_hot, 0.65 V the output latches change state at clock edges
+       outside reads, with REN, the latch enables and the latch inputs
+       steady, inside one accepted step at a clock edge. A held-out
+       write-then-read there read 39 of 40 bits with every cell stored
+       right.
+     - The same reltol=1e-4 in the corner decks. The output_path bench
+       (periphery alone, RD driven as the reads drive it) shows the flips at
+       the configuration's tolerance and none at reltol=1e-4, so they need
+       no array.
+     - checkerboard_corners at fast_hot, 0.65 V; the output_path bench under
+       both tolerances; the comparison table in the design notes

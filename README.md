@@ -21,25 +21,25 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 353a5a1 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0, 51 min 13 s on 8 cores), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. The run on commit c2b4e8c gave the same tables line for line, and every row that the earlier landing run on commit 654f501 also judged gave the same figure. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit a503071 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In that run checkerboard_corners and supply_current ran at reltol=1e-4 in their own decks, and every other bench under the configuration's settings. Every row that the earlier run on commit 353a5a1 judged gave the same figure, except the rows that take the corner runs, which it could judge only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
 | Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | | typical, 0.55 V | macro, extracted array |
-| Checkerboard at every corner | 32 bits a run | 32 bits in the 5 runs that finish, no other cell disturbed; typical, sf_cold, fs_hot and fast_hot at 0.65 V and fast_hot at 0.55 V stop in ngspice (pending, 'tool:') | | every corner at 0.55 and 0.65 V | macro, extracted array |
-| Half-selected high node | at least 0.8 VDD | 0.928 VDD in the 5 runs that finish | | fs_hot, 0.55 V | macro, extracted array |
+| Checkerboard at every corner | 32 bits a run | 32 bits in all 10 runs, no other cell disturbed | | every corner at 0.55 and 0.65 V | macro, extracted array |
+| Half-selected high node | at least 0.8 VDD | 0.928 VDD (0.928 to 0.959 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
 | Read access, RWL to Q | at most 150 ns | 69.3 ns | 70.06 ns | slow_cold | macro, extracted array |
 | Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | | fs_hot, 0.55 V, 40 samples | schematic cell |
 | Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | | sf_cold, 0.55 V, 40 samples | schematic cell |
 | Array standby current | at most 200 nA | 171.8 nA | 170.3 nA | fast_hot | macro, extracted array |
-| Supply current at 2 MHz, alternating write and read | at most 4 uA | no figure: the run stops in ngspice at 4.25 us of 5 us (pending, 'tool:'); 0.75 uA averaged up to the stop | | typical, 0.6 V | macro, extracted array |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.745 uA, of which VDDA 0.197 uA | | typical, 0.6 V | macro, extracted array |
 | Model access time against the macro | within 15% | worst 5.3% (fs_hot); 1.9, 1.1, 0.4 and 3.6% at typical, slow_cold, fast_hot and sf_cold | | every corner | model against the macro with the extracted array |
 | Model access time, RWL to Q | at most 150 ns | | 70.06 ns | slow_cold | model |
 | Model standby current | at most 200 nA | | 170.3 nA | fast_hot | model |
 | Retention at 0.45 V (stretch) | 256 bits | 256 bits at every corner | | 0.45 V | extracted array |
 | RBL on/off current ratio (stretch) | at least 1000 | 2936 | | fast_hot | schematic column |
 | Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | | drawn array |
-| Phase order margin in the macro | at least 5 ns | 16.97 ns in the 5 runs that finish | | sf_cold, 0.55 V | macro, extracted array |
+| Phase order margin in the macro | at least 5 ns | 11.99 ns (11.99 to 30.83 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
 | Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | | fast_hot, 0.65 V | schematic periphery |
 | Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
 | Keeper over read current | at most 0.2 | 0.064 | | sf_cold | schematic column |
@@ -48,7 +48,7 @@ The figures below come from the `.ci/run` on a clean clone of commit 353a5a1 (SI
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | | sf_cold, 40 samples | schematic column |
 | Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | | fast_hot | extracted array, signoff/smidgeram_array.toml |
 
-Four rows stay open on the pending list (signoff/pending) with reasons that start with 'tool:', because ngspice stops in five of the ten corner runs and in the supply-current run. The planted fault that narrows the read stack is not caught and is listed there too (Real-number model). The design notes describe the stops, their most likely mechanism, what was tried and why the periphery bench stands in for the phase order. Every other row is met. Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
+Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those two decks carries every run (design notes, Simulator stops). The planted fault that narrows the read stack is not caught and stays on the pending list (signoff/pending, Real-number model), together with the CPU budget and the march's verdict, since the march at the tighter tolerance has no record yet. Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
 ### What extraction changed
 
@@ -117,7 +117,7 @@ No write assist is used. The single-cell sizing study in the design notes found 
 
 Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V is 10.42 ns (`make crossings` on commit 7c6d2aa), against 10.82 ns from periphery.sp in the CI run, so leaving the latches out costs little accuracy.
 
-The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder and standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter) are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out.
+The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder, standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter) and output_path are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out. output_path drives the periphery alone with the corner checkerboard's pin sequence, with each RD line driven as a read drives it, and counts the changes of Q outside reads. It is the short bench that showed the output latches flipping at fast_hot, 0.65 V under the configuration's tolerance and not under reltol=1e-4 (design notes, Simulator stops).
 
 The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas. Each macro deck places the periphery and the array side by side at its top level, so that signoff puts the array extracted from build/layout/smidgeram_array.gds (capacitance only) in the schematic array's place and renames a probe such as xarray.xr0c0.q to the extracted node xarray.xr0c0_q. Every macro bench fails when a cell does not start from its initial condition, since ngspice drops an initial condition on a node that does not exist.
 
@@ -201,24 +201,27 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 ## CPU time
 
-Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
+Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver, to which the corner checkerboard, supply-current and march decks add reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The table gives the wall time of each run during the `.ci/run` on a clean clone of commit d895a2d, on 8 cores with nothing else running, from the times of each run's files. That CI run took 52 min 34 s of wall time and 415 CPU minutes (24,901 s user and 91 s system, from /usr/bin/time); it stopped after the macro's configuration failed on the supply_current row. The `.ci/run` on a clean clone of commit 0e3b210, which lists that row as pending and runs both configurations, took 51 min 43 s of wall time and 406 CPU minutes (24,257 s user and 94 s system) on 8 cores with nothing else running, exit 0. The landing `.ci/run` on a clean clone of commit 654f501 (the same circuits, benches and settings, with the post script's node lookup simplified) took 51 min 2 s of wall time and 401 CPU minutes (23,978 s user and 90 s system), exit 0, with the same sign-off tables. In it signoff/smidgeram_array.toml took under a minute (DRC 17 s, LVS 8 s, extraction 8 s, array_leakage and area 25 s, and its layout fault 11 s), and the keeper fault 4 s. The `.ci/run` on a clean clone of commit c2b4e8c, which adds the model's testbench, the model_agreement bench at every corner and the read-stack fault, took 57 min 1 s of wall time and 407 CPU minutes (24,340 s user and 94 s system), exit 0, on 8 cores with nothing else running. Its model_agreement runs took 5.6 to 7.1 min each (block decks about 2.4 min, the macro's read_access and standby decks the rest), and the read-stack fault 5.9 min, as the last run of the configuration with nothing beside it. These add about 38 CPU minutes, yet the total rose by only 6 minutes over the run on 654f501, so the other runs took about 32 CPU minutes less this time. Which of them ran faster was not measured. The `.ci/run` on a clean clone of commit 353a5a1, with the same benches and figures, took 51 min 13 s of wall time and 364 CPU minutes (21,755 s user and 79 s system), exit 0, on 8 cores with nothing else running, so the machine's speed moves the total by about 10%.
+The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which is estimated at about 104 minutes (a model of the run order with each run's time alone, not a run). A whole CI with ten slots was not run in this session. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
+
+The table gives the wall time of each run in the CI run on commit a503071 where it changed, and otherwise in the run on commit 353a5a1 (marked), from the times of each run's files.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| checkerboard | 16, 18 cycles each | 13.9 min (13.6 to 14.5) |
-| checkerboard_corners | 10, 18 cycles each | 18.5 to 21.4 min for the 5 runs that finish, 2.8 to 16.1 min for the 5 that stop |
-| read_access | 1, 4 cycles | 3.6 min |
+| checkerboard | 16, 18 cycles each | 14.6 to 15.5 min beside the march; 13.9 min alone (353a5a1) |
+| checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 41 to 47 min beside the march; 38 min (2,283 s of CPU) for sf_cold at 0.65 V alone in `signoff sim` |
+| read_access | 1, 4 cycles | 3.5 min |
 | model_agreement | 5, one a corner: block decks, the model in Icarus, and the macro's read_access and standby decks | 5.6 to 7.1 min (commit c2b4e8c) |
-| supply_current | 1, 10 cycles | 7.4 min to its stop at 4.25 us of 5 us |
-| standby | 1, CLK stopped | 31 s |
-| retention | 5, array alone | 33 s |
-| periphery | 10 | 44 s |
-| phase_order | 120 (3 corners, 40 samples) | 11.7 s |
-| read_path | 40 | 5.1 s |
-| keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1.6 s |
-| hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.3 and 0.6 s |
-| rbl_ratio | 1 | 1.0 s |
+| supply_current | 1, 10 cycles, reltol=1e-4 | 19.5 min beside the march |
+| standby | 1, CLK stopped | 30 s |
+| retention | 5, array alone | 33 s (353a5a1) |
+| periphery | 10 | 44 s (353a5a1) |
+| phase_order | 120 (3 corners, 40 samples) | 11.7 s (353a5a1) |
+| read_path | 40 | 5.1 s (353a5a1) |
+| keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1.6 s (353a5a1) |
+| hold_snm, write_margin | 200 each (5 corners, 40 samples) | 0.3 and 0.6 s (353a5a1) |
+| rbl_ratio | 1 | 1.0 s (353a5a1) |
+| output_path | none (no row); outside CI | 1 to 2 CPU minutes a run under the configuration's settings, about 6 with reltol=1e-4 (`signoff sim` on commit 4a481cc) |
 
-The 26 macro runs of 18 cycles take 362 of the 414 run-minutes. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 364 to 415 CPU minutes (364 on commit 353a5a1) this is not met, and it is on the pending list. The march (`make march`, outside CI) took 364 CPU minutes and 84 minutes of wall time on 5 cores (doc/march.md). The CI run on commit 008b596, with the schematic array, took 289 CPU minutes. Part of the rise is not the extraction: phase_order, read_path and keeper_ratio, which do not place the array and did not change, also took 30 to 50% longer a run than then, so this virtual machine ran slower that day. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The ten corner runs at reltol=1e-4 cost about 2.5 times what they did under the configuration's settings, and they set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 697 CPU minutes in the run on commit a503071 (364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.

@@ -120,8 +120,11 @@ Each figure is given at every corner at that corner's own temperature and supply
 | Read access of the macro, RWL to Q (ns) | each corner's own supply | 8.52 | 69.33 | 2.39 | 24.86 | 9.69 | at most 150 at slow_cold | extracted | model_agreement |
 | Model against macro, read access (%) | each corner's own supply | 1.93 | 1.06 | 0.36 | 3.58 | 5.30 | at most 15 | model and extracted | model_agreement |
 | Read access of the model, CLK to Q (ns) | each corner's own supply | 27.18 | 170.79 | 9.86 | 61.61 | 32.96 | none set | model | model_agreement |
-| Supply current at 2 MHz, alternating write and read (uA) | VDD and VDDA together, 0.5 to 4.5 us | no figure, stopped at 4.250 us | 0.641 | 1.269 | 0.668 | 0.763 | at most 4 at typical | extracted | datasheet/supply_current |
-| Supply current at 2 MHz, of which VDDA (uA) | 0.5 to 4.5 us | no figure, stopped at 4.250 us | 0.160 | 0.424 | 0.173 | 0.243 | | extracted | datasheet/supply_current |
+| Supply current at 2 MHz, alternating write and read (uA) | VDD and VDDA together, 0.5 to 4.5 us | 0.745 | 0.641 | 1.269 | 0.668 | 0.763 | at most 4 at typical | extracted | typical: CI run on commit a503071; others: datasheet/supply_current |
+| Supply current at 2 MHz, of which VDDA (uA) | 0.5 to 4.5 us | 0.197 | 0.160 | 0.424 | 0.173 | 0.243 | | extracted | typical: CI run on commit a503071; others: datasheet/supply_current |
+| Corner checkerboard, bits read back of 32 | 0.55 and 0.65 V | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | at least 32 | extracted | CI run on commit a503071 |
+| Lowest half-selected high node (VDD) | 0.55 and 0.65 V | 0.941, 0.936 | 0.955, 0.941 | 0.932, 0.931 | 0.959, 0.944 | 0.928, 0.929 | at least 0.8 | extracted | CI run on commit a503071 |
+| Phase order margin in the macro (ns) | 0.55 and 0.65 V | 19.14, 14.22 | 30.83, 19.52 | 14.92, 11.99 | 16.55, 13.32 | 20.40, 15.42 | at least 5 (project row) | extracted | CI run on commit a503071 |
 | Standby current of VDDA (nA) | CLK stopped low | 5.03 | 0.83 | 171.80 | 1.79 | 59.75 | at most 200 at fast_hot | extracted | plots/standby |
 | Standby current of VDD (nA) | CLK stopped low | 4.17 | 0.35 | 214.44 | 3.23 | 15.11 | none set | extracted | plots/standby |
 | Standby current of VDD and VDDA (nA) | CLK stopped low | 9.20 | 1.18 | 386.24 | 5.02 | 74.85 | none set | extracted | plots/standby |
@@ -136,7 +139,7 @@ Each figure is given at every corner at that corner's own temperature and supply
 | RBL on/off current ratio | | 37335 | 104300 | 2936 | 112460 | 2329 | at least 1000 at fast_hot (stretch) | schematic | datasheet/rbl_ratio |
 | Area of the drawn array with its read columns | | 6825.5 um2 (105.8 by 64.5 um) | | | | | (stretch) | drawn array | CI run on commit 654f501 (SmidgeRAM, Results) |
 
-Every row with a limit meets it where the specification sets it, except the supply current at typical, which gave no figure (below). We note the following for integration.
+Every row with a limit meets it where the specification sets it. We note the following for integration.
 
 - CLK to Q is 169.3 ns at slow_cold, 0.55 V. The specification's 150 ns is met as it is defined (RWL to Q, 69.3 ns), but a reader who takes "reads within 150 ns" from the clock edge will find it exceeded by 19 ns. RWL rises 100 ns after the CLK edge, once the input latches, the delay line and the row decoder have switched.
 - The periphery draws more standby current on VDD than the array draws on VDDA at fast_hot (214.4 against 171.8 nA), so the macro's total standby there is 386.2 nA. The specification bounds the array's share alone.
@@ -145,7 +148,7 @@ Every row with a limit meets it where the specification sets it, except the supp
 - Hold SNM and write margin come from the schematic cell with mismatch at 0.55 V, where they are smallest. They are not taken from the macro.
 - The retention run ramps VDDA of the array alone from 0.55 to 0.45 V, holds it for 5 us and ramps it back, then counts the cells that kept their checkerboard. Longer times at 0.45 V have not been simulated.
 
-The supply-current run at typical (0.60 V, 27 C) stopped in ngspice with the timestep too small at 4.250 us of its 5 us, in the last read of its ten cycles, with the trouble reported at node xm.xio.xlce_l.en_n. It gives no figure, and the row stays open. Up to the stop ngspice averaged 0.75 uA from both supplies (0.55 uA on VDD and 0.20 uA on VDDA, from 0.5 us to 4.250 us), well under the 4 uA limit, and the other four corners finished with at most 1.27 uA (fast_hot). The landing CI run on commit 654f501 stopped this run at 4.25 us as well (SmidgeRAM, Results), and the design notes (Simulator stops) describe these stops.
+The supply-current and corner checkerboard decks run at reltol=1e-4, under which every one of their runs finishes (design notes, Simulator stops). The supply current at typical comes from the CI run on commit a503071 at that tolerance. The other four corners of the supply current come from datasheet/supply_current, made before the deck took reltol=1e-4, and were not run again. At typical that run had stopped at 4.250 us, with 0.75 uA averaged up to the stop.
 
 ## Plots
 

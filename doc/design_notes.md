@@ -72,9 +72,44 @@ The first cut's own circuit stopped once under the chosen settings (typical, 0.6
 
 - **Whole corner runs.** Under the chosen settings 7 of the 10 corner checkerboard runs finish, every one at 0.55 V among them. Typical, fast_hot and sf_cold at 0.65 V stop at 5.71, 3.51 and 2.75 us, at an input ramp, a latch opening and a clock rise. The CI run on commit 18a2291 stopped at exactly the same instants as a `signoff sim` of the same runs earlier, so on one machine the stops repeat. A tenfold smaller charge tolerance (chgtol=1e-18) still stopped typical at 0.65 V, at 5.21 us, and cost more.
 - **With the extracted array.** With the drawn array's extraction in place of the schematic array (15,653 capacitors, 14,211 of them between nets), the same settings carried 5 of the 10 corner runs to the end in `signoff sim signoff/smidgeram.toml checkerboard_corners` on commit 81ea4f1. Typical, sf_cold, fs_hot and fast_hot at 0.65 V stopped at 2.75, 1.25, 1.75 and 6.51 us, and fast_hot at 0.55 V at 8.52 us, 130 ns before its last read is sampled. The five that finish read 32 of 32 bits with no other cell disturbed, the lowest half-selected high node is 0.928 VDD (fs_hot, 0.55 V) and the smallest order margin 16.97 ns (sf_cold, 0.55 V). The CI run on commit d895a2d stopped the same five runs at the same instants, and it also stopped the supply_current run at typical, 0.6 V at 4.25 us, in the last read of its ten cycles, which had finished on the schematic array (0.72 uA); that row is now pending with a 'tool:' reason too.
-- **What the stop most likely is.** We read ngspice's load routine for OSDI devices in its public source, a later version than the installed ngspice 45, whose source is not on this machine. An OSDI device is evaluated at the last Newton iterate in every mode. When a time point fails, ngspice cuts the step and starts again from that iterate, while its built-in MOS models start again from a prediction made from their accepted states and limit the change of their junction voltages. PSP 103 has no limiting of its own. So one Newton iteration that throws a node far outside the rails, from where the exponential subthreshold current overflows, leaves every later attempt starting from the same place. This fits every stop seen: all nodes fail at once, the step falls to 2.5e-20 s, and the node ngspice names is the first free node. Two runs support it. With the transient iteration limit itl4 raised from 10 to 30 and to 100, sf_cold and fs_hot at 0.65 V stopped at the same instants (1.25112 and 1.75236 us) after the same number of time points, so the failing point does not fail for want of iterations. Not established: which device diverges first, and whether ngspice 45's routine is the same as the one read.
+- **What the stop is.** The review of the landed macro built ngspice 45 from its own source with the installed binary's features (KLU, OSDI, XSPICE, CIDER, OpenMP, predictor) and traced the stops in it (design review, review of the landed macro, R13). That build stops at exactly the installed binary's instants, with identical raw files. In the sf_cold and fs_hot runs at 0.65 V the last accepted solution is normal, with no node above 0.93 V. One Newton attempt on a step of 1.5 to 3.3 ns across a clock edge does not converge and leaves nodes far outside the rails, first in the phase generator, then in the latches and the array, up to 1.8e6 V. ngspice then cuts the step and starts again from that failed iterate, because an OSDI device is always evaluated at the last iterate (it gets no prediction) and PSP 103 has no voltage limiting. The first retry reaches NaN in one PSP instance, and every later retry is NaN from its first solve. The node that ngspice names is left over from the last finite attempt and is not the cause. Raising itl4 cannot help, since ngspice allows at least 100 iterations a time point whatever itl4 says, which is why itl4=30 and 100 stopped at the same instants. The same source with one change, restoring the last accepted solution before a rejected time point is retried, carried all five stopped corner runs and the supply_current run to their ends at the same cost, with 1 to 10 restorations a run. The project cannot change ngspice, so we chose the tolerance instead (below). We did not repeat the trace.
+- **Output latch flips at fast_hot, 0.65 V.** In the corner run at fast_hot, 0.65 V the output latches changed state at clock edges outside reads. Before the installed binary stopped that run, Q changed at 250, 516, 2253, 3501 and 4251 ns in cycles without a read, all four bits at once at 250 and 4251 ns. The restoring build carried the run to its end and read 23 of 32 bits. With more nodes saved, REN stayed within 1 mV of 0 V and the enable complement and input of latch 0 stayed steady, while the internal node of latches 0 and 3 flipped at 250.46 and 2252.76 ns, the time points at which the CLK pin crosses half supply. At 2252.76 ns the flip (latch 0's node from 0.650 to 0.039 V) happened inside one accepted step of 1.70 ns, with no failed time point there, so the step control accepted a solution in which the latch had flipped. These runs are the review's (R21). Nothing in the circuit drives such a change, and a figure that moves with the tolerance is a finding until a short bench shows which it is, so we built benches/output_path.sp. It runs the corner checkerboard's pin sequence through the periphery alone (pins, input latches, phase generator, decoders, merges, output latches and the periphery's wire loads, Q loaded with 10 fF), with each RD line driven through 20 kohm high in the reads of a stored 1, and counts the crossings of each Q outside the reads. At fast_hot, 0.65 V under the configuration's settings all four bits changed at 4749.07 and 5749.86 ns, at the clock rises of cycles 9 and 11, 8 changes in all, while the 32 read bits were right. At 4749.6 ns the internal node of latch 0 fell from 0.650 to 0.050 V in one accepted step of 1.35 ns, with the CLK pin at 0.29 V, REN at 0 V and the latch input MRG0 at 0 V, and then rang about zero with alternating sign (-0.027, 0.026, -0.012 V) over the next steps. With reltol=1e-4 the same bench shows no change outside the reads and 32 of 32 bits. So the flips need no array, and they belong to the simulator's step control at the default reltol, not to the circuit (`signoff sim signoff/smidgeram.toml output_path --corner fast_hot --at vdd=0.65`, and the same with reltol=1e-4 added to the configuration's options, on commit 4a481cc). At the other eight corner and supply points the bench reads 32 of 32 bits with no change outside the reads under the configuration's settings, except fast_hot at 0.55 V, which stops with the timestep too small at 4.0195 us (19.5 ns after a clock fall, node clk). The macro's corner run at that point stopped too, at 8.52 us. With reltol=1e-4 that point also finishes, with 32 of 32 bits and no change outside the reads. The stops need no array either (`signoff sim signoff/smidgeram.toml output_path --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65`, and fast_hot at 0.55 V again with reltol=1e-4, on commit 4a481cc). A run of this bench costs 1 to 2 CPU minutes under the configuration's settings and about 6 with reltol=1e-4. It has no row, so the sign-off leaves it out.
+- **The tighter tolerance.** With the installed binary and reltol=1e-4 added to the decks (chgtol=1e-17, KLU and the rest unchanged) the review finished all five stopped corner runs, each reading 32 of 32 bits with no other cell disturbed, and supply_current at 0.745 uA, with no time point failing to converge. The cost is about 2.5 times the CPU. checkerboard_corners, supply_current and the march segments therefore set reltol=1e-4 in their own decks, and the configuration keeps its options for every other bench, after the comparison below showed that no other figure depends on the tolerance.
+- **The other macro benches under both tolerances.** Each macro bench that keeps the configuration's settings ran once outside CI at fast_hot, 0.65 V and at its own row's corner, under those settings and with reltol=1e-4 added to the configuration's options (a copy of signoff/smidgeram.toml under build/, one run folder a run, on commit 316f0ea). The checkerboard run is column select 0, pattern 0, rows 0 to 7. Its first run at reltol=1e-4 at typical ran into the bench's 45-minute time-out on the loaded machine after 27 CPU minutes, and the figure is from a second run with a longer time-out in the copy. Figures at the row's own corner under the configuration's settings are from the CI run on commit 353a5a1, except read_access at slow_cold, which was run again to read its time steps. retention runs at 0.45 V at every corner, which is its row.
+
+| Bench and figure | Corner | Configuration's settings | reltol=1e-4 | CPU a run, configuration's / reltol=1e-4 |
+|---|---|---|---|---|
+| checkerboard, bits correct (other cells disturbed) | typical, 0.55 V | 32 (0), CI run | 32 (0) | about 14 (CI run) / 29.3 min |
+| checkerboard, bits correct (other cells disturbed) | fast_hot, 0.65 V | 32 (0) | 32 (0) | 10.2 / 25.8 min |
+| read_access, t_access_ns | slow_cold | 69.326 | 69.023 | 2.8 / 6.0 min |
+| read_access, t_access_ns | fast_hot | 2.394 | 2.386 | 2.0 / 5.0 min |
+| standby, i_array_na | fast_hot | 171.80 | 171.80 | 0.5 / 0.5 min |
+| standby_blocks, i_vdda_total_na | fast_hot | 171.77 | 171.76 | 0.3 / 0.3 min |
+| retention, bits retained | all five at 0.45 V | 256 at each | 256 at each | 2.3 / 2.3 min for all five |
+| model_agreement, macro_access_ns (access_error_pct) | slow_cold | 69.33 (1.1%), CI run | 69.02 (1.5%) | 10.1 min with reltol=1e-4 |
+| model_agreement, macro_access_ns (access_error_pct) | fast_hot | 2.394 (0.4%), CI run | 2.386 (0.2%) | 9.7 min with reltol=1e-4 |
+
+The access times move by 0.31 ns at slow_cold and 8 ps at fast_hot, against time steps of 1.44 ns and 0.08 ns at the last crossing of Q in both runs, so each move lies inside one step of the crossing that the measure interpolates, and the model's agreement moves with it. Every other figure is the same to its printed digits. No bench other than the corner checkerboard and the supply current takes the tighter tolerance.
 - **March C- at typical.** The March C- run at typical, 0.60 V (`make march JOBS=5` on commit 80ede21) stopped in 8 of its 20 segments of 34 cycles, each at a rising clock edge, within 0.5 ns of the CLK source's half-supply point. ngspice named clk in four of them, the CE input latch's enable xm.xio.xlce_l.en_n in three and the latched row address xm.ra3 in one. The stops fell in reads and writes alike and at no particular word (segments seg03, seg06, seg07, seg08, seg12, seg13, seg15 and seg17; the March C- record gives each instant). Of the 575 clock rises simulated, 408 in the segments that finished and 167 up to and including each stop, about one in 70 stopped, while the 16 checkerboard runs at 0.55 V (288 cycles) all finish. The 12 segments that finished read all 192 reads correctly and left no cell away from the fault-free state, so the run shows no design failure. The operations of the stopped segments have no verdict and were not run again.
-- **Where the rows stand.** checkerboard_corners, half_select_high_node and phase_order_margin are listed as pending with reasons that start with 'tool:'. The periphery bench stands in for the phase order at every corner and supply (periphery_order_margin), and phase_order_mismatch covers it under mismatch. No setting tried carries the stopped runs (five of ten on the extracted array), so the read-back at those points has no stand-in: a shorter macro bench would stop in the same way, and it would add to a CI run that is already over its budget.
+- **March C- at reltol=1e-4.** `make march JOBS=20` on commit 316f0ea runs the same 20 segments with reltol=1e-4 in their decks, all side by side. It shared the machine with the CI run and the comparisons, and when the work stopped no segment had ended, each past 57 CPU minutes, against 11 to 23 minutes a finished segment at the configuration's tolerance. It has no record, and march_verdict stays pending.
+- **Corner runs at reltol=1e-4.** In the CI run on commit a503071 all ten corner runs finished. Under the configuration's tolerance the five that finished before gave a lowest half-selected high node of 0.928 VDD (fs_hot, 0.55 V) and a smallest order margin of 16.97 ns (sf_cold, 0.55 V), and at reltol=1e-4 the same points give 0.928 VDD and 16.55 ns. The order margin takes the last time point at which a line is still on the wrong side of its level, and in the worst cycle of the sf_cold, 0.55 V run at reltol=1e-4 (the first write) the step there is 1.2 ns, so the change of 0.42 ns lies inside the sampling of that measure.
+
+| Corner | VDD (V) | Bits correct | Other cells disturbed | Half-selected high node (VDD) | Highest low node (VDD) | Order margin (ns) |
+|---|---|---|---|---|---|---|
+| typical | 0.55 | 32 | 0 | 0.941 | 0.030 | 19.14 |
+| typical | 0.65 | 32 | 0 | 0.936 | 0.032 | 14.22 |
+| slow_cold | 0.55 | 32 | 0 | 0.955 | 0.022 | 30.83 |
+| slow_cold | 0.65 | 32 | 0 | 0.941 | 0.025 | 19.52 |
+| fast_hot | 0.55 | 32 | 0 | 0.932 | 0.032 | 14.92 |
+| fast_hot | 0.65 | 32 | 0 | 0.931 | 0.034 | 11.99 |
+| sf_cold | 0.55 | 32 | 0 | 0.959 | 0.038 | 16.55 |
+| sf_cold | 0.65 | 32 | 0 | 0.944 | 0.038 | 13.32 |
+| fs_hot | 0.55 | 32 | 0 | 0.928 | 0.021 | 20.40 |
+| fs_hot | 0.65 | 32 | 0 | 0.929 | 0.025 | 15.42 |
+
+The supply_current run finished at 0.745 uA (VDDA 0.197 uA) in the same CI run.
+- **CI length with the tighter corner runs.** The CI run on commit a503071 took 125.5 minutes of wall time, beside the march. The sign-off runs its benches in the order of the rows with one slot a core, so the 16 checkerboard runs went first, then eight corner runs, and the two fs_hot corner runs started only when those eight ended, adding a third run of about 44 minutes to the path. Alone on the machine that order is estimated at about 118 minutes, against CI's 120. `make signoff` now gives the sign-off ten slots, so that the ten corner runs go side by side at about 0.8 of a core each. A model of the run order with each run's time alone puts the whole CI at about 104 minutes with ten slots. This is an estimate, and a whole CI with ten slots has not been run yet.
+- **Where the rows stand.** With reltol=1e-4 in their decks, every corner run and the supply_current run finish under signoff (README, results), so checkerboard_corners, half_select_high_node, phase_order_margin and supply_current are judged at every point and have left the pending list. periphery_order_margin and phase_order_mismatch still time the phase order on the short benches. No run stopped under the tighter tolerance, so no segmented stand-in was built.
 - **Cost.** A macro run of 18 cycles costs 12 to 18 minutes under the chosen settings, and the CI run 303 CPU minutes, against a budget of 180. The three recorded attempts at a cheaper setting were KLU with default tolerances (about 13 s of CPU a cycle on the cuts, but every cut stopped), KLU with a 5 ns maximum step (3 of 6 cuts stopped) and KLU with chgtol=1e-16 (about 20% cheaper than the chosen settings, 1 of 6 cuts stopped). A fourth attempt, on the extracted array, first measured where the time goes. ngspice's rusage on 1 us of the typical 0.55 V corner deck (commit 81ea4f1) counts 2,372 Newton iterations over 660 time points, 161 of them rejected. Of the 67 s of transient time, 56 s go into loading the devices (about 23 ms an iteration for 3,307 transistors and the extracted capacitors) and 8 s into factoring, so the cost is set by the number of iterations. On that cut, reltol=2e-3 saved 37% of the transient time, trtol=10 saved 17%, and gear cost 49% more. reltol=2e-3 with trtol=10 on all ten corner decks stopped 9 of the 9 runs that reached an end, most of them at the first latch opening near 0.53 us, against 5 of 10 under the chosen settings. Every setting that saves time takes larger steps across the edges and stops more often, so no cheaper setting is usable while the stops last. The budget stays on the pending list.
 
 ## Standby current by block
