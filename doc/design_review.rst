@@ -142,7 +142,7 @@ against the first cut as built.
        so an aliased write leaves the real target wrong. March C- over all
        64 words is a make target, run outside CI.
      - checkerboard rows (bits_correct, other_cells_disturbed printed);
-       make march, whose record is doc/march.md
+       make march, whose record is the march record (March C- at typical)
    * - SR2
      - serious
      - Inputs that change shortly after the rising edge, or settle just
@@ -320,7 +320,7 @@ a reading.
        every other macro bench under both tolerances (design notes,
        Simulator stops).
      - checkerboard_corners, half_select_high_node, phase_order_margin and
-       supply_current rows at every point; make march (doc/march.md)
+       supply_current rows at every point; make march (the march record, March C- at typical)
    * - R21
      - serious
      - At fast_hot, 0.65 V the output latches change state at clock edges

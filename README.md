@@ -1,6 +1,6 @@
 # SmidgeRAM
 
-SmidgeRAM is a 256-bit near-threshold SRAM hard macro for the always-on domain of a power-management chip on IHP SG13G2. It holds 64 words of 4 bits in 16 rows of 16 columns, 4-way column interleaved, and runs from one supply of 0.55 to 0.65 V (sg13_lv devices only) at 0 to 70 C with a 2 MHz clock. Reads complete within 150 ns at 0.55 V. Every block is static CMOS, hand-written in SPICE. The datasheet for integration is [doc/datasheet.md](doc/datasheet.md), and the record of the March C- run is [doc/march.md](doc/march.md).
+SmidgeRAM is a 256-bit near-threshold SRAM hard macro for the always-on domain of a power-management chip on IHP SG13G2. It holds 64 words of 4 bits in 16 rows of 16 columns, 4-way column interleaved, and runs from one supply of 0.55 to 0.65 V (sg13_lv devices only) at 0 to 70 C with a 2 MHz clock. Reads complete within 150 ns at 0.55 V. Every block is static CMOS, hand-written in SPICE. The datasheet for integration is [SmidgeRAM datasheet](doc/datasheet.md), and the record of the March C- run is [March C- at typical](doc/march.md).
 
 The bit cell is a 10T cross-point cell. Its latch is written differentially from BL and BLB through two series NMOS in each stack, one gated by the row's WL and the other by the column's HS, and it is read single-ended through a two-device stack from RBL to the column's RGND, gated by Q and the row's RWL. Because WL and RWL run by row while HS and RGND run by column, only the cell at the crossing is written or read, and neither a write nor a read half-selects a cell.
 
@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit a503071 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In that run checkerboard_corners and supply_current ran at reltol=1e-4 in their own decks, and every other bench under the configuration's settings. Every row that the earlier run on commit 353a5a1 judged gave the same figure, except the rows that take the corner runs, which it could judge only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit b45dff9 (SIGNOFF OPEN for the macro, SIGNOFF PASS for the drawn array, exit 0), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise; the run on commit a503071 gave the same figure in every row and at every corner. In that run checkerboard_corners and supply_current ran at reltol=1e-4 in their own decks, and every other bench under the configuration's settings. Every row that the earlier run on commit 353a5a1 judged gave the same figure, except the rows that take the corner runs, which it could judge only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
@@ -203,17 +203,17 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver, to which the corner checkerboard, supply-current and march decks add reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which is estimated at about 104 minutes (a model of the run order with each run's time alone, not a run). A whole CI with ten slots was not run in this session. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
+The `.ci/run` on a clean clone of commit b45dff9, with an empty HOME and the sign-off at ten slots, exited 0 after 89 min 35 s of wall time and 635 CPU minutes (38,024 s user and 94 s system, from /usr/bin/time). The march at the tighter tolerance ran beside it in a process group at the lowest share (autogroup nice 19), so the CI's runs came first on every core: the march's 20 runs took about 7 CPU minutes in all during the first 50 minutes of the sign-off, and about 2 CPU hours in all by the end of the CI run, nearly all of it in the last 20 minutes, when fewer than eight sign-off runs were left (read from ps). Its sign-off gave the same figure in every row as the run on commit a503071. That is just under 90 minutes, and it is set by CPU: 635 CPU minutes on 8 cores cannot take less than about 80 minutes, and the ten corner runs at reltol=1e-4 (about 36 to 38 CPU minutes each) and the 16 checkerboard runs (at most 14 each) make about 90% of it. Ten slots is the cheapest arrangement found that keeps every figure: each corner run keeps its own deck and tolerance, and the other settings tried either stopped runs or flipped the output latches (design notes, Simulator stops). The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which the run on commit b45dff9 above measured. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
 
-The table gives the wall time of each run in the CI run on commit a503071 where it changed, and otherwise in the run on commit 353a5a1 (marked), from the times of each run's files.
+The table gives the wall time of each run in the CI run on commit b45dff9 where it changed, and otherwise in the run on commit 353a5a1 (marked), from the times of each run's files.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| checkerboard | 16, 18 cycles each | 14.6 to 15.5 min beside the march; 13.9 min alone (353a5a1) |
-| checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 41 to 47 min beside the march; 38 min (2,283 s of CPU) for sf_cold at 0.65 V alone in `signoff sim` |
+| checkerboard | 16, 18 cycles each | 13.6 to 14.9 min, ten at a time; 13.9 min alone (353a5a1) |
+| checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 44 to 49 min at about 0.8 of a core each (about 2,130 to 2,300 s of CPU a run, read from ps as each run ended); 38 min (2,283 s of CPU) for sf_cold at 0.65 V alone in `signoff sim` (commit 316f0ea) |
 | read_access | 1, 4 cycles | 3.5 min |
-| model_agreement | 5, one a corner: block decks, the model in Icarus, and the macro's read_access and standby decks | 5.6 to 7.1 min (commit c2b4e8c) |
-| supply_current | 1, 10 cycles, reltol=1e-4 | 19.5 min beside the march |
+| model_agreement | 5, one a corner: block decks, the model in Icarus, and the macro's read_access and standby decks | 6.5 to 8.1 min |
+| supply_current | 1, 10 cycles, reltol=1e-4 | 17.5 min; 940 s of CPU alone (commit 316f0ea) |
 | standby | 1, CLK stopped | 30 s |
 | retention | 5, array alone | 33 s (353a5a1) |
 | periphery | 10 | 44 s (353a5a1) |
@@ -224,4 +224,4 @@ The table gives the wall time of each run in the CI run on commit a503071 where 
 | rbl_ratio | 1 | 1.0 s (353a5a1) |
 | output_path | none (no row); outside CI | 1 to 2 CPU minutes a run under the configuration's settings, about 6 with reltol=1e-4 (`signoff sim` on commit 4a481cc) |
 
-The ten corner runs at reltol=1e-4 cost about 2.5 times what they did under the configuration's settings, and they set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 697 CPU minutes in the run on commit a503071 (364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The ten corner runs at reltol=1e-4 cost about 2.5 times what they did under the configuration's settings, and they set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 635 CPU minutes in the run on commit b45dff9 (364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.

@@ -120,11 +120,11 @@ Each figure is given at every corner at that corner's own temperature and supply
 | Read access of the macro, RWL to Q (ns) | each corner's own supply | 8.52 | 69.33 | 2.39 | 24.86 | 9.69 | at most 150 at slow_cold | extracted | model_agreement |
 | Model against macro, read access (%) | each corner's own supply | 1.93 | 1.06 | 0.36 | 3.58 | 5.30 | at most 15 | model and extracted | model_agreement |
 | Read access of the model, CLK to Q (ns) | each corner's own supply | 27.18 | 170.79 | 9.86 | 61.61 | 32.96 | none set | model | model_agreement |
-| Supply current at 2 MHz, alternating write and read (uA) | VDD and VDDA together, 0.5 to 4.5 us | 0.745 | 0.641 | 1.269 | 0.668 | 0.763 | at most 4 at typical | extracted | typical: CI run on commit a503071; others: datasheet/supply_current |
-| Supply current at 2 MHz, of which VDDA (uA) | 0.5 to 4.5 us | 0.197 | 0.160 | 0.424 | 0.173 | 0.243 | | extracted | typical: CI run on commit a503071; others: datasheet/supply_current |
-| Corner checkerboard, bits read back of 32 | 0.55 and 0.65 V | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | at least 32 | extracted | CI run on commit a503071 |
-| Lowest half-selected high node (VDD) | 0.55 and 0.65 V | 0.941, 0.936 | 0.955, 0.941 | 0.932, 0.931 | 0.959, 0.944 | 0.928, 0.929 | at least 0.8 | extracted | CI run on commit a503071 |
-| Phase order margin in the macro (ns) | 0.55 and 0.65 V | 19.14, 14.22 | 30.83, 19.52 | 14.92, 11.99 | 16.55, 13.32 | 20.40, 15.42 | at least 5 (project row) | extracted | CI run on commit a503071 |
+| Supply current at 2 MHz, alternating write and read (uA) | VDD and VDDA together, 0.5 to 4.5 us | 0.745 | 0.641 | 1.269 | 0.668 | 0.763 | at most 4 at typical | extracted | typical: CI run on commit b45dff9; others: datasheet/supply_current |
+| Supply current at 2 MHz, of which VDDA (uA) | 0.5 to 4.5 us | 0.197 | 0.160 | 0.424 | 0.173 | 0.243 | | extracted | typical: CI run on commit b45dff9; others: datasheet/supply_current |
+| Corner checkerboard, bits read back of 32 | 0.55 and 0.65 V | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | at least 32 | extracted | CI run on commit b45dff9 (the same on a503071) |
+| Lowest half-selected high node (VDD) | 0.55 and 0.65 V | 0.941, 0.936 | 0.955, 0.941 | 0.932, 0.931 | 0.959, 0.944 | 0.928, 0.929 | at least 0.8 | extracted | CI run on commit b45dff9 (the same on a503071) |
+| Phase order margin in the macro (ns) | 0.55 and 0.65 V | 19.14, 14.22 | 30.83, 19.52 | 14.92, 11.99 | 16.55, 13.32 | 20.40, 15.42 | at least 5 (project row) | extracted | CI run on commit b45dff9 (the same on a503071) |
 | Standby current of VDDA (nA) | CLK stopped low | 5.03 | 0.83 | 171.80 | 1.79 | 59.75 | at most 200 at fast_hot | extracted | plots/standby |
 | Standby current of VDD (nA) | CLK stopped low | 4.17 | 0.35 | 214.44 | 3.23 | 15.11 | none set | extracted | plots/standby |
 | Standby current of VDD and VDDA (nA) | CLK stopped low | 9.20 | 1.18 | 386.24 | 5.02 | 74.85 | none set | extracted | plots/standby |
@@ -148,7 +148,7 @@ Every row with a limit meets it where the specification sets it. We note the fol
 - Hold SNM and write margin come from the schematic cell with mismatch at 0.55 V, where they are smallest. They are not taken from the macro.
 - The retention run ramps VDDA of the array alone from 0.55 to 0.45 V, holds it for 5 us and ramps it back, then counts the cells that kept their checkerboard. Longer times at 0.45 V have not been simulated.
 
-The supply-current and corner checkerboard decks run at reltol=1e-4, under which every one of their runs finishes (design notes, Simulator stops). The supply current at typical comes from the CI run on commit a503071 at that tolerance. The other four corners of the supply current come from datasheet/supply_current, made before the deck took reltol=1e-4, and were not run again. At typical that run had stopped at 4.250 us, with 0.75 uA averaged up to the stop.
+The supply-current and corner checkerboard decks run at reltol=1e-4, under which every one of their runs finishes (design notes, Simulator stops). The supply current at typical comes from the CI run on commit b45dff9 at that tolerance (the run on commit a503071 gave the same figure). The other four corners of the supply current come from datasheet/supply_current, made before the deck took reltol=1e-4, and were not run again. At typical that run had stopped at 4.250 us, with 0.75 uA averaged up to the stop.
 
 ## Plots
 

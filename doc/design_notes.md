@@ -92,7 +92,7 @@ The first cut's own circuit stopped once under the chosen settings (typical, 0.6
 The access times move by 0.31 ns at slow_cold and 8 ps at fast_hot, against time steps of 1.44 ns and 0.08 ns at the last crossing of Q in both runs, so each move lies inside one step of the crossing that the measure interpolates, and the model's agreement moves with it. Every other figure is the same to its printed digits. No bench other than the corner checkerboard and the supply current takes the tighter tolerance.
 - **March C- at typical.** The March C- run at typical, 0.60 V (`make march JOBS=5` on commit 80ede21) stopped in 8 of its 20 segments of 34 cycles, each at a rising clock edge, within 0.5 ns of the CLK source's half-supply point. ngspice named clk in four of them, the CE input latch's enable xm.xio.xlce_l.en_n in three and the latched row address xm.ra3 in one. The stops fell in reads and writes alike and at no particular word (segments seg03, seg06, seg07, seg08, seg12, seg13, seg15 and seg17; the March C- record gives each instant). Of the 575 clock rises simulated, 408 in the segments that finished and 167 up to and including each stop, about one in 70 stopped, while the 16 checkerboard runs at 0.55 V (288 cycles) all finish. The 12 segments that finished read all 192 reads correctly and left no cell away from the fault-free state, so the run shows no design failure. The operations of the stopped segments have no verdict and were not run again.
 - **March C- at reltol=1e-4.** `make march JOBS=20` on commit 316f0ea runs the same 20 segments with reltol=1e-4 in their decks, all side by side. It shared the machine with the CI run and the comparisons, and when the work stopped no segment had ended, each past 57 CPU minutes, against 11 to 23 minutes a finished segment at the configuration's tolerance. It has no record, and march_verdict stays pending.
-- **Corner runs at reltol=1e-4.** In the CI run on commit a503071 all ten corner runs finished. Under the configuration's tolerance the five that finished before gave a lowest half-selected high node of 0.928 VDD (fs_hot, 0.55 V) and a smallest order margin of 16.97 ns (sf_cold, 0.55 V), and at reltol=1e-4 the same points give 0.928 VDD and 16.55 ns. The order margin takes the last time point at which a line is still on the wrong side of its level, and in the worst cycle of the sf_cold, 0.55 V run at reltol=1e-4 (the first write) the step there is 1.2 ns, so the change of 0.42 ns lies inside the sampling of that measure.
+- **Corner runs at reltol=1e-4.** In the CI run on commit a503071 all ten corner runs finished, and in the CI run on commit b45dff9 they finished again with the same figures to every printed digit (the table below). Under the configuration's tolerance the five that finished before gave a lowest half-selected high node of 0.928 VDD (fs_hot, 0.55 V) and a smallest order margin of 16.97 ns (sf_cold, 0.55 V), and at reltol=1e-4 the same points give 0.928 VDD and 16.55 ns. The order margin takes the last time point at which a line is still on the wrong side of its level, and in the worst cycle of the sf_cold, 0.55 V run at reltol=1e-4 (the first write) the step there is 1.2 ns, so the change of 0.42 ns lies inside the sampling of that measure.
 
 | Corner | VDD (V) | Bits correct | Other cells disturbed | Half-selected high node (VDD) | Highest low node (VDD) | Order margin (ns) |
 |---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ The access times move by 0.31 ns at slow_cold and 8 ps at fast_hot, against time
 | fs_hot | 0.65 | 32 | 0 | 0.929 | 0.025 | 15.42 |
 
 The supply_current run finished at 0.745 uA (VDDA 0.197 uA) in the same CI run.
-- **CI length with the tighter corner runs.** The CI run on commit a503071 took 125.5 minutes of wall time, beside the march. The sign-off runs its benches in the order of the rows with one slot a core, so the 16 checkerboard runs went first, then eight corner runs, and the two fs_hot corner runs started only when those eight ended, adding a third run of about 44 minutes to the path. Alone on the machine that order is estimated at about 118 minutes, against CI's 120. `make signoff` now gives the sign-off ten slots, so that the ten corner runs go side by side at about 0.8 of a core each. A model of the run order with each run's time alone puts the whole CI at about 104 minutes with ten slots. This is an estimate, and a whole CI with ten slots has not been run yet.
+- **CI length with the tighter corner runs.** The CI run on commit a503071 took 125.5 minutes of wall time, beside the march. The sign-off runs its benches in the order of the rows with one slot a core, so the 16 checkerboard runs went first, then eight corner runs, and the two fs_hot corner runs started only when those eight ended, adding a third run of about 44 minutes to the path. Alone on the machine that order is estimated at about 118 minutes, against CI's 120. `make signoff` now gives the sign-off ten slots, so that the ten corner runs go side by side at about 0.8 of a core each. A model of the run order with each run's time alone put the whole CI at about 104 minutes with ten slots. The CI run on commit b45dff9 with ten slots took 89 min 35 s and 635 CPU minutes, with the march beside it at the lowest share, and gave the same figure in every row. That is just under the 90 minutes that the issue names as the point to act: the run is bound by CPU (about 80 minutes of the 8 cores at the least), and ten corner runs of about 37 CPU minutes and 16 checkerboard runs of at most 14 make about 90% of it, so no order of the runs can make it much shorter. A shorter CI would need cheaper corner runs, and every cheaper setting tried stopped runs (Cost, below).
 - **Where the rows stand.** With reltol=1e-4 in their decks, every corner run and the supply_current run finish under signoff (README, results), so checkerboard_corners, half_select_high_node, phase_order_margin and supply_current are judged at every point and have left the pending list. periphery_order_margin and phase_order_mismatch still time the phase order on the short benches. No run stopped under the tighter tolerance, so no segmented stand-in was built.
 - **Cost.** A macro run of 18 cycles costs 12 to 18 minutes under the chosen settings, and the CI run 303 CPU minutes, against a budget of 180. The three recorded attempts at a cheaper setting were KLU with default tolerances (about 13 s of CPU a cycle on the cuts, but every cut stopped), KLU with a 5 ns maximum step (3 of 6 cuts stopped) and KLU with chgtol=1e-16 (about 20% cheaper than the chosen settings, 1 of 6 cuts stopped). A fourth attempt, on the extracted array, first measured where the time goes. ngspice's rusage on 1 us of the typical 0.55 V corner deck (commit 81ea4f1) counts 2,372 Newton iterations over 660 time points, 161 of them rejected. Of the 67 s of transient time, 56 s go into loading the devices (about 23 ms an iteration for 3,307 transistors and the extracted capacitors) and 8 s into factoring, so the cost is set by the number of iterations. On that cut, reltol=2e-3 saved 37% of the transient time, trtol=10 saved 17%, and gear cost 49% more. reltol=2e-3 with trtol=10 on all ten corner decks stopped 9 of the 9 runs that reached an end, most of them at the first latch opening near 0.53 us, against 5 of 10 under the chosen settings. Every setting that saves time takes larger steps across the edges and stops more often, so no cheaper setting is usable while the stops last. The budget stays on the pending list.
 
