@@ -48,7 +48,7 @@ The figures below come from the `.ci/run` on a clean clone of commit b45dff9 (SI
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | | sf_cold, 40 samples | schematic column |
 | Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | | fast_hot | extracted array, signoff/smidgeram_array.toml |
 
-Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those two decks carries every run (design notes, Simulator stops). The planted fault that narrows the read stack is not caught and stays on the pending list (signoff/pending, Real-number model), together with the CPU budget and the march's verdict, since the march at the tighter tolerance has no record yet. Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
+Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those two decks carries every run (design notes, Simulator stops). The planted fault that narrows the read stack is not caught and stays on the pending list (signoff/pending, Real-number model), together with the CPU budget. March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
 ### What extraction changed
 
@@ -177,9 +177,9 @@ Characterise the model at every corner and rewrite its committed parameter sets 
 
     make model JOBS=2
 
-Run March C- over all 64 words at typical on the macro with the extracted array, outside CI, and write its record in doc/march.md (about 6 CPU hours, 84 minutes on 5 cores):
+Run March C- over all 64 words at typical on the macro with the extracted array, outside CI, and write its record in doc/march.md (about 17 CPU hours at the segments' reltol=1e-4: 1,034 CPU minutes and 3 h 31 min on 8 cores in the run on commit b45dff9, which shared the machine with a CI run at a higher share for its first 85 minutes):
 
-    make march JOBS=5
+    make march JOBS=20
 
 Run the benches behind the datasheet's plots and draw them into doc/ (about 33 CPU minutes):
 

@@ -90,8 +90,8 @@ The first cut's own circuit stopped once under the chosen settings (typical, 0.6
 | model_agreement, macro_access_ns (access_error_pct) | fast_hot | 2.394 (0.4%), CI run | 2.386 (0.2%) | 9.7 min with reltol=1e-4 |
 
 The access times move by 0.31 ns at slow_cold and 8 ps at fast_hot, against time steps of 1.44 ns and 0.08 ns at the last crossing of Q in both runs, so each move lies inside one step of the crossing that the measure interpolates, and the model's agreement moves with it. Every other figure is the same to its printed digits. No bench other than the corner checkerboard and the supply current takes the tighter tolerance.
-- **March C- at typical.** The March C- run at typical, 0.60 V (`make march JOBS=5` on commit 80ede21) stopped in 8 of its 20 segments of 34 cycles, each at a rising clock edge, within 0.5 ns of the CLK source's half-supply point. ngspice named clk in four of them, the CE input latch's enable xm.xio.xlce_l.en_n in three and the latched row address xm.ra3 in one. The stops fell in reads and writes alike and at no particular word (segments seg03, seg06, seg07, seg08, seg12, seg13, seg15 and seg17; the March C- record gives each instant). Of the 575 clock rises simulated, 408 in the segments that finished and 167 up to and including each stop, about one in 70 stopped, while the 16 checkerboard runs at 0.55 V (288 cycles) all finish. The 12 segments that finished read all 192 reads correctly and left no cell away from the fault-free state, so the run shows no design failure. The operations of the stopped segments have no verdict and were not run again.
-- **March C- at reltol=1e-4.** `make march JOBS=20` on commit 316f0ea runs the same 20 segments with reltol=1e-4 in their decks, all side by side. It shared the machine with the CI run and the comparisons, and when the work stopped no segment had ended, each past 57 CPU minutes, against 11 to 23 minutes a finished segment at the configuration's tolerance. It has no record, and march_verdict stays pending.
+- **March C- at typical.** The March C- run at typical, 0.60 V (`make march JOBS=5` on commit 80ede21) stopped in 8 of its 20 segments of 34 cycles, each at a rising clock edge, within 0.5 ns of the CLK source's half-supply point. ngspice named clk in four of them, the CE input latch's enable xm.xio.xlce_l.en_n in three and the latched row address xm.ra3 in one. The stops fell in reads and writes alike and at no particular word (seg03 at 13.2500 us, seg06 at 16.2495 us, seg07 at 11.7501 us, seg08 at 7.7501 us, seg12 at 3.7500 us, seg13 at 8.2500 us, seg15 at 9.7500 us and seg17 at 10.7496 us, from the March C- record of that run, which the run at reltol=1e-4 has since replaced). Of the 575 clock rises simulated, 408 in the segments that finished and 167 up to and including each stop, about one in 70 stopped, while the 16 checkerboard runs at 0.55 V (288 cycles) all finish. The 12 segments that finished read all 192 reads correctly and left no cell away from the fault-free state, so the run shows no design failure. The operations of the stopped segments have no verdict and were not run again.
+- **March C- at reltol=1e-4.** A first `make march JOBS=20` on commit 316f0ea, with reltol=1e-4 in the segments' decks, shared the machine with a CI run and the comparisons and was stopped unfinished, each segment then past 57 CPU minutes. `make march JOBS=20` on a clean clone of commit b45dff9 ran all 20 segments to their end: 1,034 CPU minutes (2,923 to 3,295 s a segment, about 2.5 times each finished segment's time at the configuration's tolerance) and 3 h 31 min of wall time on 8 cores, of which the first 85 minutes were shared with the CI run at a lower share. No segment stopped. All 640 operations have a verdict and pass: the 320 reads are correct and no cell is away from the fault-free state at the end of any segment (March C- at typical). The eight segments that had stopped at the configuration's tolerance (seg03, seg06, seg07, seg08, seg12, seg13, seg15, seg17) all finished, which agrees with R13: the stops were the simulator's. march_verdict has left the pending list.
 - **Corner runs at reltol=1e-4.** In the CI run on commit a503071 all ten corner runs finished, and in the CI run on commit b45dff9 they finished again with the same figures to every printed digit (the table below). Under the configuration's tolerance the five that finished before gave a lowest half-selected high node of 0.928 VDD (fs_hot, 0.55 V) and a smallest order margin of 16.97 ns (sf_cold, 0.55 V), and at reltol=1e-4 the same points give 0.928 VDD and 16.55 ns. The order margin takes the last time point at which a line is still on the wrong side of its level, and in the worst cycle of the sf_cold, 0.55 V run at reltol=1e-4 (the first write) the step there is 1.2 ns, so the change of 0.42 ns lies inside the sampling of that measure.
 
 | Corner | VDD (V) | Bits correct | Other cells disturbed | Half-selected high node (VDD) | Highest low node (VDD) | Order margin (ns) |
