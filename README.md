@@ -50,6 +50,23 @@ The figures below come from the `.ci/run` on a clean clone of commit b45dff9 (SI
 
 Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those two decks carries every run (design notes, Simulator stops). The planted fault that narrows the read stack is not caught and stays on the pending list (signoff/pending, Real-number model), together with the CPU budget. March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
+### Corner runs
+
+The ten runs of checkerboard_corners in the CI run on commit b45dff9 (wall time from the deck file to the post-script log of each run), at reltol=1e-4 in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The CI run on commit a503071 gave the same figures to every printed digit.
+
+| Corner | VDD (V) | Bits read back of 32 | Other cells disturbed | Lowest half-selected high node (VDD) | Phase order margin (ns) | Wall time (min) |
+|---|---|---|---|---|---|---|
+| typical | 0.55 | 32 | 0 | 0.941 | 19.14 | 47.7 |
+| typical | 0.65 | 32 | 0 | 0.936 | 14.22 | 49.5 |
+| slow_cold | 0.55 | 32 | 0 | 0.955 | 30.83 | 47.6 |
+| slow_cold | 0.65 | 32 | 0 | 0.941 | 19.52 | 49.9 |
+| fast_hot | 0.55 | 32 | 0 | 0.932 | 14.92 | 44.4 |
+| fast_hot | 0.65 | 32 | 0 | 0.931 | 11.99 | 45.4 |
+| sf_cold | 0.55 | 32 | 0 | 0.959 | 16.55 | 48.4 |
+| sf_cold | 0.65 | 32 | 0 | 0.944 | 13.32 | 49.4 |
+| fs_hot | 0.55 | 32 | 0 | 0.928 | 20.40 | 46.4 |
+| fs_hot | 0.65 | 32 | 0 | 0.929 | 15.42 | 48.5 |
+
 ### What extraction changed
 
 The same benches on the schematic array with its estimated wire loads (CI run on commit 18a2291) and on the extracted array (CI run on commit d895a2d; the run on 0e3b210 gave the same figures):
@@ -210,7 +227,7 @@ The table gives the wall time of each run in the CI run on commit b45dff9 where 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
 | checkerboard | 16, 18 cycles each | 13.6 to 14.9 min, ten at a time; 13.9 min alone (353a5a1) |
-| checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 44 to 49 min at about 0.8 of a core each (about 2,130 to 2,300 s of CPU a run, read from ps as each run ended); 38 min (2,283 s of CPU) for sf_cold at 0.65 V alone in `signoff sim` (commit 316f0ea) |
+| checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 44.4 to 49.9 min at about 0.8 of a core each (about 2,130 to 2,300 s of CPU a run, read from ps as each run ended); 38 min (2,283 s of CPU) for sf_cold at 0.65 V alone in `signoff sim` (commit 316f0ea) |
 | read_access | 1, 4 cycles | 3.5 min |
 | model_agreement | 5, one a corner: block decks, the model in Icarus, and the macro's read_access and standby decks | 6.5 to 8.1 min |
 | supply_current | 1, 10 cycles, reltol=1e-4 | 17.5 min; 940 s of CPU alone (commit 316f0ea) |
