@@ -85,7 +85,8 @@ def source_lines(schedule, window=None):
     return lines
 
 
-def common_lines(cycles, clock=True):
+def common_lines(cycles, clock=True, body=None):
+    """Supplies, clock, the macro (or the body given, such as the periphery alone) and the Q loads."""
     stop = len(cycles) * mp.PERIOD_NS
     # The supply net is VDD_PIN, not VDD, which is also the name of the bench's parameter: ngspice put {vdd}
     # in place of the net VDD at the 107th place on the periphery's instance line, and the periphery ran
@@ -102,7 +103,7 @@ def common_lines(cycles, clock=True):
     lines += [
         "RCLK CLK_SRC CLK 20k",
     ]
-    lines += macro_lines()
+    lines += (body or macro_lines)()
     lines += [
         "CQ0 Q0 0 10f",
         "CQ1 Q1 0 10f",
@@ -335,25 +336,13 @@ def output_path():
     cycles = mp.corner_cycles()
     schedule = [pin_values(cycle) for cycle in cycles]
     hold_data(schedule, cycles)
-    stop = len(cycles) * mp.PERIOD_NS
 
-    lines = [f"* output_path: clock and REN drivers, merges and output latches through the corner checkerboard, "
-             f"typed out by benches/gen_macro_benches.py; edit the script, not this deck",
-             ".include spice/smidgeram.spice",
-             ".include spice/smidgeram_io.spice",
-             "",
-             "VDD VDD_PIN 0 {vdd}",
-             "VDDA VDDA 0 {vdd}",
-             f"VCLK CLK_SRC 0 pulse(0 {{vdd}} {ns(mp.RISE_NS - mp.EDGE_NS / 2)} {ns(mp.EDGE_NS)} {ns(mp.EDGE_NS)} "
-             f"{ns(mp.PERIOD_NS / 2 - mp.EDGE_NS)} {ns(mp.PERIOD_NS)})",
-             "RCLK CLK_SRC CLK 20k",
-             ""]
+    lines = header("output_path: clock and REN drivers, merges and output latches through the corner checkerboard")
     # The array's lines carry only their drivers and the periphery's wire, and RD takes the 20 kohm of a
     # source in place of the read buffer.
-    lines += periphery_lines()
-    lines += source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
+    common, stop = common_lines(cycles, body=periphery_lines)
+    lines += common + source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
     lines += read_data_lines(cycles) + [""]
-    lines += [f"CQ{bit} Q{bit} 0 10f" for bit in range(4)] + [""]
     # the output latches start holding 0, as after a read of 0
     lines += [f".ic v(xm.xio.xql{bit}.x)={{vdd}}" for bit in range(4)] + [""]
     saves = ["v(clk)", "v(xm.ren)"] + [f"v(q{bit})" for bit in range(4)]

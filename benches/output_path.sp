@@ -6,11 +6,14 @@ VDD VDD_PIN 0 {vdd}
 VDDA VDDA 0 {vdd}
 VCLK CLK_SRC 0 pulse(0 {vdd} 245n 10n 10n 240n 500n)
 RCLK CLK_SRC CLK 20k
-
 XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + HS0 HS1 HS2 HS3 RGND0 RGND1 RGND2 RGND3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_N
 + smidgeram_periphery
+CQ0 Q0 0 10f
+CQ1 Q1 0 10f
+CQ2 Q2 0 10f
+CQ3 Q3 0 10f
 VCE CE_SRC 0 pwl(0 {vdd*(0)}
 + 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(1)}
@@ -500,11 +503,6 @@ VRD14 RD14_SRC 0 pwl(0 0 7400n 0 7410n {vdd} 7530n {vdd} 7540n 0)
 RRD14 RD14_SRC RD14 20k
 VRD15 RD15_SRC 0 pwl(0 0 7900n 0 7910n {vdd} 8030n {vdd} 8040n 0)
 RRD15 RD15_SRC RD15 20k
-
-CQ0 Q0 0 10f
-CQ1 Q1 0 10f
-CQ2 Q2 0 10f
-CQ3 Q3 0 10f
 
 .ic v(xm.xio.xql0.x)={vdd}
 .ic v(xm.xio.xql1.x)={vdd}
