@@ -51,17 +51,21 @@ def check_preload(plot, values, vdd, instance="xarray"):
                          + " ".join(f"{name}={start:.3f}" for name, start in misses[:8]))
 
 
-def readback(plot, cycles, targets, inverse, vdd):
-    """Target bits read back and stored correctly, less every other cell that changed."""
-    read_ok = {}
+def q_reads(plot, cycles, vdd):
+    """(row, select, bit, right) for each bit of Q in each read, right when it reads the word's value."""
     for index, (kind, row, select, data) in enumerate(cycles):
         if kind != "read":
             continue
         # Q is held after REN falls, so take it well after the CLK fall
         at = mp.clock_fall_ns(index) + 150.0
         for bit in range(4):
-            value = sample(plot, f"v(q{bit})", at) > vdd / 2
-            read_ok[(row, mp.physical_column(bit, select))] = value == bool(data)
+            yield row, select, bit, (sample(plot, f"v(q{bit})", at) > vdd / 2) == bool(data)
+
+
+def readback(plot, cycles, targets, inverse, vdd):
+    """Target bits read back and stored correctly, less every other cell that changed."""
+    read_ok = {(row, mp.physical_column(bit, select)): right
+               for row, select, bit, right in q_reads(plot, cycles, vdd)}
 
     end = float(vector(plot, "time")[-1]) * 1e9
     expected = mp.final(targets, inverse)
@@ -188,14 +192,9 @@ def main():
         plot = transient("output_path.raw")
         cycles = mp.corner_cycles()
         time = vector(plot, "time") * 1e9
-        correct = 0
-        reads = []
-        for index, (kind, row, select, data) in enumerate(cycles):
-            if kind != "read":
-                continue
-            reads.append((mp.clock_rise_ns(index), mp.clock_fall_ns(index) + 25.0))
-            at = mp.clock_fall_ns(index) + 150.0
-            correct += sum((sample(plot, f"v(q{bit})", at) > vdd / 2) == bool(data) for bit in range(4))
+        correct = sum(right for _, _, _, right in q_reads(plot, cycles, vdd))
+        reads = [(mp.clock_rise_ns(index), mp.clock_fall_ns(index) + 25.0)
+                 for index, (kind, _, _, _) in enumerate(cycles) if kind == "read"]
         changes = []
         for bit in range(4):
             try:
