@@ -220,12 +220,13 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver, to which the corner checkerboard, supply-current and march decks add reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The `.ci/run` on a clean clone of commit b45dff9, with an empty HOME and the sign-off at ten slots, exited 0 after 89 min 35 s of wall time and 635 CPU minutes (38,024 s user and 94 s system, from /usr/bin/time). The march at the tighter tolerance ran beside it in a process group at the lowest share (autogroup nice 19), so the CI's runs came first on every core: the march's 20 runs took about 7 CPU minutes in all during the first 50 minutes of the sign-off, and about 2 CPU hours in all by the end of the CI run, nearly all of it in the last 20 minutes, when fewer than eight sign-off runs were left (read from ps). Its sign-off gave the same figure in every row as the run on commit a503071. That is just under 90 minutes, and it is set by CPU: 635 CPU minutes on 8 cores cannot take less than about 80 minutes, and the ten corner runs at reltol=1e-4 (about 36 to 38 CPU minutes each) and the 16 checkerboard runs (at most 14 each) make about 90% of it. Ten slots is the cheapest arrangement found that keeps every figure: each corner run keeps its own deck and tolerance, and the other settings tried either stopped runs or flipped the output latches (design notes, Simulator stops). The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which the run on commit b45dff9 above measured. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
+The `.ci/run` on a clean clone of commit b45dff9, with an empty HOME and the sign-off at ten slots, exited 0 after 89 min 35 s of wall time and 635 CPU minutes (38,024 s user and 94 s system, from /usr/bin/time). The march at the tighter tolerance ran beside it in a process group at the lowest share (autogroup nice 19), so the CI's runs came first on every core: the march's 20 runs took about 7 CPU minutes in all during the first 50 minutes of the sign-off, and about 2 CPU hours in all by the end of the CI run, nearly all of it in the last 20 minutes, when fewer than eight sign-off runs were left (read from ps). Its sign-off gave the same figure in every row as the run on commit a503071. That is just under 90 minutes, and it is set by CPU: 635 CPU minutes on 8 cores cannot take less than about 80 minutes, and the ten corner runs at reltol=1e-4 (about 36 to 38 CPU minutes each) and the 16 checkerboard runs (at most 14 each) make about 90% of it. Ten slots is the cheapest arrangement found that keeps every figure: each corner run keeps its own deck and tolerance, and the other settings tried either stopped runs or flipped the output latches (design notes, Simulator stops). The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which the run on commit b45dff9 above measured. The commits after b45dff9 change the documents, the pending list, and two scripts without changing a deck that CI runs: the output_path deck is built from the shared deck lines, and macro_post.py samples Q in one place. On them no whole `.ci/run` was made; on a clean clone the generated decks equal their scripts, pytest and make model-test pass, and the changed macro_post.py, run again on the raw files of the 16 checkerboard and 10 corner runs of the CI run on b45dff9, prints the same figures as that run. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
 
 The table gives the wall time of each run in the CI run on commit b45dff9 where it changed, and otherwise in the run on commit 353a5a1 (marked), from the times of each run's files.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
+| whole `.ci/run` | 1 | 89 min 35 s and 635 CPU minutes on 8 cores (commit b45dff9) |
 | checkerboard | 16, 18 cycles each | 13.6 to 14.9 min, ten at a time; 13.9 min alone (353a5a1) |
 | checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 44.4 to 49.9 min at about 0.8 of a core each (about 2,130 to 2,300 s of CPU a run, read from ps as each run ended); 38 min (2,283 s of CPU) for sf_cold at 0.65 V alone in `signoff sim` (commit 316f0ea) |
 | read_access | 1, 4 cycles | 3.5 min |
