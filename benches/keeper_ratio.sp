@@ -22,7 +22,7 @@ vrdb rdb 0 0
 * SELECTED CELL STORING 1
 xs vdda vdda 0 0 vdda rblc 0 vdda 0 smidgeram_bitcell
 
-* UNSELECTED CELLS STORING 1
+* UNSELECTED CELLS STORING 1, THE WORST BACKGROUND
 xu1 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
 xu2 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
 xu3 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
@@ -38,6 +38,10 @@ xu12 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
 xu13 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
 xu14 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
 xu15 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
+
+* SELECTED CELL STORING 0
+* In a read of 0 its N8 is on, so its N7 leaks into RBL with the full swing across it.
+xz vdda vdda 0 0 vdda rbld 0 vdda 0 smidgeram_bitcell
 
 * CELL STATES
 .nodeset v(xs.q)={vdd} v(xs.qb)=0
@@ -72,12 +76,15 @@ xu15 vdda vdda 0 0 0 rbld 0 vdda 0 smidgeram_bitcell
 .ic v(xu14.q)={vdd} v(xu14.qb)=0
 .nodeset v(xu15.q)={vdd} v(xu15.qb)=0
 .ic v(xu15.q)={vdd} v(xu15.qb)=0
+.nodeset v(xz.q)=0 v(xz.qb)={vdd}
+.ic v(xz.q)=0 v(xz.qb)={vdd}
 
 .control
 set num_threads=1
 dc vx 0 1 0.002
 meas dc x_trip when v(rda)=v(rbla) cross=1
 meas dc q_low min v(xs.q)
+meas dc z_high max v(xz.q)
 meas dc ik find i(vb) at=x_trip
 meas dc ir find i(vc) at=x_trip
 meas dc il find i(vd) at=1
@@ -85,6 +92,11 @@ let supply = v(vdda)[0]
 let q_ok = q_low / supply
 if q_ok < 0.9
   echo "error: the selected cell lost its 1"
+  quit 1
+end
+let z_ok = z_high / supply
+if z_ok > 0.1
+  echo "error: the selected cell storing 0 lost it"
   quit 1
 end
 let keeper_ratio = -ik / ir
