@@ -1,4 +1,4 @@
-* read_path: RWL to RD of one read column with its 16 cells, real row and column decoders, array as lumped loads
+* read_path: RWL to RD of one read column with its 16 cells, real row and column decoders, array as lumped loads, run by benches/read_path.py with the RBL and RWL wire of the extracted array
 VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
 
@@ -89,8 +89,10 @@ XLRENN 0 REN 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=4 $ enables of the 4 output latc
 XLRENP VDD REN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=4 $ enables of the 4 output latches
 
 * WIRE, AS IN THE MACRO AND ARRAY
-CWRBL RBL 0 12.8f
-CWRWL15 RWL15 0 8f
+* RBL and RWL15 from the extracted array, RBL with its coupling to the RGND line beside it
+CWRBL RBL 0 {rbl_wire}
+CCRBL RBL RGND3 {rbl_ground_coupling}
+CWRWL15 RWL15 0 {rwl_wire}
 CWRGND3 RGND3 0 59.2f
 CWPCH PCH_N 0 9f
 CWREN REN 0 12f
@@ -103,6 +105,7 @@ save v(vdd) v(rwl15) v(rd) v(xr0.q) v(xr0.qb) v(xr1.q) v(xr1.qb) v(xr2.q) v(xr2.
 + v(xr9.qb) v(xr10.q) v(xr10.qb) v(xr11.q) v(xr11.qb) v(xr12.q) v(xr12.qb) v(xr13.q) v(xr13.qb) v(xr14.q)
 + v(xr14.qb) v(xr15.q) v(xr15.qb)
 tran 0.1n 250n 0 2n
+write read_path.raw v(rwl15) v(rd)
 let supply = v(vdd)[0]
 let vh = 0.5*supply
 
