@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Types out the macro benches: checkerboard, checkerboard_corners, read_access, supply_current, standby,
-and the array benches retention and standby_blocks."""
+retention, and the array benches array_leakage and standby_blocks."""
 
 from pathlib import Path
 
@@ -50,8 +50,8 @@ def complement(expr):
     return f"1-({expr})"
 
 
-def source_lines(schedule, window=None):
-    """PWL input sources through 20 kohm.
+def source_lines(schedule, window=None, high="vdd"):
+    """PWL input sources through 20 kohm, a 1 at the parameter high.
 
     schedule is a list of per-cycle pin values. Without a window a pin changes
     at the falling CLK edge before its cycle. With window = (setup, hold) it is
@@ -74,9 +74,9 @@ def source_lines(schedule, window=None):
         current = None
         for moment, value in events:
             if current is None:
-                points.append(f"0 {{vdd*({value})}}")
+                points.append(f"0 {{{high}*({value})}}")
             elif value != current:
-                points.append(f"{ns(moment)} {{vdd*({current})}} {ns(moment + mp.EDGE_NS)} {{vdd*({value})}}")
+                points.append(f"{ns(moment)} {{{high}*({current})}} {ns(moment + mp.EDGE_NS)} {{{high}*({value})}}")
             current = value
         lines.append(f"V{pin} {pin}_SRC 0 pwl(" + points[0])
         lines += [f"+ {point}" for point in points[1:]]
@@ -85,18 +85,22 @@ def source_lines(schedule, window=None):
     return lines
 
 
-def common_lines(cycles, clock=True, body=None):
-    """Supplies, clock, the macro (or the body given, such as the periphery alone) and the Q loads."""
+def common_lines(cycles, clock=True, body=None, supply="{vdd}", high="vdd", first_clock=0):
+    """Supplies, clock, the macro (or the body given, such as the periphery alone) and the Q loads.
+
+    supply is the value of both supply sources and high the parameter of a logic 1 on CLK. CLK stays low
+    until the cycle first_clock.
+    """
     stop = len(cycles) * mp.PERIOD_NS
     # The supply net is VDD_PIN, not VDD, which is also the name of the bench's parameter: ngspice put {vdd}
     # in place of the net VDD at the 107th place on the periphery's instance line, and the periphery ran
     # unpowered (design notes, "Failures and fixes"). The periphery's supplies now also come first.
     lines = [
-        "VDD VDD_PIN 0 {vdd}",
-        "VDDA VDDA 0 {vdd}",
+        f"VDD VDD_PIN 0 {supply}",
+        f"VDDA VDDA 0 {supply}",
     ]
     if clock:
-        lines.append(f"VCLK CLK_SRC 0 pulse(0 {{vdd}} {ns(mp.RISE_NS - mp.EDGE_NS / 2)} "
+        lines.append(f"VCLK CLK_SRC 0 pulse(0 {{{high}}} {ns(mp.clock_rise_ns(first_clock) - mp.EDGE_NS / 2)} "
                      f"{ns(mp.EDGE_NS)} {ns(mp.EDGE_NS)} {ns(mp.PERIOD_NS / 2 - mp.EDGE_NS)} {ns(mp.PERIOD_NS)})")
     else:
         lines.append("VCLK CLK_SRC 0 0")
@@ -150,8 +154,8 @@ def cell(row, column, node="q"):
     return f"v(xarray.xr{row}c{column}.{node})"
 
 
-def preload_lines(value_expr):
-    """.ic on Q of every cell; value_expr(row, column) gives 0/1 as an expression.
+def preload_lines(value_expr, high="vdd"):
+    """.ic on Q of every cell at the parameter high; value_expr(row, column) gives 0/1 as an expression.
 
     QB is left to the latch. Forcing both nodes of all 256 cells made the operating
     point fail at slow_cold after gmin and source stepping.
@@ -159,7 +163,7 @@ def preload_lines(value_expr):
     lines = []
     for row in range(mp.ROWS):
         for column in range(mp.COLUMNS):
-            lines.append(f".ic {cell(row, column)}={{vdd*({value_expr(row, column)})}}")
+            lines.append(f".ic {cell(row, column)}={{{high}*({value_expr(row, column)})}}")
     return lines
 
 
@@ -367,21 +371,34 @@ def hold_array_lines(bit_lines="VDDA", rgnd="VDDA", off="WORD_OFF"):
     return lines
 
 
+def access_line_saves():
+    lines = [f"v({net}{row})" for net in ("wl", "rwl") for row in range(mp.ROWS)]
+    return lines + [f"v(hs{select})" for select in range(4)]
+
+
 def retention():
-    """Array alone, written at 0.55 V, its supply taken down to the row's vdd and back."""
+    """The whole macro through a dip of both supplies to the row's vdd, then one read at each column select."""
+    cycles = mp.retention_cycles()
+    schedule = [pin_values(cycle) for cycle in cycles]
+    hold_data(schedule, cycles)
     values = mp.preload([], 0)
-    lines = [f"* retention: array preloaded at 0.55 V, VDDA ramped to vdd and back, "
-             f"typed out by benches/gen_macro_benches.py; edit the script, not this deck",
-             "* no include of the array: the configuration supplies it, extracted from its layout", ""]
-    lines += ["VDDA VDDA 0 pwl(0 0.55 1u 0.55 2u {vdd} 7u {vdd} 8u 0.55 9u 0.55)",
-              "VWORD WORD_OFF 0 0", ""]
-    lines += hold_array_lines()
-    for row in range(mp.ROWS):
-        for column in range(mp.COLUMNS):
-            value = values[(row, column)]
-            lines.append(f".ic v(xa.xr{row}c{column}.q)={0.55 * value:g}")
-    saves = [f"v(xa.xr{row}c{column}.q)" for row in range(mp.ROWS) for column in range(mp.COLUMNS)]
-    lines += [""] + control_lines(9000.0, saves, "retention.raw")
+    fall, rise = mp.RETENTION_FALL_NS, mp.RETENTION_RISE_NS
+    stop = len(cycles) * mp.PERIOD_NS
+    supply = (f"pwl(0 {{run_supply}} {ns(fall[0])} {{run_supply}} {ns(fall[1])} {{vdd}} "
+              f"{ns(rise[0])} {{vdd}} {ns(rise[1])} {{run_supply}} {ns(stop)} {{run_supply}})")
+
+    lines = header(f"retention: VDD and VDDA from {mp.RETENTION_SUPPLY_V:g} V down to vdd and back with CLK stopped, "
+                   "then one read at each column select")
+    # The row's vdd is the low point of the dip alone. Pins, clock and preload use run_supply.
+    lines += [f".param run_supply={mp.RETENTION_SUPPLY_V:g}", ""]
+    # At the configuration's tolerance the slow_cold run stopped with the timestep too small 167 ns after the first
+    # read's clock fall.
+    lines += tight_tolerance_lines()
+    common, stop = common_lines(cycles, supply=supply, high="run_supply", first_clock=mp.RETENTION_QUIET_CYCLES)
+    lines += common + source_lines(schedule, high="run_supply") + [""]
+    lines += preload_lines(lambda row, column: str(values[(row, column)]), high="run_supply") + [""]
+    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(vdd_pin)", "v(vdda)"] + access_line_saves() + cell_saves()
+    lines += control_lines(stop, saves, "retention.raw")
     return lines
 
 

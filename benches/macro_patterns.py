@@ -82,3 +82,28 @@ def clock_rise_ns(index):
 
 def clock_fall_ns(index):
     return (index + 1) * PERIOD_NS
+
+
+# RETENTION
+# Both supplies dip from the run supply to the row's vdd with CLK stopped and every input low, and one word
+# of each column select is read once they are back. Each read gives the opposite data of the one before.
+RETENTION_SUPPLY_V = 0.55
+RETENTION_FALL_NS = (1000.0, 2000.0)
+RETENTION_RISE_NS = (7000.0, 8000.0)
+RETENTION_QUIET_CYCLES = 18          # CLK first rises in cycle 18, 1 us after the supplies are back
+
+
+def retention_words():
+    return [(0, 0), (15, 2), (7, 1), (8, 3)]
+
+
+def retention_cycles():
+    cycles = [("idle", 0, 0, 0)] * RETENTION_QUIET_CYCLES
+    cycles += [("read", row, select, checker(row, select, 0)) for row, select in retention_words()]
+    cycles.append(("idle", 0, 0, 0))
+    return cycles
+
+
+def retention_check_ns():
+    """Storage nodes are judged here, after the dip and before any input moves."""
+    return cycle_start_ns(RETENTION_QUIET_CYCLES)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_patterns as mp  # noqa: E402
 from smidgeram_meas.access import access_time  # noqa: E402
+from smidgeram_meas.excursion import line_peak  # noqa: E402
 from smidgeram_meas.half_select import half_select_levels  # noqa: E402
 from smidgeram_meas.preload import cell_node, preload_misses  # noqa: E402
 from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
@@ -103,14 +104,26 @@ def half_select(plot, cycles, vdd):
     return worst_of(lowest_high, "min"), worst_of(highest_low, "max")
 
 
-def held_cells(plot, threshold):
-    """Cells of the array alone (instance xa) that end the run holding the plain checkerboard."""
-    end = float(vector(plot, "time")[-1]) * 1e9
+def held_cells(plot, threshold, at_ns=None, instance="xa"):
+    """Cells that hold the plain checkerboard at at_ns, by default the end of the run."""
+    if at_ns is None:
+        at_ns = float(vector(plot, "time")[-1]) * 1e9
     held = 0
     for (row, column), value in mp.preload([], 0).items():
-        name = cell_node(plot["vectors"], row, column, instance="xa")
-        held += (sample(plot, name, end) > threshold) == bool(value)
+        name = cell_node(plot["vectors"], row, column, instance=instance)
+        held += (sample(plot, name, at_ns) > threshold) == bool(value)
     return held
+
+
+def access_line_peak(plot, window_ns):
+    """Highest WL, RWL or HS level inside the window, against VDD_PIN at the same point."""
+    names = [f"v({net}{row})" for net in ("wl", "rwl") for row in range(mp.ROWS)]
+    names += [f"v(hs{select})" for select in range(4)]
+    lines = {name[2:-1]: vector(plot, name) for name in names}
+    try:
+        return line_peak(vector(plot, "time") * 1e9, lines, vector(plot, "v(vdd_pin)"), window_ns)
+    except ValueError as error:
+        raise SystemExit(f"access lines: {error}") from error
 
 
 def edges(plot, nets):
@@ -214,9 +227,27 @@ def main():
         print("preload_checked = 1")
 
     elif mode == "retention":
+        # The row's vdd is the low point of the dip, and everything else runs at the run supply.
+        supply = mp.RETENTION_SUPPLY_V
         plot = transient("retention.raw")
-        check_preload(plot, mp.preload([], 0), 0.55, instance="xa")
-        print(f"bits_retained = {held_cells(plot, 0.275)}")
+        check_preload(plot, mp.preload([], 0), supply)
+        check = mp.retention_check_ns()
+        retained = held_cells(plot, supply / 2, at_ns=check, instance="xarray")
+        window = (mp.RETENTION_FALL_NS[0], check)
+        volts, line, moment, share, share_line, share_moment = access_line_peak(plot, window)
+        print(f"highest access line {line} at {moment:.1f} ns, highest share {share_line} at {share_moment:.1f} ns")
+        reads = list(q_reads(plot, mp.retention_cycles(), supply))
+        wrong = [(row, select, bit) for row, select, bit, right in reads if not right]
+        for row, select, bit in wrong:
+            print(f"Q{bit} is wrong in the read of row {row}, column select {select}")
+        print(f"bits_retained = {retained}")
+        print(f"read_bits_correct = {len(reads) - len(wrong)}")
+        print(f"access_line_peak_mv = {volts * 1e3:.2f}")
+        print(f"access_line_peak_share = {share:.4f}")
+        # bits_retained counts storage nodes only. A wrong read fails the run, so that an array that holds its
+        # data but does not read it back gives no figure.
+        if wrong:
+            raise SystemExit(f"{len(wrong)} of {len(reads)} read bits are wrong after the dip")
 
     elif mode == "leakage":
         plot = transient("array_leakage.raw")

@@ -1,308 +1,383 @@
-* retention: array preloaded at 0.55 V, VDDA ramped to vdd and back, typed out by benches/gen_macro_benches.py; edit the script, not this deck
-* no include of the array: the configuration supplies it, extracted from its layout
+* retention: VDD and VDDA from 0.55 V down to vdd and back with CLK stopped, then one read at each column select, typed out by benches/gen_macro_benches.py; edit the script, not this deck
+.include spice/smidgeram.spice
+.include spice/smidgeram_io.spice
 
-VDDA VDDA 0 pwl(0 0.55 1u 0.55 2u {vdd} 7u {vdd} 8u 0.55 9u 0.55)
-VWORD WORD_OFF 0 0
+.param run_supply=0.55
 
-XA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF
-+ WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF
-+ WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF WORD_OFF RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7
-+ RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 WORD_OFF VDDA 0
+.options reltol=1e-4
+
+VDD VDD_PIN 0 pwl(0 {run_supply} 1000n {run_supply} 2000n {vdd} 7000n {vdd} 8000n {run_supply} 11500n {run_supply})
+VDDA VDDA 0 pwl(0 {run_supply} 1000n {run_supply} 2000n {vdd} 7000n {vdd} 8000n {run_supply} 11500n {run_supply})
+VCLK CLK_SRC 0 pulse(0 {run_supply} 9245n 10n 10n 240n 500n)
+RCLK CLK_SRC CLK 20k
+XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ HS0 HS1 HS2 HS3 RGND0 RGND1 RGND2 RGND3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15 PCH_N
++ smidgeram_periphery
+XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ HS0 HS1 HS2 HS3 HS0 HS1 HS2 HS3 HS0 HS1 HS2 HS3 HS0 HS1 HS2 HS3 RGND0 RGND1 RGND2 RGND3 RGND0 RGND1 RGND2 RGND3 RGND0 RGND1 RGND2 RGND3 RGND0 RGND1 RGND2 RGND3
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RD0 RD1 RD2 RD3 RD4 RD5 RD6 RD7 RD8 RD9 RD10 RD11 RD12 RD13 RD14 RD15
++ PCH_N VDDA 0
 + smidgeram_array
+CQ0 Q0 0 10f
+CQ1 Q1 0 10f
+CQ2 Q2 0 10f
+CQ3 Q3 0 10f
+VCE CE_SRC 0 pwl(0 {run_supply*(0)}
++ 9000n {run_supply*(0)} 9010n {run_supply*(1)}
++ 11000n {run_supply*(1)} 11010n {run_supply*(0)}
++ )
+RCE CE_SRC CE 20k
+VWE WE_SRC 0 pwl(0 {run_supply*(0)}
++ )
+RWE WE_SRC WE 20k
+VA0 A0_SRC 0 pwl(0 {run_supply*(0)}
++ 10000n {run_supply*(0)} 10010n {run_supply*(1)}
++ 11000n {run_supply*(1)} 11010n {run_supply*(0)}
++ )
+RA0 A0_SRC A0 20k
+VA1 A1_SRC 0 pwl(0 {run_supply*(0)}
++ 9500n {run_supply*(0)} 9510n {run_supply*(1)}
++ 10000n {run_supply*(1)} 10010n {run_supply*(0)}
++ 10500n {run_supply*(0)} 10510n {run_supply*(1)}
++ 11000n {run_supply*(1)} 11010n {run_supply*(0)}
++ )
+RA1 A1_SRC A1 20k
+VA2 A2_SRC 0 pwl(0 {run_supply*(0)}
++ 9500n {run_supply*(0)} 9510n {run_supply*(1)}
++ 10500n {run_supply*(1)} 10510n {run_supply*(0)}
++ )
+RA2 A2_SRC A2 20k
+VA3 A3_SRC 0 pwl(0 {run_supply*(0)}
++ 9500n {run_supply*(0)} 9510n {run_supply*(1)}
++ 10500n {run_supply*(1)} 10510n {run_supply*(0)}
++ )
+RA3 A3_SRC A3 20k
+VA4 A4_SRC 0 pwl(0 {run_supply*(0)}
++ 9500n {run_supply*(0)} 9510n {run_supply*(1)}
++ 10500n {run_supply*(1)} 10510n {run_supply*(0)}
++ )
+RA4 A4_SRC A4 20k
+VA5 A5_SRC 0 pwl(0 {run_supply*(0)}
++ 9500n {run_supply*(0)} 9510n {run_supply*(1)}
++ 10000n {run_supply*(1)} 10010n {run_supply*(0)}
++ 10500n {run_supply*(0)} 10510n {run_supply*(1)}
++ 11000n {run_supply*(1)} 11010n {run_supply*(0)}
++ )
+RA5 A5_SRC A5 20k
+VD0 D0_SRC 0 pwl(0 {run_supply*(0)}
++ )
+RD0 D0_SRC D0 20k
+VD1 D1_SRC 0 pwl(0 {run_supply*(0)}
++ )
+RD1 D1_SRC D1 20k
+VD2 D2_SRC 0 pwl(0 {run_supply*(0)}
++ )
+RD2 D2_SRC D2 20k
+VD3 D3_SRC 0 pwl(0 {run_supply*(0)}
++ )
+RD3 D3_SRC D3 20k
 
-.ic v(xa.xr0c0.q)=0
-.ic v(xa.xr0c1.q)=0.55
-.ic v(xa.xr0c2.q)=0
-.ic v(xa.xr0c3.q)=0.55
-.ic v(xa.xr0c4.q)=0
-.ic v(xa.xr0c5.q)=0.55
-.ic v(xa.xr0c6.q)=0
-.ic v(xa.xr0c7.q)=0.55
-.ic v(xa.xr0c8.q)=0
-.ic v(xa.xr0c9.q)=0.55
-.ic v(xa.xr0c10.q)=0
-.ic v(xa.xr0c11.q)=0.55
-.ic v(xa.xr0c12.q)=0
-.ic v(xa.xr0c13.q)=0.55
-.ic v(xa.xr0c14.q)=0
-.ic v(xa.xr0c15.q)=0.55
-.ic v(xa.xr1c0.q)=0.55
-.ic v(xa.xr1c1.q)=0
-.ic v(xa.xr1c2.q)=0.55
-.ic v(xa.xr1c3.q)=0
-.ic v(xa.xr1c4.q)=0.55
-.ic v(xa.xr1c5.q)=0
-.ic v(xa.xr1c6.q)=0.55
-.ic v(xa.xr1c7.q)=0
-.ic v(xa.xr1c8.q)=0.55
-.ic v(xa.xr1c9.q)=0
-.ic v(xa.xr1c10.q)=0.55
-.ic v(xa.xr1c11.q)=0
-.ic v(xa.xr1c12.q)=0.55
-.ic v(xa.xr1c13.q)=0
-.ic v(xa.xr1c14.q)=0.55
-.ic v(xa.xr1c15.q)=0
-.ic v(xa.xr2c0.q)=0
-.ic v(xa.xr2c1.q)=0.55
-.ic v(xa.xr2c2.q)=0
-.ic v(xa.xr2c3.q)=0.55
-.ic v(xa.xr2c4.q)=0
-.ic v(xa.xr2c5.q)=0.55
-.ic v(xa.xr2c6.q)=0
-.ic v(xa.xr2c7.q)=0.55
-.ic v(xa.xr2c8.q)=0
-.ic v(xa.xr2c9.q)=0.55
-.ic v(xa.xr2c10.q)=0
-.ic v(xa.xr2c11.q)=0.55
-.ic v(xa.xr2c12.q)=0
-.ic v(xa.xr2c13.q)=0.55
-.ic v(xa.xr2c14.q)=0
-.ic v(xa.xr2c15.q)=0.55
-.ic v(xa.xr3c0.q)=0.55
-.ic v(xa.xr3c1.q)=0
-.ic v(xa.xr3c2.q)=0.55
-.ic v(xa.xr3c3.q)=0
-.ic v(xa.xr3c4.q)=0.55
-.ic v(xa.xr3c5.q)=0
-.ic v(xa.xr3c6.q)=0.55
-.ic v(xa.xr3c7.q)=0
-.ic v(xa.xr3c8.q)=0.55
-.ic v(xa.xr3c9.q)=0
-.ic v(xa.xr3c10.q)=0.55
-.ic v(xa.xr3c11.q)=0
-.ic v(xa.xr3c12.q)=0.55
-.ic v(xa.xr3c13.q)=0
-.ic v(xa.xr3c14.q)=0.55
-.ic v(xa.xr3c15.q)=0
-.ic v(xa.xr4c0.q)=0
-.ic v(xa.xr4c1.q)=0.55
-.ic v(xa.xr4c2.q)=0
-.ic v(xa.xr4c3.q)=0.55
-.ic v(xa.xr4c4.q)=0
-.ic v(xa.xr4c5.q)=0.55
-.ic v(xa.xr4c6.q)=0
-.ic v(xa.xr4c7.q)=0.55
-.ic v(xa.xr4c8.q)=0
-.ic v(xa.xr4c9.q)=0.55
-.ic v(xa.xr4c10.q)=0
-.ic v(xa.xr4c11.q)=0.55
-.ic v(xa.xr4c12.q)=0
-.ic v(xa.xr4c13.q)=0.55
-.ic v(xa.xr4c14.q)=0
-.ic v(xa.xr4c15.q)=0.55
-.ic v(xa.xr5c0.q)=0.55
-.ic v(xa.xr5c1.q)=0
-.ic v(xa.xr5c2.q)=0.55
-.ic v(xa.xr5c3.q)=0
-.ic v(xa.xr5c4.q)=0.55
-.ic v(xa.xr5c5.q)=0
-.ic v(xa.xr5c6.q)=0.55
-.ic v(xa.xr5c7.q)=0
-.ic v(xa.xr5c8.q)=0.55
-.ic v(xa.xr5c9.q)=0
-.ic v(xa.xr5c10.q)=0.55
-.ic v(xa.xr5c11.q)=0
-.ic v(xa.xr5c12.q)=0.55
-.ic v(xa.xr5c13.q)=0
-.ic v(xa.xr5c14.q)=0.55
-.ic v(xa.xr5c15.q)=0
-.ic v(xa.xr6c0.q)=0
-.ic v(xa.xr6c1.q)=0.55
-.ic v(xa.xr6c2.q)=0
-.ic v(xa.xr6c3.q)=0.55
-.ic v(xa.xr6c4.q)=0
-.ic v(xa.xr6c5.q)=0.55
-.ic v(xa.xr6c6.q)=0
-.ic v(xa.xr6c7.q)=0.55
-.ic v(xa.xr6c8.q)=0
-.ic v(xa.xr6c9.q)=0.55
-.ic v(xa.xr6c10.q)=0
-.ic v(xa.xr6c11.q)=0.55
-.ic v(xa.xr6c12.q)=0
-.ic v(xa.xr6c13.q)=0.55
-.ic v(xa.xr6c14.q)=0
-.ic v(xa.xr6c15.q)=0.55
-.ic v(xa.xr7c0.q)=0.55
-.ic v(xa.xr7c1.q)=0
-.ic v(xa.xr7c2.q)=0.55
-.ic v(xa.xr7c3.q)=0
-.ic v(xa.xr7c4.q)=0.55
-.ic v(xa.xr7c5.q)=0
-.ic v(xa.xr7c6.q)=0.55
-.ic v(xa.xr7c7.q)=0
-.ic v(xa.xr7c8.q)=0.55
-.ic v(xa.xr7c9.q)=0
-.ic v(xa.xr7c10.q)=0.55
-.ic v(xa.xr7c11.q)=0
-.ic v(xa.xr7c12.q)=0.55
-.ic v(xa.xr7c13.q)=0
-.ic v(xa.xr7c14.q)=0.55
-.ic v(xa.xr7c15.q)=0
-.ic v(xa.xr8c0.q)=0
-.ic v(xa.xr8c1.q)=0.55
-.ic v(xa.xr8c2.q)=0
-.ic v(xa.xr8c3.q)=0.55
-.ic v(xa.xr8c4.q)=0
-.ic v(xa.xr8c5.q)=0.55
-.ic v(xa.xr8c6.q)=0
-.ic v(xa.xr8c7.q)=0.55
-.ic v(xa.xr8c8.q)=0
-.ic v(xa.xr8c9.q)=0.55
-.ic v(xa.xr8c10.q)=0
-.ic v(xa.xr8c11.q)=0.55
-.ic v(xa.xr8c12.q)=0
-.ic v(xa.xr8c13.q)=0.55
-.ic v(xa.xr8c14.q)=0
-.ic v(xa.xr8c15.q)=0.55
-.ic v(xa.xr9c0.q)=0.55
-.ic v(xa.xr9c1.q)=0
-.ic v(xa.xr9c2.q)=0.55
-.ic v(xa.xr9c3.q)=0
-.ic v(xa.xr9c4.q)=0.55
-.ic v(xa.xr9c5.q)=0
-.ic v(xa.xr9c6.q)=0.55
-.ic v(xa.xr9c7.q)=0
-.ic v(xa.xr9c8.q)=0.55
-.ic v(xa.xr9c9.q)=0
-.ic v(xa.xr9c10.q)=0.55
-.ic v(xa.xr9c11.q)=0
-.ic v(xa.xr9c12.q)=0.55
-.ic v(xa.xr9c13.q)=0
-.ic v(xa.xr9c14.q)=0.55
-.ic v(xa.xr9c15.q)=0
-.ic v(xa.xr10c0.q)=0
-.ic v(xa.xr10c1.q)=0.55
-.ic v(xa.xr10c2.q)=0
-.ic v(xa.xr10c3.q)=0.55
-.ic v(xa.xr10c4.q)=0
-.ic v(xa.xr10c5.q)=0.55
-.ic v(xa.xr10c6.q)=0
-.ic v(xa.xr10c7.q)=0.55
-.ic v(xa.xr10c8.q)=0
-.ic v(xa.xr10c9.q)=0.55
-.ic v(xa.xr10c10.q)=0
-.ic v(xa.xr10c11.q)=0.55
-.ic v(xa.xr10c12.q)=0
-.ic v(xa.xr10c13.q)=0.55
-.ic v(xa.xr10c14.q)=0
-.ic v(xa.xr10c15.q)=0.55
-.ic v(xa.xr11c0.q)=0.55
-.ic v(xa.xr11c1.q)=0
-.ic v(xa.xr11c2.q)=0.55
-.ic v(xa.xr11c3.q)=0
-.ic v(xa.xr11c4.q)=0.55
-.ic v(xa.xr11c5.q)=0
-.ic v(xa.xr11c6.q)=0.55
-.ic v(xa.xr11c7.q)=0
-.ic v(xa.xr11c8.q)=0.55
-.ic v(xa.xr11c9.q)=0
-.ic v(xa.xr11c10.q)=0.55
-.ic v(xa.xr11c11.q)=0
-.ic v(xa.xr11c12.q)=0.55
-.ic v(xa.xr11c13.q)=0
-.ic v(xa.xr11c14.q)=0.55
-.ic v(xa.xr11c15.q)=0
-.ic v(xa.xr12c0.q)=0
-.ic v(xa.xr12c1.q)=0.55
-.ic v(xa.xr12c2.q)=0
-.ic v(xa.xr12c3.q)=0.55
-.ic v(xa.xr12c4.q)=0
-.ic v(xa.xr12c5.q)=0.55
-.ic v(xa.xr12c6.q)=0
-.ic v(xa.xr12c7.q)=0.55
-.ic v(xa.xr12c8.q)=0
-.ic v(xa.xr12c9.q)=0.55
-.ic v(xa.xr12c10.q)=0
-.ic v(xa.xr12c11.q)=0.55
-.ic v(xa.xr12c12.q)=0
-.ic v(xa.xr12c13.q)=0.55
-.ic v(xa.xr12c14.q)=0
-.ic v(xa.xr12c15.q)=0.55
-.ic v(xa.xr13c0.q)=0.55
-.ic v(xa.xr13c1.q)=0
-.ic v(xa.xr13c2.q)=0.55
-.ic v(xa.xr13c3.q)=0
-.ic v(xa.xr13c4.q)=0.55
-.ic v(xa.xr13c5.q)=0
-.ic v(xa.xr13c6.q)=0.55
-.ic v(xa.xr13c7.q)=0
-.ic v(xa.xr13c8.q)=0.55
-.ic v(xa.xr13c9.q)=0
-.ic v(xa.xr13c10.q)=0.55
-.ic v(xa.xr13c11.q)=0
-.ic v(xa.xr13c12.q)=0.55
-.ic v(xa.xr13c13.q)=0
-.ic v(xa.xr13c14.q)=0.55
-.ic v(xa.xr13c15.q)=0
-.ic v(xa.xr14c0.q)=0
-.ic v(xa.xr14c1.q)=0.55
-.ic v(xa.xr14c2.q)=0
-.ic v(xa.xr14c3.q)=0.55
-.ic v(xa.xr14c4.q)=0
-.ic v(xa.xr14c5.q)=0.55
-.ic v(xa.xr14c6.q)=0
-.ic v(xa.xr14c7.q)=0.55
-.ic v(xa.xr14c8.q)=0
-.ic v(xa.xr14c9.q)=0.55
-.ic v(xa.xr14c10.q)=0
-.ic v(xa.xr14c11.q)=0.55
-.ic v(xa.xr14c12.q)=0
-.ic v(xa.xr14c13.q)=0.55
-.ic v(xa.xr14c14.q)=0
-.ic v(xa.xr14c15.q)=0.55
-.ic v(xa.xr15c0.q)=0.55
-.ic v(xa.xr15c1.q)=0
-.ic v(xa.xr15c2.q)=0.55
-.ic v(xa.xr15c3.q)=0
-.ic v(xa.xr15c4.q)=0.55
-.ic v(xa.xr15c5.q)=0
-.ic v(xa.xr15c6.q)=0.55
-.ic v(xa.xr15c7.q)=0
-.ic v(xa.xr15c8.q)=0.55
-.ic v(xa.xr15c9.q)=0
-.ic v(xa.xr15c10.q)=0.55
-.ic v(xa.xr15c11.q)=0
-.ic v(xa.xr15c12.q)=0.55
-.ic v(xa.xr15c13.q)=0
-.ic v(xa.xr15c14.q)=0.55
-.ic v(xa.xr15c15.q)=0
+.ic v(xarray.xr0c0.q)={run_supply*(0)}
+.ic v(xarray.xr0c1.q)={run_supply*(1)}
+.ic v(xarray.xr0c2.q)={run_supply*(0)}
+.ic v(xarray.xr0c3.q)={run_supply*(1)}
+.ic v(xarray.xr0c4.q)={run_supply*(0)}
+.ic v(xarray.xr0c5.q)={run_supply*(1)}
+.ic v(xarray.xr0c6.q)={run_supply*(0)}
+.ic v(xarray.xr0c7.q)={run_supply*(1)}
+.ic v(xarray.xr0c8.q)={run_supply*(0)}
+.ic v(xarray.xr0c9.q)={run_supply*(1)}
+.ic v(xarray.xr0c10.q)={run_supply*(0)}
+.ic v(xarray.xr0c11.q)={run_supply*(1)}
+.ic v(xarray.xr0c12.q)={run_supply*(0)}
+.ic v(xarray.xr0c13.q)={run_supply*(1)}
+.ic v(xarray.xr0c14.q)={run_supply*(0)}
+.ic v(xarray.xr0c15.q)={run_supply*(1)}
+.ic v(xarray.xr1c0.q)={run_supply*(1)}
+.ic v(xarray.xr1c1.q)={run_supply*(0)}
+.ic v(xarray.xr1c2.q)={run_supply*(1)}
+.ic v(xarray.xr1c3.q)={run_supply*(0)}
+.ic v(xarray.xr1c4.q)={run_supply*(1)}
+.ic v(xarray.xr1c5.q)={run_supply*(0)}
+.ic v(xarray.xr1c6.q)={run_supply*(1)}
+.ic v(xarray.xr1c7.q)={run_supply*(0)}
+.ic v(xarray.xr1c8.q)={run_supply*(1)}
+.ic v(xarray.xr1c9.q)={run_supply*(0)}
+.ic v(xarray.xr1c10.q)={run_supply*(1)}
+.ic v(xarray.xr1c11.q)={run_supply*(0)}
+.ic v(xarray.xr1c12.q)={run_supply*(1)}
+.ic v(xarray.xr1c13.q)={run_supply*(0)}
+.ic v(xarray.xr1c14.q)={run_supply*(1)}
+.ic v(xarray.xr1c15.q)={run_supply*(0)}
+.ic v(xarray.xr2c0.q)={run_supply*(0)}
+.ic v(xarray.xr2c1.q)={run_supply*(1)}
+.ic v(xarray.xr2c2.q)={run_supply*(0)}
+.ic v(xarray.xr2c3.q)={run_supply*(1)}
+.ic v(xarray.xr2c4.q)={run_supply*(0)}
+.ic v(xarray.xr2c5.q)={run_supply*(1)}
+.ic v(xarray.xr2c6.q)={run_supply*(0)}
+.ic v(xarray.xr2c7.q)={run_supply*(1)}
+.ic v(xarray.xr2c8.q)={run_supply*(0)}
+.ic v(xarray.xr2c9.q)={run_supply*(1)}
+.ic v(xarray.xr2c10.q)={run_supply*(0)}
+.ic v(xarray.xr2c11.q)={run_supply*(1)}
+.ic v(xarray.xr2c12.q)={run_supply*(0)}
+.ic v(xarray.xr2c13.q)={run_supply*(1)}
+.ic v(xarray.xr2c14.q)={run_supply*(0)}
+.ic v(xarray.xr2c15.q)={run_supply*(1)}
+.ic v(xarray.xr3c0.q)={run_supply*(1)}
+.ic v(xarray.xr3c1.q)={run_supply*(0)}
+.ic v(xarray.xr3c2.q)={run_supply*(1)}
+.ic v(xarray.xr3c3.q)={run_supply*(0)}
+.ic v(xarray.xr3c4.q)={run_supply*(1)}
+.ic v(xarray.xr3c5.q)={run_supply*(0)}
+.ic v(xarray.xr3c6.q)={run_supply*(1)}
+.ic v(xarray.xr3c7.q)={run_supply*(0)}
+.ic v(xarray.xr3c8.q)={run_supply*(1)}
+.ic v(xarray.xr3c9.q)={run_supply*(0)}
+.ic v(xarray.xr3c10.q)={run_supply*(1)}
+.ic v(xarray.xr3c11.q)={run_supply*(0)}
+.ic v(xarray.xr3c12.q)={run_supply*(1)}
+.ic v(xarray.xr3c13.q)={run_supply*(0)}
+.ic v(xarray.xr3c14.q)={run_supply*(1)}
+.ic v(xarray.xr3c15.q)={run_supply*(0)}
+.ic v(xarray.xr4c0.q)={run_supply*(0)}
+.ic v(xarray.xr4c1.q)={run_supply*(1)}
+.ic v(xarray.xr4c2.q)={run_supply*(0)}
+.ic v(xarray.xr4c3.q)={run_supply*(1)}
+.ic v(xarray.xr4c4.q)={run_supply*(0)}
+.ic v(xarray.xr4c5.q)={run_supply*(1)}
+.ic v(xarray.xr4c6.q)={run_supply*(0)}
+.ic v(xarray.xr4c7.q)={run_supply*(1)}
+.ic v(xarray.xr4c8.q)={run_supply*(0)}
+.ic v(xarray.xr4c9.q)={run_supply*(1)}
+.ic v(xarray.xr4c10.q)={run_supply*(0)}
+.ic v(xarray.xr4c11.q)={run_supply*(1)}
+.ic v(xarray.xr4c12.q)={run_supply*(0)}
+.ic v(xarray.xr4c13.q)={run_supply*(1)}
+.ic v(xarray.xr4c14.q)={run_supply*(0)}
+.ic v(xarray.xr4c15.q)={run_supply*(1)}
+.ic v(xarray.xr5c0.q)={run_supply*(1)}
+.ic v(xarray.xr5c1.q)={run_supply*(0)}
+.ic v(xarray.xr5c2.q)={run_supply*(1)}
+.ic v(xarray.xr5c3.q)={run_supply*(0)}
+.ic v(xarray.xr5c4.q)={run_supply*(1)}
+.ic v(xarray.xr5c5.q)={run_supply*(0)}
+.ic v(xarray.xr5c6.q)={run_supply*(1)}
+.ic v(xarray.xr5c7.q)={run_supply*(0)}
+.ic v(xarray.xr5c8.q)={run_supply*(1)}
+.ic v(xarray.xr5c9.q)={run_supply*(0)}
+.ic v(xarray.xr5c10.q)={run_supply*(1)}
+.ic v(xarray.xr5c11.q)={run_supply*(0)}
+.ic v(xarray.xr5c12.q)={run_supply*(1)}
+.ic v(xarray.xr5c13.q)={run_supply*(0)}
+.ic v(xarray.xr5c14.q)={run_supply*(1)}
+.ic v(xarray.xr5c15.q)={run_supply*(0)}
+.ic v(xarray.xr6c0.q)={run_supply*(0)}
+.ic v(xarray.xr6c1.q)={run_supply*(1)}
+.ic v(xarray.xr6c2.q)={run_supply*(0)}
+.ic v(xarray.xr6c3.q)={run_supply*(1)}
+.ic v(xarray.xr6c4.q)={run_supply*(0)}
+.ic v(xarray.xr6c5.q)={run_supply*(1)}
+.ic v(xarray.xr6c6.q)={run_supply*(0)}
+.ic v(xarray.xr6c7.q)={run_supply*(1)}
+.ic v(xarray.xr6c8.q)={run_supply*(0)}
+.ic v(xarray.xr6c9.q)={run_supply*(1)}
+.ic v(xarray.xr6c10.q)={run_supply*(0)}
+.ic v(xarray.xr6c11.q)={run_supply*(1)}
+.ic v(xarray.xr6c12.q)={run_supply*(0)}
+.ic v(xarray.xr6c13.q)={run_supply*(1)}
+.ic v(xarray.xr6c14.q)={run_supply*(0)}
+.ic v(xarray.xr6c15.q)={run_supply*(1)}
+.ic v(xarray.xr7c0.q)={run_supply*(1)}
+.ic v(xarray.xr7c1.q)={run_supply*(0)}
+.ic v(xarray.xr7c2.q)={run_supply*(1)}
+.ic v(xarray.xr7c3.q)={run_supply*(0)}
+.ic v(xarray.xr7c4.q)={run_supply*(1)}
+.ic v(xarray.xr7c5.q)={run_supply*(0)}
+.ic v(xarray.xr7c6.q)={run_supply*(1)}
+.ic v(xarray.xr7c7.q)={run_supply*(0)}
+.ic v(xarray.xr7c8.q)={run_supply*(1)}
+.ic v(xarray.xr7c9.q)={run_supply*(0)}
+.ic v(xarray.xr7c10.q)={run_supply*(1)}
+.ic v(xarray.xr7c11.q)={run_supply*(0)}
+.ic v(xarray.xr7c12.q)={run_supply*(1)}
+.ic v(xarray.xr7c13.q)={run_supply*(0)}
+.ic v(xarray.xr7c14.q)={run_supply*(1)}
+.ic v(xarray.xr7c15.q)={run_supply*(0)}
+.ic v(xarray.xr8c0.q)={run_supply*(0)}
+.ic v(xarray.xr8c1.q)={run_supply*(1)}
+.ic v(xarray.xr8c2.q)={run_supply*(0)}
+.ic v(xarray.xr8c3.q)={run_supply*(1)}
+.ic v(xarray.xr8c4.q)={run_supply*(0)}
+.ic v(xarray.xr8c5.q)={run_supply*(1)}
+.ic v(xarray.xr8c6.q)={run_supply*(0)}
+.ic v(xarray.xr8c7.q)={run_supply*(1)}
+.ic v(xarray.xr8c8.q)={run_supply*(0)}
+.ic v(xarray.xr8c9.q)={run_supply*(1)}
+.ic v(xarray.xr8c10.q)={run_supply*(0)}
+.ic v(xarray.xr8c11.q)={run_supply*(1)}
+.ic v(xarray.xr8c12.q)={run_supply*(0)}
+.ic v(xarray.xr8c13.q)={run_supply*(1)}
+.ic v(xarray.xr8c14.q)={run_supply*(0)}
+.ic v(xarray.xr8c15.q)={run_supply*(1)}
+.ic v(xarray.xr9c0.q)={run_supply*(1)}
+.ic v(xarray.xr9c1.q)={run_supply*(0)}
+.ic v(xarray.xr9c2.q)={run_supply*(1)}
+.ic v(xarray.xr9c3.q)={run_supply*(0)}
+.ic v(xarray.xr9c4.q)={run_supply*(1)}
+.ic v(xarray.xr9c5.q)={run_supply*(0)}
+.ic v(xarray.xr9c6.q)={run_supply*(1)}
+.ic v(xarray.xr9c7.q)={run_supply*(0)}
+.ic v(xarray.xr9c8.q)={run_supply*(1)}
+.ic v(xarray.xr9c9.q)={run_supply*(0)}
+.ic v(xarray.xr9c10.q)={run_supply*(1)}
+.ic v(xarray.xr9c11.q)={run_supply*(0)}
+.ic v(xarray.xr9c12.q)={run_supply*(1)}
+.ic v(xarray.xr9c13.q)={run_supply*(0)}
+.ic v(xarray.xr9c14.q)={run_supply*(1)}
+.ic v(xarray.xr9c15.q)={run_supply*(0)}
+.ic v(xarray.xr10c0.q)={run_supply*(0)}
+.ic v(xarray.xr10c1.q)={run_supply*(1)}
+.ic v(xarray.xr10c2.q)={run_supply*(0)}
+.ic v(xarray.xr10c3.q)={run_supply*(1)}
+.ic v(xarray.xr10c4.q)={run_supply*(0)}
+.ic v(xarray.xr10c5.q)={run_supply*(1)}
+.ic v(xarray.xr10c6.q)={run_supply*(0)}
+.ic v(xarray.xr10c7.q)={run_supply*(1)}
+.ic v(xarray.xr10c8.q)={run_supply*(0)}
+.ic v(xarray.xr10c9.q)={run_supply*(1)}
+.ic v(xarray.xr10c10.q)={run_supply*(0)}
+.ic v(xarray.xr10c11.q)={run_supply*(1)}
+.ic v(xarray.xr10c12.q)={run_supply*(0)}
+.ic v(xarray.xr10c13.q)={run_supply*(1)}
+.ic v(xarray.xr10c14.q)={run_supply*(0)}
+.ic v(xarray.xr10c15.q)={run_supply*(1)}
+.ic v(xarray.xr11c0.q)={run_supply*(1)}
+.ic v(xarray.xr11c1.q)={run_supply*(0)}
+.ic v(xarray.xr11c2.q)={run_supply*(1)}
+.ic v(xarray.xr11c3.q)={run_supply*(0)}
+.ic v(xarray.xr11c4.q)={run_supply*(1)}
+.ic v(xarray.xr11c5.q)={run_supply*(0)}
+.ic v(xarray.xr11c6.q)={run_supply*(1)}
+.ic v(xarray.xr11c7.q)={run_supply*(0)}
+.ic v(xarray.xr11c8.q)={run_supply*(1)}
+.ic v(xarray.xr11c9.q)={run_supply*(0)}
+.ic v(xarray.xr11c10.q)={run_supply*(1)}
+.ic v(xarray.xr11c11.q)={run_supply*(0)}
+.ic v(xarray.xr11c12.q)={run_supply*(1)}
+.ic v(xarray.xr11c13.q)={run_supply*(0)}
+.ic v(xarray.xr11c14.q)={run_supply*(1)}
+.ic v(xarray.xr11c15.q)={run_supply*(0)}
+.ic v(xarray.xr12c0.q)={run_supply*(0)}
+.ic v(xarray.xr12c1.q)={run_supply*(1)}
+.ic v(xarray.xr12c2.q)={run_supply*(0)}
+.ic v(xarray.xr12c3.q)={run_supply*(1)}
+.ic v(xarray.xr12c4.q)={run_supply*(0)}
+.ic v(xarray.xr12c5.q)={run_supply*(1)}
+.ic v(xarray.xr12c6.q)={run_supply*(0)}
+.ic v(xarray.xr12c7.q)={run_supply*(1)}
+.ic v(xarray.xr12c8.q)={run_supply*(0)}
+.ic v(xarray.xr12c9.q)={run_supply*(1)}
+.ic v(xarray.xr12c10.q)={run_supply*(0)}
+.ic v(xarray.xr12c11.q)={run_supply*(1)}
+.ic v(xarray.xr12c12.q)={run_supply*(0)}
+.ic v(xarray.xr12c13.q)={run_supply*(1)}
+.ic v(xarray.xr12c14.q)={run_supply*(0)}
+.ic v(xarray.xr12c15.q)={run_supply*(1)}
+.ic v(xarray.xr13c0.q)={run_supply*(1)}
+.ic v(xarray.xr13c1.q)={run_supply*(0)}
+.ic v(xarray.xr13c2.q)={run_supply*(1)}
+.ic v(xarray.xr13c3.q)={run_supply*(0)}
+.ic v(xarray.xr13c4.q)={run_supply*(1)}
+.ic v(xarray.xr13c5.q)={run_supply*(0)}
+.ic v(xarray.xr13c6.q)={run_supply*(1)}
+.ic v(xarray.xr13c7.q)={run_supply*(0)}
+.ic v(xarray.xr13c8.q)={run_supply*(1)}
+.ic v(xarray.xr13c9.q)={run_supply*(0)}
+.ic v(xarray.xr13c10.q)={run_supply*(1)}
+.ic v(xarray.xr13c11.q)={run_supply*(0)}
+.ic v(xarray.xr13c12.q)={run_supply*(1)}
+.ic v(xarray.xr13c13.q)={run_supply*(0)}
+.ic v(xarray.xr13c14.q)={run_supply*(1)}
+.ic v(xarray.xr13c15.q)={run_supply*(0)}
+.ic v(xarray.xr14c0.q)={run_supply*(0)}
+.ic v(xarray.xr14c1.q)={run_supply*(1)}
+.ic v(xarray.xr14c2.q)={run_supply*(0)}
+.ic v(xarray.xr14c3.q)={run_supply*(1)}
+.ic v(xarray.xr14c4.q)={run_supply*(0)}
+.ic v(xarray.xr14c5.q)={run_supply*(1)}
+.ic v(xarray.xr14c6.q)={run_supply*(0)}
+.ic v(xarray.xr14c7.q)={run_supply*(1)}
+.ic v(xarray.xr14c8.q)={run_supply*(0)}
+.ic v(xarray.xr14c9.q)={run_supply*(1)}
+.ic v(xarray.xr14c10.q)={run_supply*(0)}
+.ic v(xarray.xr14c11.q)={run_supply*(1)}
+.ic v(xarray.xr14c12.q)={run_supply*(0)}
+.ic v(xarray.xr14c13.q)={run_supply*(1)}
+.ic v(xarray.xr14c14.q)={run_supply*(0)}
+.ic v(xarray.xr14c15.q)={run_supply*(1)}
+.ic v(xarray.xr15c0.q)={run_supply*(1)}
+.ic v(xarray.xr15c1.q)={run_supply*(0)}
+.ic v(xarray.xr15c2.q)={run_supply*(1)}
+.ic v(xarray.xr15c3.q)={run_supply*(0)}
+.ic v(xarray.xr15c4.q)={run_supply*(1)}
+.ic v(xarray.xr15c5.q)={run_supply*(0)}
+.ic v(xarray.xr15c6.q)={run_supply*(1)}
+.ic v(xarray.xr15c7.q)={run_supply*(0)}
+.ic v(xarray.xr15c8.q)={run_supply*(1)}
+.ic v(xarray.xr15c9.q)={run_supply*(0)}
+.ic v(xarray.xr15c10.q)={run_supply*(1)}
+.ic v(xarray.xr15c11.q)={run_supply*(0)}
+.ic v(xarray.xr15c12.q)={run_supply*(1)}
+.ic v(xarray.xr15c13.q)={run_supply*(0)}
+.ic v(xarray.xr15c14.q)={run_supply*(1)}
+.ic v(xarray.xr15c15.q)={run_supply*(0)}
 
 .control
 set num_threads=1
-save v(xa.xr0c0.q)
-save v(xa.xr0c1.q) v(xa.xr0c2.q) v(xa.xr0c3.q) v(xa.xr0c4.q) v(xa.xr0c5.q) v(xa.xr0c6.q) v(xa.xr0c7.q) v(xa.xr0c8.q)
-save v(xa.xr0c9.q) v(xa.xr0c10.q) v(xa.xr0c11.q) v(xa.xr0c12.q) v(xa.xr0c13.q) v(xa.xr0c14.q) v(xa.xr0c15.q) v(xa.xr1c0.q)
-save v(xa.xr1c1.q) v(xa.xr1c2.q) v(xa.xr1c3.q) v(xa.xr1c4.q) v(xa.xr1c5.q) v(xa.xr1c6.q) v(xa.xr1c7.q) v(xa.xr1c8.q)
-save v(xa.xr1c9.q) v(xa.xr1c10.q) v(xa.xr1c11.q) v(xa.xr1c12.q) v(xa.xr1c13.q) v(xa.xr1c14.q) v(xa.xr1c15.q) v(xa.xr2c0.q)
-save v(xa.xr2c1.q) v(xa.xr2c2.q) v(xa.xr2c3.q) v(xa.xr2c4.q) v(xa.xr2c5.q) v(xa.xr2c6.q) v(xa.xr2c7.q) v(xa.xr2c8.q)
-save v(xa.xr2c9.q) v(xa.xr2c10.q) v(xa.xr2c11.q) v(xa.xr2c12.q) v(xa.xr2c13.q) v(xa.xr2c14.q) v(xa.xr2c15.q) v(xa.xr3c0.q)
-save v(xa.xr3c1.q) v(xa.xr3c2.q) v(xa.xr3c3.q) v(xa.xr3c4.q) v(xa.xr3c5.q) v(xa.xr3c6.q) v(xa.xr3c7.q) v(xa.xr3c8.q)
-save v(xa.xr3c9.q) v(xa.xr3c10.q) v(xa.xr3c11.q) v(xa.xr3c12.q) v(xa.xr3c13.q) v(xa.xr3c14.q) v(xa.xr3c15.q) v(xa.xr4c0.q)
-save v(xa.xr4c1.q) v(xa.xr4c2.q) v(xa.xr4c3.q) v(xa.xr4c4.q) v(xa.xr4c5.q) v(xa.xr4c6.q) v(xa.xr4c7.q) v(xa.xr4c8.q)
-save v(xa.xr4c9.q) v(xa.xr4c10.q) v(xa.xr4c11.q) v(xa.xr4c12.q) v(xa.xr4c13.q) v(xa.xr4c14.q) v(xa.xr4c15.q) v(xa.xr5c0.q)
-save v(xa.xr5c1.q) v(xa.xr5c2.q) v(xa.xr5c3.q) v(xa.xr5c4.q) v(xa.xr5c5.q) v(xa.xr5c6.q) v(xa.xr5c7.q) v(xa.xr5c8.q)
-save v(xa.xr5c9.q) v(xa.xr5c10.q) v(xa.xr5c11.q) v(xa.xr5c12.q) v(xa.xr5c13.q) v(xa.xr5c14.q) v(xa.xr5c15.q) v(xa.xr6c0.q)
-save v(xa.xr6c1.q) v(xa.xr6c2.q) v(xa.xr6c3.q) v(xa.xr6c4.q) v(xa.xr6c5.q) v(xa.xr6c6.q) v(xa.xr6c7.q) v(xa.xr6c8.q)
-save v(xa.xr6c9.q) v(xa.xr6c10.q) v(xa.xr6c11.q) v(xa.xr6c12.q) v(xa.xr6c13.q) v(xa.xr6c14.q) v(xa.xr6c15.q) v(xa.xr7c0.q)
-save v(xa.xr7c1.q) v(xa.xr7c2.q) v(xa.xr7c3.q) v(xa.xr7c4.q) v(xa.xr7c5.q) v(xa.xr7c6.q) v(xa.xr7c7.q) v(xa.xr7c8.q)
-save v(xa.xr7c9.q) v(xa.xr7c10.q) v(xa.xr7c11.q) v(xa.xr7c12.q) v(xa.xr7c13.q) v(xa.xr7c14.q) v(xa.xr7c15.q) v(xa.xr8c0.q)
-save v(xa.xr8c1.q) v(xa.xr8c2.q) v(xa.xr8c3.q) v(xa.xr8c4.q) v(xa.xr8c5.q) v(xa.xr8c6.q) v(xa.xr8c7.q) v(xa.xr8c8.q)
-save v(xa.xr8c9.q) v(xa.xr8c10.q) v(xa.xr8c11.q) v(xa.xr8c12.q) v(xa.xr8c13.q) v(xa.xr8c14.q) v(xa.xr8c15.q) v(xa.xr9c0.q)
-save v(xa.xr9c1.q) v(xa.xr9c2.q) v(xa.xr9c3.q) v(xa.xr9c4.q) v(xa.xr9c5.q) v(xa.xr9c6.q) v(xa.xr9c7.q) v(xa.xr9c8.q)
-save v(xa.xr9c9.q) v(xa.xr9c10.q) v(xa.xr9c11.q) v(xa.xr9c12.q) v(xa.xr9c13.q) v(xa.xr9c14.q) v(xa.xr9c15.q) v(xa.xr10c0.q)
-save v(xa.xr10c1.q) v(xa.xr10c2.q) v(xa.xr10c3.q) v(xa.xr10c4.q) v(xa.xr10c5.q) v(xa.xr10c6.q) v(xa.xr10c7.q) v(xa.xr10c8.q)
-save v(xa.xr10c9.q) v(xa.xr10c10.q) v(xa.xr10c11.q) v(xa.xr10c12.q) v(xa.xr10c13.q) v(xa.xr10c14.q) v(xa.xr10c15.q) v(xa.xr11c0.q)
-save v(xa.xr11c1.q) v(xa.xr11c2.q) v(xa.xr11c3.q) v(xa.xr11c4.q) v(xa.xr11c5.q) v(xa.xr11c6.q) v(xa.xr11c7.q) v(xa.xr11c8.q)
-save v(xa.xr11c9.q) v(xa.xr11c10.q) v(xa.xr11c11.q) v(xa.xr11c12.q) v(xa.xr11c13.q) v(xa.xr11c14.q) v(xa.xr11c15.q) v(xa.xr12c0.q)
-save v(xa.xr12c1.q) v(xa.xr12c2.q) v(xa.xr12c3.q) v(xa.xr12c4.q) v(xa.xr12c5.q) v(xa.xr12c6.q) v(xa.xr12c7.q) v(xa.xr12c8.q)
-save v(xa.xr12c9.q) v(xa.xr12c10.q) v(xa.xr12c11.q) v(xa.xr12c12.q) v(xa.xr12c13.q) v(xa.xr12c14.q) v(xa.xr12c15.q) v(xa.xr13c0.q)
-save v(xa.xr13c1.q) v(xa.xr13c2.q) v(xa.xr13c3.q) v(xa.xr13c4.q) v(xa.xr13c5.q) v(xa.xr13c6.q) v(xa.xr13c7.q) v(xa.xr13c8.q)
-save v(xa.xr13c9.q) v(xa.xr13c10.q) v(xa.xr13c11.q) v(xa.xr13c12.q) v(xa.xr13c13.q) v(xa.xr13c14.q) v(xa.xr13c15.q) v(xa.xr14c0.q)
-save v(xa.xr14c1.q) v(xa.xr14c2.q) v(xa.xr14c3.q) v(xa.xr14c4.q) v(xa.xr14c5.q) v(xa.xr14c6.q) v(xa.xr14c7.q) v(xa.xr14c8.q)
-save v(xa.xr14c9.q) v(xa.xr14c10.q) v(xa.xr14c11.q) v(xa.xr14c12.q) v(xa.xr14c13.q) v(xa.xr14c14.q) v(xa.xr14c15.q) v(xa.xr15c0.q)
-save v(xa.xr15c1.q) v(xa.xr15c2.q) v(xa.xr15c3.q) v(xa.xr15c4.q) v(xa.xr15c5.q) v(xa.xr15c6.q) v(xa.xr15c7.q) v(xa.xr15c8.q)
-save v(xa.xr15c9.q) v(xa.xr15c10.q) v(xa.xr15c11.q) v(xa.xr15c12.q) v(xa.xr15c13.q) v(xa.xr15c14.q) v(xa.xr15c15.q)
-tran 1n 9000n 0 20n
+save v(q0)
+save v(q1) v(q2) v(q3) v(vdd_pin) v(vdda) v(wl0) v(wl1) v(wl2)
+save v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10)
+save v(wl11) v(wl12) v(wl13) v(wl14) v(wl15) v(rwl0) v(rwl1) v(rwl2)
+save v(rwl3) v(rwl4) v(rwl5) v(rwl6) v(rwl7) v(rwl8) v(rwl9) v(rwl10)
+save v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15) v(hs0) v(hs1) v(hs2)
+save v(hs3) v(xarray.xr0c0.q) v(xarray.xr0c1.q) v(xarray.xr0c2.q) v(xarray.xr0c3.q) v(xarray.xr0c4.q) v(xarray.xr0c5.q) v(xarray.xr0c6.q)
+save v(xarray.xr0c7.q) v(xarray.xr0c8.q) v(xarray.xr0c9.q) v(xarray.xr0c10.q) v(xarray.xr0c11.q) v(xarray.xr0c12.q) v(xarray.xr0c13.q) v(xarray.xr0c14.q)
+save v(xarray.xr0c15.q) v(xarray.xr1c0.q) v(xarray.xr1c1.q) v(xarray.xr1c2.q) v(xarray.xr1c3.q) v(xarray.xr1c4.q) v(xarray.xr1c5.q) v(xarray.xr1c6.q)
+save v(xarray.xr1c7.q) v(xarray.xr1c8.q) v(xarray.xr1c9.q) v(xarray.xr1c10.q) v(xarray.xr1c11.q) v(xarray.xr1c12.q) v(xarray.xr1c13.q) v(xarray.xr1c14.q)
+save v(xarray.xr1c15.q) v(xarray.xr2c0.q) v(xarray.xr2c1.q) v(xarray.xr2c2.q) v(xarray.xr2c3.q) v(xarray.xr2c4.q) v(xarray.xr2c5.q) v(xarray.xr2c6.q)
+save v(xarray.xr2c7.q) v(xarray.xr2c8.q) v(xarray.xr2c9.q) v(xarray.xr2c10.q) v(xarray.xr2c11.q) v(xarray.xr2c12.q) v(xarray.xr2c13.q) v(xarray.xr2c14.q)
+save v(xarray.xr2c15.q) v(xarray.xr3c0.q) v(xarray.xr3c1.q) v(xarray.xr3c2.q) v(xarray.xr3c3.q) v(xarray.xr3c4.q) v(xarray.xr3c5.q) v(xarray.xr3c6.q)
+save v(xarray.xr3c7.q) v(xarray.xr3c8.q) v(xarray.xr3c9.q) v(xarray.xr3c10.q) v(xarray.xr3c11.q) v(xarray.xr3c12.q) v(xarray.xr3c13.q) v(xarray.xr3c14.q)
+save v(xarray.xr3c15.q) v(xarray.xr4c0.q) v(xarray.xr4c1.q) v(xarray.xr4c2.q) v(xarray.xr4c3.q) v(xarray.xr4c4.q) v(xarray.xr4c5.q) v(xarray.xr4c6.q)
+save v(xarray.xr4c7.q) v(xarray.xr4c8.q) v(xarray.xr4c9.q) v(xarray.xr4c10.q) v(xarray.xr4c11.q) v(xarray.xr4c12.q) v(xarray.xr4c13.q) v(xarray.xr4c14.q)
+save v(xarray.xr4c15.q) v(xarray.xr5c0.q) v(xarray.xr5c1.q) v(xarray.xr5c2.q) v(xarray.xr5c3.q) v(xarray.xr5c4.q) v(xarray.xr5c5.q) v(xarray.xr5c6.q)
+save v(xarray.xr5c7.q) v(xarray.xr5c8.q) v(xarray.xr5c9.q) v(xarray.xr5c10.q) v(xarray.xr5c11.q) v(xarray.xr5c12.q) v(xarray.xr5c13.q) v(xarray.xr5c14.q)
+save v(xarray.xr5c15.q) v(xarray.xr6c0.q) v(xarray.xr6c1.q) v(xarray.xr6c2.q) v(xarray.xr6c3.q) v(xarray.xr6c4.q) v(xarray.xr6c5.q) v(xarray.xr6c6.q)
+save v(xarray.xr6c7.q) v(xarray.xr6c8.q) v(xarray.xr6c9.q) v(xarray.xr6c10.q) v(xarray.xr6c11.q) v(xarray.xr6c12.q) v(xarray.xr6c13.q) v(xarray.xr6c14.q)
+save v(xarray.xr6c15.q) v(xarray.xr7c0.q) v(xarray.xr7c1.q) v(xarray.xr7c2.q) v(xarray.xr7c3.q) v(xarray.xr7c4.q) v(xarray.xr7c5.q) v(xarray.xr7c6.q)
+save v(xarray.xr7c7.q) v(xarray.xr7c8.q) v(xarray.xr7c9.q) v(xarray.xr7c10.q) v(xarray.xr7c11.q) v(xarray.xr7c12.q) v(xarray.xr7c13.q) v(xarray.xr7c14.q)
+save v(xarray.xr7c15.q) v(xarray.xr8c0.q) v(xarray.xr8c1.q) v(xarray.xr8c2.q) v(xarray.xr8c3.q) v(xarray.xr8c4.q) v(xarray.xr8c5.q) v(xarray.xr8c6.q)
+save v(xarray.xr8c7.q) v(xarray.xr8c8.q) v(xarray.xr8c9.q) v(xarray.xr8c10.q) v(xarray.xr8c11.q) v(xarray.xr8c12.q) v(xarray.xr8c13.q) v(xarray.xr8c14.q)
+save v(xarray.xr8c15.q) v(xarray.xr9c0.q) v(xarray.xr9c1.q) v(xarray.xr9c2.q) v(xarray.xr9c3.q) v(xarray.xr9c4.q) v(xarray.xr9c5.q) v(xarray.xr9c6.q)
+save v(xarray.xr9c7.q) v(xarray.xr9c8.q) v(xarray.xr9c9.q) v(xarray.xr9c10.q) v(xarray.xr9c11.q) v(xarray.xr9c12.q) v(xarray.xr9c13.q) v(xarray.xr9c14.q)
+save v(xarray.xr9c15.q) v(xarray.xr10c0.q) v(xarray.xr10c1.q) v(xarray.xr10c2.q) v(xarray.xr10c3.q) v(xarray.xr10c4.q) v(xarray.xr10c5.q) v(xarray.xr10c6.q)
+save v(xarray.xr10c7.q) v(xarray.xr10c8.q) v(xarray.xr10c9.q) v(xarray.xr10c10.q) v(xarray.xr10c11.q) v(xarray.xr10c12.q) v(xarray.xr10c13.q) v(xarray.xr10c14.q)
+save v(xarray.xr10c15.q) v(xarray.xr11c0.q) v(xarray.xr11c1.q) v(xarray.xr11c2.q) v(xarray.xr11c3.q) v(xarray.xr11c4.q) v(xarray.xr11c5.q) v(xarray.xr11c6.q)
+save v(xarray.xr11c7.q) v(xarray.xr11c8.q) v(xarray.xr11c9.q) v(xarray.xr11c10.q) v(xarray.xr11c11.q) v(xarray.xr11c12.q) v(xarray.xr11c13.q) v(xarray.xr11c14.q)
+save v(xarray.xr11c15.q) v(xarray.xr12c0.q) v(xarray.xr12c1.q) v(xarray.xr12c2.q) v(xarray.xr12c3.q) v(xarray.xr12c4.q) v(xarray.xr12c5.q) v(xarray.xr12c6.q)
+save v(xarray.xr12c7.q) v(xarray.xr12c8.q) v(xarray.xr12c9.q) v(xarray.xr12c10.q) v(xarray.xr12c11.q) v(xarray.xr12c12.q) v(xarray.xr12c13.q) v(xarray.xr12c14.q)
+save v(xarray.xr12c15.q) v(xarray.xr13c0.q) v(xarray.xr13c1.q) v(xarray.xr13c2.q) v(xarray.xr13c3.q) v(xarray.xr13c4.q) v(xarray.xr13c5.q) v(xarray.xr13c6.q)
+save v(xarray.xr13c7.q) v(xarray.xr13c8.q) v(xarray.xr13c9.q) v(xarray.xr13c10.q) v(xarray.xr13c11.q) v(xarray.xr13c12.q) v(xarray.xr13c13.q) v(xarray.xr13c14.q)
+save v(xarray.xr13c15.q) v(xarray.xr14c0.q) v(xarray.xr14c1.q) v(xarray.xr14c2.q) v(xarray.xr14c3.q) v(xarray.xr14c4.q) v(xarray.xr14c5.q) v(xarray.xr14c6.q)
+save v(xarray.xr14c7.q) v(xarray.xr14c8.q) v(xarray.xr14c9.q) v(xarray.xr14c10.q) v(xarray.xr14c11.q) v(xarray.xr14c12.q) v(xarray.xr14c13.q) v(xarray.xr14c14.q)
+save v(xarray.xr14c15.q) v(xarray.xr15c0.q) v(xarray.xr15c1.q) v(xarray.xr15c2.q) v(xarray.xr15c3.q) v(xarray.xr15c4.q) v(xarray.xr15c5.q) v(xarray.xr15c6.q)
+save v(xarray.xr15c7.q) v(xarray.xr15c8.q) v(xarray.xr15c9.q) v(xarray.xr15c10.q) v(xarray.xr15c11.q) v(xarray.xr15c12.q) v(xarray.xr15c13.q) v(xarray.xr15c14.q)
+save v(xarray.xr15c15.q)
+tran 1n 11500n 0 20n
 write retention.raw
 .endc
 .end
