@@ -258,10 +258,10 @@ def checkerboard_corners():
     return lines
 
 
-def plain_deck(title, cycles, clock=True):
-    """Header, supplies, inputs and the plain checkerboard preload of a short macro bench."""
+def plain_deck(title, cycles, values=None, clock=True):
+    """Header, supplies, inputs and the preload (the plain checkerboard unless given) of a short macro bench."""
     schedule = [pin_values(cycle) for cycle in cycles]
-    values = mp.preload([], 0)
+    values = values or mp.preload([], 0)
     lines = header(title)
     common, stop = common_lines(cycles, clock)
     lines += common + source_lines(schedule) + [""]
@@ -270,10 +270,13 @@ def plain_deck(title, cycles, clock=True):
 
 
 def read_access():
-    # row 0 select 0 holds 0000 and row 1 select 0 holds 1111 in the checkerboard
-    cycles = [("idle", 0, 0, 0), ("read", 0, 0, 0), ("read", 1, 0, 1), ("idle", 1, 0, 0)]
-    lines, stop = plain_deck("read_access: a 1 read after a 0 read, RWL to Q", cycles)
-    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(rwl1)", "v(clk)"] + cell_saves()
+    # row 1 holds 0000 at select 1 and 1111 at select 0, whose columns hold 1 in every row
+    cycles = [("idle", 0, 0, 0), ("read", 1, 1, 0), ("read", 1, 0, 1), ("idle", 1, 0, 0)]
+    lines, stop = plain_deck("read_access: a 1 read after a 0 read on the slowest background, RWL to Q", cycles,
+                             mp.read_background())
+    # the stages of bit 0 as well, to hold the model's stage terms against
+    stages = ["v(rgnd0)", "v(rbl0)", "v(rd0)", "v(xm.xio.mrg0)"]
+    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(rwl1)", "v(clk)"] + stages + cell_saves()
     lines += control_lines(stop, saves, "read_access.raw")
     return lines
 

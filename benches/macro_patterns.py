@@ -66,6 +66,19 @@ def preload(targets, inverse):
     return values
 
 
+def read_background():
+    """The checkerboard with every cell of the columns of select 0 at 1.
+
+    A read of row 1 at select 0 then finds the other 15 cells of each read column at 1, each with its N7 on,
+    hanging its N8 drain on RBL. That charge makes it the slowest read of a 1.
+    """
+    values = preload([], 0)
+    for bit in range(4):
+        for row in range(ROWS):
+            values[(row, physical_column(bit, 0))] = 1
+    return values
+
+
 def final(targets, inverse):
     """Expected value of every cell after the run: the pattern everywhere."""
     return {(row, column): checker(row, column, inverse)

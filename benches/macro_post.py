@@ -162,7 +162,9 @@ def phase_order(plot, cycles, vdd):
 def read_access_ns(plot, vdd):
     """RWL to the last crossing of Q in the read_access deck's 1 read, slowest bit, in ns."""
     time = vector(plot, "time")
-    window = (mp.cycle_start_ns(2) * 1e-9, mp.cycle_start_ns(3) * 1e-9)
+    # The read before it is of the same row, so RWL is still falling as the cycle begins. Q may still
+    # change until REN falls after the CLK fall, and the idle cycle after the read leaves it alone.
+    window = (mp.clock_rise_ns(2) * 1e-9, mp.clock_rise_ns(3) * 1e-9)
     times = [access_time(time, vector(plot, "v(rwl1)"), vector(plot, f"v(q{bit})"),
                          vdd / 2, window=window) for bit in range(4)]
     return worst_of(times, "max") * 1e9
@@ -198,7 +200,7 @@ def main():
 
     elif mode == "access":
         plot = transient("read_access.raw")
-        check_preload(plot, mp.preload([], 0), vdd)
+        check_preload(plot, mp.read_background(), vdd)
         print(f"t_access_ns = {read_access_ns(plot, vdd):.3f}")
 
     elif mode == "output_path":

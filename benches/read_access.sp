@@ -1,4 +1,4 @@
-* read_access: a 1 read after a 0 read, RWL to Q, typed out by benches/gen_macro_benches.py; edit the script, not this deck
+* read_access: a 1 read after a 0 read on the slowest background, RWL to Q, typed out by benches/gen_macro_benches.py; edit the script, not this deck
 .include spice/smidgeram.spice
 .include spice/smidgeram_io.spice
 
@@ -29,13 +29,15 @@ VWE WE_SRC 0 pwl(0 {vdd*(0)}
 + )
 RWE WE_SRC WE 20k
 VA0 A0_SRC 0 pwl(0 {vdd*(0)}
++ 500n {vdd*(0)} 510n {vdd*(1)}
++ 1000n {vdd*(1)} 1010n {vdd*(0)}
 + )
 RA0 A0_SRC A0 20k
 VA1 A1_SRC 0 pwl(0 {vdd*(0)}
 + )
 RA1 A1_SRC A1 20k
 VA2 A2_SRC 0 pwl(0 {vdd*(0)}
-+ 1000n {vdd*(0)} 1010n {vdd*(1)}
++ 500n {vdd*(0)} 510n {vdd*(1)}
 + )
 RA2 A2_SRC A2 20k
 VA3 A3_SRC 0 pwl(0 {vdd*(0)}
@@ -68,19 +70,19 @@ VD3 D3_SRC 0 pwl(0 {vdd*(0)}
 + )
 RD3 D3_SRC D3 20k
 
-.ic v(xarray.xr0c0.q)={vdd*(0)}
+.ic v(xarray.xr0c0.q)={vdd*(1)}
 .ic v(xarray.xr0c1.q)={vdd*(1)}
 .ic v(xarray.xr0c2.q)={vdd*(0)}
 .ic v(xarray.xr0c3.q)={vdd*(1)}
-.ic v(xarray.xr0c4.q)={vdd*(0)}
+.ic v(xarray.xr0c4.q)={vdd*(1)}
 .ic v(xarray.xr0c5.q)={vdd*(1)}
 .ic v(xarray.xr0c6.q)={vdd*(0)}
 .ic v(xarray.xr0c7.q)={vdd*(1)}
-.ic v(xarray.xr0c8.q)={vdd*(0)}
+.ic v(xarray.xr0c8.q)={vdd*(1)}
 .ic v(xarray.xr0c9.q)={vdd*(1)}
 .ic v(xarray.xr0c10.q)={vdd*(0)}
 .ic v(xarray.xr0c11.q)={vdd*(1)}
-.ic v(xarray.xr0c12.q)={vdd*(0)}
+.ic v(xarray.xr0c12.q)={vdd*(1)}
 .ic v(xarray.xr0c13.q)={vdd*(1)}
 .ic v(xarray.xr0c14.q)={vdd*(0)}
 .ic v(xarray.xr0c15.q)={vdd*(1)}
@@ -100,19 +102,19 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr1c13.q)={vdd*(0)}
 .ic v(xarray.xr1c14.q)={vdd*(1)}
 .ic v(xarray.xr1c15.q)={vdd*(0)}
-.ic v(xarray.xr2c0.q)={vdd*(0)}
+.ic v(xarray.xr2c0.q)={vdd*(1)}
 .ic v(xarray.xr2c1.q)={vdd*(1)}
 .ic v(xarray.xr2c2.q)={vdd*(0)}
 .ic v(xarray.xr2c3.q)={vdd*(1)}
-.ic v(xarray.xr2c4.q)={vdd*(0)}
+.ic v(xarray.xr2c4.q)={vdd*(1)}
 .ic v(xarray.xr2c5.q)={vdd*(1)}
 .ic v(xarray.xr2c6.q)={vdd*(0)}
 .ic v(xarray.xr2c7.q)={vdd*(1)}
-.ic v(xarray.xr2c8.q)={vdd*(0)}
+.ic v(xarray.xr2c8.q)={vdd*(1)}
 .ic v(xarray.xr2c9.q)={vdd*(1)}
 .ic v(xarray.xr2c10.q)={vdd*(0)}
 .ic v(xarray.xr2c11.q)={vdd*(1)}
-.ic v(xarray.xr2c12.q)={vdd*(0)}
+.ic v(xarray.xr2c12.q)={vdd*(1)}
 .ic v(xarray.xr2c13.q)={vdd*(1)}
 .ic v(xarray.xr2c14.q)={vdd*(0)}
 .ic v(xarray.xr2c15.q)={vdd*(1)}
@@ -132,19 +134,19 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr3c13.q)={vdd*(0)}
 .ic v(xarray.xr3c14.q)={vdd*(1)}
 .ic v(xarray.xr3c15.q)={vdd*(0)}
-.ic v(xarray.xr4c0.q)={vdd*(0)}
+.ic v(xarray.xr4c0.q)={vdd*(1)}
 .ic v(xarray.xr4c1.q)={vdd*(1)}
 .ic v(xarray.xr4c2.q)={vdd*(0)}
 .ic v(xarray.xr4c3.q)={vdd*(1)}
-.ic v(xarray.xr4c4.q)={vdd*(0)}
+.ic v(xarray.xr4c4.q)={vdd*(1)}
 .ic v(xarray.xr4c5.q)={vdd*(1)}
 .ic v(xarray.xr4c6.q)={vdd*(0)}
 .ic v(xarray.xr4c7.q)={vdd*(1)}
-.ic v(xarray.xr4c8.q)={vdd*(0)}
+.ic v(xarray.xr4c8.q)={vdd*(1)}
 .ic v(xarray.xr4c9.q)={vdd*(1)}
 .ic v(xarray.xr4c10.q)={vdd*(0)}
 .ic v(xarray.xr4c11.q)={vdd*(1)}
-.ic v(xarray.xr4c12.q)={vdd*(0)}
+.ic v(xarray.xr4c12.q)={vdd*(1)}
 .ic v(xarray.xr4c13.q)={vdd*(1)}
 .ic v(xarray.xr4c14.q)={vdd*(0)}
 .ic v(xarray.xr4c15.q)={vdd*(1)}
@@ -164,19 +166,19 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr5c13.q)={vdd*(0)}
 .ic v(xarray.xr5c14.q)={vdd*(1)}
 .ic v(xarray.xr5c15.q)={vdd*(0)}
-.ic v(xarray.xr6c0.q)={vdd*(0)}
+.ic v(xarray.xr6c0.q)={vdd*(1)}
 .ic v(xarray.xr6c1.q)={vdd*(1)}
 .ic v(xarray.xr6c2.q)={vdd*(0)}
 .ic v(xarray.xr6c3.q)={vdd*(1)}
-.ic v(xarray.xr6c4.q)={vdd*(0)}
+.ic v(xarray.xr6c4.q)={vdd*(1)}
 .ic v(xarray.xr6c5.q)={vdd*(1)}
 .ic v(xarray.xr6c6.q)={vdd*(0)}
 .ic v(xarray.xr6c7.q)={vdd*(1)}
-.ic v(xarray.xr6c8.q)={vdd*(0)}
+.ic v(xarray.xr6c8.q)={vdd*(1)}
 .ic v(xarray.xr6c9.q)={vdd*(1)}
 .ic v(xarray.xr6c10.q)={vdd*(0)}
 .ic v(xarray.xr6c11.q)={vdd*(1)}
-.ic v(xarray.xr6c12.q)={vdd*(0)}
+.ic v(xarray.xr6c12.q)={vdd*(1)}
 .ic v(xarray.xr6c13.q)={vdd*(1)}
 .ic v(xarray.xr6c14.q)={vdd*(0)}
 .ic v(xarray.xr6c15.q)={vdd*(1)}
@@ -196,19 +198,19 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr7c13.q)={vdd*(0)}
 .ic v(xarray.xr7c14.q)={vdd*(1)}
 .ic v(xarray.xr7c15.q)={vdd*(0)}
-.ic v(xarray.xr8c0.q)={vdd*(0)}
+.ic v(xarray.xr8c0.q)={vdd*(1)}
 .ic v(xarray.xr8c1.q)={vdd*(1)}
 .ic v(xarray.xr8c2.q)={vdd*(0)}
 .ic v(xarray.xr8c3.q)={vdd*(1)}
-.ic v(xarray.xr8c4.q)={vdd*(0)}
+.ic v(xarray.xr8c4.q)={vdd*(1)}
 .ic v(xarray.xr8c5.q)={vdd*(1)}
 .ic v(xarray.xr8c6.q)={vdd*(0)}
 .ic v(xarray.xr8c7.q)={vdd*(1)}
-.ic v(xarray.xr8c8.q)={vdd*(0)}
+.ic v(xarray.xr8c8.q)={vdd*(1)}
 .ic v(xarray.xr8c9.q)={vdd*(1)}
 .ic v(xarray.xr8c10.q)={vdd*(0)}
 .ic v(xarray.xr8c11.q)={vdd*(1)}
-.ic v(xarray.xr8c12.q)={vdd*(0)}
+.ic v(xarray.xr8c12.q)={vdd*(1)}
 .ic v(xarray.xr8c13.q)={vdd*(1)}
 .ic v(xarray.xr8c14.q)={vdd*(0)}
 .ic v(xarray.xr8c15.q)={vdd*(1)}
@@ -228,19 +230,19 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr9c13.q)={vdd*(0)}
 .ic v(xarray.xr9c14.q)={vdd*(1)}
 .ic v(xarray.xr9c15.q)={vdd*(0)}
-.ic v(xarray.xr10c0.q)={vdd*(0)}
+.ic v(xarray.xr10c0.q)={vdd*(1)}
 .ic v(xarray.xr10c1.q)={vdd*(1)}
 .ic v(xarray.xr10c2.q)={vdd*(0)}
 .ic v(xarray.xr10c3.q)={vdd*(1)}
-.ic v(xarray.xr10c4.q)={vdd*(0)}
+.ic v(xarray.xr10c4.q)={vdd*(1)}
 .ic v(xarray.xr10c5.q)={vdd*(1)}
 .ic v(xarray.xr10c6.q)={vdd*(0)}
 .ic v(xarray.xr10c7.q)={vdd*(1)}
-.ic v(xarray.xr10c8.q)={vdd*(0)}
+.ic v(xarray.xr10c8.q)={vdd*(1)}
 .ic v(xarray.xr10c9.q)={vdd*(1)}
 .ic v(xarray.xr10c10.q)={vdd*(0)}
 .ic v(xarray.xr10c11.q)={vdd*(1)}
-.ic v(xarray.xr10c12.q)={vdd*(0)}
+.ic v(xarray.xr10c12.q)={vdd*(1)}
 .ic v(xarray.xr10c13.q)={vdd*(1)}
 .ic v(xarray.xr10c14.q)={vdd*(0)}
 .ic v(xarray.xr10c15.q)={vdd*(1)}
@@ -260,19 +262,19 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr11c13.q)={vdd*(0)}
 .ic v(xarray.xr11c14.q)={vdd*(1)}
 .ic v(xarray.xr11c15.q)={vdd*(0)}
-.ic v(xarray.xr12c0.q)={vdd*(0)}
+.ic v(xarray.xr12c0.q)={vdd*(1)}
 .ic v(xarray.xr12c1.q)={vdd*(1)}
 .ic v(xarray.xr12c2.q)={vdd*(0)}
 .ic v(xarray.xr12c3.q)={vdd*(1)}
-.ic v(xarray.xr12c4.q)={vdd*(0)}
+.ic v(xarray.xr12c4.q)={vdd*(1)}
 .ic v(xarray.xr12c5.q)={vdd*(1)}
 .ic v(xarray.xr12c6.q)={vdd*(0)}
 .ic v(xarray.xr12c7.q)={vdd*(1)}
-.ic v(xarray.xr12c8.q)={vdd*(0)}
+.ic v(xarray.xr12c8.q)={vdd*(1)}
 .ic v(xarray.xr12c9.q)={vdd*(1)}
 .ic v(xarray.xr12c10.q)={vdd*(0)}
 .ic v(xarray.xr12c11.q)={vdd*(1)}
-.ic v(xarray.xr12c12.q)={vdd*(0)}
+.ic v(xarray.xr12c12.q)={vdd*(1)}
 .ic v(xarray.xr12c13.q)={vdd*(1)}
 .ic v(xarray.xr12c14.q)={vdd*(0)}
 .ic v(xarray.xr12c15.q)={vdd*(1)}
@@ -292,19 +294,19 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr13c13.q)={vdd*(0)}
 .ic v(xarray.xr13c14.q)={vdd*(1)}
 .ic v(xarray.xr13c15.q)={vdd*(0)}
-.ic v(xarray.xr14c0.q)={vdd*(0)}
+.ic v(xarray.xr14c0.q)={vdd*(1)}
 .ic v(xarray.xr14c1.q)={vdd*(1)}
 .ic v(xarray.xr14c2.q)={vdd*(0)}
 .ic v(xarray.xr14c3.q)={vdd*(1)}
-.ic v(xarray.xr14c4.q)={vdd*(0)}
+.ic v(xarray.xr14c4.q)={vdd*(1)}
 .ic v(xarray.xr14c5.q)={vdd*(1)}
 .ic v(xarray.xr14c6.q)={vdd*(0)}
 .ic v(xarray.xr14c7.q)={vdd*(1)}
-.ic v(xarray.xr14c8.q)={vdd*(0)}
+.ic v(xarray.xr14c8.q)={vdd*(1)}
 .ic v(xarray.xr14c9.q)={vdd*(1)}
 .ic v(xarray.xr14c10.q)={vdd*(0)}
 .ic v(xarray.xr14c11.q)={vdd*(1)}
-.ic v(xarray.xr14c12.q)={vdd*(0)}
+.ic v(xarray.xr14c12.q)={vdd*(1)}
 .ic v(xarray.xr14c13.q)={vdd*(1)}
 .ic v(xarray.xr14c14.q)={vdd*(0)}
 .ic v(xarray.xr14c15.q)={vdd*(1)}
@@ -328,39 +330,40 @@ RD3 D3_SRC D3 20k
 .control
 set num_threads=1
 save v(q0)
-save v(q1) v(q2) v(q3) v(rwl1) v(clk) v(xarray.xr0c0.q) v(xarray.xr0c1.q) v(xarray.xr0c2.q)
-save v(xarray.xr0c3.q) v(xarray.xr0c4.q) v(xarray.xr0c5.q) v(xarray.xr0c6.q) v(xarray.xr0c7.q) v(xarray.xr0c8.q) v(xarray.xr0c9.q) v(xarray.xr0c10.q)
-save v(xarray.xr0c11.q) v(xarray.xr0c12.q) v(xarray.xr0c13.q) v(xarray.xr0c14.q) v(xarray.xr0c15.q) v(xarray.xr1c0.q) v(xarray.xr1c1.q) v(xarray.xr1c2.q)
-save v(xarray.xr1c3.q) v(xarray.xr1c4.q) v(xarray.xr1c5.q) v(xarray.xr1c6.q) v(xarray.xr1c7.q) v(xarray.xr1c8.q) v(xarray.xr1c9.q) v(xarray.xr1c10.q)
-save v(xarray.xr1c11.q) v(xarray.xr1c12.q) v(xarray.xr1c13.q) v(xarray.xr1c14.q) v(xarray.xr1c15.q) v(xarray.xr2c0.q) v(xarray.xr2c1.q) v(xarray.xr2c2.q)
-save v(xarray.xr2c3.q) v(xarray.xr2c4.q) v(xarray.xr2c5.q) v(xarray.xr2c6.q) v(xarray.xr2c7.q) v(xarray.xr2c8.q) v(xarray.xr2c9.q) v(xarray.xr2c10.q)
-save v(xarray.xr2c11.q) v(xarray.xr2c12.q) v(xarray.xr2c13.q) v(xarray.xr2c14.q) v(xarray.xr2c15.q) v(xarray.xr3c0.q) v(xarray.xr3c1.q) v(xarray.xr3c2.q)
-save v(xarray.xr3c3.q) v(xarray.xr3c4.q) v(xarray.xr3c5.q) v(xarray.xr3c6.q) v(xarray.xr3c7.q) v(xarray.xr3c8.q) v(xarray.xr3c9.q) v(xarray.xr3c10.q)
-save v(xarray.xr3c11.q) v(xarray.xr3c12.q) v(xarray.xr3c13.q) v(xarray.xr3c14.q) v(xarray.xr3c15.q) v(xarray.xr4c0.q) v(xarray.xr4c1.q) v(xarray.xr4c2.q)
-save v(xarray.xr4c3.q) v(xarray.xr4c4.q) v(xarray.xr4c5.q) v(xarray.xr4c6.q) v(xarray.xr4c7.q) v(xarray.xr4c8.q) v(xarray.xr4c9.q) v(xarray.xr4c10.q)
-save v(xarray.xr4c11.q) v(xarray.xr4c12.q) v(xarray.xr4c13.q) v(xarray.xr4c14.q) v(xarray.xr4c15.q) v(xarray.xr5c0.q) v(xarray.xr5c1.q) v(xarray.xr5c2.q)
-save v(xarray.xr5c3.q) v(xarray.xr5c4.q) v(xarray.xr5c5.q) v(xarray.xr5c6.q) v(xarray.xr5c7.q) v(xarray.xr5c8.q) v(xarray.xr5c9.q) v(xarray.xr5c10.q)
-save v(xarray.xr5c11.q) v(xarray.xr5c12.q) v(xarray.xr5c13.q) v(xarray.xr5c14.q) v(xarray.xr5c15.q) v(xarray.xr6c0.q) v(xarray.xr6c1.q) v(xarray.xr6c2.q)
-save v(xarray.xr6c3.q) v(xarray.xr6c4.q) v(xarray.xr6c5.q) v(xarray.xr6c6.q) v(xarray.xr6c7.q) v(xarray.xr6c8.q) v(xarray.xr6c9.q) v(xarray.xr6c10.q)
-save v(xarray.xr6c11.q) v(xarray.xr6c12.q) v(xarray.xr6c13.q) v(xarray.xr6c14.q) v(xarray.xr6c15.q) v(xarray.xr7c0.q) v(xarray.xr7c1.q) v(xarray.xr7c2.q)
-save v(xarray.xr7c3.q) v(xarray.xr7c4.q) v(xarray.xr7c5.q) v(xarray.xr7c6.q) v(xarray.xr7c7.q) v(xarray.xr7c8.q) v(xarray.xr7c9.q) v(xarray.xr7c10.q)
-save v(xarray.xr7c11.q) v(xarray.xr7c12.q) v(xarray.xr7c13.q) v(xarray.xr7c14.q) v(xarray.xr7c15.q) v(xarray.xr8c0.q) v(xarray.xr8c1.q) v(xarray.xr8c2.q)
-save v(xarray.xr8c3.q) v(xarray.xr8c4.q) v(xarray.xr8c5.q) v(xarray.xr8c6.q) v(xarray.xr8c7.q) v(xarray.xr8c8.q) v(xarray.xr8c9.q) v(xarray.xr8c10.q)
-save v(xarray.xr8c11.q) v(xarray.xr8c12.q) v(xarray.xr8c13.q) v(xarray.xr8c14.q) v(xarray.xr8c15.q) v(xarray.xr9c0.q) v(xarray.xr9c1.q) v(xarray.xr9c2.q)
-save v(xarray.xr9c3.q) v(xarray.xr9c4.q) v(xarray.xr9c5.q) v(xarray.xr9c6.q) v(xarray.xr9c7.q) v(xarray.xr9c8.q) v(xarray.xr9c9.q) v(xarray.xr9c10.q)
-save v(xarray.xr9c11.q) v(xarray.xr9c12.q) v(xarray.xr9c13.q) v(xarray.xr9c14.q) v(xarray.xr9c15.q) v(xarray.xr10c0.q) v(xarray.xr10c1.q) v(xarray.xr10c2.q)
-save v(xarray.xr10c3.q) v(xarray.xr10c4.q) v(xarray.xr10c5.q) v(xarray.xr10c6.q) v(xarray.xr10c7.q) v(xarray.xr10c8.q) v(xarray.xr10c9.q) v(xarray.xr10c10.q)
-save v(xarray.xr10c11.q) v(xarray.xr10c12.q) v(xarray.xr10c13.q) v(xarray.xr10c14.q) v(xarray.xr10c15.q) v(xarray.xr11c0.q) v(xarray.xr11c1.q) v(xarray.xr11c2.q)
-save v(xarray.xr11c3.q) v(xarray.xr11c4.q) v(xarray.xr11c5.q) v(xarray.xr11c6.q) v(xarray.xr11c7.q) v(xarray.xr11c8.q) v(xarray.xr11c9.q) v(xarray.xr11c10.q)
-save v(xarray.xr11c11.q) v(xarray.xr11c12.q) v(xarray.xr11c13.q) v(xarray.xr11c14.q) v(xarray.xr11c15.q) v(xarray.xr12c0.q) v(xarray.xr12c1.q) v(xarray.xr12c2.q)
-save v(xarray.xr12c3.q) v(xarray.xr12c4.q) v(xarray.xr12c5.q) v(xarray.xr12c6.q) v(xarray.xr12c7.q) v(xarray.xr12c8.q) v(xarray.xr12c9.q) v(xarray.xr12c10.q)
-save v(xarray.xr12c11.q) v(xarray.xr12c12.q) v(xarray.xr12c13.q) v(xarray.xr12c14.q) v(xarray.xr12c15.q) v(xarray.xr13c0.q) v(xarray.xr13c1.q) v(xarray.xr13c2.q)
-save v(xarray.xr13c3.q) v(xarray.xr13c4.q) v(xarray.xr13c5.q) v(xarray.xr13c6.q) v(xarray.xr13c7.q) v(xarray.xr13c8.q) v(xarray.xr13c9.q) v(xarray.xr13c10.q)
-save v(xarray.xr13c11.q) v(xarray.xr13c12.q) v(xarray.xr13c13.q) v(xarray.xr13c14.q) v(xarray.xr13c15.q) v(xarray.xr14c0.q) v(xarray.xr14c1.q) v(xarray.xr14c2.q)
-save v(xarray.xr14c3.q) v(xarray.xr14c4.q) v(xarray.xr14c5.q) v(xarray.xr14c6.q) v(xarray.xr14c7.q) v(xarray.xr14c8.q) v(xarray.xr14c9.q) v(xarray.xr14c10.q)
-save v(xarray.xr14c11.q) v(xarray.xr14c12.q) v(xarray.xr14c13.q) v(xarray.xr14c14.q) v(xarray.xr14c15.q) v(xarray.xr15c0.q) v(xarray.xr15c1.q) v(xarray.xr15c2.q)
-save v(xarray.xr15c3.q) v(xarray.xr15c4.q) v(xarray.xr15c5.q) v(xarray.xr15c6.q) v(xarray.xr15c7.q) v(xarray.xr15c8.q) v(xarray.xr15c9.q) v(xarray.xr15c10.q)
-save v(xarray.xr15c11.q) v(xarray.xr15c12.q) v(xarray.xr15c13.q) v(xarray.xr15c14.q) v(xarray.xr15c15.q)
+save v(q1) v(q2) v(q3) v(rwl1) v(clk) v(rgnd0) v(rbl0) v(rd0)
+save v(xm.xio.mrg0) v(xarray.xr0c0.q) v(xarray.xr0c1.q) v(xarray.xr0c2.q) v(xarray.xr0c3.q) v(xarray.xr0c4.q) v(xarray.xr0c5.q) v(xarray.xr0c6.q)
+save v(xarray.xr0c7.q) v(xarray.xr0c8.q) v(xarray.xr0c9.q) v(xarray.xr0c10.q) v(xarray.xr0c11.q) v(xarray.xr0c12.q) v(xarray.xr0c13.q) v(xarray.xr0c14.q)
+save v(xarray.xr0c15.q) v(xarray.xr1c0.q) v(xarray.xr1c1.q) v(xarray.xr1c2.q) v(xarray.xr1c3.q) v(xarray.xr1c4.q) v(xarray.xr1c5.q) v(xarray.xr1c6.q)
+save v(xarray.xr1c7.q) v(xarray.xr1c8.q) v(xarray.xr1c9.q) v(xarray.xr1c10.q) v(xarray.xr1c11.q) v(xarray.xr1c12.q) v(xarray.xr1c13.q) v(xarray.xr1c14.q)
+save v(xarray.xr1c15.q) v(xarray.xr2c0.q) v(xarray.xr2c1.q) v(xarray.xr2c2.q) v(xarray.xr2c3.q) v(xarray.xr2c4.q) v(xarray.xr2c5.q) v(xarray.xr2c6.q)
+save v(xarray.xr2c7.q) v(xarray.xr2c8.q) v(xarray.xr2c9.q) v(xarray.xr2c10.q) v(xarray.xr2c11.q) v(xarray.xr2c12.q) v(xarray.xr2c13.q) v(xarray.xr2c14.q)
+save v(xarray.xr2c15.q) v(xarray.xr3c0.q) v(xarray.xr3c1.q) v(xarray.xr3c2.q) v(xarray.xr3c3.q) v(xarray.xr3c4.q) v(xarray.xr3c5.q) v(xarray.xr3c6.q)
+save v(xarray.xr3c7.q) v(xarray.xr3c8.q) v(xarray.xr3c9.q) v(xarray.xr3c10.q) v(xarray.xr3c11.q) v(xarray.xr3c12.q) v(xarray.xr3c13.q) v(xarray.xr3c14.q)
+save v(xarray.xr3c15.q) v(xarray.xr4c0.q) v(xarray.xr4c1.q) v(xarray.xr4c2.q) v(xarray.xr4c3.q) v(xarray.xr4c4.q) v(xarray.xr4c5.q) v(xarray.xr4c6.q)
+save v(xarray.xr4c7.q) v(xarray.xr4c8.q) v(xarray.xr4c9.q) v(xarray.xr4c10.q) v(xarray.xr4c11.q) v(xarray.xr4c12.q) v(xarray.xr4c13.q) v(xarray.xr4c14.q)
+save v(xarray.xr4c15.q) v(xarray.xr5c0.q) v(xarray.xr5c1.q) v(xarray.xr5c2.q) v(xarray.xr5c3.q) v(xarray.xr5c4.q) v(xarray.xr5c5.q) v(xarray.xr5c6.q)
+save v(xarray.xr5c7.q) v(xarray.xr5c8.q) v(xarray.xr5c9.q) v(xarray.xr5c10.q) v(xarray.xr5c11.q) v(xarray.xr5c12.q) v(xarray.xr5c13.q) v(xarray.xr5c14.q)
+save v(xarray.xr5c15.q) v(xarray.xr6c0.q) v(xarray.xr6c1.q) v(xarray.xr6c2.q) v(xarray.xr6c3.q) v(xarray.xr6c4.q) v(xarray.xr6c5.q) v(xarray.xr6c6.q)
+save v(xarray.xr6c7.q) v(xarray.xr6c8.q) v(xarray.xr6c9.q) v(xarray.xr6c10.q) v(xarray.xr6c11.q) v(xarray.xr6c12.q) v(xarray.xr6c13.q) v(xarray.xr6c14.q)
+save v(xarray.xr6c15.q) v(xarray.xr7c0.q) v(xarray.xr7c1.q) v(xarray.xr7c2.q) v(xarray.xr7c3.q) v(xarray.xr7c4.q) v(xarray.xr7c5.q) v(xarray.xr7c6.q)
+save v(xarray.xr7c7.q) v(xarray.xr7c8.q) v(xarray.xr7c9.q) v(xarray.xr7c10.q) v(xarray.xr7c11.q) v(xarray.xr7c12.q) v(xarray.xr7c13.q) v(xarray.xr7c14.q)
+save v(xarray.xr7c15.q) v(xarray.xr8c0.q) v(xarray.xr8c1.q) v(xarray.xr8c2.q) v(xarray.xr8c3.q) v(xarray.xr8c4.q) v(xarray.xr8c5.q) v(xarray.xr8c6.q)
+save v(xarray.xr8c7.q) v(xarray.xr8c8.q) v(xarray.xr8c9.q) v(xarray.xr8c10.q) v(xarray.xr8c11.q) v(xarray.xr8c12.q) v(xarray.xr8c13.q) v(xarray.xr8c14.q)
+save v(xarray.xr8c15.q) v(xarray.xr9c0.q) v(xarray.xr9c1.q) v(xarray.xr9c2.q) v(xarray.xr9c3.q) v(xarray.xr9c4.q) v(xarray.xr9c5.q) v(xarray.xr9c6.q)
+save v(xarray.xr9c7.q) v(xarray.xr9c8.q) v(xarray.xr9c9.q) v(xarray.xr9c10.q) v(xarray.xr9c11.q) v(xarray.xr9c12.q) v(xarray.xr9c13.q) v(xarray.xr9c14.q)
+save v(xarray.xr9c15.q) v(xarray.xr10c0.q) v(xarray.xr10c1.q) v(xarray.xr10c2.q) v(xarray.xr10c3.q) v(xarray.xr10c4.q) v(xarray.xr10c5.q) v(xarray.xr10c6.q)
+save v(xarray.xr10c7.q) v(xarray.xr10c8.q) v(xarray.xr10c9.q) v(xarray.xr10c10.q) v(xarray.xr10c11.q) v(xarray.xr10c12.q) v(xarray.xr10c13.q) v(xarray.xr10c14.q)
+save v(xarray.xr10c15.q) v(xarray.xr11c0.q) v(xarray.xr11c1.q) v(xarray.xr11c2.q) v(xarray.xr11c3.q) v(xarray.xr11c4.q) v(xarray.xr11c5.q) v(xarray.xr11c6.q)
+save v(xarray.xr11c7.q) v(xarray.xr11c8.q) v(xarray.xr11c9.q) v(xarray.xr11c10.q) v(xarray.xr11c11.q) v(xarray.xr11c12.q) v(xarray.xr11c13.q) v(xarray.xr11c14.q)
+save v(xarray.xr11c15.q) v(xarray.xr12c0.q) v(xarray.xr12c1.q) v(xarray.xr12c2.q) v(xarray.xr12c3.q) v(xarray.xr12c4.q) v(xarray.xr12c5.q) v(xarray.xr12c6.q)
+save v(xarray.xr12c7.q) v(xarray.xr12c8.q) v(xarray.xr12c9.q) v(xarray.xr12c10.q) v(xarray.xr12c11.q) v(xarray.xr12c12.q) v(xarray.xr12c13.q) v(xarray.xr12c14.q)
+save v(xarray.xr12c15.q) v(xarray.xr13c0.q) v(xarray.xr13c1.q) v(xarray.xr13c2.q) v(xarray.xr13c3.q) v(xarray.xr13c4.q) v(xarray.xr13c5.q) v(xarray.xr13c6.q)
+save v(xarray.xr13c7.q) v(xarray.xr13c8.q) v(xarray.xr13c9.q) v(xarray.xr13c10.q) v(xarray.xr13c11.q) v(xarray.xr13c12.q) v(xarray.xr13c13.q) v(xarray.xr13c14.q)
+save v(xarray.xr13c15.q) v(xarray.xr14c0.q) v(xarray.xr14c1.q) v(xarray.xr14c2.q) v(xarray.xr14c3.q) v(xarray.xr14c4.q) v(xarray.xr14c5.q) v(xarray.xr14c6.q)
+save v(xarray.xr14c7.q) v(xarray.xr14c8.q) v(xarray.xr14c9.q) v(xarray.xr14c10.q) v(xarray.xr14c11.q) v(xarray.xr14c12.q) v(xarray.xr14c13.q) v(xarray.xr14c14.q)
+save v(xarray.xr14c15.q) v(xarray.xr15c0.q) v(xarray.xr15c1.q) v(xarray.xr15c2.q) v(xarray.xr15c3.q) v(xarray.xr15c4.q) v(xarray.xr15c5.q) v(xarray.xr15c6.q)
+save v(xarray.xr15c7.q) v(xarray.xr15c8.q) v(xarray.xr15c9.q) v(xarray.xr15c10.q) v(xarray.xr15c11.q) v(xarray.xr15c12.q) v(xarray.xr15c13.q) v(xarray.xr15c14.q)
+save v(xarray.xr15c15.q)
 tran 1n 2000n 0 20n
 write read_access.raw
 .endc

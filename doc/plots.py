@@ -33,7 +33,7 @@ VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)", re.MULTILINE)
 BL_RAMP = (1e-6, 21e-6)
 BLB_RAMP = (24e-6, 44e-6)
 
-# Reads of row 0 (0000) and row 1 (1111) in benches/read_access.sp, CLK rising at 750 and 1250 ns.
+# Reads of row 1 at select 1 (0000) and at select 0 (1111) in benches/read_access.sp, CLK rising at 750 and 1250 ns.
 # CLK to Q is timed in the second read's cycle, as benches/macro_post.py times RWL to Q, but from 1050 ns
 # so that the previous CLK fall at 1000 ns is left out.
 READ_WINDOW_NS = (600.0, 1750.0)

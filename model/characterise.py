@@ -24,6 +24,7 @@ OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 READ_COLUMNS = [mp.physical_column(bit, 0) for bit in range(4)]  # the columns of select 0
 READ_ROW = 1
 RAMP_NS = (20.0, 60.0)
+Q_LOAD_FF = 10.0     # the datasheet's Q load
 
 
 class CharacterisationError(RuntimeError):
@@ -104,21 +105,16 @@ def net_capacitance(net, other=None):
 
 # BLOCKS
 
-def read_stack_and_column(vdd):
-    """Cell read current, keeper current and trip point over the RBL swing, in DC."""
-    lines = ["* model characterisation: read stack and read column in DC", *includes(),
+def read_column_dc(vdd):
+    """Trip point of the read buffer and keeper current over the RBL swing, in DC."""
+    lines = ["* model characterisation: read column in DC", *includes(),
              f"VSUP SUP 0 {vdd}",
-             "VOFF OFF 0 0",
              f"VRBL RBL 0 {vdd}",
-             "VCELL RBL RBL_CELL 0",
              "VCOLUMN RBL RBL_COLUMN 0",
-             "XCELL SUP SUP OFF OFF SUP RBL_CELL OFF SUP 0 smidgeram_bitcell",
              "XCOLUMN RBL_COLUMN SUP RD SUP 0 smidgeram_read_column",
-             f".nodeset v(xcell.q)={vdd} v(xcell.qb)=0",
-             ".control", "dc VRBL 0 {:g} 0.002".format(vdd), "write read_stack.raw", ".endc", ".end"]
-    plot = only_plot(simulate("read_stack", lines), "DC")
+             ".control", "dc VRBL 0 {:g} 0.002".format(vdd), "write read_column.raw", ".endc", ".end"]
+    plot = only_plot(simulate("read_column", lines), "DC")
     rbl = vector(plot, "v(rbl)")
-    read = vector(plot, "i(vcell)")
     keeper = -vector(plot, "i(vcolumn)")
     rd = vector(plot, "v(rd)")
 
@@ -130,7 +126,6 @@ def read_stack_and_column(vdd):
     if np.count_nonzero(swing) < 10:
         raise CharacterisationError("too few points between the trip point and VDD")
     return {"TRIP_POINT_V": trip,
-            "READ_CURRENT_UA": float(np.mean(read[swing])) * 1e6,
             "KEEPER_CURRENT_UA": float(np.mean(keeper[swing])) * 1e6}
 
 
@@ -175,9 +170,9 @@ def leakage(vdd):
 
 def array_lines(vdd, rgnd, rwl):
     """The extracted array with every RBL, RD and storage node named and every cell preloaded with the
-    checkerboard, its RGND of select 0 and RWL of the read row on the nets given, and every other line
-    idle; then the saves of its storage nodes."""
-    values = mp.preload([], 0)
+    read access deck's background, its RGND of select 0 and RWL of the read row on the nets given, and every
+    other line idle; then the saves of its storage nodes."""
+    values = mp.read_background()
     nets = ["SUP"] * 32 + ["OFF"] * 16                                  # BL, BLB released to VDDA, HS
     nets += [rgnd if column in READ_COLUMNS else "SUP" for column in range(mp.COLUMNS)]
     nets += ["OFF"] * 16 + [rwl if row == READ_ROW else "OFF" for row in range(mp.ROWS)]
@@ -223,7 +218,9 @@ def rbl_capacitance(vdd, trip):
     windows = ((20e-9, (20 + short) * 1e-9), ((80 + short) * 1e-9, (80 + short + long) * 1e-9))
     capacitances = [two_ramp_capacitance(time, vector(plot, f"i(vrbl{column})"), *windows, vdd - trip)
                     for column in READ_COLUMNS]
-    return {"RBL_CAPACITANCE_FF": worst_of(capacitances, "max") * 1e15}
+    couplings = [net_capacitance(f"RBL{column}", f"RGND{column}") for column in READ_COLUMNS]
+    return {"RBL_CAPACITANCE_FF": worst_of(capacitances, "max") * 1e15,
+            "RBL_GROUND_COUPLING_FF": worst_of(couplings, "min") * 1e15}
 
 
 def two_ramp_capacitance(time, current, short, long, swing):
@@ -260,7 +257,7 @@ def periphery_pins(vdd):
 
 
 def clock_to_rwl(vdd, parameters_rbl):
-    """CLK pin to the read word line, and from it to the fall of the read ground, periphery with the
+    """CLK pin to the read word line, and from it until the read ground is down, periphery with the
     extracted loads of one RWL and of the RGND line of select 0."""
     rwl_wire = net_capacitance(f"RWL{READ_ROW}")
     rgnd_wire = sum(net_capacitance(f"RGND{column}") for column in READ_COLUMNS)
@@ -290,7 +287,8 @@ def clock_to_rwl(vdd, parameters_rbl):
     window = ((mp.PERIOD_NS + mp.EDGE_NS) * 1e-9, 2 * mp.PERIOD_NS * 1e-9)
     rwl = vector(plot, f"v(rwl{READ_ROW})")
     delay = access_time(time, vector(plot, "v(clk)"), rwl, vdd / 2, window=window)
-    falls = [moment for moment, way in crossings(time, vector(plot, "v(rgnd0)"), vdd / 2)
+    # RGND down to a tenth of VDDA: by then its fall has coupled RBL down and the read stack conducts fully
+    falls = [moment for moment, way in crossings(time, vector(plot, "v(rgnd0)"), 0.1 * vdd)
              if way == -1 and window[0] <= moment <= window[1]]
     if len(falls) != 1:
         raise CharacterisationError("RGND does not fall once in the read")
@@ -313,20 +311,76 @@ def pwl(edges, name):
     return f"pwl({points})"
 
 
-def output_delay(vdd, parameters, edges):
-    """RBL crossing the trip point to Q: the extracted array reading row 1 at select 0 into the output path,
-    with RWL and RGND replaying the periphery deck's edges.
+def edge_time(time, signal, low, high):
+    """10 to 90 % transition time of the last edge of a signal, scaled to the whole swing, in s."""
+    marks = []
+    for level in (low, high):
+        found = crossings(time, signal, level)
+        if not found:
+            raise CharacterisationError("an edge does not cross its 10 or 90 % level")
+        marks.append(found[-1][0])
+    return abs(marks[1] - marks[0]) / 0.8
 
-    The tail of the discharge below the trip point sets the read buffer's edge, and there the charge of the
-    unselected cells' read stacks and RBL's coupling to the falling RGND count, so the array itself is
-    simulated here rather than a lumped bit line.
+
+def read_current(vdd, parameters, edges):
+    """Mean current of one read stack in a read, from RGND down until RBL is a tenth of VDDA below the trip
+    point.
+
+    In a read RBL couples into Q through N7, which droops by about 30 mV at slow_cold, and RGND sits a few
+    mV above ground under the current of the four read cells. Near threshold each costs a large share of
+    the stack's DC current, so the current is taken from a transient: one cell discharging the extracted
+    RBL capacitance, coupled to RGND as in the array, with RWL and RGND replaying the periphery deck.
+    """
+    coupling = parameters["RBL_GROUND_COUPLING_FF"]
+    ground = parameters["RBL_CAPACITANCE_FF"] - coupling
+    lines = ["* model characterisation: read stack in a read", *includes(),
+             f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
+             f"VRWL RWL 0 {pwl(edges, 'rwl')}",
+             f"VRGND RGND 0 {pwl(edges, 'rgnd')}",
+             "XCELL SUP SUP OFF OFF RWL RBL CELL_RGND SUP 0 smidgeram_bitcell",
+             "VCELL CELL_RGND RGND 0",
+             f"CRBL RBL 0 {ground:.4g}f",
+             f"CRGND RBL RGND {coupling:.4g}f",
+             f".ic v(xcell.q)={vdd} v(xcell.qb)=0 v(rbl)={vdd}",
+             ".control", "save v(rbl) v(rgnd) i(vcell)", f"tran 0.05n {max(400e-9, edges['time'][-1]) * 1e9:.1f}n 0 0.5n",
+             "write read_current.raw", ".endc", ".end"]
+    plot = only_plot(simulate("read_current", lines), "Transient")
+    time = vector(plot, "time")
+    # A weak stack on a small RBL is coupled past the trip point before RGND is down, so the window ends
+    # below it.
+    down = [moment for moment, way in crossings(time, vector(plot, "v(rgnd)"), 0.1 * vdd) if way == -1]
+    ends = [moment for moment, way in crossings(time, vector(plot, "v(rbl)"), parameters["TRIP_POINT_V"] - 0.1 * vdd)
+            if way == -1]
+    if len(down) != 1 or not ends or ends[0] <= down[0]:
+        raise CharacterisationError("RBL does not fall past the trip point after RGND is down")
+    inside = (time >= down[0]) & (time <= ends[0])
+    if np.count_nonzero(inside) < 5:
+        raise CharacterisationError("too few points between RGND down and the end of the window")
+    current = vector(plot, "i(vcell)")
+    mean = np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    return {"READ_CURRENT_UA": float(mean) * 1e6}
+
+
+def rbl_fall_ns(parameters, added_ff=0.0):
+    """RBL's fall time over the whole supply at the net read current, the read buffer's input edge."""
+    capacitance = parameters["RBL_CAPACITANCE_FF"] + added_ff
+    return capacitance * parameters["SUPPLY_V"] / (parameters["READ_CURRENT_UA"] - parameters["KEEPER_CURRENT_UA"])
+
+
+def array_read(vdd, parameters, edges, name, added_ff):
+    """The extracted array reading row 1 at select 0 into the output path, with RWL and RGND replaying the
+    periphery deck's edges and added_ff more on each read RBL. Returns, for the slowest bit, RBL at the trip
+    point to RD at VDD/2 and RD's rise time, in ns.
+
+    The read buffer switches in the slow tail of the discharge, well below its DC trip point, where the
+    unselected cells' read stacks join RBL and RBL couples to RGND, so the array itself drives it.
     """
     trip = parameters["TRIP_POINT_V"]
     array, cell_saves, values = array_lines(vdd, "RGND", "RWL")
     io_pins = " ".join(["OFF"] * 12) + " Q0 Q1 Q2 Q3 OFF SUP " + " ".join(f"RD{column}" for column in range(16))
     io_pins += " CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 SUP 0"
-    lines = ["* model characterisation: read of the extracted array into the output path", *includes(),
-             f".include {ROOT / 'spice/smidgeram_io.spice'}",
+    lines = [f"* model characterisation: read of the extracted array into the output path, {added_ff:g} fF added",
+             *includes(), f".include {ROOT / 'spice/smidgeram_io.spice'}",
              f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
              f"VRWL RWL 0 {pwl(edges, 'rwl')}",
              f"VRGND RGND 0 {pwl(edges, 'rgnd')}",
@@ -334,24 +388,87 @@ def output_delay(vdd, parameters, edges):
              f"XIO {io_pins} smidgeram_io",
              *[f"CRD{column} RD{column} 0 3f" for column in range(16)],  # the periphery's RD wire
              "CQ0 Q0 0 10f", "CQ1 Q1 0 10f", "CQ2 Q2 0 10f", "CQ3 Q3 0 10f"]
+    if added_ff:
+        lines += [f"CADD{column} RBL{column} 0 {added_ff:.4g}f" for column in READ_COLUMNS]
     # precharged, since with the precharge off the keeper also holds a discharged bit line
     lines += [f".ic v(rbl{column})={vdd:g}" for column in range(mp.COLUMNS)]
-    lines += [".control", "save " + " ".join(f"v(rbl{column}) v(q{bit})" for bit, column in enumerate(READ_COLUMNS)),
-              cell_saves, "tran 0.05n 600n 0 0.5n", "write output_delay.raw", ".endc", ".end"]
-    plot = only_plot(simulate("output_delay", lines), "Transient")
+    stages = [f"v(rbl{column}) v(rd{column}) v(xio.mrg{bit}) v(q{bit})" for bit, column in enumerate(READ_COLUMNS)]
+    lines += [".control", "save v(rgnd) v(rwl) " + " ".join(stages), cell_saves,
+              "tran 0.05n 800n 0 0.5n", f"write {name}.raw", ".endc", ".end"]
+    plot = only_plot(simulate(name, lines), "Transient")
     check_preload(plot, values, vdd)
     time = vector(plot, "time")
-    delays = []
+    delays, rises = [], []
     for bit, column in enumerate(READ_COLUMNS):
         falls = [moment for moment, way in crossings(time, vector(plot, f"v(rbl{column})"), trip) if way == -1]
         if len(falls) != 1:
             raise CharacterisationError(f"RBL{column} does not cross the trip point once")
-        marks = [(moment, way) for moment, way in crossings(time, vector(plot, f"v(q{bit})"), vdd / 2)
-                 if moment > falls[0]]
+        rd = vector(plot, f"v(rd{column})")
+        marks = [(moment, way) for moment, way in crossings(time, rd, vdd / 2) if moment > falls[0]]
         if not marks or marks[-1][1] != 1:
-            raise CharacterisationError(f"Q{bit} does not end rising after RBL{column} crosses the trip point")
+            raise CharacterisationError(f"RD{column} does not end rising after RBL{column} crosses the trip point")
+        q_marks = [way for moment, way in crossings(time, vector(plot, f"v(q{bit})"), vdd / 2) if moment > falls[0]]
+        if not q_marks or q_marks[-1] != 1:
+            raise CharacterisationError(f"Q{bit} does not end rising in the read")
         delays.append(marks[-1][0] - falls[0])
-    return {"OUTPUT_DELAY_NS": worst_of(delays, "max") * 1e9}
+        rises.append(edge_time(time, rd, 0.1 * vdd, 0.9 * vdd))
+    slowest = int(np.argmax(delays))
+    return delays[slowest] * 1e9, rises[slowest] * 1e9
+
+
+def read_buffer(vdd, parameters, edges):
+    """Read buffer delay and RD rise time as straight lines in RBL's fall time, from two array reads whose
+    RBL differ by its own capacitance."""
+    added = parameters["RBL_CAPACITANCE_FF"]
+    falls = [rbl_fall_ns(parameters), rbl_fall_ns(parameters, added)]
+    reads = [array_read(vdd, parameters, edges, "array_read", 0.0),
+             array_read(vdd, parameters, edges, "array_read_slow", added)]
+    delay_slope = (reads[1][0] - reads[0][0]) / (falls[1] - falls[0])
+    edge_slope = (reads[1][1] - reads[0][1]) / (falls[1] - falls[0])
+    return {"READ_BUFFER_DELAY_NS": reads[0][0] - delay_slope * falls[0],
+            "READ_BUFFER_SLOPE": delay_slope,
+            "READ_BUFFER_EDGE_NS": reads[0][1] - edge_slope * falls[0],
+            "READ_BUFFER_EDGE_SLOPE": edge_slope}, reads[0][1]
+
+
+def output_stage_read(vdd, name, rise_ns, load_ff):
+    """Merge and output latch of bit 0 with RD0 ramped from 0 to VDD in rise_ns and load_ff on Q0. Returns
+    RD0 to the merge output and the merge output to Q0, each at VDD/2, in ns."""
+    io_pins = " ".join(["OFF"] * 12) + " Q0 Q1 Q2 Q3 OFF SUP RD0 " + " ".join(["OFF"] * 15)
+    io_pins += " CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 SUP 0"
+    begin = 20.0
+    lines = [f"* model characterisation: merge and output latch, RD rising in {rise_ns:.3g} ns, {load_ff:g} fF on Q",
+             *includes(), f".include {ROOT / 'spice/smidgeram_io.spice'}",
+             f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
+             f"VRD RD0 0 pwl(0 0 {begin:g}n 0 {begin + rise_ns:.4g}n {vdd})",
+             f"XIO {io_pins} smidgeram_io",
+             "CRD0 RD0 0 3f",
+             f"CQ0 Q0 0 {load_ff:g}f", "CQ1 Q1 0 10f", "CQ2 Q2 0 10f", "CQ3 Q3 0 10f",
+             ".control", "save v(rd0) v(xio.mrg0) v(q0)", f"tran 0.02n {begin + rise_ns + 300:.4g}n 0 0.2n",
+             f"write {name}.raw", ".endc", ".end"]
+    plot = only_plot(simulate(name, lines), "Transient")
+    time = vector(plot, "time")
+    marks = []
+    for net in ("v(rd0)", "v(xio.mrg0)", "v(q0)"):
+        found = crossings(time, vector(plot, net), vdd / 2)
+        if not found or found[-1][1] != 1:
+            raise CharacterisationError(f"{name}: {net} does not end rising")
+        marks.append(found[-1][0])
+    return (marks[1] - marks[0]) * 1e9, (marks[2] - marks[1]) * 1e9
+
+
+def output_stages(vdd, rd_rise_ns):
+    """Merge delay as a straight line in RD's rise time, and the output latch's delay as a straight line in
+    the Q load, from RD ramps at the array read's rise time and twice it, and Q loads of 10 and 20 fF."""
+    base = output_stage_read(vdd, "output_stage", rd_rise_ns, Q_LOAD_FF)
+    slow = output_stage_read(vdd, "output_stage_slow", 2 * rd_rise_ns, Q_LOAD_FF)
+    loaded = output_stage_read(vdd, "output_stage_loaded", rd_rise_ns, 2 * Q_LOAD_FF)
+    merge_slope = (slow[0] - base[0]) / rd_rise_ns
+    resistance = (loaded[1] - base[1]) / Q_LOAD_FF
+    return {"MERGE_DELAY_NS": base[0] - merge_slope * rd_rise_ns,
+            "MERGE_SLOPE": merge_slope,
+            "OUTPUT_DELAY_NS": base[1] - resistance * Q_LOAD_FF,
+            "OUTPUT_RESISTANCE_MOHM": resistance}
 
 
 # PARAMETER SET
@@ -360,12 +477,20 @@ UNITS = [
     ("SUPPLY_V", "characterisation supply"),
     ("TEMPERATURE_C", "characterisation temperature"),
     ("CLOCK_TO_RWL_NS", "CLK pin to RWL, periphery with the extracted RWL load"),
-    ("READ_GROUND_LAG_NS", "RWL rising to RGND falling, zero where RGND falls first"),
+    ("READ_GROUND_LAG_NS", "RWL rising to RGND down to a tenth of VDDA"),
     ("RBL_CAPACITANCE_FF", "extracted array, over the swing to the trip point"),
-    ("READ_CURRENT_UA", "cell read stack, mean over the swing"),
+    ("RBL_GROUND_COUPLING_FF", "extracted, RBL to its own RGND line"),
+    ("READ_CURRENT_UA", "read stack in a read, RGND down to RBL past the trip point"),
     ("KEEPER_CURRENT_UA", "read column keeper, mean over the swing"),
-    ("TRIP_POINT_V", "read buffer input at RD = VDD/2"),
-    ("OUTPUT_DELAY_NS", "RBL at the trip point to Q, extracted array, merge and output latch"),
+    ("TRIP_POINT_V", "read buffer input at RD = VDD/2, DC"),
+    ("READ_BUFFER_DELAY_NS", "RBL at the trip point to RD, at zero RBL fall time"),
+    ("READ_BUFFER_SLOPE", "read buffer delay per ns of RBL fall time"),
+    ("READ_BUFFER_EDGE_NS", "RD rise time, at zero RBL fall time"),
+    ("READ_BUFFER_EDGE_SLOPE", "RD rise time per ns of RBL fall time"),
+    ("MERGE_DELAY_NS", "RD to the merge output, at zero RD rise time"),
+    ("MERGE_SLOPE", "merge delay per ns of RD rise time"),
+    ("OUTPUT_DELAY_NS", "merge output through the output latch to Q, unloaded"),
+    ("OUTPUT_RESISTANCE_MOHM", "output delay per fF on Q"),
     ("CELL_LEAKAGE_NA", "one cell holding, mean of both states"),
     ("COLUMN_LEAKAGE_NA", "one read column, precharge on"),
     ("DRIVER_LEAKAGE_NA", "VDDA output stages of the bit-line and RGND drivers"),
@@ -376,12 +501,15 @@ def characterise():
     vdd = float(os.environ["SIGNOFF_VDD"])
     write_spiceinit()
     parameters = {"SUPPLY_V": vdd, "TEMPERATURE_C": float(os.environ["SIGNOFF_TEMP"])}
-    parameters.update(read_stack_and_column(vdd))
+    parameters.update(read_column_dc(vdd))
     parameters.update(leakage(vdd))
     parameters.update(rbl_capacitance(vdd, parameters["TRIP_POINT_V"]))
     timing, edges = clock_to_rwl(vdd, parameters["RBL_CAPACITANCE_FF"] * 1e-15)
     parameters.update(timing)
-    parameters.update(output_delay(vdd, parameters, edges))
+    parameters.update(read_current(vdd, parameters, edges))
+    buffer, rd_rise_ns = read_buffer(vdd, parameters, edges)
+    parameters.update(buffer)
+    parameters.update(output_stages(vdd, rd_rise_ns))
     return parameters
 
 
@@ -435,7 +563,7 @@ def check_preload(plot, values, vdd):
 
 def macro_access(vdd):
     plot = only_plot(simulate("read_access", macro_deck("read_access")), "Transient")
-    check_preload(plot, mp.preload([], 0), vdd)
+    check_preload(plot, mp.read_background(), vdd)
     return read_access_ns(plot, vdd)
 
 

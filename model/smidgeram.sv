@@ -1,7 +1,9 @@
 // Real-number model of the SmidgeRAM macro, compiled with -I model/params/<corner>.
 `timescale 1ns/1ps
 
-module smidgeram (
+module smidgeram #(
+  parameter real Q_LOAD_FF = 10.0
+) (
   input  real        VDD,
   input  real        VDDA,
   input  real        VSS,
@@ -97,12 +99,23 @@ module smidgeram (
     return in_range(VDD - VSS) && in_range(VDDA - VSS);
   endfunction
 
-  // The read bit line is precharged to VDDA, so its swing is taken from the array supply. The cell
-  // discharges it only once RGND has fallen as well as RWL risen.
+  // RWL to Q as the sum of the read's stages. RBL is precharged to VDDA, so its swing is taken from the
+  // array supply. By the time RGND is down its fall has coupled RBL part of the way to the trip point, and
+  // the cell discharges the rest. The read buffer switches in the tail below the trip point, so its delay
+  // and its output edge grow with RBL's fall time.
   function automatic real access_time_ns();
+    real supply_v, net_ua, start_v, discharge_ns, rbl_fall_ns, rd_rise_ns;
+    supply_v = VDDA - VSS;
+    net_ua = READ_CURRENT_UA - KEEPER_CURRENT_UA;
+    start_v = supply_v * (1.0 - RBL_GROUND_COUPLING_FF / RBL_CAPACITANCE_FF);
+    discharge_ns = start_v > TRIP_POINT_V ? RBL_CAPACITANCE_FF * (start_v - TRIP_POINT_V) / net_ua : 0.0;
+    rbl_fall_ns = RBL_CAPACITANCE_FF * supply_v / net_ua;
+    rd_rise_ns = READ_BUFFER_EDGE_NS + READ_BUFFER_EDGE_SLOPE * rbl_fall_ns;
     return READ_GROUND_LAG_NS
-           + RBL_CAPACITANCE_FF * (VDDA - VSS - TRIP_POINT_V) / (READ_CURRENT_UA - KEEPER_CURRENT_UA)
-           + OUTPUT_DELAY_NS;
+           + discharge_ns
+           + READ_BUFFER_DELAY_NS + READ_BUFFER_SLOPE * rbl_fall_ns
+           + MERGE_DELAY_NS + MERGE_SLOPE * rd_rise_ns
+           + OUTPUT_DELAY_NS + OUTPUT_RESISTANCE_MOHM * Q_LOAD_FF;
   endfunction
 
   function automatic real delay_to(input real at_ns);

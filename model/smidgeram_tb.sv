@@ -93,6 +93,21 @@ module smidgeram_tb;
     return (word % 2 == 0) ^ inverse ? 4'b0101 : 4'b1010;
   endfunction
 
+  // The access time worked out again from the parameter set, one stage at a time, at the 10 fF Q load
+  function automatic real stage_sum_ns(input real supply_v);
+    real net_ua, kicked_v, ground_ns, discharge_ns, rbl_fall_ns, buffer_ns, merge_ns, output_ns;
+    net_ua = dut.READ_CURRENT_UA - dut.KEEPER_CURRENT_UA;
+    ground_ns = dut.READ_GROUND_LAG_NS;
+    kicked_v = supply_v - supply_v * dut.RBL_GROUND_COUPLING_FF / dut.RBL_CAPACITANCE_FF;
+    discharge_ns = kicked_v > dut.TRIP_POINT_V ? dut.RBL_CAPACITANCE_FF * (kicked_v - dut.TRIP_POINT_V) / net_ua : 0.0;
+    rbl_fall_ns = dut.RBL_CAPACITANCE_FF * supply_v / net_ua;
+    buffer_ns = dut.READ_BUFFER_DELAY_NS + dut.READ_BUFFER_SLOPE * rbl_fall_ns;
+    merge_ns = dut.MERGE_DELAY_NS
+               + dut.MERGE_SLOPE * (dut.READ_BUFFER_EDGE_NS + dut.READ_BUFFER_EDGE_SLOPE * rbl_fall_ns);
+    output_ns = dut.OUTPUT_DELAY_NS + dut.OUTPUT_RESISTANCE_MOHM * 10.0;
+    return ground_ns + discharge_ns + buffer_ns + merge_ns + output_ns;
+  endfunction
+
   function automatic logic [3:0] mixed(input int word);
     return 4'(word) ^ {2'(word >> 4), 2'(word >> 4)};
   endfunction
@@ -106,8 +121,7 @@ module smidgeram_tb;
 
     vdd = dut.SUPPLY_V;
     vdda = dut.SUPPLY_V;
-    expected_access_ns = dut.READ_GROUND_LAG_NS + dut.RBL_CAPACITANCE_FF * (dut.SUPPLY_V - dut.TRIP_POINT_V)
-                         / (dut.READ_CURRENT_UA - dut.KEEPER_CURRENT_UA) + dut.OUTPUT_DELAY_NS;
+    expected_access_ns = stage_sum_ns(dut.SUPPLY_V);
     $display("smidgeram_tb: parameter set at %.3f V and %.1f C", dut.SUPPLY_V, dut.TEMPERATURE_C);
 
     // STANDBY

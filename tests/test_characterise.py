@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-from characterise import CharacterisationError, net_capacitance, two_ramp_capacitance  # noqa: E402
+from characterise import CharacterisationError, edge_time, net_capacitance, rbl_fall_ns, two_ramp_capacitance  # noqa: E402
 
 
 def ramps(capacitance, leakage, swing=0.25):
@@ -85,3 +85,22 @@ def test_garbled_capacitor_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(ValueError):
         net_capacitance("RBL0")
+
+
+def test_edge_time_is_scaled_to_the_whole_swing():
+    time = np.linspace(0, 40e-9, 4001)
+    ramp = np.clip((time - 10e-9) / 10e-9, 0, 1)
+    assert edge_time(time, ramp, 0.1, 0.9) == pytest.approx(10e-9, rel=1e-3)
+    assert edge_time(time, 1 - ramp, 0.1, 0.9) == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_edge_without_its_levels_fails():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(CharacterisationError):
+        edge_time(time, 0.5 * np.ones_like(time), 0.1, 0.9)
+
+
+def test_rbl_fall_time_in_ns():
+    parameters = {"RBL_CAPACITANCE_FF": 30.0, "SUPPLY_V": 0.55, "READ_CURRENT_UA": 0.35, "KEEPER_CURRENT_UA": 0.02}
+    assert rbl_fall_ns(parameters) == pytest.approx(30.0 * 0.55 / 0.33)
+    assert rbl_fall_ns(parameters, 30.0) == pytest.approx(2 * 30.0 * 0.55 / 0.33)

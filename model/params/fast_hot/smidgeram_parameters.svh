@@ -2,12 +2,20 @@
 parameter real SUPPLY_V = 0.65;                 // characterisation supply
 parameter real TEMPERATURE_C = 70;              // characterisation temperature
 parameter real CLOCK_TO_RWL_NS = 7.47801;       // CLK pin to RWL, periphery with the extracted RWL load
-parameter real READ_GROUND_LAG_NS = 0.181563;   // RWL rising to RGND falling, zero where RGND falls first
-parameter real RBL_CAPACITANCE_FF = 32.1645;    // extracted array, over the swing to the trip point
-parameter real READ_CURRENT_UA = 19.3327;       // cell read stack, mean over the swing
+parameter real READ_GROUND_LAG_NS = 0.497616;   // RWL rising to RGND down to a tenth of VDDA
+parameter real RBL_CAPACITANCE_FF = 33.7274;    // extracted array, over the swing to the trip point
+parameter real RBL_GROUND_COUPLING_FF = 10.4569;// extracted, RBL to its own RGND line
+parameter real READ_CURRENT_UA = 9.44932;       // read stack in a read, RGND down to RBL past the trip point
 parameter real KEEPER_CURRENT_UA = 0.125362;    // read column keeper, mean over the swing
-parameter real TRIP_POINT_V = 0.373091;         // read buffer input at RD = VDD/2
-parameter real OUTPUT_DELAY_NS = 1.73966;       // RBL at the trip point to Q, extracted array, merge and output latch
+parameter real TRIP_POINT_V = 0.373091;         // read buffer input at RD = VDD/2, DC
+parameter real READ_BUFFER_DELAY_NS = 0.657595; // RBL at the trip point to RD, at zero RBL fall time
+parameter real READ_BUFFER_SLOPE = 0.0901774;   // read buffer delay per ns of RBL fall time
+parameter real READ_BUFFER_EDGE_NS = 0.906606;  // RD rise time, at zero RBL fall time
+parameter real READ_BUFFER_EDGE_SLOPE = 0.0997727;// RD rise time per ns of RBL fall time
+parameter real MERGE_DELAY_NS = 0.241798;       // RD to the merge output, at zero RD rise time
+parameter real MERGE_SLOPE = 0.1958;            // merge delay per ns of RD rise time
+parameter real OUTPUT_DELAY_NS = 0.460735;      // merge output through the output latch to Q, unloaded
+parameter real OUTPUT_RESISTANCE_MOHM = 0.0162567;// output delay per fF on Q
 parameter real CELL_LEAKAGE_NA = 0.456908;      // one cell holding, mean of both states
 parameter real COLUMN_LEAKAGE_NA = 1.28432;     // one read column, precharge on
 parameter real DRIVER_LEAKAGE_NA = 32.8276;     // VDDA output stages of the bit-line and RGND drivers

@@ -2,12 +2,20 @@
 parameter real SUPPLY_V = 0.55;                 // characterisation supply
 parameter real TEMPERATURE_C = 0;               // characterisation temperature
 parameter real CLOCK_TO_RWL_NS = 100.732;       // CLK pin to RWL, periphery with the extracted RWL load
-parameter real READ_GROUND_LAG_NS = 5.74536;    // RWL rising to RGND falling, zero where RGND falls first
-parameter real RBL_CAPACITANCE_FF = 28.9028;    // extracted array, over the swing to the trip point
-parameter real READ_CURRENT_UA = 0.780482;      // cell read stack, mean over the swing
+parameter real READ_GROUND_LAG_NS = 10.7897;    // RWL rising to RGND down to a tenth of VDDA
+parameter real RBL_CAPACITANCE_FF = 28.9165;    // extracted array, over the swing to the trip point
+parameter real RBL_GROUND_COUPLING_FF = 10.4569;// extracted, RBL to its own RGND line
+parameter real READ_CURRENT_UA = 0.332681;      // read stack in a read, RGND down to RBL past the trip point
 parameter real KEEPER_CURRENT_UA = 0.0160854;   // read column keeper, mean over the swing
-parameter real TRIP_POINT_V = 0.324728;         // read buffer input at RD = VDD/2
-parameter real OUTPUT_DELAY_NS = 55.7976;       // RBL at the trip point to Q, extracted array, merge and output latch
+parameter real TRIP_POINT_V = 0.324728;         // read buffer input at RD = VDD/2, DC
+parameter real READ_BUFFER_DELAY_NS = 26.6307;  // RBL at the trip point to RD, at zero RBL fall time
+parameter real READ_BUFFER_SLOPE = 0.145112;    // read buffer delay per ns of RBL fall time
+parameter real READ_BUFFER_EDGE_NS = 20.5853;   // RD rise time, at zero RBL fall time
+parameter real READ_BUFFER_EDGE_SLOPE = -0.0140036;// RD rise time per ns of RBL fall time
+parameter real MERGE_DELAY_NS = 4.22072;        // RD to the merge output, at zero RD rise time
+parameter real MERGE_SLOPE = 0.434191;          // merge delay per ns of RD rise time
+parameter real OUTPUT_DELAY_NS = 15.1386;       // merge output through the output latch to Q, unloaded
+parameter real OUTPUT_RESISTANCE_MOHM = 0.293897;// output delay per fF on Q
 parameter real CELL_LEAKAGE_NA = 0.000592057;   // one cell holding, mean of both states
 parameter real COLUMN_LEAKAGE_NA = 0.000768661; // one read column, precharge on
 parameter real DRIVER_LEAKAGE_NA = 0.0155199;   // VDDA output stages of the bit-line and RGND drivers
