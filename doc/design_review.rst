@@ -334,3 +334,78 @@ a reading.
        no array.
      - checkerboard_corners at fast_hot, 0.65 V; the output_path bench under
        both tolerances; the comparison table in the design notes
+   * - R12
+     - moderate (reading)
+     - The specification asks for a rule script of our own measuring LU.b
+       and the wide-metal spacing, and the project has none.
+     - No own script, because the kit's KLayout DRC deck that the sign-off
+       runs on the array includes LU.b, which its report lists in
+       build/signoff/smidgeram_array/drc/front.lyrdb, and the wide-metal
+       spacing rules (M1.e, M1.f, M2.e to M5.f, TM2.a, TM2.b), which it
+       lists in back.lyrdb. The README names both reports.
+     - DRC of the array in its own configuration
+   * - R14
+     - serious
+     - At slow_cold one simulated output delay was 55.8 ns of the model's
+       70.06 ns. Under the read stack narrowed to 0.3 um the model rose by
+       42 ns and the macro by 21 ns (112.6 against 90.6 ns).
+     - The access time is the sum of RGND's lag, RBL's discharge from the
+       level that RGND's coupling leaves to the trip point, the read buffer
+       and the merge (each a straight line in its input edge) and the
+       output latch into the Q load, each from its own block simulation.
+       The read current comes from a transient, since in a read it is
+       half the DC figure. Under the narrowed stack the model gives 98.75 ns
+       against the macro's 96.07 ns (2.8%).
+     - model_access_agreement at every corner (slow_cold 78.05 against
+       76.68 ns); model_agreement at slow_cold on a patched copy, recorded
+       in the design notes
+   * - R15
+     - serious
+     - The model-moving fault (read stack at 0.3 and 0.15 um) left the
+       model at 112.6 and 123.9 ns against 150, so it was not caught.
+     - A new fault draws the RGND drivers' pull-down in four fingers of
+       0.15 um. The macro's read at slow_cold then takes 150.66 ns and the
+       model's 163.8 ns, so model_access_slow fails with it. The read-stack
+       fault stays as a listed miss, since the macro itself stays at
+       96.07 ns. Five attempts are recorded in the design notes.
+     - the fault fault_rgnd_driver_narrow on model_access_slow
+   * - R16
+     - moderate
+     - read_access and the characterisation preloaded a checkerboard, so 7
+       of the 15 other cells on a read column held 1.
+     - Every cell of the read columns holds 1 in read_access, the
+       characterisation and read_path. read_access went from 69.33 to
+       76.68 ns at slow_cold.
+     - read_access_slow, model_access_agreement, read_path_mismatch
+   * - R17
+     - moderate
+     - The README said that reads complete within 150 ns at 0.55 V, while
+       CLK to Q was 169.3 ns at slow_cold.
+     - The README opens with RWL to Q and CLK to Q at slow_cold, 0.55 V,
+       and says that the read from the clock does not meet 150 ns yet. The
+       circuit change that makes it meet is later work.
+     - the README and the datasheet's read access table
+   * - R18
+     - minor
+     - read_path_mismatch used lumped loads (RBL 12.8 fF, RWL 8 fF) against
+       the extraction's 19 and 34 fF.
+     - read_path runs through a command that reads RBL, its coupling to
+       RGND and RWL from the extracted array (8.2, 10.5 and 33.8 fF).
+     - read_path_mismatch
+   * - R19
+     - minor
+     - keeper_hold counted the leakage of 15 cells, while in a read of 0 the
+       selected cell leaks into RBL too.
+     - The selected cell holding 0 with its N8 on is on the bench's RBL.
+       keeper_hold is 16.59 at fs_hot.
+     - keeper_hold
+   * - R20
+     - minor
+     - retention_0v45 held the word lines and HS at 0 V from an ideal source
+       with the periphery left out.
+     - The whole macro is taken from 0.55 to 0.45 V and back with CLK
+       stopped and every input low, its 256 storage nodes are checked, and
+       one word of each column select is read back. Every corner retains
+       256 bits and reads 16 of 16, and no word line or HS rises above
+       0.53 mV during the dip.
+     - retention_0v45

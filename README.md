@@ -142,33 +142,47 @@ The macro benches are typed out by benches/gen_macro_benches.py from the access 
 
 model/smidgeram.sv is a real-number SystemVerilog model of the macro for chip-level simulation. It has the macro's pins, with VDD, VDDA and VSS as real ports in volts, and it is compiled with one corner's parameter set, for example `iverilog -g2012 -I model/params/slow_cold model/smidgeram.sv ...`. A write stores the word at the rising CLK edge. A read sets Q unknown at the edge and puts the word on Q after the clock-to-RWL delay and the access time, and Q then holds until the next read. The model prints its standby current at the start and the access time of every read.
 
-The access time is counted from RWL rising to the last change of Q, as the read_access bench counts it:
+The access time is counted from RWL rising to the last change of Q, as the read_access bench counts it, and it is the sum of the read's stages. RGND's fall couples RBL part of the way down, the cell discharges it from there to the read buffer's trip point, and the read buffer, the merge of four columns and the output latch follow, each with a delay that grows with its input edge or its load:
 
-    t_access = t_lag + C_RBL (VDDA - V_trip) / (I_read - I_keeper) + t_out
+    V_start   = VDDA (1 - C_couple / C_RBL)
+    t_fall    = C_RBL VDDA / (I_read - I_keeper)
+    t_access  = t_lag
+              + C_RBL max(0, V_start - V_trip) / (I_read - I_keeper)
+              + D_buffer + S_buffer t_fall
+              + D_merge + S_merge (E_buffer + F_buffer t_fall)
+              + D_output + R_output C_Q
     I_standby = 256 I_cell + 16 I_column + I_drivers
+
+C_Q is the module parameter Q_LOAD_FF, 10 fF unless the instance sets it.
 
 | Parameter | Unit | Block simulation |
 |---|---|---|
 | CLOCK_TO_RWL_NS | ns | CLK pin to RWL, the periphery with the extracted RWL and RGND loads |
-| READ_GROUND_LAG_NS (t_lag) | ns | RWL rising to RGND falling in the same deck, with the four read cells loading RGND |
-| RBL_CAPACITANCE_FF (C_RBL) | fF | RBL of the extracted array over the swing to the trip point, from two ramps of different length |
-| READ_CURRENT_UA (I_read) | uA | schematic cell's read stack in DC, mean over the swing |
+| READ_GROUND_LAG_NS (t_lag) | ns | RWL rising to RGND down to a tenth of VDDA in the same deck, with the four read cells loading RGND |
+| RBL_CAPACITANCE_FF (C_RBL) | fF | RBL of the extracted array on the slowest background, over the swing to the trip point, from two ramps of different length |
+| RBL_GROUND_COUPLING_FF (C_couple) | fF | extracted coupling of RBL to the RGND line beside it |
+| READ_CURRENT_UA (I_read) | uA | one schematic cell discharging C_RBL in a read, with RWL and RGND replaying the periphery deck, mean from RGND down until RBL is a tenth of VDDA past the trip point |
 | KEEPER_CURRENT_UA (I_keeper) | uA | schematic read column's keeper in DC, mean over the swing |
-| TRIP_POINT_V (V_trip) | V | read buffer input where RD is at VDD/2 |
-| OUTPUT_DELAY_NS (t_out) | ns | RBL at the trip point to Q, the extracted array read into the output latches with the periphery deck's RWL and RGND edges |
+| TRIP_POINT_V (V_trip) | V | read buffer input where RD is at VDD/2, in DC |
+| READ_BUFFER_DELAY_NS, READ_BUFFER_SLOPE (D_buffer, S_buffer) | ns, ns/ns | RBL at the trip point to RD at VDD/2 in two reads of the extracted array, the second with C_RBL added to each read RBL, as a straight line in t_fall |
+| READ_BUFFER_EDGE_NS, READ_BUFFER_EDGE_SLOPE (E_buffer, F_buffer) | ns, ns/ns | RD's rise time (10 to 90 %, scaled to the whole swing) in the same two reads |
+| MERGE_DELAY_NS, MERGE_SLOPE (D_merge, S_merge) | ns, ns/ns | RD at VDD/2 to the merge output, with RD ramped at the first read's rise time and at twice it |
+| OUTPUT_DELAY_NS, OUTPUT_RESISTANCE_MOHM (D_output, R_output) | ns, Mohm | merge output through the output latch to Q, with 10 and 20 fF on Q |
 | CELL_LEAKAGE_NA, COLUMN_LEAKAGE_NA, DRIVER_LEAKAGE_NA | nA | a holding cell (mean of both states), a read column with its precharge on, and the VDDA output stages of the bit-line and RGND drivers |
 
 The model never passes silently over a condition that the macro would not survive. An input that is unknown, or that moves inside the 40 ns setup or hold window, corrupts the words the access could reach (or Q, for a read) and prints a warning. So does a supply outside 0.55 to 0.65 V at an access, and a read that has not reached Q when CLK falls. A supply below 0.45 V, the lowest at which the array was simulated holding every bit, makes every word unknown.
 
-The model against the macro with the extracted array, each corner at its own supply and temperature (model_agreement in the CI run on commit 353a5a1):
+The model against the macro with the extracted array, each corner at its own supply and temperature. The macro's read access is `signoff sim signoff/smidgeram.toml read_access` on commit bedb373, the model's is its testbench (`make model-test`) with the parameter sets that `make model` wrote on that commit, and the standby figures are from model_agreement in the CI run on commit 353a5a1, whose standby deck and leakage decks have not changed since.
 
 | Corner | Macro, RWL to Q | Model, RWL to Q | Error | Macro standby, VDDA | Model standby | Model, CLK to RWL |
 |---|---|---|---|---|---|---|
-| typical | 8.52 ns | 8.36 ns | 1.9% | 5.03 nA | 4.22 nA | 18.8 ns |
-| slow_cold | 69.33 ns | 70.06 ns | 1.1% | 0.83 nA | 0.18 nA | 100.7 ns |
-| fast_hot | 2.394 ns | 2.385 ns | 0.4% | 171.8 nA | 170.3 nA | 7.5 ns |
-| sf_cold | 24.86 ns | 25.75 ns | 3.6% | 1.80 nA | 1.13 nA | 35.9 ns |
-| fs_hot | 9.69 ns | 9.18 ns | 5.3% | 59.75 nA | 58.81 nA | 23.8 ns |
+| typical | 9.375 ns | 9.455 ns | 0.9% | 5.03 nA | 4.22 nA | 18.8 ns |
+| slow_cold | 76.68 ns | 78.05 ns | 1.8% | 0.83 nA | 0.18 nA | 100.7 ns |
+| fast_hot | 2.611 ns | 2.729 ns | 4.5% | 171.8 nA | 170.3 nA | 7.5 ns |
+| sf_cold | 25.59 ns | 25.13 ns | 1.8% | 1.80 nA | 1.13 nA | 35.9 ns |
+| fs_hot | 11.06 ns | 11.22 ns | 1.5% | 59.75 nA | 58.81 nA | 23.8 ns |
+
+At slow_cold the stages of the model and of the macro's read_access waveforms (bit 0) compare as follows: RWL to RGND down 10.79 against 11.21 ns, the discharge to the trip point 2.41 against 4.17 ns, the read buffer 33.92 against 31.26 ns, the merge 12.85 against 11.66 ns, and the output latch into 10 fF 18.08 against 18.39 ns. The read buffer, whose PMOS is still below threshold at the trip point, takes the largest share. Two planted faults aim at the model's row at slow_cold. With the RGND drivers' pull-down drawn in four fingers of 0.15 um the model gives 163.8 ns and the macro 150.66 ns, so the row fails as it should. With the read stack narrowed to 0.3 um the model gives 98.75 ns and the macro 96.07 ns, both within the limit, so that fault is a listed miss (model_agreement and read_access at slow_cold on patched copies, design notes).
 
 At the cold corners the macro's standby of under 2 nA is mostly the simulator's 1 Tohm shunts on its many nodes, which the small characterisation decks do not have, so the two standby figures part there. Where leakage matters, at fast_hot and fs_hot, they agree within 1.6%.
 

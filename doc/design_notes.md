@@ -205,3 +205,37 @@ The first cuts of the characterisation missed the macro by more than the 15% the
 - **Drivers' leakage undercounted.** The drivers' outputs were held by sources, which then supplied the off pull-downs' leakage that the drivers' own pull-ups supply in the macro. Counting the current into the outputs as the drivers' raised the model's standby at typical from 3.41 to 4.22 nA (macro 5.02 nA), and it is 170.3 nA against 171.6 nA at fast_hot.
 - **The model-moving fault is not caught.** The planted fault narrows the read stack (XN7 and XN8) in the cell netlist and the layout script together, and it is aimed at the row model_access_slow (at most 150 ns at slow_cold). At 0.3 um the model's access time rose from 70.1 to 112.6 ns (read current 0.21 uA, output path 79.8 ns, macro 90.6 ns). At 0.15 um, the narrowest device of the kit, it rose to 123.9 ns (read current 0.16 uA, output path 83.9 ns, macro 94.8 ns). Both were `signoff sim signoff/smidgeram.toml model_agreement --corner slow_cold` on a patched copy of commit 48dfa59. The discharge to the trip point is a small part of the access time, and the output path's tail, which dominates, grows by far less than the read current falls, so no narrowing passes 150 ns. The fault stays in the configuration at 0.3 um, where LVS and DRC of the array still pass, and it is listed as not caught in signoff/pending. At both widths the model overstates the macro's access by 24 and 31%, so the model is less accurate for a weaker cell than the one it was built for.
 
+
+## Slowest read and the stage model
+
+The review of the landed macro found the read timed on a checkerboard and a model whose access time was mostly one simulated delay (design review, R14 to R16). The runs below are `signoff sim signoff/smidgeram.toml` at slow_cold on the code of commit bedb373 unless noted, the faults on patched copies of it.
+
+- **Read timed on a favourable background.** read_access and the characterisation preloaded the checkerboard, so 7 of the 15 other cells on a read column held 1. Each cell at 1 has its N7 on and hangs its N8 drain on RBL, and that charge joins RBL in the tail of the discharge. Every cell of the four read columns now holds 1, and the 0 is read first from the same row at select 1. read_access went from 69.33 to 76.68 ns at slow_cold. The other corners moved by under 1 ns (typical 9.38, fast_hot 2.61, sf_cold 25.59, fs_hot 11.06 ns).
+- **DC read current twice the read's.** In DC the stack gives 0.78 uA over the swing to the trip point, but a cell in a read gives 0.33 uA. As RWL rises, the stack's middle node falls by 0.5 V and couples into Q through N7, which droops by about 30 mV. RGND also sits about 11 mV above ground under the current of the four read cells. Near threshold each of these costs a large share of the current. The read current now comes from a transient of one cell discharging the extracted RBL capacitance, with RWL and RGND replaying the periphery deck, averaged from RGND down to a tenth of VDDA until RBL is a tenth of VDDA below the trip point.
+- **RGND's fall does most of the swing.** RBL couples 10.5 fF of its 28.9 fF to the RGND line beside it, so RGND's fall takes RBL from 0.55 to 0.35 V before the cell does much, which leaves 26 mV to the trip point. The model starts the discharge from that level, and RGND's lag is timed to a tenth of VDDA, when the coupling is complete (10.8 ns).
+- **Read buffer slower than the cell.** RD crosses half supply only when RBL is down to about 0.08 V, because the skewed inverter's PMOS is still below threshold at the DC trip point. Doubling RBL's capacitance adds only 7.3 ns to the 33.9 ns from the trip point to RD, so the buffer itself, and not the cell, sets most of the access. The buffer's delay and RD's rise time are therefore straight lines in RBL's fall time, from two reads of the extracted array whose RBL differ by its own capacitance.
+- **Weak cell coupled past the trip point.** On a patched copy with the read stack narrowed to 0.3 um, RBL is 23.1 fF and the coupling alone took it past the trip point before RGND was down, so the first window for the read current was empty and the characterisation stopped. The window now ends a tenth of VDDA below the trip point.
+- **Stages against the macro.** The table holds the model's terms at slow_cold against the same edges in the macro's read_access waveforms (bit 0).
+
+| Stage | Macro (ns) | Model (ns) |
+|---|---|---|
+| RWL to RGND down | 11.21 | 10.79 |
+| RGND down to RBL at the trip point | 4.17 | 2.41 |
+| Trip point to RD at VDD/2 (read buffer) | 31.26 | 33.92 |
+| RD to the merge output | 11.66 | 12.85 |
+| Merge output to Q, 10 fF | 18.39 | 18.08 |
+| RWL to Q | 76.68 | 78.05 |
+
+- **Model-moving fault, attempts.** The read-stack fault still moves the macro too little to pass 150 ns (attempt 1 below), so further slips were tried. Each was timed on the macro's read_access at slow_cold and, for the RGND drivers, with model_agreement.
+
+| Attempt | Slip | Macro (ns) | Model (ns) | model_access_slow |
+|---|---|---|---|---|
+| 1 | read stack XN7 and XN8 at 0.3 um (fault_read_stack_narrow) | 96.07 | 98.75 | passes, not caught |
+| 2 | read buffer PMOS XP4 at 0.15 um, netlist and layout | 90.53 (checkerboard, commit 23802bc) | not run | would pass |
+| 3 | RGND pull-down at a quarter of its width, 1 um in four fingers | 147.27 | 160.16 | fails |
+| 4 | RGND pull-down in four fingers of 0.15 um (fault_rgnd_driver_narrow) | 150.66 | 163.80 | fails |
+| 5 | RGND pull-down as one 0.45 um device | no figure | no figure | characterisation stops |
+
+  At a quarter width the model fails its row while the macro still reads within 150 ns, so the fault kept in the configuration is attempt 4, where both pass the limit and the model is 8.7% above the macro. At 0.45 um RGND never comes down to a tenth of VDDA while RWL is high, so the read of a 1 does not complete, and the characterisation stops rather than give a time. The narrowed XP4 of attempt 2 first failed DRC with one pSD.b error a read column, because the narrow device's implant ended short of XP3's. Drawing the implant at the old outline fixed it.
+- **Retention on the whole macro.** The retention bench now runs the periphery and the extracted array on one supply. VDD and VDDA go from 0.55 to 0.45 V for 5 us and back with CLK stopped and every input low, then one word of each column select is read. At the configuration's tolerance the slow_cold run stopped with the timestep too small at 9.668 us (node CLK), 167 ns after the first read's clock fall. With reltol=1e-4 in the deck every corner finishes (commit 1dbd99f, five runs of 442 to 565 s of CPU).
+- **Read path on the extracted loads.** read_path held RBL on 12.8 fF and RWL on 8 fF of lumped wire, where the extraction gives 18.6 and 33.8 fF. It now takes both from the extracted array, and RBL's 10.5 fF to the RGND line as a coupling capacitor. The nominal RWL to RD at slow_cold fell from 57 to 50.18 ns, because RGND's fall now couples RBL down.
