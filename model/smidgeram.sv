@@ -314,7 +314,9 @@ module smidgeram #(
     end
 
   // RETENTION
-  // Both supplies count: with VDD collapsed the row decoder may raise a word line.
+  // Both supplies count. The retention bench dips VDD and VDDA together to 0.45 V with CLK stopped low and every
+  // input low: at every corner all 256 bits held, every word line and HS stayed within 0.53 mV of VSS, and the
+  // four words read back after it were right. Below 0.45 V nothing was simulated, so every word is unknown.
   // Time zero is left out, since the array powers up unknown and the supplies may settle in any order.
   always @(VDD, VDDA, VSS)
     if (VDD - VSS < RETENTION_V || VDDA - VSS < RETENTION_V) begin

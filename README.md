@@ -28,23 +28,23 @@ The figures below come from the `.ci/run` on a clean clone of commit b45dff9 (SI
 | Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | | typical, 0.55 V | macro, extracted array |
 | Checkerboard at every corner | 32 bits a run | 32 bits in all 10 runs, no other cell disturbed | | every corner at 0.55 and 0.65 V | macro, extracted array |
 | Half-selected high node | at least 0.8 VDD | 0.928 VDD (0.928 to 0.959 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
-| Read access, RWL to Q | at most 150 ns | 69.3 ns | 70.06 ns | slow_cold | macro, extracted array |
+| Read access, RWL to Q, the slowest background | at most 150 ns | 76.68 ns (`signoff sim` on commit bedb373) | 78.05 ns | slow_cold | macro, extracted array |
 | Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | | fs_hot, 0.55 V, 40 samples | schematic cell |
 | Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | | sf_cold, 0.55 V, 40 samples | schematic cell |
 | Array standby current | at most 200 nA | 171.8 nA | 170.3 nA | fast_hot | macro, extracted array |
 | Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.745 uA, of which VDDA 0.197 uA | | typical, 0.6 V | macro, extracted array |
-| Model access time against the macro | within 15% | worst 5.3% (fs_hot); 1.9, 1.1, 0.4 and 3.6% at typical, slow_cold, fast_hot and sf_cold | | every corner | model against the macro with the extracted array |
-| Model access time, RWL to Q | at most 150 ns | | 70.06 ns | slow_cold | model |
+| Model access time against the macro | within 15% | worst 4.5% (fast_hot); 0.9, 1.8, 1.8 and 1.5% at typical, slow_cold, sf_cold and fs_hot (`signoff sim` read_access and `make model-test` on commit bedb373) | | every corner | model against the macro with the extracted array |
+| Model access time, RWL to Q | at most 150 ns | | 78.05 ns (`make model-test` on commit bedb373) | slow_cold | model |
 | Model standby current | at most 200 nA | | 170.3 nA | fast_hot | model |
-| Retention at 0.45 V (stretch) | 256 bits | 256 bits at every corner | | 0.45 V | extracted array |
+| Retention at 0.45 V (stretch) | 256 bits | 256 bits and 16 of 16 bits read back at every corner, access lines at most 0.53 mV (`signoff sim` on commit 1dbd99f) | | 0.45 V | macro, extracted array |
 | RBL on/off current ratio (stretch) | at least 1000 | 2936 | | fast_hot | schematic column |
 | Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | | drawn array |
 | Phase order margin in the macro | at least 5 ns | 11.99 ns (11.99 to 30.83 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
 | Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | | fast_hot, 0.65 V | schematic periphery |
 | Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
 | Keeper over read current | at most 0.2 | 0.064 | | sf_cold | schematic column |
-| Keeper over the leakage of 15 cells | at least 10 | 17.8 | | fs_hot | schematic column |
-| RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 82.5 ns | | slow_cold, 40 samples | schematic column and decoders |
+| Keeper over the leakage of 16 cells, the selected one holding 0 | at least 10 | 16.59 (`signoff sim` on commit c6f8fac) | | fs_hot | schematic column |
+| RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 73.3 ns (sigma 7.0 ns; `signoff sim` on commit 3983902) | | slow_cold, 40 samples | schematic column and decoders, RBL and RWL wire from the extracted array |
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | | sf_cold, 40 samples | schematic column |
 | Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | | fast_hot | extracted array, signoff/smidgeram_array.toml |
 

@@ -142,19 +142,19 @@ We looked for a change that pays for itself. These were run on copies of the net
 
 We ran the shortest bench of each block once, without mismatch, at every combination of process (tt, ss, ff, sf, fs), temperature (0 and 70 C) and supply (0.55 and 0.65 V). That is 20 combinations a bench and 100 runs in all. Each of the five corners fixes one process (typical tt, slow_cold ss, fast_hot ff, sf_cold sf, fs_hot fs), and `--at` replaces the corner's own temperature and supply. The run decks show this, for example fast_hot at 0 C is written with `.temp 0.0`.
 
-Every figure below comes from `make crossings JOBS=2` on commit 7c6d2aa. For each bench it runs
+Every figure below comes from `make crossings JOBS=4` on commit 3983902, after keeper_hold came to count all 16 cells of the column and read_path came to take its loads from the extracted array. For each bench it runs
 
-    signoff sim signoff/smidgeram.toml BENCH --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 --at temp=0,70 --at vdd=0.55,0.65 -j 2 --out build/crossings/BENCH
+    signoff sim signoff/smidgeram.toml BENCH --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 --at temp=0,70 --at vdd=0.55,0.65 -j 4 --out build/crossings/BENCH
 
-and benches/crossings_table.py then prints every figure by bench and combination. The target fails if any combination gave no figure. All 100 runs finished with every figure, and none stopped with the timestep too small. The target took 291 s of CPU and 2 min 35 s of wall time on two cores.
+and benches/crossings_table.py then prints every figure by bench and combination. The target fails if any combination gave no figure. All 100 runs finished with every figure, and none stopped with the timestep too small. The target took 466 s of CPU and 2 min 13 s of wall time with four ngspice processes at a time, while `make plots` ran beside it on the other four cores. The run before it, on commit 7c6d2aa, took 291 s of CPU on two cores. Since then read_path takes its loads from the extracted netlist that signoff hands each of its runs, and the cause of the extra CPU time was not measured.
 
 | Bench | Figure | Worst | Where | Limit | The row's own conditions |
 |---|---|---|---|---|---|
 | hold_snm | Hold SNM | 179.3 mV | fs, 70 C, 0.55 V | at least 60 mV | mean minus 3 sigma with mismatch, 0.55 V, five corners |
 | write_margin | Write margin | 165.9 mV | sf, 0 C, 0.55 V | at least 100 mV | mean minus 3 sigma with mismatch, 0.55 V, five corners |
 | keeper_ratio | Keeper over read current | 0.064 | sf, 0 C, 0.55 V | at most 0.2 | five corners (keeper_ratio) |
-| keeper_ratio | Keeper over leakage of 15 cells | 17.8 | fs, 70 C, 0.55 V | at least 10 | fast_hot and fs_hot (keeper_hold) |
-| read_path | RWL to RD | 56.65 ns | ss, 0 C, 0.55 V | at most 110 ns | mean plus 3 sigma with mismatch, slow_cold |
+| keeper_ratio | Keeper over leakage of 16 cells, the selected one holding 0 | 16.6 | fs, 70 C, 0.55 V | at least 10 | fast_hot and fs_hot (keeper_hold) |
+| read_path | RWL to RD | 50.18 ns | ss, 0 C, 0.55 V | at most 110 ns | mean plus 3 sigma with mismatch, slow_cold |
 | phase_order | Order margin | 9.32 ns | ff, 0 C, 0.65 V | at least 5 ns | mean minus 3 sigma with mismatch, slow_cold, fast_hot and sf_cold at 0.65 V |
 
 No combination misses a limit. The hold SNM and write margin here are nominal, while their limits apply to mean minus 3 sigma. Taking three times the largest sigma of the mismatch runs in the cell sizing section (8.8 mV for SNM, 10.9 mV for write margin) off the worst figures still leaves 153 mV and 133 mV.
@@ -168,26 +168,26 @@ The judged figure of each bench at every combination, from the same run:
 
 | Process | Temp (C) | VDD (V) | SNM (mV) | WM (mV) | Keeper over read | Keeper over leakage | RWL to RD (ns) | Order margin (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.55 | 229.4 | 209.3 | 0.026 | 1462 | 16.89 | 19.37 |
-| tt | 0 | 0.65 | 276.2 | 273.1 | 0.017 | 3014 | 5.44 | 13.69 |
-| tt | 70 | 0.55 | 208.5 | 267.8 | 0.017 | 58.8 | 9.32 | 17.07 |
-| tt | 70 | 0.65 | 247.6 | 330.4 | 0.012 | 106 | 4.24 | 12.94 |
-| ss | 0 | 0.55 | 236.0 | 172.3 | 0.029 | 2666 | 56.65 | 33.74 |
-| ss | 0 | 0.65 | 285.9 | 232.2 | 0.017 | 7599 | 11.58 | 20.20 |
-| ss | 70 | 0.55 | 221.6 | 229.9 | 0.019 | 342 | 25.05 | 30.17 |
-| ss | 70 | 0.65 | 267.7 | 289.0 | 0.012 | 766 | 7.63 | 19.82 |
-| ff | 0 | 0.55 | 226.3 | 237.4 | 0.024 | 446 | 6.76 | 12.82 |
-| ff | 0 | 0.65 | 262.7 | 306.2 | 0.016 | 739 | 3.07 | 9.32 |
-| ff | 70 | 0.55 | 195.6 | 297.5 | 0.016 | 19.8 | 4.46 | 12.94 |
-| ff | 70 | 0.65 | 225.8 | 364.4 | 0.011 | 30.4 | 2.52 | 10.42 |
-| sf | 0 | 0.55 | 239.5 | 165.9 | 0.064 | 6514 | 20.74 | 17.70 |
-| sf | 0 | 0.65 | 285.1 | 233.3 | 0.029 | 11494 | 5.97 | 13.66 |
-| sf | 70 | 0.55 | 228.2 | 223.0 | 0.033 | 268 | 10.74 | 18.79 |
-| sf | 70 | 0.65 | 268.6 | 288.8 | 0.019 | 445 | 4.37 | 12.53 |
-| fs | 0 | 0.55 | 200.1 | 249.7 | 0.011 | 361 | 16.48 | 20.29 |
-| fs | 0 | 0.65 | 248.8 | 310.3 | 0.009 | 875 | 5.47 | 14.03 |
-| fs | 70 | 0.55 | 179.3 | 310.6 | 0.009 | 17.8 | 9.15 | 20.58 |
-| fs | 70 | 0.65 | 218.9 | 369.5 | 0.007 | 35.5 | 4.12 | 14.54 |
+| tt | 0 | 0.55 | 229.4 | 209.3 | 0.026 | 1376 | 14.69 | 19.37 |
+| tt | 0 | 0.65 | 276.2 | 273.1 | 0.017 | 2838 | 4.61 | 13.69 |
+| tt | 70 | 0.55 | 208.5 | 267.8 | 0.017 | 54.7 | 7.83 | 17.07 |
+| tt | 70 | 0.65 | 247.6 | 330.4 | 0.012 | 98.9 | 3.32 | 12.94 |
+| ss | 0 | 0.55 | 236.0 | 172.3 | 0.029 | 2637 | 50.18 | 33.74 |
+| ss | 0 | 0.65 | 285.9 | 232.2 | 0.017 | 7515 | 10.10 | 20.20 |
+| ss | 70 | 0.55 | 221.6 | 229.9 | 0.019 | 320 | 21.80 | 30.17 |
+| ss | 70 | 0.65 | 267.7 | 289.0 | 0.012 | 716 | 6.52 | 19.82 |
+| ff | 0 | 0.55 | 226.3 | 237.4 | 0.024 | 416 | 5.68 | 12.82 |
+| ff | 0 | 0.65 | 262.7 | 306.2 | 0.016 | 688 | 2.56 | 9.32 |
+| ff | 70 | 0.55 | 195.6 | 297.5 | 0.016 | 18.5 | 3.57 | 12.94 |
+| ff | 70 | 0.65 | 225.8 | 364.4 | 0.011 | 28.3 | 2.05 | 10.42 |
+| sf | 0 | 0.55 | 239.5 | 165.9 | 0.064 | 6284 | 17.61 | 17.70 |
+| sf | 0 | 0.65 | 285.1 | 233.3 | 0.029 | 11096 | 4.93 | 13.66 |
+| sf | 70 | 0.55 | 228.2 | 223.0 | 0.033 | 250 | 8.66 | 18.79 |
+| sf | 70 | 0.65 | 268.6 | 288.8 | 0.019 | 414 | 3.45 | 12.53 |
+| fs | 0 | 0.55 | 200.1 | 249.7 | 0.011 | 338 | 14.85 | 20.29 |
+| fs | 0 | 0.65 | 248.8 | 310.3 | 0.009 | 817 | 4.86 | 14.03 |
+| fs | 70 | 0.55 | 179.3 | 310.6 | 0.009 | 16.6 | 8.15 | 20.58 |
+| fs | 70 | 0.65 | 218.9 | 369.5 | 0.007 | 33.0 | 3.41 | 14.54 |
 
 ## Behavioural model
 
