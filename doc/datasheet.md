@@ -80,14 +80,14 @@ The macro is characterized at five corners. The slow and fast corners also selec
 | Setup of CE, WE, A, D to CLK rise | 40 ns | | | requirement | SmidgeRAM, Pins |
 | Hold of CE, WE, A, D after CLK rise | 40 ns | | | requirement | SmidgeRAM, Pins |
 | Input latches closed after CLK rise | | 19.97 ns | slow_cold, 0.55 V | schematic periphery | datasheet/periphery |
-| CLK rise to Q valid | | 169.3 ns | slow_cold, 0.55 V | extracted | plots/read_access |
+| CLK rise to Q valid | | 176.8 ns | slow_cold, 0.55 V | extracted | plots/read_access |
 | Q held after CLK rise | 6.2 ns | | fast_hot, 0.65 V | schematic periphery | datasheet/periphery |
 
 The input latches close at most 19.97 ns after the rising edge, so the 40 ns hold leaves 20 ns of margin at slow_cold. The checkerboard benches drive every input with its complement outside the setup and hold window, so a violation would show as a wrong read-back. The periphery figures come from benches/periphery.sp, which holds the pins, the input latches, the phase generator and both decoders as schematics with the array as lumped loads, at every corner at 0.55 and 0.65 V.
 
 Q holds the last word read until REN rises in the next read, and the periphery bench puts REN at least 6.2 ns after the rising edge (fast_hot, 0.65 V). That is a lower bound on the hold of Q, taken at REN with lumped array loads, and Q itself has not been timed at that edge. A flop that samples Q on the rising edge after the read therefore sees the word read if its own hold requirement is below 6.2 ns.
 
-The read must also finish while CLK is high, because the output latch closes when REN falls after the CLK fall. CLK to Q is at most 169.3 ns, so at 2 MHz and 50 % duty cycle 81 ns of the high phase are left at slow_cold, 0.55 V. Other clock frequencies and duty cycles have not been simulated.
+The read must also finish while CLK is high, because the output latch closes when REN falls after the CLK fall. CLK to Q is at most 176.8 ns, so at 2 MHz and 50 % duty cycle 73 ns of the high phase are left at slow_cold, 0.55 V. Other clock frequencies and duty cycles have not been simulated.
 
 ## Read and write cycles
 
@@ -112,14 +112,14 @@ Each figure is given at every corner at that corner's own temperature and supply
 
 | Characteristic | Conditions | typical | slow_cold | fast_hot | sf_cold | fs_hot | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| Read access, RWL to Q (ns) | 0.55 V | 15.09 | 69.33 | 4.64 | 24.86 | 9.69 | at most 150 at slow_cold, 0.55 V | extracted | plots/read_access |
-| Read access, RWL to Q (ns) | 0.65 V | 5.31 | 13.56 | 2.39 | 6.79 | 4.14 | | extracted | plots/read_access |
-| Read access, CLK to Q (ns) | 0.55 V | 42.96 | 169.31 | 16.83 | 60.36 | 33.63 | none set | extracted | plots/read_access |
-| Read access, CLK to Q (ns) | 0.65 V | 18.41 | 41.10 | 9.88 | 21.88 | 16.03 | none set | extracted | plots/read_access |
-| Read access of the model, RWL to Q (ns) | each corner's own supply | 8.36 | 70.06 | 2.39 | 25.75 | 9.18 | at most 150 at slow_cold | model | model_agreement |
-| Read access of the macro, RWL to Q (ns) | each corner's own supply | 8.52 | 69.33 | 2.39 | 24.86 | 9.69 | at most 150 at slow_cold | extracted | model_agreement |
-| Model against macro, read access (%) | each corner's own supply | 1.93 | 1.06 | 0.36 | 3.58 | 5.30 | at most 15 | model and extracted | model_agreement |
-| Read access of the model, CLK to Q (ns) | each corner's own supply | 27.18 | 170.79 | 9.86 | 61.61 | 32.96 | none set | model | model_agreement |
+| Read access, RWL to Q (ns) | 0.55 V, slowest background | 16.81 | 76.68 | 5.11 | 25.59 | 11.06 | at most 150 at slow_cold, 0.55 V | extracted | plots/read_access |
+| Read access, RWL to Q (ns) | 0.65 V, slowest background | 5.88 | 14.92 | 2.61 | 7.04 | 4.68 | | extracted | plots/read_access |
+| Read access, CLK to Q (ns) | 0.55 V, slowest background | 44.49 | 176.84 | 16.62 | 61.24 | 34.87 | none set | extracted | plots/read_access |
+| Read access, CLK to Q (ns) | 0.65 V, slowest background | 18.59 | 42.11 | 9.64 | 22.54 | 16.81 | none set | extracted | plots/read_access |
+| Read access of the model, RWL to Q (ns) | each corner's own supply | 9.455 | 78.05 | 2.729 | 25.13 | 11.22 | at most 150 at slow_cold | model | model/stages |
+| Read access of the macro, RWL to Q (ns) | each corner's own supply, slowest background | 9.375 | 76.68 | 2.611 | 25.59 | 11.06 | at most 150 at slow_cold | extracted | model/read_access |
+| Model against macro, read access (%) | each corner's own supply | 0.85 | 1.78 | 4.50 | 1.79 | 1.49 | at most 15 | model and extracted | model/stages and model/read_access |
+| Read access of the model, CLK to Q (ns) | each corner's own supply | 28.28 | 178.78 | 10.21 | 60.99 | 35.00 | none set | model | model/stages |
 | Supply current at 2 MHz, alternating write and read (uA) | VDD and VDDA together, 0.5 to 4.5 us | 0.745 | 0.641 | 1.269 | 0.668 | 0.763 | at most 4 at typical | extracted | typical: CI run on commit b45dff9; others: datasheet/supply_current |
 | Supply current at 2 MHz, of which VDDA (uA) | 0.5 to 4.5 us | 0.197 | 0.160 | 0.424 | 0.173 | 0.243 | | extracted | typical: CI run on commit b45dff9; others: datasheet/supply_current |
 | Corner checkerboard, bits read back of 32 | 0.55 and 0.65 V | 32, 32 | 32, 32 | 32, 32 | 32, 32 | 32, 32 | at least 32 | extracted | CI run on commit b45dff9 (the same on a503071) |
@@ -135,18 +135,20 @@ Each figure is given at every corner at that corner's own temperature and supply
 | Write margin, mean (mV) | 0.55 V, 40 samples | 228.1 | 168.8 | 291.1 | 161.8 | 301.0 | | schematic | datasheet/write_margin |
 | Write margin, sigma (mV) | 0.55 V, 40 samples | 9.95 | 10.73 | 8.49 | 9.87 | 9.32 | | schematic | datasheet/write_margin |
 | Write margin, mean minus 3 sigma (mV) | 0.55 V, 40 samples | 198.3 | 136.7 | 265.7 | 132.2 | 273.0 | at least 100 | schematic | datasheet/write_margin |
-| Bits retained at 0.45 V | VDDA 0.45 V for 5 us | 256 | 256 | 256 | 256 | 256 | 256 (stretch) | extracted array | datasheet/retention |
+| Bits retained at 0.45 V | VDD and VDDA 0.45 V for 5 us, CLK stopped low, every input low | 256 | 256 | 256 | 256 | 256 | 256 (stretch) | extracted | datasheet/retention |
+| Bits read back after the dip, of 16 | one word of each column select at 0.55 V | 16 | 16 | 16 | 16 | 16 | | extracted | datasheet/retention |
 | RBL on/off current ratio | | 37335 | 104300 | 2936 | 112460 | 2329 | at least 1000 at fast_hot (stretch) | schematic | datasheet/rbl_ratio |
 | Area of the drawn array with its read columns | | 6825.5 um2 (105.8 by 64.5 um) | | | | | (stretch) | drawn array | CI run on commit 654f501 (SmidgeRAM, Results) |
 
 Every row with a limit meets it where the specification sets it. We note the following for integration.
 
-- CLK to Q is 169.3 ns at slow_cold, 0.55 V. The specification's 150 ns is met as it is defined (RWL to Q, 69.3 ns), but a reader who takes "reads within 150 ns" from the clock edge will find it exceeded by 19 ns. RWL rises 100 ns after the CLK edge, once the input latches, the delay line and the row decoder have switched.
+- CLK to Q is 176.8 ns at slow_cold, 0.55 V, on the slowest background. The specification's 150 ns is met as it is defined (RWL to Q, 76.7 ns), but a reader who takes "reads within 150 ns" from the clock edge will find it exceeded by 27 ns. RWL rises 100.2 ns after the CLK edge, once the input latches, the delay line and the row decoder have switched.
+- Every read access figure is a 1 read after a 0 on the slowest background found: all 16 cells of each column that the timed read reads hold 1, so the 15 unselected cells hang the drain capacitance of their read stacks on RBL. The first read gives 0000 from row 1 at column select 1, whose columns hold 0 in row 1, and the timed read gives 1111 from row 1 at column select 0. The checkerboard background that the figures before commit bedb373 used gave 69.3 ns at slow_cold.
 - The periphery draws more standby current on VDD than the array draws on VDDA at fast_hot (214.4 against 171.8 nA), so the macro's total standby there is 386.2 nA. The specification bounds the array's share alone.
 - Standby figures of about 1 nA are at the level of the simulator's shunts. Every run places 1 Tohm from each node to ground (design notes, Failures and fixes), which adds about 0.6 pA for each node at VDD and under 1 nA in the whole macro, so the slow_cold figures are upper bounds.
-- The real-number model (model/smidgeram.sv, README, Real-number model) agrees with the macro's read access within 5.3% at every corner. Its standby agrees within 1.6% of the standby bench's figure at fast_hot and fs_hot. At the cold corners the macro's standby of under 2 nA is mostly the simulator's shunts on its many nodes, which the model's small characterisation decks do not have, so the two differ there by 37 to 78% of a figure below 2 nA. The model's CLK to Q adds the clock-to-RWL delay of the periphery deck to its access time.
+- The real-number model (model/smidgeram.sv, README, Real-number model) sums the read's stages, each from its own block simulation, and agrees with the macro's read access within 4.5% at every corner. Its standby agrees within 1.6% of the standby bench's figure at fast_hot and fs_hot. At the cold corners the macro's standby of under 2 nA is mostly the simulator's shunts on its many nodes, which the model's small characterisation decks do not have, so the two differ there by 37 to 78% of a figure below 2 nA. The model's CLK to Q adds the clock-to-RWL delay of the periphery deck to its access time.
 - Hold SNM and write margin come from the schematic cell with mismatch at 0.55 V, where they are smallest. They are not taken from the macro.
-- The retention run ramps VDDA of the array alone from 0.55 to 0.45 V, holds it for 5 us and ramps it back, then counts the cells that kept their checkerboard. Longer times at 0.45 V have not been simulated.
+- The retention run holds the whole macro, periphery included, with CLK stopped low and every input low. VDD and VDDA ramp together from 0.55 to 0.45 V, hold there for 5 us and ramp back, then the run counts the 256 storage nodes that kept their checkerboard and reads one word of each column select through the macro. No WL, RWL or HS rose more than 0.53 mV during the dip at any corner. Longer times at 0.45 V and lower supplies have not been simulated, and the model makes every word unknown below 0.45 V.
 
 The supply-current and corner checkerboard decks run at reltol=1e-4, under which every one of their runs finishes (design notes, Simulator stops). The supply current at typical comes from the CI run on commit b45dff9 at that tolerance (the run on commit a503071 gave the same figure). The other four corners of the supply current come from datasheet/supply_current, made before the deck took reltol=1e-4, and were not run again. At typical that run had stopped at 4.250 us, with 0.75 uA averaged up to the stop.
 
@@ -166,7 +168,7 @@ Read access against supply at every corner, RWL to Q and CLK to Q, on the macro 
 
 ![Read waveform](read_cycle.png)
 
-Two reads at slow_cold, 0.55 V, the word 0000 from row 0 and then 1111 from row 1 (plots/read_access, the slow_cold run at 0.55 V).
+Two reads at slow_cold, 0.55 V, on the slowest background: the word 0000 from row 1 at column select 1 and then 1111 from row 1 at column select 0 (plots/read_access, the slow_cold run at 0.55 V).
 
 ![Standby current](standby_current.png)
 
@@ -178,20 +180,22 @@ The drawn array of 16 by 16 cells with its 16 read columns below it, 105.8 by 64
 
 ## Runs
 
-The plots and the rows marked plots/ come from `make plots`, which runs each bench into its own folder under build/plots and then draws with doc/plots.py. The rows marked datasheet/ come from single commands run one after the other. Each command ran with at most two ngspice processes at a time.
+The plots and the rows marked plots/ come from `make plots`, which runs each bench into its own folder under build/plots and then draws with doc/plots.py. The rows marked datasheet/ and model/ come from single commands run one after the other. The plots/ runs on commit 3983902 ran four ngspice processes at a time and every other command at most two.
 
 | Run | Command | Commit | CPU and wall time |
 |---|---|---|---|
-| plots/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55 --samples 0 -j 2 --out build/plots/hold_snm` | da910d3 | 33 min CPU and 17 min wall for the four plots/ runs together, with `make plots` |
-| plots/write_margin | `signoff sim signoff/smidgeram.toml write_margin --corner sf_cold --samples 0 -j 2 --out build/plots/write_margin` | da910d3 | |
-| plots/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 2 --out build/plots/read_access` | da910d3 | |
-| plots/standby | `signoff sim signoff/smidgeram.toml standby --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at temp=0,27,70 --samples 0 -j 2 --out build/plots/standby` | da910d3 | |
-| model_agreement | `signoff sim signoff/smidgeram.toml model_agreement --corner typical,slow_cold,fast_hot --samples 0 -j 3`, then the same with `--corner sf_cold,fs_hot -j 2`; the CI runs on commits c2b4e8c and 353a5a1 gave the same access figures, and from 353a5a1 on the macro's standby is the standby deck's own figure | 48dfa59 | 5.6 to 7.1 CPU minutes a corner in the CI run on c2b4e8c |
+| plots/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55 --samples 0 -j 4 --out build/plots/hold_snm` | 3983902 | 40 min CPU and 11 min wall for the four plots/ runs together in the first `make plots JOBS=4`, with `make crossings JOBS=4` beside it |
+| plots/write_margin | `signoff sim signoff/smidgeram.toml write_margin --corner sf_cold --samples 0 -j 4 --out build/plots/write_margin` | 3983902 | |
+| plots/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 4 --out build/plots/read_access` | 3983902 | |
+| plots/standby | `signoff sim signoff/smidgeram.toml standby --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at temp=0,27,70 --samples 0 -j 4 --out build/plots/standby` | 3983902 | |
+| model/stages | `make model` (the model_parameters bench at every corner, which writes model/params), then `make model-test`, whose testbench prints the model's RWL to Q and CLK to Q with each corner's parameter set | bedb373 | model_parameters about 306 s of CPU at slow_cold; not timed at the other corners |
+| model/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0`, each corner at its own supply and temperature | bedb373 | 178 s of CPU at slow_cold; not timed at the other corners |
+| model_agreement | `signoff sim signoff/smidgeram.toml model_agreement --corner typical,slow_cold,fast_hot --samples 0 -j 3`, then the same with `--corner sf_cold,fs_hot -j 2`, for the model's standby only; its leakage decks have not changed since, and from commit 353a5a1 on the macro's standby is the standby deck's own figure | 48dfa59 | 5.6 to 7.1 CPU minutes a corner in the CI run on c2b4e8c |
 | datasheet/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --samples 40 -j 2 --out build/datasheet/hold_snm` | dea50ce | 104 s CPU, 65 s wall |
 | datasheet/write_margin | `signoff sim signoff/smidgeram.toml write_margin --samples 40 -j 2 --out build/datasheet/write_margin` | dea50ce | 142 s CPU, 99 s wall |
 | datasheet/rbl_ratio | `signoff sim signoff/smidgeram.toml rbl_ratio --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 -j 2 --out build/datasheet/rbl_ratio` | dea50ce | 4 s CPU, 3 s wall |
-| datasheet/retention | `signoff sim signoff/smidgeram.toml retention --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.45 --samples 0 -j 2 --out build/datasheet/retention` | dea50ce | 150 s CPU, 93 s wall |
+| datasheet/retention | `signoff sim signoff/smidgeram.toml retention`, the row's five corners at its 0.45 V, on the whole macro | 1dbd99f | 442 to 565 s of CPU a run |
 | datasheet/periphery | `signoff sim signoff/smidgeram.toml periphery --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 2 --out build/datasheet/periphery` | dea50ce | 296 s CPU, 149 s wall |
 | datasheet/supply_current | `signoff sim signoff/smidgeram.toml supply_current --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 -j 2 --out build/datasheet/supply_current` | dea50ce | 34 min CPU, 18 min wall, exit 1 because the typical run stopped |
 
-Commits da910d3 and dea50ce add only the plot script, its Makefile target, its plots and the layout snapshot's whole-array view to commit cd27e04, whose circuits and benches equal those of commit 654f501, so every run here simulates what the landing CI run simulated. The hold SNM and write margin statistics are read from each run's spec/values.csv, which holds mean minus and plus 3 sigma, and CLK to Q is computed by doc/plots.py from the read_access raw files with the measurement package's access timing, in the same read cycle as the bench's own RWL to Q.
+The plots/ runs simulate commit 3983902 with one row's reason text changed in the configuration, which changes no deck, and that text is committed in ee4f8e8. The model/ runs simulate commit bedb373, whose decks and netlists equal those of 3983902. The retention runs simulate commit 1dbd99f, whose retention deck and netlists equal those of bedb373. For the other datasheet/ rows, commits da910d3 and dea50ce add only the plot script, its Makefile target, its plots and the layout snapshot's whole-array view to commit cd27e04, whose circuits and benches equal those of commit 654f501, so each of those runs simulates what that landing CI run simulated. The hold SNM and write margin statistics are read from each run's spec/values.csv, which holds mean minus and plus 3 sigma, and CLK to Q is computed by doc/plots.py from the read_access raw files with the measurement package's access timing, in the same read cycle as the bench's own RWL to Q.
