@@ -188,13 +188,13 @@ The plots and the rows marked plots/ come from `make plots`, which runs each ben
 | plots/write_margin | `signoff sim signoff/smidgeram.toml write_margin --corner sf_cold --samples 0 -j 4 --out build/plots/write_margin` | 3983902 | |
 | plots/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 4 --out build/plots/read_access` | 3983902 | |
 | plots/standby | `signoff sim signoff/smidgeram.toml standby --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at temp=0,27,70 --samples 0 -j 4 --out build/plots/standby` | 3983902 | |
-| model/stages | `make model` (the model_parameters bench at every corner, which writes model/params), then `make model-test`, whose testbench prints the model's RWL to Q and CLK to Q with each corner's parameter set | bedb373 | model_parameters about 306 s of CPU at slow_cold; not timed at the other corners |
-| model/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0`, each corner at its own supply and temperature | bedb373 | 178 s of CPU at slow_cold; not timed at the other corners |
+| model/stages | `make model` (the model_parameters bench at every corner, which writes model/params), then `make model-test`, whose testbench prints the model's RWL to Q and CLK to Q with each corner's parameter set; model_agreement in the CI run on commit ed50237 gave the same figures | bedb373 | model_parameters about 306 s of CPU at slow_cold; not timed at the other corners |
+| model/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0`, each corner at its own supply and temperature; model_agreement in the CI run on commit ed50237 gave the same figures | bedb373 | 178 s of CPU at slow_cold; not timed at the other corners |
 | model_agreement | `signoff sim signoff/smidgeram.toml model_agreement --corner typical,slow_cold,fast_hot --samples 0 -j 3`, then the same with `--corner sf_cold,fs_hot -j 2`, for the model's standby only; its leakage decks have not changed since, and from commit 353a5a1 on the macro's standby is the standby deck's own figure | 48dfa59 | 5.6 to 7.1 CPU minutes a corner in the CI run on c2b4e8c |
 | datasheet/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --samples 40 -j 2 --out build/datasheet/hold_snm` | dea50ce | 104 s CPU, 65 s wall |
 | datasheet/write_margin | `signoff sim signoff/smidgeram.toml write_margin --samples 40 -j 2 --out build/datasheet/write_margin` | dea50ce | 142 s CPU, 99 s wall |
 | datasheet/rbl_ratio | `signoff sim signoff/smidgeram.toml rbl_ratio --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 -j 2 --out build/datasheet/rbl_ratio` | dea50ce | 4 s CPU, 3 s wall |
-| datasheet/retention | `signoff sim signoff/smidgeram.toml retention`, the row's five corners at its 0.45 V, on the whole macro | 1dbd99f | 442 to 565 s of CPU a run |
+| datasheet/retention | `signoff sim signoff/smidgeram.toml retention`, the row's five corners at its 0.45 V, on the whole macro; the CI run on commit ed50237 gave the same figures | 1dbd99f | 442 to 565 s of CPU a run |
 | datasheet/periphery | `signoff sim signoff/smidgeram.toml periphery --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0 -j 2 --out build/datasheet/periphery` | dea50ce | 296 s CPU, 149 s wall |
 | datasheet/supply_current | `signoff sim signoff/smidgeram.toml supply_current --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0 -j 2 --out build/datasheet/supply_current` | dea50ce | 34 min CPU, 18 min wall, exit 1 because the typical run stopped |
 
