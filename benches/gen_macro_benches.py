@@ -374,11 +374,6 @@ def hold_array_lines(bit_lines="VDDA", rgnd="VDDA", off="WORD_OFF"):
     return lines
 
 
-def access_line_saves():
-    lines = [f"v({net}{row})" for net in ("wl", "rwl") for row in range(mp.ROWS)]
-    return lines + [f"v(hs{select})" for select in range(4)]
-
-
 def retention():
     """The whole macro through a dip of both supplies to the row's vdd, then one read at each column select."""
     cycles = mp.retention_cycles()
@@ -400,7 +395,7 @@ def retention():
     common, stop = common_lines(cycles, supply=supply, high="run_supply", first_clock=mp.RETENTION_QUIET_CYCLES)
     lines += common + source_lines(schedule, high="run_supply") + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)]), high="run_supply") + [""]
-    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(vdd_pin)", "v(vdda)"] + access_line_saves() + cell_saves()
+    saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(vdd_pin)", "v(vdda)"] + [f"v({net})" for net in mp.access_lines()] + cell_saves()
     lines += control_lines(stop, saves, "retention.raw")
     return lines
 

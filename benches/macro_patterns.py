@@ -97,6 +97,11 @@ def clock_fall_ns(index):
     return (index + 1) * PERIOD_NS
 
 
+def access_lines():
+    """The nets that must stay at rest while no access runs: every WL and RWL, and HS of each column select."""
+    return [f"{net}{row}" for net in ("wl", "rwl") for row in range(ROWS)] + [f"hs{select}" for select in range(4)]
+
+
 # RETENTION
 # Both supplies dip from the run supply to the row's vdd with CLK stopped and every input low, and one word
 # of each column select is read once they are back. Each read gives the opposite data of the one before.

@@ -117,9 +117,7 @@ def held_cells(plot, threshold, at_ns=None, instance="xa"):
 
 def access_line_peak(plot, window_ns):
     """Highest WL, RWL or HS level inside the window, against VDD_PIN at the same point."""
-    names = [f"v({net}{row})" for net in ("wl", "rwl") for row in range(mp.ROWS)]
-    names += [f"v(hs{select})" for select in range(4)]
-    lines = {name[2:-1]: vector(plot, name) for name in names}
+    lines = {net: vector(plot, f"v({net})") for net in mp.access_lines()}
     try:
         return line_peak(vector(plot, "time") * 1e9, lines, vector(plot, "v(vdd_pin)"), window_ns)
     except ValueError as error:

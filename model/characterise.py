@@ -367,6 +367,13 @@ def rbl_fall_ns(parameters, added_ff=0.0):
     return capacitance * parameters["SUPPLY_V"] / (parameters["READ_CURRENT_UA"] - parameters["KEEPER_CURRENT_UA"])
 
 
+def io_block_pins(rd_nets):
+    """Pins of smidgeram_io with the 16 RD inputs on the nets given, Q on Q0 to Q3, every other input idle
+    and REN held high, so that the output latches stay transparent."""
+    return (" ".join(["OFF"] * 12) + " Q0 Q1 Q2 Q3 OFF SUP " + " ".join(rd_nets)
+            + " CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 SUP 0")
+
+
 def array_read(vdd, parameters, edges, name, added_ff):
     """The extracted array reading row 1 at select 0 into the output path, with RWL and RGND replaying the
     periphery deck's edges and added_ff more on each read RBL. Returns, for the slowest bit, RBL at the trip
@@ -377,8 +384,7 @@ def array_read(vdd, parameters, edges, name, added_ff):
     """
     trip = parameters["TRIP_POINT_V"]
     array, cell_saves, values = array_lines(vdd, "RGND", "RWL")
-    io_pins = " ".join(["OFF"] * 12) + " Q0 Q1 Q2 Q3 OFF SUP " + " ".join(f"RD{column}" for column in range(16))
-    io_pins += " CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 SUP 0"
+    io_pins = io_block_pins([f"RD{column}" for column in range(16)])
     lines = [f"* model characterisation: read of the extracted array into the output path, {added_ff:g} fF added",
              *includes(), f".include {ROOT / 'spice/smidgeram_io.spice'}",
              f"VSUP SUP 0 {vdd}", "VOFF OFF 0 0",
@@ -434,8 +440,7 @@ def read_buffer(vdd, parameters, edges):
 def output_stage_read(vdd, name, rise_ns, load_ff):
     """Merge and output latch of bit 0 with RD0 ramped from 0 to VDD in rise_ns and load_ff on Q0. Returns
     RD0 to the merge output and the merge output to Q0, each at VDD/2, in ns."""
-    io_pins = " ".join(["OFF"] * 12) + " Q0 Q1 Q2 Q3 OFF SUP RD0 " + " ".join(["OFF"] * 15)
-    io_pins += " CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 SUP 0"
+    io_pins = io_block_pins(["RD0"] + ["OFF"] * 15)
     begin = 20.0
     lines = [f"* model characterisation: merge and output latch, RD rising in {rise_ns:.3g} ns, {load_ff:g} fF on Q",
              *includes(), f".include {ROOT / 'spice/smidgeram_io.spice'}",
