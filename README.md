@@ -246,13 +246,13 @@ The table gives the wall time of each run in the CI run on commit ed50237, from 
 | checkerboard | 16, 18 cycles each | 19.7 to 22.3 min; 13.6 to 14.9 min on commit b45dff9 |
 | checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 55.7 to 66.4 min; 44.4 to 49.9 min (about 2,130 to 2,300 s of CPU a run) on commit b45dff9 |
 | read_access | 1, 4 cycles | 4.7 min; 219 s of CPU alone in `signoff sim` |
-| model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks | 12.2 to 15.0 min |
+| model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks | 12.2 to 15.0 min; 551 s of CPU alone at typical in `signoff sim` (commit e003f38) |
 | supply_current | 1, 10 cycles, reltol=1e-4 | 24.2 min |
-| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4 | 13.3 to 15.1 min |
+| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4 | 13.3 to 15.1 min; 442 to 565 s of CPU a run on the faster machine of commit 1dbd99f |
 | standby | 1, CLK stopped | 34 s |
 | periphery | 10 | 45 to 59 s |
 | phase_order | 120 (3 corners, 40 samples) | 10 to 29 s |
-| read_path | 40 | 6 to 10 s |
+| read_path | 40, through benches/read_path.py | 6 to 10 s; 279 s of CPU for the 40 samples at two a time in `signoff sim` (commit 3983902) |
 | keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1 to 4 s |
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 1 to 2 s |
 | rbl_ratio | 1 | under 1 s |
