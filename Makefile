@@ -82,16 +82,29 @@ model-test:
 	done; \
 	exit $$status
 
-# Ten slots, so that the ten corner checkerboard runs (about 40 CPU minutes each at their reltol=1e-4) run side
-# by side. With one slot a core, two of them start only when the first eight end, which puts about 118 minutes
-# on 8 cores against about 104 with ten slots (estimated from the CI run on commit a503071).
+# Ten slots, so that the ten corner checkerboard runs (the longest of the sign-off) run side by side. With one
+# slot a core, two of them start only when the first eight end, which puts about 118 minutes on 8 cores against
+# about 104 with ten slots (estimated from the CI run on commit a503071).
 SIGNOFF_JOBS ?= 10
+# The macro's configuration runs in front. Every other one (the drawn array's DRC, LVS, extraction and row, a
+# few minutes on one or two cores) runs beside it into its own log, which is printed when it ends, instead of
+# after the macro's faults. Each writes only its own build/signoff/NAME folder. Any failure fails the target.
+MACRO_CONFIG := signoff/smidgeram.toml
+SIDE_CONFIGS := $(filter-out $(MACRO_CONFIG),$(CONFIGS))
 
 signoff: netlists layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs
+	@pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+	  signoff run -j 2 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(MACRO_CONFIG)"; \
+	signoff run -j $(SIGNOFF_JOBS) $(MACRO_CONFIG); status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # One checkerboard run at typical: 8 words written and read back, with the array extracted from its layout.
 demo: netlists layout

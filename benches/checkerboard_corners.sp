@@ -2,7 +2,7 @@
 .include spice/smidgeram.spice
 .include spice/smidgeram_io.spice
 
-.options reltol=1e-4
+.options reltol=1e-4 chgtol=1e-16 trtol=14
 
 VDD VDD_PIN 0 {vdd}
 VDDA VDDA 0 {vdd}

@@ -168,11 +168,19 @@ def preload_lines(value_expr, high="vdd"):
 
 
 def tight_tolerance_lines():
-    """reltol=1e-4 for the whole-macro runs whose figures need it, on top of the configuration's options."""
+    """reltol=1e-4 on top of the configuration's options, for the March C- segments, whose record was made so."""
     # ngspice 45 retries a rejected time point from the failed Newton iterate, which PSP 103 does not limit,
     # so at the default reltol a run can stop at a clock edge, and at fast_hot, 0.65 V it accepts steps in
     # which the output latches flip. reltol=1e-4 carries every such run (design notes, Simulator stops).
     return [".options reltol=1e-4", ""]
+
+
+def macro_tolerance_lines():
+    """The tolerance of the whole-macro runs that the configuration's reltol cannot carry, on top of its options."""
+    # reltol=1e-4 keeps each Newton solution tight, which carries the stops at clock edges and the output latch
+    # flips at fast_hot, 0.65 V (design notes, Simulator stops). The truncation error may then be looser than
+    # reltol=1e-4 alone makes it: chgtol=1e-16 and trtol=14 take about two thirds of its time points.
+    return [".options reltol=1e-4 chgtol=1e-16 trtol=14", ""]
 
 
 def control_lines(stop, saves, raw, extra=()):
@@ -249,7 +257,7 @@ def checkerboard_corners():
 
     lines = header("checkerboard_corners: 8 words at every column select in rows 0 and 15, "
                    "inputs valid only around the rising edge")
-    lines += tight_tolerance_lines()
+    lines += macro_tolerance_lines()
     common, stop = common_lines(cycles)
     lines += common + source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
@@ -290,7 +298,7 @@ def supply_current():
         cycles += [("write", row, select, data), ("read", row, select, data)]
     cycles.append(("idle", 0, 0, 0))
     lines, stop = plain_deck("supply_current: alternating write and read at 2 MHz", cycles)
-    lines += tight_tolerance_lines()
+    lines += macro_tolerance_lines()
     start = mp.cycle_start_ns(1)
     end = mp.cycle_start_ns(len(cycles) - 1)
     extra = [
@@ -391,7 +399,7 @@ def retention():
     lines += [f".param run_supply={mp.RETENTION_SUPPLY_V:g}", ""]
     # At the configuration's tolerance the slow_cold run stopped with the timestep too small 167 ns after the first
     # read's clock fall.
-    lines += tight_tolerance_lines()
+    lines += macro_tolerance_lines()
     common, stop = common_lines(cycles, supply=supply, high="run_supply", first_clock=mp.RETENTION_QUIET_CYCLES)
     lines += common + source_lines(schedule, high="run_supply") + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)]), high="run_supply") + [""]

@@ -4,7 +4,7 @@
 
 .param run_supply=0.55
 
-.options reltol=1e-4
+.options reltol=1e-4 chgtol=1e-16 trtol=14
 
 VDD VDD_PIN 0 pwl(0 {run_supply} 1000n {run_supply} 2000n {vdd} 7000n {vdd} 8000n {run_supply} 11500n {run_supply})
 VDDA VDDA 0 pwl(0 {run_supply} 1000n {run_supply} 2000n {vdd} 7000n {vdd} 8000n {run_supply} 11500n {run_supply})

@@ -239,4 +239,51 @@ The review of the landed macro found the read timed on a checkerboard and a mode
   At a quarter width the model fails its row while the macro still reads within 150 ns, so the fault kept in the configuration is attempt 4, where both pass the limit and the model is 8.7% above the macro. At 0.45 um RGND never comes down to a tenth of VDDA while RWL is high, so the read of a 1 does not complete, and the characterisation stops rather than give a time. The narrowed XP4 of attempt 2 first failed DRC with one pSD.b error a read column, because the narrow device's implant ended short of XP3's. Drawing the implant at the old outline fixed it.
 - **Retention on the whole macro.** The retention bench now runs the periphery and the extracted array on one supply. VDD and VDDA go from 0.55 to 0.45 V for 5 us and back with CLK stopped and every input low, then one word of each column select is read. At the configuration's tolerance the slow_cold run stopped with the timestep too small at 9.668 us (node CLK), 167 ns after the first read's clock fall. With reltol=1e-4 in the deck every corner finishes (commit 1dbd99f, five runs of 442 to 565 s of CPU). No comparison of the other corners under both tolerances is recorded, so whether a retention figure moves with the tolerance was not measured; bits_retained and the reads are counts, and the access line peak of at most 0.53 mV is the only figure that could.
 - **Read path on the extracted loads.** read_path held RBL on 12.8 fF and RWL on 8 fF of lumped wire, where the extraction gives 18.6 and 33.8 fF. It now takes both from the extracted array, and RBL's 10.5 fF to the RGND line as a coupling capacitor. The nominal RWL to RD at slow_cold fell from 57 to 50.18 ns, because RGND's fall now couples RBL down.
-- **The whole CI run over 120 minutes.** The `.ci/run` on a clean clone of commit ed50237 exited 0 with every figure as above, but took 127 min 27 s and 952 CPU minutes on 8 cores. Cause: the machine was slower (the checkerboard and corner decks, unchanged since commit b45dff9, took about 1.45 and 1.3 times as long a run as in the CI run on that commit, 635 CPU minutes and 89 min 35 s), and this version's retention on the whole macro, stage decks and new fault add about 120 CPU minutes. At 952 CPU minutes no order of the runs fits 8 cores within 120 minutes. Fix: not made yet. The CPU time of the whole run has to fall, and most of it is the ten corner runs and the 16 checkerboard runs, so the cut has to come there (README, CPU time; the pending list, cpu_budget).
+- **The whole CI run over 120 minutes.** The `.ci/run` on a clean clone of commit ed50237 exited 0 with every figure as above, but took 127 min 27 s and 952 CPU minutes on 8 cores. Cause: the machine was slower (the checkerboard and corner decks, unchanged since commit b45dff9, took about 1.45 and 1.3 times as long a run as in the CI run on that commit, 635 CPU minutes and 89 min 35 s), and this version's retention on the whole macro, stage decks and new fault add about 120 CPU minutes. At 952 CPU minutes no order of the runs fits 8 cores within 120 minutes. Fix: the corner checkerboard, supply-current and retention decks take a cheaper setting that keeps reltol=1e-4 (next item), and `make signoff` runs the drawn array's configuration beside the macro's instead of after it (README, CPU time; the pending list, cpu_budget).
+- **Cheaper settings for the whole-macro decks (fifth to eighth attempts).** The decks that carry reltol=1e-4 (corner checkerboard, supply current, retention) cost most of the CI run. The short bench benches/output_path.sp shows both effects that reltol=1e-4 carries: under the configuration's settings it stops at fast_hot, 0.55 V (4.0195 us, as before) and changes Q 8 times outside the reads at fast_hot, 0.65 V. Each setting below ran at both points, one thread a run, sharing the 8 cores, on commit ed8028f; CPU is from /usr/bin/time, and every run that finished read 32 of 32 bits.
+
+| Setting (with the configuration's chgtol=1e-17, KLU and the rest) | fast_hot, 0.55 V | fast_hot, 0.65 V | CPU a run |
+|---|---|---|---|
+| configuration's settings | stopped at 4.0195 us | 8 changes of Q outside reads | 92 s to the stop, 172 s |
+| reltol=1e-4 (the decks until now) | finished | no change | 609 and 613 s (497 and 523 s in an earlier batch) |
+| gear integration | finished | no change | 340 and 346 s |
+| breakpoints every 1 ns across the clock edges and input ramps | finished | 4 changes of Q, 35.8 ns after a clock fall, outside the windows | 277 and 309 s |
+| reltol=3e-4 | finished | no change | 446 and 450 s |
+| reltol=1e-4, trtol=14 | finished | no change | 495 and 523 s |
+| reltol=1e-4, chgtol=1e-16 | finished | no change | 452 and 462 s |
+| reltol=1e-4, chgtol=1e-16, trtol=14 (chosen) | finished | no change | 373 and 394 s |
+
+  Gear was tried on the ten corner decks and the retention and supply-current decks (`signoff sim` of copies under build/, commit ed8028f). It stopped the sf_cold run at 0.65 V with the timestep too small at 2.75072 us, the clock rise of cycle 5, so it cannot replace reltol=1e-4; its retention runs kept 256 bits at every corner and its supply current was 0.74495 uA. The chosen setting keeps reltol=1e-4, so each Newton solution is as tight as before, and loosens only the truncation error: trtol=14 doubles it, and chgtol=1e-16 raises its floor for the small nodes. On the ten corner decks, the retention decks and the supply-current deck every run finished. The ten corner runs read 32 of 32 bits each with no other cell disturbed, the lowest half-selected high node is 0.9283 VDD (fs_hot, 0.55 V; 0.928 at reltol=1e-4), and the order margins moved by at most 0.54 ns (sf_cold, 0.55 V: 17.09 against 16.55 ns), the smallest being 12.01 ns at fast_hot, 0.65 V against 11.99 ns, within the time step at the measured edge as before. They took 9,208 to 10,209 time points a run against 18,248 to 20,458 at reltol=1e-4 in the CI run on commit ed50237, and 18,749 s of CPU for the ten (about 31 minutes a run, against about 45 to 53 minutes a run at reltol=1e-4 in that CI run, read from its wall times). The five retention runs kept 256 bits and read 16 of 16 at every corner, the highest access line 0.53 mV as before (455 s of CPU a run). All of these ran from copies of the decks under build/exp with `signoff sim` on commit ed8028f, sharing the 8 cores with other runs. The supply current came to 0.74532 uA against 0.74538 at reltol=1e-4, 776 s of CPU. The decks now carry this setting (benches/gen_macro_benches.py, macro_tolerance_lines), and the March C- segments keep reltol=1e-4, with which their record was made.
+
+## Read from the clock: delay budget and the leading edge
+
+The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and the two attempts made so far. Neither attempt is in the macro: both stay on the branch issue14 (commits b8e02ac and 3bb71d3), and the macro on this branch is the one measured as "before".
+
+**Budget before, nominal, slow_cold, 0.55 V.** Each time is the 50 % crossing of the stage's output after that of its input.
+
+| Stage | Time (ns) | Run |
+|---|---|---|
+| CLK pin to the first clock inverter's output (clk_in) | 8.4 | periphery bench with internal nodes saved, `signoff sim` at slow_cold, 0.55 V on commit ed8028f |
+| clk_in to the buffered clock (ck) | 7.0 | same |
+| Input latches closed (LATCH_OPEN down) after the CLK pin | 20.1 | same |
+| Decoders and cycle selects settled, inputs at the setup time | 0.7 (write) and 5.1 (read) before the CLK pin | periphery bench with its inputs at the setup time (branch issue14, circuit of ed8028f) |
+| Enable delay line, ck to dly | 26.5 | periphery bench, commit ed8028f |
+| dly to ren_n (NAND3) | 7.5 | same |
+| ren_n to REN (NOR2 into 32 fF) | 20.9 | same |
+| REN to the row's select (NAND3) | 18.4 | same |
+| Word-line driver, to RWL | 8.4 | same |
+| CLK pin to RWL in the macro, extracted array | 100.2 | read_access at slow_cold in the CI run on commit ed50237 |
+| RWL to RGND (50 %) | 6.3 | same |
+| RWL to RBL at the read buffer's trip point (0.325 V) | 15.4 | same |
+| Read buffer, RBL at the trip point to RD | 31.3 | same |
+| Merge, RD to its output | 11.7 | same |
+| Output latch and Q buffers into 10 fF, merge output to Q | 18.4 | same |
+| CLK pin to Q | 176.8 | same |
+
+**Leading-edge margins before.** The margin is the time from the last decoder output or cycle select crossing 0.9 VDD (rising) or 0.1 VDD (falling) to the enable's first crossing of 0.1 VDD, with every input arriving at the setup time (benches/periphery.sp and benches/lead_order.sp on the branch). Nominal, on the periphery bench: write 58.7 ns and read 62.6 ns at slow_cold, 0.55 V; 43.4 and 43.9 ns at fast_hot, 0.55 V; 43.4 and 43.1 ns at fast_hot, 0.65 V; 50.0 and 47.9 ns at sf_cold, 0.55 V. Under mismatch, lead_order at slow_cold, 0.55 V with 40 samples (`signoff sim ... --samples 40` on the circuit of ed8028f): write 55.9 ns mean, 14.7 ns sigma, 11.7 ns at mean minus 3 sigma; read 56.9 ns mean, 16.4 ns sigma, 7.7 ns at mean minus 3 sigma. The decoders settle from 3.4 ns before to 46.1 ns after the CLK pin crosses half supply over the 40 samples. At the trailing edge, word lines at rest before the first release, mean minus 3 sigma at 0.65 V: 16.3 ns at slow_cold, 9.5 ns at fast_hot and 10.9 ns at sf_cold (phase_order_mismatch in the CI run on commit ed50237).
+
+**The stages at mean plus 3 sigma, slow_cold, 0.55 V (no limit).** CLK to RWL 137.9 ns (lead_order, 40 samples, lumped RWL load, mean 105.5 ns); RWL to RD 73.3 ns (read_path_mismatch in the CI run on commit ed50237); RD to Q 67.1 ns (mean 37.2 ns, 31.0 ns nominal; benches/rd_to_q.sp on the branch, RD rising in 20 ns, 40 samples, `signoff sim` on the circuit of ed8028f). Their sum is far above 150 ns, so at mean plus 3 sigma the read from the clock misses the specification by more than the nominal figure shows.
+
+- **Attempt 1: REN without the delay line (branch issue14, commit b8e02ac).** On the periphery bench the clock reached REN in 70.3 ns: 15.4 in the clock buffers, 26.5 in the delay line, 7.5 in the NAND3 and 20.9 in the NOR2 that drives REN. REN became the NOR of the inverted clock and the complement of RSEL, with a 2 um PMOS stack. Nominal at slow_cold, 0.55 V: CLK to REN 22.3 ns and CLK to RWL 41.3 ns on the periphery bench (from 70.3 and 97), and CLK to Q 119.6 ns with RWL to Q 75.7 ns in read_access on the extracted macro with every input at the setup time. The nominal read margin stayed at 21.2 ns or more at every corner and supply. Under mismatch it failed: lead_order at slow_cold, 0.55 V gave a read margin of 14.4 ns mean, 11.5 ns sigma and -20.1 ns at mean minus 3 sigma, and in 4 of the 40 samples a decoder output had not settled when REN began to rise. Cause: the input latches and decoders are minimum devices working near threshold, so mismatch moves their delay by a factor, not by a few percent. In sample 11 the latch of A1 took 47 ns from its pin to its output against 13.7 ns nominal, and the column select settled 19 ns after the CLK pin. The delay line was sized, in effect, for this spread: with it the read kept only 7.7 ns at mean minus 3 sigma.
+- **Attempt 2: wider input latches (branch issue14, commit 3bb71d3).** The latch's input stage at four times minimum width and its output inverter at twice, to halve the threshold mismatch and speed the settling, with REN as in attempt 1. The nominal read margin rose to 23.1 ns. Under mismatch lead_order gave -13.3 ns at mean minus 3 sigma, with 3 of 40 samples unsettled when REN began to rise. Not enough.
+- **Where this leaves the row.** CLK to Q stays at 176.8 ns at slow_cold, 0.55 V, on the pending list as clock_to_q_slow with these two attempts. The next attempt has to make the decode path itself settle early and tightly under mismatch at slow_cold, 0.55 V (longer and wider devices in the latches, predecoders and cycle select, or an enable that waits for the decoded lines themselves) before the enable can move, and the output path (read buffer, merge and output latch, about 61 ns) is the other place where the budget shows time.
