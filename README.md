@@ -21,25 +21,25 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit ed50237 (SIGNOFF OPEN for the macro, with only the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, exit 0), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. That run took 127 min 27 s, over CI's 120 minutes, on a machine slower than that of the earlier runs (CPU time). In it checkerboard_corners, supply_current and retention ran at reltol=1e-4 in their own decks, and every other bench under the configuration's settings. Every row whose deck has not changed since the CI run on commit b45dff9 gave the same figure in both runs, and the runs on a503071 and 353a5a1 before it gave the same figures again, except that 353a5a1 could judge the corner rows only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit ea21da7 (SIGNOFF OPEN for the macro, with only the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, exit 0, 113 min 35 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In it checkerboard_corners, supply_current and retention ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 in their own decks, and every other bench under the configuration's settings. Those three decks and their figures changed from the CI run on commit ed50237, which ran them at reltol=1e-4 alone: half-select 0.9283 VDD (0.928), phase order margin 12.01 ns (11.99), supply current 0.74532 uA (0.74538), every other figure of theirs the same (design notes, Simulator stops). Every row whose deck has not changed since the CI run on commit b45dff9 gave the same figure in both runs, and the runs on a503071 and 353a5a1 before it gave the same figures again, except that 353a5a1 could judge the corner rows only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
 | Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | | typical, 0.55 V | macro, extracted array |
 | Checkerboard at every corner | 32 bits a run | 32 bits in all 10 runs, no other cell disturbed | | every corner at 0.55 and 0.65 V | macro, extracted array |
-| Half-selected high node | at least 0.8 VDD | 0.928 VDD (0.928 to 0.959 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
+| Half-selected high node | at least 0.8 VDD | 0.9283 VDD (0.9283 to 0.9587 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
 | Read access, RWL to Q, the slowest background | at most 150 ns | 76.68 ns | 78.05 ns | slow_cold | macro, extracted array |
 | Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | | fs_hot, 0.55 V, 40 samples | schematic cell |
 | Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | | sf_cold, 0.55 V, 40 samples | schematic cell |
 | Array standby current | at most 200 nA | 171.8 nA | 170.3 nA | fast_hot | macro, extracted array |
-| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.745 uA, of which VDDA 0.197 uA | | typical, 0.6 V | macro, extracted array |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.745 uA (0.74532), of which VDDA 0.197 uA | | typical, 0.6 V | macro, extracted array |
 | Model access time against the macro | within 15% | worst 4.49% (fast_hot); 0.85, 1.78, 1.79 and 1.49% at typical, slow_cold, sf_cold and fs_hot | | every corner | model against the macro with the extracted array |
 | Model access time, RWL to Q | at most 150 ns | | 78.05 ns | slow_cold | model |
 | Model standby current | at most 200 nA | | 170.3 nA | fast_hot | model |
 | Retention at 0.45 V (stretch) | 256 bits | 256 bits and 16 of 16 bits read back at every corner, WL, RWL and HS at most 0.53 mV during the dip | | 0.45 V | macro, extracted array |
 | RBL on/off current ratio (stretch) | at least 1000 | 2936 | | fast_hot | schematic column |
 | Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | | drawn array |
-| Phase order margin in the macro | at least 5 ns | 11.99 ns (11.99 to 30.83 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
+| Phase order margin in the macro | at least 5 ns | 12.01 ns (12.01 to 31.34 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
 | Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | | fast_hot, 0.65 V | schematic periphery |
 | Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
 | Keeper over read current | at most 0.2 | 0.064 | | sf_cold | schematic column |
@@ -48,24 +48,24 @@ The figures below come from the `.ci/run` on a clean clone of commit ed50237 (SI
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | | sf_cold, 40 samples | schematic column |
 | Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | | fast_hot | extracted array, signoff/smidgeram_array.toml |
 
-Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those two decks carries every run (design notes, Simulator stops). Of the two planted faults aimed at the model's access row, the RGND drivers' pull-down drawn in four fingers of 0.15 um is caught, and the read stack narrowed to 0.3 um moves the model and the macro alike but leaves both within the limit, so it is a listed miss on the pending list (signoff/pending, Real-number model), together with the CPU budget. March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
+Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those decks carries every run; with it, chgtol=1e-16 and trtol=14 take half as many time points (design notes, Simulator stops). Of the two planted faults aimed at the model's access row, the RGND drivers' pull-down drawn in four fingers of 0.15 um is caught, and the read stack narrowed to 0.3 um moves the model and the macro alike but leaves both within the limit, so it is a listed miss on the pending list (signoff/pending, Real-number model), together with the CPU budget and the read from the clock (clock_to_q_slow, not met: 176.8 ns at slow_cold, 0.55 V; design notes, Read from the clock). March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
 ### Corner runs
 
-The ten runs of checkerboard_corners in the CI run on commit b45dff9 (wall time from the deck file to the post-script log of each run), at reltol=1e-4 in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The CI run on commit a503071 gave the same figures to every printed digit.
+The ten runs of checkerboard_corners in the CI run on commit ea21da7 (wall time from the deck file to the post-script log of each run), at reltol=1e-4, chgtol=1e-16 and trtol=14 in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The same decks in `signoff sim` on commit ed8028f gave the same figures to every printed digit.
 
 | Corner | VDD (V) | Bits read back of 32 | Other cells disturbed | Lowest half-selected high node (VDD) | Phase order margin (ns) | Wall time (min) |
 |---|---|---|---|---|---|---|
-| typical | 0.55 | 32 | 0 | 0.941 | 19.14 | 47.7 |
-| typical | 0.65 | 32 | 0 | 0.936 | 14.22 | 49.5 |
-| slow_cold | 0.55 | 32 | 0 | 0.955 | 30.83 | 47.6 |
-| slow_cold | 0.65 | 32 | 0 | 0.941 | 19.52 | 49.9 |
-| fast_hot | 0.55 | 32 | 0 | 0.932 | 14.92 | 44.4 |
-| fast_hot | 0.65 | 32 | 0 | 0.931 | 11.99 | 45.4 |
-| sf_cold | 0.55 | 32 | 0 | 0.959 | 16.55 | 48.4 |
-| sf_cold | 0.65 | 32 | 0 | 0.944 | 13.32 | 49.4 |
-| fs_hot | 0.55 | 32 | 0 | 0.928 | 20.40 | 46.4 |
-| fs_hot | 0.65 | 32 | 0 | 0.929 | 15.42 | 48.5 |
+| typical | 0.55 | 32 | 0 | 0.9412 | 19.23 | 41.5 |
+| typical | 0.65 | 32 | 0 | 0.9359 | 14.23 | 43.8 |
+| slow_cold | 0.55 | 32 | 0 | 0.9550 | 31.34 | 42.5 |
+| slow_cold | 0.65 | 32 | 0 | 0.9405 | 19.54 | 45.2 |
+| fast_hot | 0.55 | 32 | 0 | 0.9317 | 14.95 | 39.5 |
+| fast_hot | 0.65 | 32 | 0 | 0.9307 | 12.01 | 40.0 |
+| sf_cold | 0.55 | 32 | 0 | 0.9587 | 17.09 | 41.2 |
+| sf_cold | 0.65 | 32 | 0 | 0.9436 | 13.35 | 44.3 |
+| fs_hot | 0.55 | 32 | 0 | 0.9283 | 20.41 | 38.6 |
+| fs_hot | 0.65 | 32 | 0 | 0.9291 | 15.39 | 41.6 |
 
 ### What extraction changed
 
@@ -232,31 +232,33 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 ## CPU time
 
-Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver, to which the corner checkerboard, supply-current, retention and march decks add reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
+Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver. The corner checkerboard, supply-current and retention decks add reltol=1e-4, chgtol=1e-16 and trtol=14, and the march decks reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The `.ci/run` on a clean clone of commit ed50237, with an empty HOME and the sign-off at ten slots, exited 0 after 127 min 27 s of wall time and 952 CPU minutes (56,973 s user and 153 s system, from /usr/bin/time), alone on 8 cores. That is over CI's 120 minutes. Its signoff spent 7,020 s on the specification rows, 585 s on the faults (two model_agreement runs at slow_cold on patched copies, side by side on two cores) and under 6 minutes on the drawn array. The machine was slower than that of the earlier runs: the 16 checkerboard runs, whose deck has not changed since commit b45dff9, took 19.7 to 22.3 min each at ten slots against 13.6 to 14.9 min in that run, and the ten corner runs 55.7 to 66.4 min against 44.4 to 49.9, and read_access at slow_cold alone in `signoff sim` took 219 s of CPU on this machine against 178 s on the machine on which it was written (commit bedb373). The benches that this version adds or lengthens (retention on the whole macro at 13.3 to 15.1 min a run, model_agreement with the stage decks at 12.2 to 15.0 min, the new fault) come to about 120 of the 952 CPU minutes, read from the run times at about 0.8 of a core a run. 952 CPU minutes on 8 cores cannot take less than 119 minutes, so on this machine no order of the runs brings the CI within 120 minutes, and the CPU time itself has to fall. Scaled by the checkerboard runs' ratio of wall times (about 0.68, an estimate and not a run) the same CI would take about 650 CPU minutes and some 90 minutes on the machine of the run on commit b45dff9.
+The `.ci/run` on a clean clone of commit ea21da7, with an empty HOME, the macro's sign-off at ten slots and the drawn array's beside it, exited 0 after 113 min 35 s of wall time and 812 CPU minutes (48,547 s user and 157 s system, from /usr/bin/time), alone on 8 cores. The macro's sign-off had judged its specification rows 100 min 7 s after the CI began, and then spent 803 s on the faults (two model_agreement runs at slow_cold on patched copies, side by side); the drawn array's configuration ended within its first 12 minutes. On the same machine the run on commit ed50237 took 127 min 27 s and 952 CPU minutes. The cut is the corner runs (38.6 to 45.2 min each against 55.7 to 66.4, 9,208 to 10,209 time points against 18,248 to 20,458), retention (9.8 to 11.0 min against 13.3 to 15.1) and supply_current (16.9 min against 24.2), and the array's configuration no longer runs after the macro's. The 16 checkerboard runs, whose deck is unchanged, took 19.4 to 23.2 min. That machine is slower than the one of the runs on commit b45dff9 and before (the checkerboard runs took 13.6 to 14.9 min there), and 113 minutes leaves only 6 minutes within CI's 120 on it; most of the rest is the 16 checkerboard runs, the ten corner runs and the serial tail of the faults.
+
+The `.ci/run` on a clean clone of commit ed50237, with the corner, supply-current and retention decks at reltol=1e-4 alone, exited 0 after 127 min 27 s and 952 CPU minutes (56,973 s user and 153 s system) on the same slower machine, over CI's 120 minutes.
 
 The `.ci/run` on a clean clone of commit b45dff9, with an empty HOME and the sign-off at ten slots, exited 0 after 89 min 35 s of wall time and 635 CPU minutes (38,024 s user and 94 s system, from /usr/bin/time). The march at the tighter tolerance ran beside it in a process group at the lowest share (autogroup nice 19), so the CI's runs came first on every core: the march's 20 runs took about 7 CPU minutes in all during the first 50 minutes of the sign-off, and about 2 CPU hours in all by the end of the CI run, nearly all of it in the last 20 minutes, when fewer than eight sign-off runs were left (read from ps). Its sign-off gave the same figure in every row as the run on commit a503071. That is just under 90 minutes, and it is set by CPU: 635 CPU minutes on 8 cores cannot take less than about 80 minutes, and the ten corner runs at reltol=1e-4 (about 36 to 38 CPU minutes each) and the 16 checkerboard runs (at most 14 each) make about 90% of it. Ten slots is the cheapest arrangement found that keeps every figure: each corner run keeps its own deck and tolerance, and the other settings tried either stopped runs or flipped the output latches (design notes, Simulator stops). The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which the run on commit b45dff9 above measured. The commits after b45dff9 change the documents, the pending list, and two scripts without changing a deck that CI runs: the output_path deck is built from the shared deck lines, and macro_post.py samples Q in one place. On them no whole `.ci/run` was made; on a clean clone the generated decks equal their scripts, pytest and make model-test pass, and the changed macro_post.py, run again on the raw files of the 16 checkerboard and 10 corner runs of the CI run on b45dff9, prints the same figures as that run. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
 
-The table gives the wall time of each run in the CI run on commit ed50237, from the times of each run's files, with ten runs sharing 8 cores (about 0.8 of a core a run) while the long runs lasted.
+The table gives the wall time of each run in the CI run on commit ea21da7, from the times of each run's files, with ten runs sharing 8 cores (about 0.8 of a core a run) while the long runs lasted.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| whole `.ci/run` | 1 | 127 min 27 s and 952 CPU minutes on 8 cores (commit ed50237); 89 min 35 s and 635 CPU minutes on a faster machine (commit b45dff9) |
-| checkerboard | 16, 18 cycles each | 19.7 to 22.3 min; 13.6 to 14.9 min on commit b45dff9 |
-| checkerboard_corners | 10, 18 cycles each, reltol=1e-4 | 55.7 to 66.4 min; 44.4 to 49.9 min (about 2,130 to 2,300 s of CPU a run) on commit b45dff9 |
-| read_access | 1, 4 cycles | 4.7 min; 219 s of CPU alone in `signoff sim` |
+| whole `.ci/run` | 1 | 113 min 35 s and 812 CPU minutes on 8 cores (commit ea21da7); 127 min 27 s and 952 CPU minutes on the same machine (commit ed50237); 89 min 35 s and 635 CPU minutes on a faster machine (commit b45dff9) |
+| checkerboard | 16, 18 cycles each | 19.4 to 23.2 min; 13.6 to 14.9 min on commit b45dff9 |
+| checkerboard_corners | 10, 18 cycles each, reltol=1e-4, chgtol=1e-16, trtol=14 | 38.6 to 45.2 min; 1,875 s of CPU a run on average in `signoff sim` on commit ed8028f; 55.7 to 66.4 min at reltol=1e-4 alone (commit ed50237) |
+| read_access | 1, 4 cycles | 4.9 min; 219 s of CPU alone in `signoff sim` |
 | model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks | 12.2 to 15.0 min; 551 s of CPU alone at typical in `signoff sim` (commit e003f38) |
-| supply_current | 1, 10 cycles, reltol=1e-4 | 24.2 min |
-| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4 | 13.3 to 15.1 min; 442 to 565 s of CPU a run on the faster machine of commit 1dbd99f |
+| supply_current | 1, 10 cycles, reltol=1e-4, chgtol=1e-16, trtol=14 | 16.9 min; 24.2 min at reltol=1e-4 alone (commit ed50237) |
+| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4, chgtol=1e-16, trtol=14 | 9.8 to 11.0 min; 13.3 to 15.1 min at reltol=1e-4 alone (commit ed50237) |
 | standby | 1, CLK stopped | 34 s |
-| periphery | 10 | 45 to 59 s |
-| phase_order | 120 (3 corners, 40 samples) | 10 to 29 s |
+| periphery | 10 | 56 to 83 s |
+| phase_order | 120 (3 corners, 40 samples) | 15 to 30 s |
 | read_path | 40, through benches/read_path.py | 6 to 10 s; 279 s of CPU for the 40 samples at two a time in `signoff sim` (commit 3983902) |
 | keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1 to 4 s |
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 1 to 2 s |
 | rbl_ratio | 1 | under 1 s |
-| faults | 3: two model_agreement runs at slow_cold on patched copies, and the keeper fault's check | 9.6 and 9.8 min side by side, and 5 s |
+| faults | 3: two model_agreement runs at slow_cold on patched copies, and the keeper fault's check | 803 s for the three side by side (9.6 and 9.8 min in the run on commit ed50237) |
 | output_path | none (no row); outside CI | 1 to 2 CPU minutes a run under the configuration's settings, about 6 with reltol=1e-4 (`signoff sim` on commit 4a481cc) |
 
-The ten corner runs at reltol=1e-4 cost about 2.5 times what they did under the configuration's settings, and they set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 952 CPU minutes in the run on commit ed50237 (635 on a faster machine on commit b45dff9, 364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The ten corner runs set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 812 CPU minutes in the run on commit ea21da7 (952 on commit ed50237 on the same machine, 635 on a faster machine on commit b45dff9, 364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.

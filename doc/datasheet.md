@@ -150,7 +150,7 @@ Every row with a limit meets it where the specification sets it. We note the fol
 - Hold SNM and write margin come from the schematic cell with mismatch at 0.55 V, where they are smallest. They are not taken from the macro.
 - The retention run holds the whole macro, periphery included, with CLK stopped low and every input low. VDD and VDDA ramp together from 0.55 to 0.45 V, hold there for 5 us and ramp back, then the run counts the 256 storage nodes that kept their checkerboard and reads one word of each column select through the macro. No WL, RWL or HS rose more than 0.53 mV during the dip at any corner. Longer times at 0.45 V and lower supplies have not been simulated, and the model makes every word unknown below 0.45 V.
 
-The supply-current and corner checkerboard decks run at reltol=1e-4, under which every one of their runs finishes (design notes, Simulator stops). The supply current at typical comes from the CI run on commit b45dff9 at that tolerance (the run on commit a503071 gave the same figure). The other four corners of the supply current come from datasheet/supply_current, made before the deck took reltol=1e-4, and were not run again. At typical that run had stopped at 4.250 us, with 0.75 uA averaged up to the stop.
+The supply-current and corner checkerboard decks run at reltol=1e-4 with chgtol=1e-16 and trtol=14, under which every one of their runs finishes (design notes, Simulator stops). The supply current at typical, 0.745 uA, comes from the CI run on commit ea21da7 at that setting (0.74532 uA; 0.74538 at reltol=1e-4 alone in the CI run on commit b45dff9). The other four corners of the supply current come from datasheet/supply_current, made before the deck took reltol=1e-4, and were not run again. At typical that run had stopped at 4.250 us, with 0.75 uA averaged up to the stop.
 
 ## Plots
 

@@ -239,7 +239,7 @@ The review of the landed macro found the read timed on a checkerboard and a mode
   At a quarter width the model fails its row while the macro still reads within 150 ns, so the fault kept in the configuration is attempt 4, where both pass the limit and the model is 8.7% above the macro. At 0.45 um RGND never comes down to a tenth of VDDA while RWL is high, so the read of a 1 does not complete, and the characterisation stops rather than give a time. The narrowed XP4 of attempt 2 first failed DRC with one pSD.b error a read column, because the narrow device's implant ended short of XP3's. Drawing the implant at the old outline fixed it.
 - **Retention on the whole macro.** The retention bench now runs the periphery and the extracted array on one supply. VDD and VDDA go from 0.55 to 0.45 V for 5 us and back with CLK stopped and every input low, then one word of each column select is read. At the configuration's tolerance the slow_cold run stopped with the timestep too small at 9.668 us (node CLK), 167 ns after the first read's clock fall. With reltol=1e-4 in the deck every corner finishes (commit 1dbd99f, five runs of 442 to 565 s of CPU). No comparison of the other corners under both tolerances is recorded, so whether a retention figure moves with the tolerance was not measured; bits_retained and the reads are counts, and the access line peak of at most 0.53 mV is the only figure that could.
 - **Read path on the extracted loads.** read_path held RBL on 12.8 fF and RWL on 8 fF of lumped wire, where the extraction gives 18.6 and 33.8 fF. It now takes both from the extracted array, and RBL's 10.5 fF to the RGND line as a coupling capacitor. The nominal RWL to RD at slow_cold fell from 57 to 50.18 ns, because RGND's fall now couples RBL down.
-- **The whole CI run over 120 minutes.** The `.ci/run` on a clean clone of commit ed50237 exited 0 with every figure as above, but took 127 min 27 s and 952 CPU minutes on 8 cores. Cause: the machine was slower (the checkerboard and corner decks, unchanged since commit b45dff9, took about 1.45 and 1.3 times as long a run as in the CI run on that commit, 635 CPU minutes and 89 min 35 s), and this version's retention on the whole macro, stage decks and new fault add about 120 CPU minutes. At 952 CPU minutes no order of the runs fits 8 cores within 120 minutes. Fix: the corner checkerboard, supply-current and retention decks take a cheaper setting that keeps reltol=1e-4 (next item), and `make signoff` runs the drawn array's configuration beside the macro's instead of after it (README, CPU time; the pending list, cpu_budget).
+- **The whole CI run over 120 minutes.** The `.ci/run` on a clean clone of commit ed50237 exited 0 with every figure as above, but took 127 min 27 s and 952 CPU minutes on 8 cores. Cause: the machine was slower (the checkerboard and corner decks, unchanged since commit b45dff9, took about 1.45 and 1.3 times as long a run as in the CI run on that commit, 635 CPU minutes and 89 min 35 s), and this version's retention on the whole macro, stage decks and new fault add about 120 CPU minutes. At 952 CPU minutes no order of the runs fits 8 cores within 120 minutes. Fix: the corner checkerboard, supply-current and retention decks take a cheaper setting that keeps reltol=1e-4 (next item), and `make signoff` runs the drawn array's configuration beside the macro's instead of after it (README, CPU time; the pending list, cpu_budget). The `.ci/run` on a clean clone of commit ea21da7 then gave the same corner, retention and supply figures as the runs below and took 113 min 35 s and 812 CPU minutes on the same machine, under CI's 120 minutes by only 6.
 - **Cheaper settings for the whole-macro decks (fifth to eighth attempts).** The decks that carry reltol=1e-4 (corner checkerboard, supply current, retention) cost most of the CI run. The short bench benches/output_path.sp shows both effects that reltol=1e-4 carries: under the configuration's settings it stops at fast_hot, 0.55 V (4.0195 us, as before) and changes Q 8 times outside the reads at fast_hot, 0.65 V. Each setting below ran at both points, one thread a run, sharing the 8 cores, on commit ed8028f; CPU is from /usr/bin/time, and every run that finished read 32 of 32 bits.
 
 | Setting (with the configuration's chgtol=1e-17, KLU and the rest) | fast_hot, 0.55 V | fast_hot, 0.65 V | CPU a run |
