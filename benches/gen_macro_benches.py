@@ -179,7 +179,7 @@ def macro_tolerance_lines():
     """The tolerance of the whole-macro runs that the configuration's reltol cannot carry, on top of its options."""
     # reltol=1e-4 keeps each Newton solution tight, which carries the stops at clock edges and the output latch
     # flips at fast_hot, 0.65 V (design notes, Simulator stops). The truncation error may then be looser than
-    # reltol=1e-4 alone makes it: chgtol=1e-16 and trtol=14 take about two thirds of its time points.
+    # reltol=1e-4 alone makes it: with chgtol=1e-16 and trtol=14 the corner runs take about half its time points.
     return [".options reltol=1e-4 chgtol=1e-16 trtol=14", ""]
 
 

@@ -383,8 +383,12 @@ a reading.
        CLK to Q was 169.3 ns at slow_cold.
      - The README opens with RWL to Q and CLK to Q at slow_cold, 0.55 V,
        and says that the read from the clock does not meet 150 ns yet. The
-       circuit change that makes it meet is later work.
-     - the README and the datasheet's read access table
+       circuit change that makes it meet is not made: two attempts that
+       moved REN ahead (119.6 ns from CLK nominal) lost the leading edge
+       under mismatch (design notes, Read from the clock), and
+       clock_to_q_slow is on the pending list.
+     - the README and the datasheet's read access table; lead_order at
+       slow_cold, 0.55 V with 40 samples on the branch issue14
    * - R18
      - minor
      - read_path_mismatch used lumped loads (RBL 12.8 fF, RWL 8 fF) against

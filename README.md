@@ -249,8 +249,8 @@ The table gives the wall time of each run in the CI run on commit ea21da7, from 
 | checkerboard_corners | 10, 18 cycles each, reltol=1e-4, chgtol=1e-16, trtol=14 | 38.6 to 45.2 min; 1,875 s of CPU a run on average in `signoff sim` on commit ed8028f; 55.7 to 66.4 min at reltol=1e-4 alone (commit ed50237) |
 | read_access | 1, 4 cycles | 4.9 min; 219 s of CPU alone in `signoff sim` |
 | model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks | 12.2 to 15.0 min; 551 s of CPU alone at typical in `signoff sim` (commit e003f38) |
-| supply_current | 1, 10 cycles, reltol=1e-4, chgtol=1e-16, trtol=14 | 16.9 min; 24.2 min at reltol=1e-4 alone (commit ed50237) |
-| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4, chgtol=1e-16, trtol=14 | 9.8 to 11.0 min; 13.3 to 15.1 min at reltol=1e-4 alone (commit ed50237) |
+| supply_current | 1, 10 cycles, reltol=1e-4, chgtol=1e-16, trtol=14 | 16.9 min; 776 s of CPU in `signoff sim` on commit ed8028f; 24.2 min at reltol=1e-4 alone (commit ed50237) |
+| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4, chgtol=1e-16, trtol=14 | 9.8 to 11.0 min; 455 s of CPU a run in `signoff sim` on commit ed8028f; 13.3 to 15.1 min at reltol=1e-4 alone (commit ed50237) |
 | standby | 1, CLK stopped | 34 s |
 | periphery | 10 | 56 to 83 s |
 | phase_order | 120 (3 corners, 40 samples) | 15 to 30 s |

@@ -253,11 +253,11 @@ The review of the landed macro found the read timed on a checkerboard and a mode
 | reltol=1e-4, chgtol=1e-16 | finished | no change | 452 and 462 s |
 | reltol=1e-4, chgtol=1e-16, trtol=14 (chosen) | finished | no change | 373 and 394 s |
 
-  Gear was tried on the ten corner decks and the retention and supply-current decks (`signoff sim` of copies under build/, commit ed8028f). It stopped the sf_cold run at 0.65 V with the timestep too small at 2.75072 us, the clock rise of cycle 5, so it cannot replace reltol=1e-4; its retention runs kept 256 bits at every corner and its supply current was 0.74495 uA. The chosen setting keeps reltol=1e-4, so each Newton solution is as tight as before, and loosens only the truncation error: trtol=14 doubles it, and chgtol=1e-16 raises its floor for the small nodes. On the ten corner decks, the retention decks and the supply-current deck every run finished. The ten corner runs read 32 of 32 bits each with no other cell disturbed, the lowest half-selected high node is 0.9283 VDD (fs_hot, 0.55 V; 0.928 at reltol=1e-4), and the order margins moved by at most 0.54 ns (sf_cold, 0.55 V: 17.09 against 16.55 ns), the smallest being 12.01 ns at fast_hot, 0.65 V against 11.99 ns, within the time step at the measured edge as before. They took 9,208 to 10,209 time points a run against 18,248 to 20,458 at reltol=1e-4 in the CI run on commit ed50237, and 18,749 s of CPU for the ten (about 31 minutes a run, against about 45 to 53 minutes a run at reltol=1e-4 in that CI run, read from its wall times). The five retention runs kept 256 bits and read 16 of 16 at every corner, the highest access line 0.53 mV as before (455 s of CPU a run). All of these ran from copies of the decks under build/exp with `signoff sim` on commit ed8028f, sharing the 8 cores with other runs. The supply current came to 0.74532 uA against 0.74538 at reltol=1e-4, 776 s of CPU. The decks now carry this setting (benches/gen_macro_benches.py, macro_tolerance_lines), and the March C- segments keep reltol=1e-4, with which their record was made.
+  Gear was tried on the ten corner decks and the retention and supply-current decks (`signoff sim` of copies under build/, commit ed8028f). It stopped the sf_cold run at 0.65 V with the timestep too small at 2.75072 us, the clock rise of cycle 5, so it cannot replace reltol=1e-4; its retention runs kept 256 bits at every corner and its supply current was 0.74495 uA. The chosen setting keeps reltol=1e-4, so each Newton solution is as tight as before, and loosens only the truncation error: trtol=14 doubles it, and chgtol=1e-16 raises its floor for the small nodes. On the ten corner decks, the retention decks and the supply-current deck every run finished. The ten corner runs read 32 of 32 bits each with no other cell disturbed, the lowest half-selected high node is 0.9283 VDD (fs_hot, 0.55 V; 0.928 at reltol=1e-4), and the order margins moved by at most 0.54 ns (sf_cold, 0.55 V: 17.09 against 16.55 ns), the smallest being 12.01 ns at fast_hot, 0.65 V against 11.99 ns. The margin ends at the last time point at which a line is still on the wrong side of its level, so it moves by up to one time step there. Read cycle by cycle from the raw files of the CI runs on commits ea21da7 and ed50237 at sf_cold, 0.55 V: the same first write gives 17.75 ns with a 1.52 ns step after that point, against 16.55 ns with a 0.71 ns step, and at reltol=1e-4 alone cycles that repeat the same write already gave 16.55 to 17.48 ns. At slow_cold, 0.55 V the change of 0.51 ns lies within a 1.78 ns step, and at fast_hot, 0.65 V the change of 0.02 ns within a 0.12 ns step. So the order margins move with the tolerance only by the sampling of that measure. They took 9,208 to 10,209 time points a run against 18,248 to 20,458 at reltol=1e-4 in the CI run on commit ed50237, and 18,749 s of CPU for the ten (about 31 minutes a run, against about 45 to 53 minutes a run at reltol=1e-4 in that CI run, read from its wall times). The five retention runs kept 256 bits and read 16 of 16 at every corner, the highest access line 0.53 mV as before (455 s of CPU a run). All of these ran from copies of the decks under build/exp with `signoff sim` on commit ed8028f, sharing the 8 cores with other runs. The supply current came to 0.74532 uA against 0.74538 at reltol=1e-4, 776 s of CPU. The decks now carry this setting (benches/gen_macro_benches.py, macro_tolerance_lines), and the March C- segments keep reltol=1e-4, with which their record was made.
 
 ## Read from the clock: delay budget and the leading edge
 
-The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and the two attempts made so far. Neither attempt is in the macro: both stay on the branch issue14 (commits b8e02ac and 3bb71d3), and the macro on this branch is the one measured as "before".
+The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and the two attempts made so far. Neither attempt is in the macro: both stay on the branch issue14 (commits b8e02ac and 3bb71d3), and the macro on main is the one measured as "before".
 
 **Budget before, nominal, slow_cold, 0.55 V.** Each time is the 50 % crossing of the stage's output after that of its input.
 
