@@ -380,15 +380,21 @@ a reading.
    * - R17
      - moderate
      - The README said that reads complete within 150 ns at 0.55 V, while
-       CLK to Q was 169.3 ns at slow_cold.
+       CLK to Q was 169.3 ns at slow_cold on a checkerboard background
+       (176.8 ns on the slowest background).
      - The README opens with RWL to Q and CLK to Q at slow_cold, 0.55 V,
        and says that the read from the clock does not meet 150 ns yet. The
-       circuit change that makes it meet is not made: two attempts that
-       moved REN ahead (119.6 ns from CLK nominal) lost the leading edge
-       under mismatch (design notes, Read from the clock), and
-       clock_to_q_slow is on the pending list.
-     - the README and the datasheet's read access table; lead_order at
-       slow_cold, 0.55 V with 40 samples on the branch issue14
+       circuit change that makes it meet is not in the macro. Of three
+       recorded attempts, two that moved REN ahead lost the leading edge
+       under mismatch; the third, with the decode path widened against
+       mismatch as well, read in 122.12 ns from the clock with its margins
+       held on the short benches, but its wider input latches let ngspice
+       stop typical checkerboard runs under the configuration's tolerance
+       (design notes, Read from the clock). clock_to_q_slow is on the
+       pending list.
+     - the README and the datasheet's read access table; lead_order and
+       the periphery bench with its inputs at the setup time, on the
+       branches issue14 and issue14b
    * - R18
      - minor
      - read_path_mismatch used lumped loads (RBL 12.8 fF, RWL 8 fF) against

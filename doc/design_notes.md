@@ -257,33 +257,56 @@ The review of the landed macro found the read timed on a checkerboard and a mode
 
 ## Read from the clock: delay budget and the leading edge
 
-The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and the two attempts made so far. Neither attempt is in the macro: both stay on the branch issue14 (commits b8e02ac and 3bb71d3), and the macro on main is the one measured as "before".
+The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and three attempts. None of them is in the macro, and the benches named here (the periphery bench with its inputs at the setup time, benches/lead_order.sp, benches/rd_to_q.sp, the model's CLK to Q) are on the branch issue14c (commit 7976872) and the earlier branches, not in the macro's configuration. The third met the read from the clock (122.12 ns) and every margin on the short benches, but its wider input latches let ngspice stop the typical checkerboard runs, and it stays on the branch issue14b (commits 0c777d7 to d444cbd). clock_to_q_slow is on the pending list with these attempts.
 
-**Budget before, nominal, slow_cold, 0.55 V.** Each time is the 50 % crossing of the stage's output after that of its input.
+**Budget, nominal, slow_cold, 0.55 V.** Each time is the 50 % crossing of the stage's output after that of its input. Macro: the periphery bench with internal nodes saved (commit ed8028f, inputs at the clock fall) and read_access on the extracted array (the CI run on commit ed50237, inputs at the clock fall). Attempt 3: the periphery bench with internal nodes saved on commit 253e585 and read_access in `signoff sim` on commit 0c777d7 (whose LATCH_OPEN stack was 1 um, below), both with every input arriving at the setup time.
 
-| Stage | Time (ns) | Run |
+| Stage | Macro (ns) | Attempt 3 (ns) |
 |---|---|---|
-| CLK pin to the first clock inverter's output (clk_in) | 8.4 | periphery bench with internal nodes saved, `signoff sim` at slow_cold, 0.55 V on commit ed8028f |
-| clk_in to the buffered clock (ck) | 7.0 | same |
-| Input latches closed (LATCH_OPEN down) after the CLK pin | 20.1 | same |
-| Decoders and cycle selects settled, inputs at the setup time | 0.7 (write) and 5.1 (read) before the CLK pin | periphery bench with its inputs at the setup time (branch issue14, circuit of ed8028f) |
-| Enable delay line, ck to dly | 26.5 | periphery bench, commit ed8028f |
-| dly to ren_n (NAND3) | 7.5 | same |
-| ren_n to REN (NOR2 into 32 fF) | 20.9 | same |
-| REN to the row's select (NAND3) | 18.4 | same |
-| Word-line driver, to RWL | 8.4 | same |
-| CLK pin to RWL in the macro, extracted array | 100.2 | read_access at slow_cold in the CI run on commit ed50237 |
-| RWL to RGND (50 %) | 6.3 | same |
-| RWL to RBL at the read buffer's trip point (0.325 V) | 15.4 | same |
-| Read buffer, RBL at the trip point to RD | 31.3 | same |
-| Merge, RD to its output | 11.7 | same |
-| Output latch and Q buffers into 10 fF, merge output to Q | 18.4 | same |
-| CLK pin to Q | 176.8 | same |
+| CLK pin to the first clock inverter's output (clk_in) | 8.4 | 8.39 |
+| clk_in to the buffered clock (ck); to its complement ckb, which starts REN in attempt 3 | 7.0 | 7.21; 3.72 |
+| Input latches closed (LATCH_OPEN down) after the CLK pin | 20.1 | 21.71 |
+| Decoders and cycle selects settled, inputs at the setup time (write, read) | 0.7 and 5.1 before the CLK pin (with the inputs at the setup time on the branch's periphery bench: 58.72 and 62.57 ns before WEN and REN start to rise) | 14.44 and 14.40 before the CLK pin |
+| Enable delay line, ck to dly | 26.5 | not on the read's path (write enable only) |
+| dly to ren_n (NAND3) | 7.5 | removed |
+| NOR2 into REN's 32 fF, from ren_n (macro) or ckb (attempt 3) | 20.9 | 10.93 |
+| CLK pin to REN | 70.3 | 23.05 |
+| REN to the row's select (NAND3) | 18.4 | 12.16 |
+| Word-line driver, to RWL | 8.4 | 7.54 |
+| CLK pin to RWL, periphery bench (lumped RWL load) | 97 | 42.75 |
+| CLK pin to RWL in the macro, extracted array | 100.2 | 45.21 |
+| RWL to RGND (50 %) | 6.3 | 5.52 |
+| RWL to RBL at the read buffer's trip point (0.325 V) | 15.4 | 14.80 |
+| Read buffer, RBL at the trip point to RD | 31.3 | 31.46 |
+| Merge, RD to its output | 11.7 | 12.78 |
+| Output latch and Q buffers into 10 fF, merge output to Q | 18.4 | 17.87 |
+| CLK pin to Q | 176.8 | 122.12 |
 
-**Leading-edge margins before.** The margin is the time from the last decoder output or cycle select crossing 0.9 VDD (rising) or 0.1 VDD (falling) to the enable's first crossing of 0.1 VDD, with every input arriving at the setup time (benches/periphery.sp and benches/lead_order.sp on the branch). Nominal, on the periphery bench: write 58.7 ns and read 62.6 ns at slow_cold, 0.55 V; 43.4 and 43.9 ns at fast_hot, 0.55 V; 43.4 and 43.1 ns at fast_hot, 0.65 V; 50.0 and 47.9 ns at sf_cold, 0.55 V. Under mismatch, lead_order at slow_cold, 0.55 V with 40 samples (`signoff sim ... --samples 40` on the circuit of ed8028f): write 55.9 ns mean, 14.7 ns sigma, 11.7 ns at mean minus 3 sigma; read 56.9 ns mean, 16.4 ns sigma, 7.7 ns at mean minus 3 sigma. The decoders settle from 3.4 ns before to 46.1 ns after the CLK pin crosses half supply over the 40 samples. At the trailing edge, word lines at rest before the first release, mean minus 3 sigma at 0.65 V: 16.3 ns at slow_cold, 9.5 ns at fast_hot and 10.9 ns at sf_cold (phase_order_mismatch in the CI run on commit ed50237).
+In attempt 3 REN reaches the row's select faster only because its edge is sharper; the row decoder's NAND3 is the macro's. After RWL the read is the macro's circuit (RWL to Q 76.91 ns against 76.68). Driving the output latch from the NOR4 and dropping two inverters saved only 1.4 ns on benches/rd_to_q.sp (copies under build/, not kept), because the 20 ns rise of RD and not the gates sets the merge and latch delays.
 
-**The stages at mean plus 3 sigma, slow_cold, 0.55 V (no limit).** CLK to RWL 137.9 ns (lead_order, 40 samples, lumped RWL load, mean 105.5 ns); RWL to RD 73.3 ns (read_path_mismatch in the CI run on commit ed50237); RD to Q 67.1 ns (mean 37.2 ns, 31.0 ns nominal; benches/rd_to_q.sp on the branch, RD rising in 20 ns, 40 samples, `signoff sim` on the circuit of ed8028f). Their sum is far above 150 ns, so at mean plus 3 sigma the read from the clock misses the specification by more than the nominal figure shows.
+**Leading-edge margins.** The margin is the time from the last decoder output or cycle select crossing 0.9 VDD (rising) or 0.1 VDD (falling) to the enable's first crossing of 0.1 VDD, with every input arriving at the setup time (benches/periphery.sp with its inputs at the setup time, on the branch, nominal; benches/lead_order.sp with 40 mismatch samples). The macro's figures come from `signoff sim signoff/smidgeram.toml read_access lead_order periphery phase_order --corner typical,slow_cold,fast_hot,sf_cold,fs_hot` on the macro's circuit with the branch's benches (the periphery and read_access decks of the branch, the lead_order and phase_order decks of commit 7976872); attempt 3's from `signoff sim signoff/smidgeram.toml lead_order periphery phase_order` on commit 253e585.
 
-- **Attempt 1: REN without the delay line (branch issue14, commit b8e02ac).** On the periphery bench the clock reached REN in 70.3 ns: 15.4 in the clock buffers, 26.5 in the delay line, 7.5 in the NAND3 and 20.9 in the NOR2 that drives REN. REN became the NOR of the inverted clock and the complement of RSEL, with a 2 um PMOS stack. Nominal at slow_cold, 0.55 V: CLK to REN 22.3 ns and CLK to RWL 41.3 ns on the periphery bench (from 70.3 and 97), and CLK to Q 119.6 ns with RWL to Q 75.7 ns in read_access on the extracted macro with every input at the setup time. The nominal read margin stayed at 21.2 ns or more at every corner and supply. Under mismatch it failed: lead_order at slow_cold, 0.55 V gave a read margin of 14.4 ns mean, 11.5 ns sigma and -20.1 ns at mean minus 3 sigma, and in 4 of the 40 samples a decoder output had not settled when REN began to rise. Cause: the input latches and decoders are minimum devices working near threshold, so mismatch moves their delay by a factor, not by a few percent. In sample 11 the latch of A1 took 47 ns from its pin to its output against 13.7 ns nominal, and the column select settled 19 ns after the CLK pin. The delay line was sized, in effect, for this spread: with it the read kept only 7.7 ns at mean minus 3 sigma.
-- **Attempt 2: wider input latches (branch issue14, commit 3bb71d3).** The latch's input stage at four times minimum width and its output inverter at twice, to halve the threshold mismatch and speed the settling, with REN as in attempt 1. The nominal read margin rose to 23.1 ns. Under mismatch lead_order gave -13.3 ns at mean minus 3 sigma, with 3 of 40 samples unsettled when REN began to rise. Not enough.
-- **Where this leaves the row.** CLK to Q stays at 176.8 ns at slow_cold, 0.55 V, on the pending list as clock_to_q_slow with these two attempts. The next attempt has to make the decode path itself settle early and tightly under mismatch at slow_cold, 0.55 V (longer and wider devices in the latches, predecoders and cycle select, or an enable that waits for the decoded lines themselves) before the enable can move, and the output path (read buffer, merge and output latch, about 61 ns) is the other place where the budget shows time.
+| Corner, supply | Macro, nominal write and read (ns) | Macro, mismatch, mean minus 3 sigma, write and read (ns) | Attempt 3, nominal write and read (ns) | Attempt 3, mismatch, mean minus 3 sigma, write and read (ns) |
+|---|---|---|---|---|
+| slow_cold, 0.55 V | 58.72, 62.57 | 11.68, 7.70 | 75.25, 30.79 | 54.32, 14.85 |
+| fast_hot, 0.55 V | 43.36, 43.95 | 41.30, 41.29 | 45.81, 37.83 | 43.75, 35.80 |
+| fast_hot, 0.65 V | 43.40, 43.08 | not run | 44.04, 38.02 | not run |
+| sf_cold, 0.55 V | 49.98, 47.93 | 35.79, 35.18 | 56.71, 34.70 | 49.78, 29.74 |
+
+On the macro at slow_cold every one of the 40 samples keeps a positive margin (the least 5.61 ns, a read), but the spread is wide (sigma 14.7 ns for the write and 16.4 ns for the read), and the smaller of the two margins of each sample has a mean minus 3 sigma of -0.62 ns (mean 49.94, sigma 16.85). The decoders settle from 3.4 ns before to 46.1 ns after the CLK pin over those samples, and WSEL in one write 84.6 ns after it. The enable delay line is what covers that spread today. In attempt 3 the read's decoders settled 6.1 to 13.6 ns before the CLK pin over its 40 samples.
+
+**Trailing-edge margins, word lines at rest before the first release.** Macro: 10.18 ns at fast_hot, 0.65 V nominal on the periphery bench with its inputs at the setup time (10.82 ns with the inputs at the clock fall), and 16.28, 9.48 and 10.87 ns at mean minus 3 sigma on phase_order at 0.65 V at slow_cold, fast_hot and sf_cold (the same run). Attempt 3: 12.53 ns nominal at fast_hot, 0.65 V, and 20.71, 10.75 and 13.02 ns at mean minus 3 sigma.
+
+**The stages at mean plus 3 sigma, slow_cold, 0.55 V (no limit).** Macro: CLK to RWL 137.9 ns (lead_order, 40 samples, lumped RWL load, mean 105.5 ns), RWL to RD 73.3 ns (read_path_mismatch in the CI run on commit ed50237), RD to Q 67.1 ns (benches/rd_to_q.sp, RD rising in 20 ns, 40 samples, mean 37.2 ns, `signoff sim` on the circuit of ed8028f). Attempt 3: CLK to RWL 56.00 ns (lead_order on commit 253e585, mean 43.57), RWL to RD 72.98 ns (read_path, `signoff sim signoff/smidgeram.toml read_path rd_to_q --corner slow_cold --samples 40` on commit 1f592c8, whose decoders, read column and output path are those of 253e585), RD to Q 50.21 ns (rd_to_q in the same run, mean 35.69; its wider latch made the cut). Each is the tail of one stage on its own bench, so their sum is not the read's mean plus 3 sigma, which no bench has run.
+
+- **Attempt 1: REN without the delay line (branch issue14, commit b8e02ac).** REN became the NOR of the inverted clock and the complement of RSEL, with a 2 um PMOS stack. Nominal at slow_cold, 0.55 V: CLK to REN 22.3 ns and CLK to Q 119.6 ns. Under mismatch lead_order gave a read margin of -20.1 ns at mean minus 3 sigma, and in 4 of the 40 samples a decoder output had not settled when REN began to rise. Cause: the input latches and decoders are minimum devices working near threshold, so mismatch moves their delay by a factor (one latch took 47 ns against 13.7 ns nominal).
+- **Attempt 2: wider input latches (branch issue14, commit 3bb71d3).** The latch's input stage at four times minimum width and its output inverter at twice, REN as in attempt 1: -13.3 ns at mean minus 3 sigma, 3 of 40 samples unsettled. The latch was not the only slow stage: the column select's minimum inverter let a select fall 46 ns after the clock, and WSEL's minimum NOR2 settled 85 ns after it in a write.
+- **Attempt 3: the whole decode path against mismatch (branch issue14b, commits 0c777d7 and 253e585).** REN as in attempt 1 and the latches as in attempt 2; at four times minimum width the address complements of both decoders, the column selects' NAND2 and inverters, the cycle select (CE and WE complements, WSEL and RSEL NOR2) and RSEL's complement; the row predecoders at twice their width; the delay line's devices other than its two long starved NMOS, the PCH_N and WREL_N senses, the busy NAND3 and its inverter at twice their width. `make model` on the circuit of 0c777d7 recharacterised every corner (CLK to RWL 46.2 ns at slow_cold against 100.7), and model_agreement at slow_cold gave the model's CLK to Q as 124.44 ns against the macro's 122.12 ns (1.77 % on RWL to Q). It failed on the macro's sixteen checkerboard runs (below), so it is not in the macro.
+- **RSEL's complement at minimum width (attempt 3).** In one sample at slow_cold, 0.55 V REN rose 71.9 ns after the clock instead of about 24 ns: the minimum inverter that makes rsel_n from RSEL took 100 ns to fall, and rsel_n gates REN's PMOS stack. Widened to 1.2/0.6 um, REN rose at most 35.7 ns after the clock at mean plus 3 sigma (mean 24.2 ns).
+- **Input latches opened after the setup time (attempt 3).** In another sample every decoder output settled 20 to 23 ns after the clock, and the read kept 2.96 ns. The write cycle before it had released late: its delay line's dly fell 150 ns after the clock fall and WREL_N 170 ns after it (87.1 ns nominal on the periphery bench), and LATCH_OPEN, behind the minimum senses and the busy NAND3, crossed half supply about 221 ns after the fall, later than inputs arriving at the setup time (210 ns after it). The doubled delay-line and latch-open devices fixed it: the latest of the next 40 samples settled 6.1 ns before the clock. The macro has the same minimum devices, and its delay line hides the late opening at the leading edge.
+- **Timestep too small as the latches opened (attempt 3).** With LATCH_OPEN's PMOS stack doubled to 1 um as well, the first CI run of attempt 3 (commit 1ec8f2d, stopped by hand after 46 minutes) had three of the sixteen typical checkerboard runs, which run under the configuration's tolerance, stop with the timestep too small at 533.9 and 538.2 ns, as the latches first opened after the CLK fall (nodes clk and latch_open); the other 13 read back 32 bits each. The same three decks, cut to 1.2 us and run by hand, stopped at the same instants, and ran past them with LATCH_OPEN's stack back at 0.5 um or with the latches at their old sizes. With the stack at 0.5 um (commit 253e585, 14.85 ns of read margin at mean minus 3 sigma against 16.38), the next CI run (stopped by hand after 11 minutes) had another of the sixteen stop at 3.038 us, again as the latches opened (node latch_open). With the latches at their old sizes and the rest of attempt 3, lead_order at slow_cold left 2 of 40 samples with the column select unsettled when REN rose. These are stops of the kind that the notes above trace to ngspice, and reltol=1e-4, which carries them in the corner decks, would about double the CPU of the sixteen runs (the corner decks take 38.6 to 45.2 min under it, the checkerboard decks 19.4 to 23.2 min under the configuration's tolerance, in the CI run on commit ea21da7), beyond CI's 120 minutes. We stopped there.
+- **read_access with its inputs at the setup time.** The row clock_to_q_slow times the read with every input arriving at the setup time, so read_access on the branch drives its inputs only around each rising edge. On the macro's circuit that deck stopped at slow_cold with the timestep too small at 650.0 ns (node clk) in the run above, while it ran at the other four corners (CLK to Q 28.20, 10.03, 61.21 and 34.79 ns at typical, fast_hot, sf_cold and fs_hot, each at its corner's own temperature and supply). The macro keeps its deck with the inputs changing at the clock fall, and no row times the read from the clock.
+- **ngspice's fall=last at the edge of its window.** phase_order stopped for want of a figure in one sample at fast_hot, 0.65 V in attempt 3: `meas ... when v(rwl15)=0.065 fall=last from=520n` failed "out of interval" although RWL15 crossed 0.065 V at 523 ns. On that sample's raw file the same measure found the crossing with fall=1 from 520 ns, or with fall=last from 515 ns. On the branches the trailing-edge windows of phase_order open at 15 and 515 ns, the start of the clock's 10 ns falling ramp, before which no word line can move, and on the macro's circuit that gives the figures of the CI run on commit ea21da7 (9.479 ns at fast_hot). The macro's phase_order keeps its windows at 20 and 520 ns, where its own circuit has always given a figure.
+- **Hold of Q (attempt 3).** With REN one gate after the clock, REN crosses half supply 2.14 ns after the CLK pin at fast_hot, 0.65 V on the periphery bench, against 6.2 ns in the macro, and the output latch then passes the precharged merge output, so the lower bound of Q's hold would fall to 2.14 ns.
+- **The benches without rows, and a shorter model_agreement, not landed.** Commit 7976872 (branch issue14c) put lead_order and rd_to_q in the macro's configuration as benches that no row uses, let the model's testbench and model_agreement print the model's and the macro's CLK to Q, ran the macro's read_access and standby decks beside model_agreement's characterisation (6 min 10 s of wall time for model_agreement at slow_cold against 12 to 15 min, with the same CPU, on commit c9d6d8a), and moved phase_order's windows as above. Its `.ci/run` on a clean clone, with an empty HOME, gave every row the figure of the CI run on commit ea21da7 that it ran (read access 76.682 ns, CLK to Q 176.836 ns printed beside it), but took longer than CI's 120 minutes on this machine: the ten corner runs started about 49 minutes in and took about 55 minutes each against 38.6 to 45.2, with the extra ngspice processes of the five model_agreement runs sharing the cores. It is not in the macro; the macro stays at its configuration of commit ea21da7.
+- **Where this leaves the row.** The next attempt has to keep the decode path's spread small without latches that the simulator cannot carry at the configuration's tolerance, or the checkerboard decks need a tolerance that carries them within CI's time: for example the latches widened less, or buffered from the pins, or the sixteen checkerboard runs made cheaper in some other way.
