@@ -308,5 +308,5 @@ On the macro at slow_cold every one of the 40 samples keeps a positive margin (t
 - **read_access with its inputs at the setup time.** The row clock_to_q_slow times the read with every input arriving at the setup time, so read_access on the branch drives its inputs only around each rising edge. On the macro's circuit that deck stopped at slow_cold with the timestep too small at 650.0 ns (node clk) in the run above, while it ran at the other four corners (CLK to Q 28.20, 10.03, 61.21 and 34.79 ns at typical, fast_hot, sf_cold and fs_hot, each at its corner's own temperature and supply). The macro keeps its deck with the inputs changing at the clock fall, and no row times the read from the clock.
 - **ngspice's fall=last at the edge of its window.** phase_order stopped for want of a figure in one sample at fast_hot, 0.65 V in attempt 3: `meas ... when v(rwl15)=0.065 fall=last from=520n` failed "out of interval" although RWL15 crossed 0.065 V at 523 ns. On that sample's raw file the same measure found the crossing with fall=1 from 520 ns, or with fall=last from 515 ns. On the branches the trailing-edge windows of phase_order open at 15 and 515 ns, the start of the clock's 10 ns falling ramp, before which no word line can move, and on the macro's circuit that gives the figures of the CI run on commit ea21da7 (9.479 ns at fast_hot). The macro's phase_order keeps its windows at 20 and 520 ns, where its own circuit has always given a figure.
 - **Hold of Q (attempt 3).** With REN one gate after the clock, REN crosses half supply 2.14 ns after the CLK pin at fast_hot, 0.65 V on the periphery bench, against 6.2 ns in the macro, and the output latch then passes the precharged merge output, so the lower bound of Q's hold would fall to 2.14 ns.
-- **The benches without rows, and a shorter model_agreement, not landed.** Commit 7976872 (branch issue14c) put lead_order and rd_to_q in the macro's configuration as benches that no row uses, let the model's testbench and model_agreement print the model's and the macro's CLK to Q, ran the macro's read_access and standby decks beside model_agreement's characterisation (6 min 10 s of wall time for model_agreement at slow_cold against 12 to 15 min, with the same CPU, on commit c9d6d8a), and moved phase_order's windows as above. Its `.ci/run` on a clean clone, with an empty HOME, gave every row the figure of the CI run on commit ea21da7 that it ran (read access 76.682 ns, CLK to Q 176.836 ns printed beside it), but took longer than CI's 120 minutes on this machine: the ten corner runs started about 49 minutes in and took about 55 minutes each against 38.6 to 45.2, with the extra ngspice processes of the five model_agreement runs sharing the cores. It is not in the macro; the macro stays at its configuration of commit ea21da7.
+- **The benches without rows, and a shorter model_agreement, not landed.** Commit 7976872 (branch issue14c) put lead_order and rd_to_q in the macro's configuration as benches that no row uses, let the model's testbench and model_agreement print the model's and the macro's CLK to Q, ran the macro's read_access and standby decks beside model_agreement's characterisation (6 min 10 s of wall time for model_agreement at slow_cold against 12 to 15 min, with the same CPU, on commit c9d6d8a), and moved phase_order's windows as above. Its `.ci/run` on a clean clone, with an empty HOME, gave every row the figure of the CI run on commit ea21da7 (the two runs' spec/values.csv are the same line for line; read_access printed CLK to Q 176.836 ns beside 76.682 ns), and exited 0 (SIGNOFF OPEN for the macro with only the listed miss open, SIGNOFF PASS for the drawn array), but took 124 min 31 s and 953 CPU minutes (56,991 s user and 197 s system) on this machine, over CI's 120 minutes: the ten corner runs started about 49 minutes in and took about 55 minutes each against 38.6 to 45.2, with the extra ngspice processes of the five model_agreement runs sharing the cores. It is not in the macro; the macro stays at its configuration of commit ea21da7.
 - **Where this leaves the row.** The next attempt has to keep the decode path's spread small without latches that the simulator cannot carry at the configuration's tolerance, or the checkerboard decks need a tolerance that carries them within CI's time: for example the latches widened less, or buffered from the pins, or the sixteen checkerboard runs made cheaper in some other way.
