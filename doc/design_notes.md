@@ -303,10 +303,10 @@ On the macro at slow_cold every one of the 40 samples keeps a positive margin (t
 - **Attempt 2: wider input latches (branch issue14, commit 3bb71d3).** The latch's input stage at four times minimum width and its output inverter at twice, REN as in attempt 1: -13.3 ns at mean minus 3 sigma, 3 of 40 samples unsettled. The latch was not the only slow stage: the column select's minimum inverter let a select fall 46 ns after the clock, and WSEL's minimum NOR2 settled 85 ns after it in a write.
 - **Attempt 3: the whole decode path against mismatch (branch issue14b, commits 0c777d7 and 253e585).** REN as in attempt 1 and the latches as in attempt 2; at four times minimum width the address complements of both decoders, the column selects' NAND2 and inverters, the cycle select (CE and WE complements, WSEL and RSEL NOR2) and RSEL's complement; the row predecoders at twice their width; the delay line's devices other than its two long starved NMOS, the PCH_N and WREL_N senses, the busy NAND3 and its inverter at twice their width. `make model` on the circuit of 0c777d7 recharacterised every corner (CLK to RWL 46.2 ns at slow_cold against 100.7), and model_agreement at slow_cold gave the model's CLK to Q as 124.44 ns against the macro's 122.12 ns (1.77 % on RWL to Q). It failed on the macro's sixteen checkerboard runs (below), so it is not in the macro.
 - **RSEL's complement at minimum width (attempt 3).** In one sample at slow_cold, 0.55 V REN rose 71.9 ns after the clock instead of about 24 ns: the minimum inverter that makes rsel_n from RSEL took 100 ns to fall, and rsel_n gates REN's PMOS stack. Widened to 1.2/0.6 um, REN rose at most 35.7 ns after the clock at mean plus 3 sigma (mean 24.2 ns).
-- **Input latches opened after the setup time (attempt 3).** In another sample every decoder output settled 20 to 23 ns after the clock, and the read kept 2.96 ns. The write cycle before it had released late: its delay line's dly fell 150 ns after the clock fall and WREL_N 170 ns after it (87.1 ns nominal on the periphery bench), and LATCH_OPEN, behind the minimum senses and the busy NAND3, crossed half supply about 221 ns after the fall, later than inputs arriving at the setup time (210 ns after it). The doubled delay-line and latch-open devices fixed it: the latest of the next 40 samples settled 6.1 ns before the clock. The macro has the same minimum devices, and its delay line hides the late opening at the leading edge.
+- **Input latches opened after the setup time (attempt 3).** In another sample every decoder output settled 20 to 23 ns after the clock, and the read kept 2.96 ns. The write cycle before it had released late: its delay line's dly fell 150 ns after the clock fall and WREL_N 170 ns after it (87.1 ns nominal on the periphery bench), and LATCH_OPEN, behind the minimum senses and the busy NAND3, crossed half supply about 221 ns after the fall, later than inputs arriving at the setup time (210 ns after it). The doubled delay-line and latch-open devices fixed it: the latest of the next 40 samples settled 6.1 ns before the clock. The macro has the same minimum devices there; whether its late decoder settling under mismatch (above) comes from the same late opening was not checked.
 - **Timestep too small as the latches opened (attempt 3).** With LATCH_OPEN's PMOS stack doubled to 1 um as well, the first CI run of attempt 3 (commit 1ec8f2d, stopped by hand after 46 minutes) had three of the sixteen typical checkerboard runs, which run under the configuration's tolerance, stop with the timestep too small at 533.9 and 538.2 ns, as the latches first opened after the CLK fall (nodes clk and latch_open); the other 13 read back 32 bits each. The same three decks, cut to 1.2 us and run by hand, stopped at the same instants, and ran past them with LATCH_OPEN's stack back at 0.5 um or with the latches at their old sizes. With the stack at 0.5 um (commit 253e585, 14.85 ns of read margin at mean minus 3 sigma against 16.38), the next CI run (stopped by hand after 11 minutes) had another of the sixteen stop at 3.038 us, again as the latches opened (node latch_open). With the latches at their old sizes and the rest of attempt 3, lead_order at slow_cold left 2 of 40 samples with the column select unsettled when REN rose. These are stops of the kind that the notes above trace to ngspice, and reltol=1e-4, which carries them in the corner decks, would about double the CPU of the sixteen runs (the corner decks take 38.6 to 45.2 min under it, the checkerboard decks 19.4 to 23.2 min under the configuration's tolerance, in the CI run on commit ea21da7), beyond CI's 120 minutes. We stopped there.
 - **read_access with its inputs at the setup time.** The row clock_to_q_slow times the read with every input arriving at the setup time, so read_access on the branch drives its inputs only around each rising edge. On the macro's circuit that deck stopped at slow_cold with the timestep too small at 650.0 ns (node clk) in the run above, while it ran at the other four corners (CLK to Q 28.20, 10.03, 61.21 and 34.79 ns at typical, fast_hot, sf_cold and fs_hot, each at its corner's own temperature and supply). The macro keeps its deck with the inputs changing at the clock fall, and no row times the read from the clock.
 - **ngspice's fall=last at the edge of its window.** phase_order stopped for want of a figure in one sample at fast_hot, 0.65 V in attempt 3: `meas ... when v(rwl15)=0.065 fall=last from=520n` failed "out of interval" although RWL15 crossed 0.065 V at 523 ns. On that sample's raw file the same measure found the crossing with fall=1 from 520 ns, or with fall=last from 515 ns. On the branches the trailing-edge windows of phase_order open at 15 and 515 ns, the start of the clock's 10 ns falling ramp, before which no word line can move, and on the macro's circuit that gives the figures of the CI run on commit ea21da7 (9.479 ns at fast_hot). The macro's phase_order keeps its windows at 20 and 520 ns, where its own circuit has always given a figure.
 - **Hold of Q (attempt 3).** With REN one gate after the clock, REN crosses half supply 2.14 ns after the CLK pin at fast_hot, 0.65 V on the periphery bench, against 6.2 ns in the macro, and the output latch then passes the precharged merge output, so the lower bound of Q's hold would fall to 2.14 ns.
-- **The benches without rows, and a shorter model_agreement, not landed.** Commit 7976872 (branch issue14c) put lead_order and rd_to_q in the macro's configuration as benches that no row uses, let the model's testbench and model_agreement print the model's and the macro's CLK to Q, ran the macro's read_access and standby decks beside model_agreement's characterisation (6 min 10 s of wall time for model_agreement at slow_cold against 12 to 15 min, with the same CPU, on commit c9d6d8a), and moved phase_order's windows as above. Its `.ci/run` on a clean clone, with an empty HOME, gave every row the figure of the CI run on commit ea21da7 (the two runs' spec/values.csv are the same line for line; read_access printed CLK to Q 176.836 ns beside 76.682 ns), and exited 0 (SIGNOFF OPEN for the macro with only the listed miss open, SIGNOFF PASS for the drawn array), but took 124 min 31 s and 953 CPU minutes (56,991 s user and 197 s system) on this machine, over CI's 120 minutes: the ten corner runs started about 49 minutes in and took about 55 minutes each against 38.6 to 45.2, with the extra ngspice processes of the five model_agreement runs sharing the cores. It is not in the macro; the macro stays at its configuration of commit ea21da7.
+- **The benches without rows, and a shorter model_agreement, not landed.** Commit 7976872 (branch issue14c) put lead_order and rd_to_q in the macro's configuration as benches that no row uses, let the model's testbench and model_agreement print the model's and the macro's CLK to Q, ran the macro's read_access and standby decks beside model_agreement's characterisation (6 min 10 s of wall time for model_agreement at slow_cold against 12 to 15 min, with the same CPU, on commit c9d6d8a), and moved phase_order's windows as above. Its `.ci/run` on a clean clone, with an empty HOME, gave every row the figure of the CI run on commit ea21da7 (the two runs' spec/values.csv are the same line for line; read_access printed CLK to Q 176.836 ns beside 76.682 ns), and exited 0 (SIGNOFF OPEN for the macro with only the listed miss open, SIGNOFF PASS for the drawn array), but took 124 min 31 s and 953 CPU minutes (56,991 s user and 197 s system) on this machine, over CI's 120 minutes. Four of its corner runs started about 23 minutes in and six about 48 minutes in, and they took 47 to 57 minutes each against 38.6 to 45.2 in the run on ea21da7 (times of each run's files). The cause was not measured; what differed from that run is that each model_agreement ran up to three ngspice processes at a time. It is not in the macro; the macro stays at its configuration of commit ea21da7.
 - **Where this leaves the row.** The next attempt has to keep the decode path's spread small without latches that the simulator cannot carry at the configuration's tolerance, or the checkerboard decks need a tolerance that carries them within CI's time: for example the latches widened less, or buffered from the pins, or the sixteen checkerboard runs made cheaper in some other way.
