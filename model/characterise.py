@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -46,6 +47,15 @@ def write_spiceinit():
             raise CharacterisationError(f"missing device model {path}")
         lines.append(f"osdi {path}")
     (folder() / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def side_by_side(*calls):
+    """Run independent simulations at once, each its own single-threaded ngspice process with its own deck,
+    log and raw file in the run folder, and return their results in the order given. An error in any of
+    them is raised here once all have ended."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+        return [future.result() for future in futures]
 
 
 def includes():
@@ -427,8 +437,8 @@ def read_buffer(vdd, parameters, edges):
     RBL differ by its own capacitance."""
     added = parameters["RBL_CAPACITANCE_FF"]
     falls = [rbl_fall_ns(parameters), rbl_fall_ns(parameters, added)]
-    reads = [array_read(vdd, parameters, edges, "array_read", 0.0),
-             array_read(vdd, parameters, edges, "array_read_slow", added)]
+    reads = side_by_side((array_read, vdd, parameters, edges, "array_read", 0.0),
+                         (array_read, vdd, parameters, edges, "array_read_slow", added))
     delay_slope = (reads[1][0] - reads[0][0]) / (falls[1] - falls[0])
     edge_slope = (reads[1][1] - reads[0][1]) / (falls[1] - falls[0])
     return {"READ_BUFFER_DELAY_NS": reads[0][0] - delay_slope * falls[0],
@@ -465,9 +475,10 @@ def output_stage_read(vdd, name, rise_ns, load_ff):
 def output_stages(vdd, rd_rise_ns):
     """Merge delay as a straight line in RD's rise time, and the output latch's delay as a straight line in
     the Q load, from RD ramps at the array read's rise time and twice it, and Q loads of 10 and 20 fF."""
-    base = output_stage_read(vdd, "output_stage", rd_rise_ns, Q_LOAD_FF)
-    slow = output_stage_read(vdd, "output_stage_slow", 2 * rd_rise_ns, Q_LOAD_FF)
-    loaded = output_stage_read(vdd, "output_stage_loaded", rd_rise_ns, 2 * Q_LOAD_FF)
+    base, slow, loaded = side_by_side(
+        (output_stage_read, vdd, "output_stage", rd_rise_ns, Q_LOAD_FF),
+        (output_stage_read, vdd, "output_stage_slow", 2 * rd_rise_ns, Q_LOAD_FF),
+        (output_stage_read, vdd, "output_stage_loaded", rd_rise_ns, 2 * Q_LOAD_FF))
     merge_slope = (slow[0] - base[0]) / rd_rise_ns
     resistance = (loaded[1] - base[1]) / Q_LOAD_FF
     return {"MERGE_DELAY_NS": base[0] - merge_slope * rd_rise_ns,
@@ -503,8 +514,8 @@ UNITS = [
 
 
 def characterise():
+    """The parameter set at the run's corner. The caller writes the run folder's .spiceinit first."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    write_spiceinit()
     parameters = {"SUPPLY_V": vdd, "TEMPERATURE_C": float(os.environ["SIGNOFF_TEMP"])}
     parameters.update(read_column_dc(vdd))
     parameters.update(leakage(vdd))
@@ -586,32 +597,40 @@ def main():
     mode = sys.argv[1] if len(sys.argv) == 2 else ""
     if mode not in ("parameters", "agreement"):
         raise SystemExit("usage: characterise.py parameters|agreement")
-    try:
-        parameters = characterise()
-        write_parameters(parameters, folder() / "params/smidgeram_parameters.svh")
-        for name, _ in UNITS[2:]:
-            print(f"{name.lower()} = {parameters[name]:.6g}")
-        if mode == "agreement":
-            vdd = parameters["SUPPLY_V"]
-            model = run_model(folder() / "params")
-            print(f"model_access_ns = {model['model_access_ns']:.3f}")
-            print(f"model_standby_na = {model['model_standby_na']:.3f}")
-            standby = macro_standby(vdd)
-            print(f"macro_standby_na = {standby:.3f}")
-            print(f"standby_error_pct = {abs(model['model_standby_na'] - standby) / standby * 100:.2f}")
+    # The macro's standby and read access decks need nothing from the characterisation, so in an agreement
+    # run they go beside it from the start, one ngspice process each, and the run ends about when its
+    # longest chain does (the read access deck, or the characterisation's own chain) instead of after all.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        try:
+            write_spiceinit()
+            if mode == "agreement":
+                vdd = float(os.environ["SIGNOFF_VDD"])
+                standby_job = pool.submit(macro_standby, vdd)
+                access_job = pool.submit(macro_access, vdd)
+            parameters = characterise()
+            write_parameters(parameters, folder() / "params/smidgeram_parameters.svh")
+            for name, _ in UNITS[2:]:
+                print(f"{name.lower()} = {parameters[name]:.6g}")
+            if mode == "agreement":
+                model = run_model(folder() / "params")
+                print(f"model_access_ns = {model['model_access_ns']:.3f}")
+                print(f"model_standby_na = {model['model_standby_na']:.3f}")
+                standby = standby_job.result()
+                print(f"macro_standby_na = {standby:.3f}")
+                print(f"standby_error_pct = {abs(model['model_standby_na'] - standby) / standby * 100:.2f}")
 
-            # A macro that reads no word gives no access time, and then no agreement figure, so the row
-            # fails for want of it while the model's own rows are still judged.
-            try:
-                access = macro_access(vdd)
-            except ValueError as error:
-                print(f"the macro's read gave no access time: {error}", file=sys.stderr)
-                return 0
-            print(f"macro_access_ns = {access:.3f}")
-            print(f"access_error_pct = {abs(model['model_access_ns'] - access) / access * 100:.2f}")
-    except (CharacterisationError, ValueError, KeyError) as error:
-        print(f"characterisation failed: {error}", file=sys.stderr)
-        return 1
+                # A macro that reads no word gives no access time, and then no agreement figure, so the row
+                # fails for want of it while the model's own rows are still judged.
+                try:
+                    access = access_job.result()
+                except ValueError as error:
+                    print(f"the macro's read gave no access time: {error}", file=sys.stderr)
+                    return 0
+                print(f"macro_access_ns = {access:.3f}")
+                print(f"access_error_pct = {abs(model['model_access_ns'] - access) / access * 100:.2f}")
+        except (CharacterisationError, ValueError, KeyError) as error:
+            print(f"characterisation failed: {error}", file=sys.stderr)
+            return 1
     return 0
 
 
