@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit ea21da7 (SIGNOFF OPEN for the macro, with only the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, exit 0, 113 min 35 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In it checkerboard_corners, supply_current and retention ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 in their own decks, and every other bench under the configuration's settings. Those three decks and their figures changed from the CI run on commit ed50237, which ran them at reltol=1e-4 alone: half-select 0.9283 VDD (0.928), phase order margin 12.01 ns (11.99), supply current 0.74532 uA (0.74538), every other figure of theirs the same (design notes, Simulator stops). Every row whose deck has not changed since the CI run on commit b45dff9 gave the same figure in both runs, and the runs on a503071 and 353a5a1 before it gave the same figures again, except that 353a5a1 could judge the corner rows only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit 5c2aa4c (SIGNOFF OPEN for the macro, with only the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, exit 0, 91 min 5 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Its code differs from that of the CI run on commit ea21da7 (exit 0, 113 min 35 s on a slower machine) only in model/characterise.py, which now runs its decks side by side (CPU time, below), and every figure in the tables below was the same in both runs. In them checkerboard_corners, supply_current and retention ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 in their own decks, and every other bench under the configuration's settings. Those three decks and their figures changed from the CI run on commit ed50237, which ran them at reltol=1e-4 alone: half-select 0.9283 VDD (0.928), phase order margin 12.01 ns (11.99), supply current 0.74532 uA (0.74538), every other figure of theirs the same (design notes, Simulator stops). Every row whose deck has not changed since the CI run on commit b45dff9 gave the same figure in both runs, and the runs on a503071 and 353a5a1 before it gave the same figures again, except that 353a5a1 could judge the corner rows only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
@@ -52,20 +52,20 @@ Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-
 
 ### Corner runs
 
-The ten runs of checkerboard_corners in the CI run on commit ea21da7 (wall time from the deck file to the post-script log of each run), at reltol=1e-4, chgtol=1e-16 and trtol=14 in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The same decks in `signoff sim` on commit ed8028f gave the same figures to every printed digit.
+The ten runs of checkerboard_corners in the CI run on commit 5c2aa4c (wall time from the deck file to the post-script log of each run; the figures are those of the run on commit ea21da7 to every printed digit), at reltol=1e-4, chgtol=1e-16 and trtol=14 in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The same decks in `signoff sim` on commit ed8028f gave the same figures to every printed digit.
 
 | Corner | VDD (V) | Bits read back of 32 | Other cells disturbed | Lowest half-selected high node (VDD) | Phase order margin (ns) | Wall time (min) |
 |---|---|---|---|---|---|---|
-| typical | 0.55 | 32 | 0 | 0.9412 | 19.23 | 41.5 |
-| typical | 0.65 | 32 | 0 | 0.9359 | 14.23 | 43.8 |
-| slow_cold | 0.55 | 32 | 0 | 0.9550 | 31.34 | 42.5 |
-| slow_cold | 0.65 | 32 | 0 | 0.9405 | 19.54 | 45.2 |
-| fast_hot | 0.55 | 32 | 0 | 0.9317 | 14.95 | 39.5 |
-| fast_hot | 0.65 | 32 | 0 | 0.9307 | 12.01 | 40.0 |
-| sf_cold | 0.55 | 32 | 0 | 0.9587 | 17.09 | 41.2 |
-| sf_cold | 0.65 | 32 | 0 | 0.9436 | 13.35 | 44.3 |
-| fs_hot | 0.55 | 32 | 0 | 0.9283 | 20.41 | 38.6 |
-| fs_hot | 0.65 | 32 | 0 | 0.9291 | 15.39 | 41.6 |
+| typical | 0.55 | 32 | 0 | 0.9412 | 19.23 | 35.0 |
+| typical | 0.65 | 32 | 0 | 0.9359 | 14.23 | 37.4 |
+| slow_cold | 0.55 | 32 | 0 | 0.9550 | 31.34 | 35.6 |
+| slow_cold | 0.65 | 32 | 0 | 0.9405 | 19.54 | 37.9 |
+| fast_hot | 0.55 | 32 | 0 | 0.9317 | 14.95 | 40.1 |
+| fast_hot | 0.65 | 32 | 0 | 0.9307 | 12.01 | 41.3 |
+| sf_cold | 0.55 | 32 | 0 | 0.9587 | 17.09 | 41.3 |
+| sf_cold | 0.65 | 32 | 0 | 0.9436 | 13.35 | 46.0 |
+| fs_hot | 0.55 | 32 | 0 | 0.9283 | 20.41 | 40.5 |
+| fs_hot | 0.65 | 32 | 0 | 0.9291 | 15.39 | 43.7 |
 
 ### What extraction changed
 
@@ -234,31 +234,33 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver. The corner checkerboard, supply-current and retention decks add reltol=1e-4, chgtol=1e-16 and trtol=14, and the march decks reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
+The `.ci/run` on a clean clone of commit 5c2aa4c, with an empty HOME, alone on 8 cores, exited 0 after 91 min 5 s of wall time and 711 CPU minutes (42,511 s user and 137 s system, from /usr/bin/time). The macro's spec rows took 5,214 s and its three faults 241 s, against 803 s for the faults in the run on commit ea21da7: model_agreement now runs the macro's standby and read access decks beside its characterisation, and its two array reads and three output-stage decks side by side, each a single-threaded ngspice process, so the two model_agreement runs on patched copies no longer hold the end of CI on three cores (design notes, Simulator stops). The run is bound by CPU: 711 CPU minutes cannot take less than 89 minutes on 8 cores, and the machine is faster than the one of the run on commit ea21da7 (a checkerboard run took 17.2 to 19.0 min against 19.4 to 23.2, at the same share of a core). On that slower machine the same work would take about 105 minutes, an estimate scaled by the checkerboard runs' ratio and not a run; the landing check there of the code of commit 7c22df4, the same as ea21da7's, was ended at 120 minutes during the macro's faults.
+
 The `.ci/run` on a clean clone of commit ea21da7, with an empty HOME, the macro's sign-off at ten slots and the drawn array's beside it, exited 0 after 113 min 35 s of wall time and 812 CPU minutes (48,547 s user and 157 s system, from /usr/bin/time), alone on 8 cores. The macro's sign-off had judged its specification rows 100 min 7 s after the CI began, and then spent 803 s on the faults (two model_agreement runs at slow_cold on patched copies, side by side); the drawn array's configuration ended within its first 12 minutes. On the same machine the run on commit ed50237 took 127 min 27 s and 952 CPU minutes. The cut is the corner runs (38.6 to 45.2 min each against 55.7 to 66.4, 9,208 to 10,209 time points against 18,248 to 20,458), retention (9.8 to 11.0 min against 13.3 to 15.1) and supply_current (16.9 min against 24.2), and the array's configuration no longer runs after the macro's. The 16 checkerboard runs, whose deck is unchanged, took 19.4 to 23.2 min. That machine is slower than the one of the runs on commit b45dff9 and before (the checkerboard runs took 13.6 to 14.9 min there), and 113 minutes leaves only 6 minutes within CI's 120 on it; most of the rest is the 16 checkerboard runs, the ten corner runs and the serial tail of the faults.
 
 The `.ci/run` on a clean clone of commit ed50237, with the corner, supply-current and retention decks at reltol=1e-4 alone, exited 0 after 127 min 27 s and 952 CPU minutes (56,973 s user and 153 s system) on the same slower machine, over CI's 120 minutes.
 
 The `.ci/run` on a clean clone of commit b45dff9, with an empty HOME and the sign-off at ten slots, exited 0 after 89 min 35 s of wall time and 635 CPU minutes (38,024 s user and 94 s system, from /usr/bin/time). The march at the tighter tolerance ran beside it in a process group at the lowest share (autogroup nice 19), so the CI's runs came first on every core: the march's 20 runs took about 7 CPU minutes in all during the first 50 minutes of the sign-off, and about 2 CPU hours in all by the end of the CI run, nearly all of it in the last 20 minutes, when fewer than eight sign-off runs were left (read from ps). Its sign-off gave the same figure in every row as the run on commit a503071. That is just under 90 minutes, and it is set by CPU: 635 CPU minutes on 8 cores cannot take less than about 80 minutes, and the ten corner runs at reltol=1e-4 (about 36 to 38 CPU minutes each) and the 16 checkerboard runs (at most 14 each) make about 90% of it. Ten slots is the cheapest arrangement found that keeps every figure: each corner run keeps its own deck and tolerance, and the other settings tried either stopped runs or flipped the output latches (design notes, Simulator stops). The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which the run on commit b45dff9 above measured. The commits after b45dff9 change the documents, the pending list, and two scripts without changing a deck that CI runs: the output_path deck is built from the shared deck lines, and macro_post.py samples Q in one place. On them no whole `.ci/run` was made; on a clean clone the generated decks equal their scripts, pytest and make model-test pass, and the changed macro_post.py, run again on the raw files of the 16 checkerboard and 10 corner runs of the CI run on b45dff9, prints the same figures as that run. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
 
-The table gives the wall time of each run in the CI run on commit ea21da7, from the times of each run's files, with ten runs sharing 8 cores (about 0.8 of a core a run) while the long runs lasted.
+The table gives the wall time of each run in the CI run on commit 5c2aa4c, from the times of each run's files, with ten runs sharing 8 cores (about 0.8 of a core a run) while the long runs lasted, and in brackets that of the run on commit ea21da7 on the slower machine.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| whole `.ci/run` | 1 | 113 min 35 s and 812 CPU minutes on 8 cores (commit ea21da7); 127 min 27 s and 952 CPU minutes on the same machine (commit ed50237); 89 min 35 s and 635 CPU minutes on a faster machine (commit b45dff9) |
-| checkerboard | 16, 18 cycles each | 19.4 to 23.2 min; 13.6 to 14.9 min on commit b45dff9 |
-| checkerboard_corners | 10, 18 cycles each, reltol=1e-4, chgtol=1e-16, trtol=14 | 38.6 to 45.2 min; 1,875 s of CPU a run on average in `signoff sim` on commit ed8028f; 55.7 to 66.4 min at reltol=1e-4 alone (commit ed50237) |
-| read_access | 1, 4 cycles | 4.9 min; 219 s of CPU alone in `signoff sim` |
-| model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks | 12.2 to 15.0 min; 551 s of CPU alone at typical in `signoff sim` (commit e003f38) |
-| supply_current | 1, 10 cycles, reltol=1e-4, chgtol=1e-16, trtol=14 | 16.9 min; 776 s of CPU in `signoff sim` on commit ed8028f; 24.2 min at reltol=1e-4 alone (commit ed50237) |
-| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4, chgtol=1e-16, trtol=14 | 9.8 to 11.0 min; 455 s of CPU a run in `signoff sim` on commit ed8028f; 13.3 to 15.1 min at reltol=1e-4 alone (commit ed50237) |
-| standby | 1, CLK stopped | 34 s |
-| periphery | 10 | 56 to 83 s |
+| whole `.ci/run` | 1 | 91 min 5 s and 711 CPU minutes on 8 cores (commit 5c2aa4c); 113 min 35 s and 812 CPU minutes on a slower machine (commit ea21da7); 127 min 27 s and 952 CPU minutes on that machine (commit ed50237); 89 min 35 s and 635 CPU minutes (commit b45dff9) |
+| checkerboard | 16, 18 cycles each | 17.2 to 19.0 min (19.4 to 23.2); 13.6 to 14.9 min on commit b45dff9; 757 s of CPU alone in `signoff sim` on commit afe302b |
+| checkerboard_corners | 10, 18 cycles each, reltol=1e-4, chgtol=1e-16, trtol=14 | 35.0 to 46.0 min (38.6 to 45.2); 1,875 s of CPU a run on average in `signoff sim` on commit ed8028f; 55.7 to 66.4 min at reltol=1e-4 alone (commit ed50237) |
+| read_access | 1, 4 cycles | 4.8 min (4.9); 219 s of CPU alone in `signoff sim` |
+| model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks, up to four ngspice processes at once | 6.9 to 9.4 min (12.2 to 15.0 one deck after another); 200 s of wall time and 555 s of CPU alone at slow_cold in `signoff sim` on commit 5c2aa4c, against 565 and 563 s one deck after another (commit afe302b) |
+| supply_current | 1, 10 cycles, reltol=1e-4, chgtol=1e-16, trtol=14 | 20.1 min (16.9); 776 s of CPU in `signoff sim` on commit ed8028f; 24.2 min at reltol=1e-4 alone (commit ed50237) |
+| retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4, chgtol=1e-16, trtol=14 | 9.0 to 10.7 min (9.8 to 11.0); 455 s of CPU a run in `signoff sim` on commit ed8028f; 13.3 to 15.1 min at reltol=1e-4 alone (commit ed50237) |
+| standby | 1, CLK stopped | 1.0 min (34 s) |
+| periphery | 10 | 48 to 78 s (56 to 83 s) |
 | phase_order | 120 (3 corners, 40 samples) | 15 to 30 s |
 | read_path | 40, through benches/read_path.py | 6 to 10 s; 279 s of CPU for the 40 samples at two a time in `signoff sim` (commit 3983902) |
 | keeper_ratio | 45 (5 corners, and 40 samples at sf_cold) | 1 to 4 s |
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 1 to 2 s |
 | rbl_ratio | 1 | under 1 s |
-| faults | 3: two model_agreement runs at slow_cold on patched copies, and the keeper fault's check | 803 s for the three side by side (9.6 and 9.8 min in the run on commit ed50237) |
+| faults | 3: two model_agreement runs at slow_cold on patched copies, and the keeper fault's check | 241 s for the three side by side (803 s in the run on commit ea21da7, one deck after another) |
 | output_path | none (no row); outside CI | 1 to 2 CPU minutes a run under the configuration's settings, about 6 with reltol=1e-4 (`signoff sim` on commit 4a481cc) |
 
-The ten corner runs set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 812 CPU minutes in the run on commit ea21da7 (952 on commit ed50237 on the same machine, 635 on a faster machine on commit b45dff9, 364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The ten corner runs set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 711 CPU minutes in the run on commit 5c2aa4c (812 on commit ea21da7 and 952 on commit ed50237 on a slower machine, 635 on commit b45dff9, 364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.

@@ -240,6 +240,7 @@ The review of the landed macro found the read timed on a checkerboard and a mode
 - **Retention on the whole macro.** The retention bench now runs the periphery and the extracted array on one supply. VDD and VDDA go from 0.55 to 0.45 V for 5 us and back with CLK stopped and every input low, then one word of each column select is read. At the configuration's tolerance the slow_cold run stopped with the timestep too small at 9.668 us (node CLK), 167 ns after the first read's clock fall. With reltol=1e-4 in the deck every corner finishes (commit 1dbd99f, five runs of 442 to 565 s of CPU). No comparison of the other corners under both tolerances is recorded, so whether a retention figure moves with the tolerance was not measured; bits_retained and the reads are counts, and the access line peak of at most 0.53 mV is the only figure that could.
 - **Read path on the extracted loads.** read_path held RBL on 12.8 fF and RWL on 8 fF of lumped wire, where the extraction gives 18.6 and 33.8 fF. It now takes both from the extracted array, and RBL's 10.5 fF to the RGND line as a coupling capacitor. The nominal RWL to RD at slow_cold fell from 57 to 50.18 ns, because RGND's fall now couples RBL down.
 - **The whole CI run over 120 minutes.** The `.ci/run` on a clean clone of commit ed50237 exited 0 with every figure as above, but took 127 min 27 s and 952 CPU minutes on 8 cores. Cause: the machine was slower (the checkerboard and corner decks, unchanged since commit b45dff9, took about 1.45 and 1.3 times as long a run as in the CI run on that commit, 635 CPU minutes and 89 min 35 s), and this version's retention on the whole macro, stage decks and new fault add about 120 CPU minutes. At 952 CPU minutes no order of the runs fits 8 cores within 120 minutes. Fix: the corner checkerboard, supply-current and retention decks take a cheaper setting that keeps reltol=1e-4 (next item), and `make signoff` runs the drawn array's configuration beside the macro's instead of after it (README, CPU time; the pending list, cpu_budget). The `.ci/run` on a clean clone of commit ea21da7 then gave the same corner, retention and supply figures as the runs below and took 113 min 35 s and 812 CPU minutes on the same machine, under CI's 120 minutes by only 6.
+- **The landing check over 120 minutes on unchanged code.** The landing check of the documents-only commits on commit 7c22df4, whose code had passed the landing check before in 6,455 s and is that of the CI run on commit ea21da7, was ended at 7,200 s: the log it kept ends after the macro's spec rows and goals, with `make` terminated while the macro's faults ran. Cause: the CI run is bound by CPU, so it lengthens with a slower machine, and the sign-off ended on a serial tail. In the run on ea21da7 the three faults (two model_agreement runs on patched copies at slow_cold, and the keeper fault's check) took 803 s side by side on three cores while five stood idle, because model_agreement ran its decks one after another: 565 s of wall time for 563 s of CPU at slow_cold alone (`signoff sim signoff/smidgeram.toml model_agreement --corner slow_cold` on commit afe302b). Fix: model/characterise.py runs the macro's standby and read access decks beside the characterisation from its start, and its two array reads and three output-stage decks side by side, each a single-threaded ngspice process with its own deck, log and raw file. The same command then took 200 s of wall time and 555 s of CPU and printed every figure the same (commit 5c2aa4c). The `.ci/run` on a clean clone of commit 5c2aa4c exited 0 in 91 min 5 s with 711 CPU minutes, its faults took 241 s, and every figure in the README's results was the same as in the run on ea21da7 (README, CPU time). The run stays bound by CPU (711 CPU minutes take at least 89 minutes on 8 cores) and ran on a faster machine than the run on ea21da7; on that slower machine the same work would take about 105 minutes (scaled by the checkerboard runs' ratio, not run). The rest of the CPU is the 26 whole-macro runs, whose cost the settings above already cut, so cpu_budget stays on the pending list.
 - **Cheaper settings for the whole-macro decks (fifth to eighth attempts).** The decks that carry reltol=1e-4 (corner checkerboard, supply current, retention) cost most of the CI run. The short bench benches/output_path.sp shows both effects that reltol=1e-4 carries: under the configuration's settings it stops at fast_hot, 0.55 V (4.0195 us, as before) and changes Q 8 times outside the reads at fast_hot, 0.65 V. Each setting below ran at both points, one thread a run, sharing the 8 cores, on commit ed8028f; CPU is from /usr/bin/time, and every run that finished read 32 of 32 bits.
 
 | Setting (with the configuration's chgtol=1e-17, KLU and the rest) | fast_hot, 0.55 V | fast_hot, 0.65 V | CPU a run |
