@@ -394,7 +394,9 @@ a reading.
        pending list.
      - the README and the datasheet's read access table; lead_order and
        the periphery bench with its inputs at the setup time, on the
-       branches issue14 and issue14b
+       branches issue14 and issue14b, which the repository no longer
+       holds; benches/lead_order.sp on main, a bench without a row
+       (commit be7b943)
    * - R18
      - minor
      - read_path_mismatch used lumped loads (RBL 12.8 fF, RWL 8 fF) against

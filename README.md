@@ -134,7 +134,7 @@ No write assist is used. The single-cell sizing study in the design notes found 
 
 Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V is 10.42 ns (`make crossings` on commit 7c6d2aa), against 10.82 ns from periphery.sp in the CI run, so leaving the latches out costs little accuracy.
 
-The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder, standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter) and output_path are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out. output_path drives the periphery alone with the corner checkerboard's pin sequence, with each RD line driven as a read drives it, and counts the changes of Q outside reads. It is the short bench that showed the output latches flipping at fast_hot, 0.65 V under the configuration's tolerance and not under reltol=1e-4 (design notes, Simulator stops).
+The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder, standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter), output_path and lead_order are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out. output_path drives the periphery alone with the corner checkerboard's pin sequence, with each RD line driven as a read drives it, and counts the changes of Q outside reads. It is the short bench that showed the output latches flipping at fast_hot, 0.65 V under the configuration's tolerance and not under reltol=1e-4 (design notes, Simulator stops). lead_order holds the periphery bench's circuit with every input arriving at the setup time, and times the last row predecode line, column select, data complement and cycle select to settle against the first rise of WEN and REN, the leading edge that the enable delay line protects (design notes, Read from the clock).
 
 The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas. Each macro deck places the periphery and the array side by side at its top level, so that signoff puts the array extracted from build/layout/smidgeram_array.gds (capacitance only) in the schematic array's place and renames a probe such as xarray.xr0c0.q to the extracted node xarray.xr0c0_q. Every macro bench fails when a cell does not start from its initial condition, since ngspice drops an initial condition on a node that does not exist.
 

@@ -143,7 +143,7 @@ Each figure is given at every corner at that corner's own temperature and supply
 Every row with a limit meets it where the specification sets it. We note the following for integration.
 
 - CLK to Q is 176.8 ns at slow_cold, 0.55 V, on the slowest background. The specification's 150 ns is met as it is defined (RWL to Q, 76.7 ns), but a reader who takes "reads within 150 ns" from the clock edge will find it exceeded by 27 ns. RWL rises 100.2 ns after the CLK edge, once the input latches, the delay line and the row decoder have switched.
-- With every input arriving at the setup time, the decoders at slow_cold, 0.55 V settle from 3.4 ns before to 46.1 ns after the rising edge over 40 mismatch samples of the periphery without the array (benches/lead_order.sp on the branch issue14c), and WSEL in one write 84.6 ns after it. The enable delay line keeps WEN and REN back until then: in every sample the enable rose after the decoders had settled, in the closest by 5.61 ns, but the spread is wide, and the smaller margin of each sample has a mean minus 3 sigma of -0.62 ns (design notes, Read from the clock). Inputs later than the setup time are not covered.
+- With every input arriving at the setup time, the row predecode lines, column selects, data complement and cycle selects at slow_cold, 0.55 V settle from 6.1 ns before to 42.8 ns after the rising edge over 40 mismatch samples of benches/lead_order.sp (pins, input latches, phase generator and both decoders with lumped array loads; `signoff sim signoff/smidgeram.toml lead_order --corner slow_cold,fast_hot,sf_cold --at vdd=0.55 --samples 40` on the deck and circuit of commit be7b943). The enable delay line keeps WEN and REN back until then: in every sample the enable started to rise after they had settled, in the closest by 18.4 ns, and the smaller of each sample's write and read margins has a mean minus 3 sigma of 11.2 ns (35.7 ns at sf_cold and 41.5 ns at fast_hot). An earlier bench of the phase generator with one row and one column decoder path, on the branch issue14c, which this project's history does not hold, gave over its own 40 samples a closest margin of 5.61 ns, a mean minus 3 sigma of -0.62 ns and WSEL settling 84.6 ns after the edge in one write; the two benches differ in circuit and in samples, and which of them sets the macro's spread was not measured (design notes, Read from the clock). Inputs later than the setup time are not covered.
 - Every read access figure is a 1 read after a 0 on the slowest background found: all 16 cells of each column that the timed read reads hold 1, so the 15 unselected cells hang the drain capacitance of their read stacks on RBL. The first read gives 0000 from row 1 at column select 1, whose columns hold 0 in row 1, and the timed read gives 1111 from row 1 at column select 0. The checkerboard background that the figures before commit bedb373 used gave 69.3 ns at slow_cold.
 - The periphery draws more standby current on VDD than the array draws on VDDA at fast_hot (214.4 against 171.8 nA), so the macro's total standby there is 386.2 nA. The specification bounds the array's share alone.
 - Standby figures of about 1 nA are at the level of the simulator's shunts. Every run places 1 Tohm from each node to ground (design notes, Failures and fixes), which adds about 0.6 pA for each node at VDD and under 1 nA in the whole macro, so the slow_cold figures are upper bounds.

@@ -110,7 +110,7 @@ The access times move by 0.31 ns at slow_cold and 8 ps at fast_hot, against time
 The supply_current run finished at 0.745 uA (VDDA 0.197 uA) in the same CI run.
 - **CI length with the tighter corner runs.** The CI run on commit a503071 took 125.5 minutes of wall time, beside the march. The sign-off runs its benches in the order of the rows with one slot a core, so the 16 checkerboard runs went first, then eight corner runs, and the two fs_hot corner runs started only when those eight ended, adding a third run of about 44 minutes to the path. Alone on the machine that order is estimated at about 118 minutes, against CI's 120. `make signoff` now gives the sign-off ten slots, so that the ten corner runs go side by side at about 0.8 of a core each. A model of the run order with each run's time alone put the whole CI at about 104 minutes with ten slots. The CI run on commit b45dff9 with ten slots took 89 min 35 s and 635 CPU minutes, with the march beside it at the lowest share, and gave the same figure in every row. That is just under the 90 minutes that the issue names as the point to act: the run is bound by CPU (about 80 minutes of the 8 cores at the least), and ten corner runs of about 37 CPU minutes and 16 checkerboard runs of at most 14 make about 90% of it, so no order of the runs can make it much shorter. A shorter CI would need cheaper corner runs, and every cheaper setting tried stopped runs (Cost, below).
 - **Where the rows stand.** With reltol=1e-4 in their decks, every corner run and the supply_current run finish under signoff (README, results), so checkerboard_corners, half_select_high_node, phase_order_margin and supply_current are judged at every point and have left the pending list. periphery_order_margin and phase_order_mismatch still time the phase order on the short benches. No run stopped under the tighter tolerance, so no segmented stand-in was built.
-- **Cost.** A macro run of 18 cycles costs 12 to 18 minutes under the chosen settings, and the CI run 303 CPU minutes, against a budget of 180. The three recorded attempts at a cheaper setting were KLU with default tolerances (about 13 s of CPU a cycle on the cuts, but every cut stopped), KLU with a 5 ns maximum step (3 of 6 cuts stopped) and KLU with chgtol=1e-16 (about 20% cheaper than the chosen settings, 1 of 6 cuts stopped). A fourth attempt, on the extracted array, first measured where the time goes. ngspice's rusage on 1 us of the typical 0.55 V corner deck (commit 81ea4f1) counts 2,372 Newton iterations over 660 time points, 161 of them rejected. Of the 67 s of transient time, 56 s go into loading the devices (about 23 ms an iteration for 3,307 transistors and the extracted capacitors) and 8 s into factoring, so the cost is set by the number of iterations. On that cut, reltol=2e-3 saved 37% of the transient time, trtol=10 saved 17%, and gear cost 49% more. reltol=2e-3 with trtol=10 on all ten corner decks stopped 9 of the 9 runs that reached an end, most of them at the first latch opening near 0.53 us, against 5 of 10 under the chosen settings. Every setting that saves time takes larger steps across the edges and stops more often, so no cheaper setting is usable while the stops last. The budget stays on the pending list.
+- **Cost.** A macro run of 18 cycles costs 12 to 18 minutes under the chosen settings, and the CI run 303 CPU minutes, against a budget of 180. The three recorded attempts at a cheaper setting were KLU with default tolerances (about 13 s of CPU a cycle on the cuts, but every cut stopped), KLU with a 5 ns maximum step (3 of 6 cuts stopped) and KLU with chgtol=1e-16 (about 20% cheaper than the chosen settings, 1 of 6 cuts stopped). A fourth attempt, on the extracted array, first measured where the time goes. ngspice's rusage on 1 us of the typical 0.55 V corner deck (commit 81ea4f1) counts 2,372 Newton iterations over 660 time points, 161 of them rejected. Of the 67 s of transient time, 56 s go into loading the devices (about 23 ms an iteration for 3,307 transistors and the extracted capacitors) and 8 s into factoring, so the cost is set by the number of iterations. On that cut, reltol=2e-3 saved 37% of the transient time, trtol=10 saved 17%, and gear cost 49% more. reltol=2e-3 with trtol=10 on all ten corner decks stopped 9 of the 9 runs that reached an end, most of them at the first latch opening near 0.53 us, against 5 of 10 under the chosen settings. Every setting that saves time takes larger steps across the edges and stops more often, so no cheaper setting is usable while the stops last. The budget stays on the pending list. Two more settings were tried on a 1.5 us cut of the typical 0.65 V corner deck as the CI run on commit 5c2aa4c wrote it (one thread a run, the three runs side by side): abstol=1e-10 added to the deck's settings stopped with the timestep too small at 0.7908 us (node xm.xio.xlce_l.en_n), and vntol=1e-5 finished in 258.5 s of CPU against 254.0 s for the deck's own settings (7,070 and 7,091 Newton iterations), so it saves nothing.
 
 ## Standby current by block
 
@@ -258,7 +258,7 @@ The review of the landed macro found the read timed on a checkerboard and a mode
 
 ## Read from the clock: delay budget and the leading edge
 
-The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and three attempts. None of them is in the macro, and the benches named here (the periphery bench with its inputs at the setup time, benches/lead_order.sp, benches/rd_to_q.sp, the model's CLK to Q) are on the branch issue14c (commit 7976872) and the earlier branches, not in the macro's configuration. The third met the read from the clock (122.12 ns) and every margin on the short benches, but its wider input latches let ngspice stop the typical checkerboard runs, and it stays on the branch issue14b (commits 0c777d7 to d444cbd). clock_to_q_slow is on the pending list with these attempts.
+The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and three attempts. None of them is in the macro, and the benches named here (the periphery bench with its inputs at the setup time, benches/lead_order.sp, benches/rd_to_q.sp, the model's CLK to Q) are on the branch issue14c (commit 7976872) and the earlier branches, not in the macro's configuration. The repository now holds main alone, so the commits of those branches are cited here as the record of their runs and cannot be checked out. benches/lead_order.sp has since been written again on main (commit be7b943, below) as a bench that no row uses. The third met the read from the clock (122.12 ns) and every margin on the short benches, but its wider input latches let ngspice stop the typical checkerboard runs, and it stays on the branch issue14b (commits 0c777d7 to d444cbd). clock_to_q_slow is on the pending list with these attempts.
 
 **Budget, nominal, slow_cold, 0.55 V.** Each time is the 50 % crossing of the stage's output after that of its input. Macro: the periphery bench with internal nodes saved (commit ed8028f, inputs at the clock fall) and read_access on the extracted array (the CI run on commit ed50237, inputs at the clock fall). Attempt 3: the periphery bench with internal nodes saved on commit 253e585 and read_access in `signoff sim` on commit 0c777d7 (whose LATCH_OPEN stack was 1 um, below), both with every input arriving at the setup time.
 
@@ -295,6 +295,23 @@ In attempt 3 REN reaches the row's select faster only because its edge is sharpe
 | sf_cold, 0.55 V | 49.98, 47.93 | 35.79, 35.18 | 56.71, 34.70 | 49.78, 29.74 |
 
 On the macro at slow_cold every one of the 40 samples keeps a positive margin (the least 5.61 ns, a read), but the spread is wide (sigma 14.7 ns for the write and 16.4 ns for the read), and the smaller of the two margins of each sample has a mean minus 3 sigma of -0.62 ns (mean 49.94, sigma 16.85). The decoders settle from 3.4 ns before to 46.1 ns after the CLK pin over those samples, and WSEL in one write 84.6 ns after it. The enable delay line is what covers that spread today. In attempt 3 the read's decoders settled 6.1 to 13.6 ns before the CLK pin over its 40 samples.
+
+**The leading edge on main's lead_order bench.** benches/lead_order.sp (commit be7b943) holds the periphery bench's circuit (pins through 20 kohm, input latches, phase generator, both decoders, the periphery's wire and the lumped array loads). Cycle 0 is idle at row 15, select 3; cycle 1 writes row 0, select 0, and cycle 2 reads row 15, select 3, so that every predecode line, column select and cycle select that an access uses moves, and every input crosses half supply 40 ns before its rising edge. The margin is the time from the last of those lines (and, in the write, the data complement) crossing 0.9 VDD rising or 0.1 VDD falling to the enable's first crossing of 0.1 VDD; the figure is the smaller of the write's and the read's. Nominal (`signoff sim signoff/smidgeram.toml lead_order --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0`) and under mismatch (`... --corner slow_cold,fast_hot,sf_cold --at vdd=0.55 --samples 40`, 4,049 s of CPU for the 120 runs), both on the deck and circuit of commit be7b943:
+
+| Corner, supply | Nominal, write and read (ns) | 40 samples: smaller margin, mean minus 3 sigma (ns) | least of 40 (ns) | write, read, mean minus 3 sigma (ns) | lines settled after the CLK pin, latest of 40 (ns) |
+|---|---|---|---|---|---|
+| typical, 0.55 V | 46.88, 48.30 | not run | | | |
+| typical, 0.65 V | 42.87, 43.90 | not run | | | |
+| slow_cold, 0.55 V | 58.72, 62.57 | 11.19 (mean 48.82, sigma 12.54) | 18.40 | 12.40, 10.68 | 37.76 (write), 42.78 (read) |
+| slow_cold, 0.65 V | 46.52, 48.04 | not run | | | |
+| fast_hot, 0.55 V | 43.36, 43.95 | 41.50 | 41.93 | 41.52, 41.53 | -34.46, -34.63 |
+| fast_hot, 0.65 V | 43.04, 43.08 | not run | | | |
+| sf_cold, 0.55 V | 48.52, 47.93 | 35.66 | 38.16 | 36.96, 35.24 | -16.11, -13.87 |
+| sf_cold, 0.65 V | 43.96, 43.81 | not run | | | |
+| fs_hot, 0.55 V | 44.63, 47.17 | not run | | | |
+| fs_hot, 0.65 V | 41.96, 42.97 | not run | | | |
+
+The nominal slow_cold figures equal the branch's periphery bench with its inputs at the setup time (58.72 and 62.57 ns), and those at fast_hot, 0.55 V agree to 0.01 ns. Under mismatch this bench gives a wider margin at slow_cold than the branch's lead_order (least 18.40 ns against 5.61 ns, mean minus 3 sigma 11.19 ns against -0.62 ns). The two differ in circuit (this one has the pins, all twelve input latches and both whole decoders; the branch's had one row and one column decoder path) and in their draws of 40 samples, and which of them sets the macro's spread was not measured. Each run costs about 34 s of CPU, so the two rows that the issue asks for (every corner and supply nominal, and 40 samples at three corners) would add about 73 CPU minutes to a CI run of 711; no row uses the bench yet.
 
 **Trailing-edge margins, word lines at rest before the first release.** Macro: 10.18 ns at fast_hot, 0.65 V nominal on the periphery bench with its inputs at the setup time (10.82 ns with the inputs at the clock fall), and 16.28, 9.48 and 10.87 ns at mean minus 3 sigma on phase_order at 0.65 V at slow_cold, fast_hot and sf_cold (the same run). Attempt 3: 12.53 ns nominal at fast_hot, 0.65 V, and 20.71, 10.75 and 13.02 ns at mean minus 3 sigma.
 
