@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 5c2aa4c (SIGNOFF OPEN for the macro, with only the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, exit 0, 91 min 5 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Its code differs from that of the CI run on commit ea21da7 (exit 0, 113 min 35 s on a slower machine) only in model/characterise.py, which now runs its decks side by side (CPU time, below), and every figure in the tables below was the same in both runs. In them checkerboard_corners, supply_current and retention ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 in their own decks, and every other bench under the configuration's settings. Those three decks and their figures changed from the CI run on commit ed50237, which ran them at reltol=1e-4 alone: half-select 0.9283 VDD (0.928), phase order margin 12.01 ns (11.99), supply current 0.74532 uA (0.74538), every other figure of theirs the same (design notes, Simulator stops). Every row whose deck has not changed since the CI run on commit b45dff9 gave the same figure in both runs, and the runs on a503071 and 353a5a1 before it gave the same figures again, except that 353a5a1 could judge the corner rows only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit 5c2aa4c (SIGNOFF OPEN for the macro, with only the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, exit 0, 91 min 5 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Its code differs from that of the CI run on commit ea21da7 (exit 0, 113 min 35 s on a slower machine) only in model/characterise.py, which now runs its decks side by side (CPU time, below), and every figure in the tables below was the same in both runs. The `.ci/run` on a clean clone of commit be7b943, which adds lead_order as a bench that no row uses, gave both configurations' spec/values.csv line for line as on 5c2aa4c. In them checkerboard_corners, supply_current and retention ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 in their own decks, and every other bench under the configuration's settings. Those three decks and their figures changed from the CI run on commit ed50237, which ran them at reltol=1e-4 alone: half-select 0.9283 VDD (0.928), phase order margin 12.01 ns (11.99), supply current 0.74532 uA (0.74538), every other figure of theirs the same (design notes, Simulator stops). Every row whose deck has not changed since the CI run on commit b45dff9 gave the same figure in both runs, and the runs on a503071 and 353a5a1 before it gave the same figures again, except that 353a5a1 could judge the corner rows only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
@@ -234,7 +234,7 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver. The corner checkerboard, supply-current and retention decks add reltol=1e-4, chgtol=1e-16 and trtol=14, and the march decks reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The `.ci/run` on a clean clone of commit 5c2aa4c, with an empty HOME, alone on 8 cores, exited 0 after 91 min 5 s of wall time and 711 CPU minutes (42,511 s user and 137 s system, from /usr/bin/time). The macro's spec rows took 5,214 s and its three faults 241 s, against 803 s for the faults in the run on commit ea21da7: model_agreement now runs the macro's standby and read access decks beside its characterisation, and its two array reads and three output-stage decks side by side, each a single-threaded ngspice process, so the two model_agreement runs on patched copies no longer hold the end of CI on three cores (design notes, Simulator stops). The run is bound by CPU: 711 CPU minutes cannot take less than 89 minutes on 8 cores, and the machine is faster than the one of the run on commit ea21da7 (a checkerboard run took 17.2 to 19.0 min against 19.4 to 23.2, at the same share of a core). On that slower machine the same work would take about 105 minutes, an estimate scaled by the checkerboard runs' ratio and not a run; the landing check there of the code of commit 7c22df4, the same as ea21da7's, was ended at 120 minutes during the macro's faults.
+The `.ci/run` on a clean clone of commit 5c2aa4c, with an empty HOME, alone on 8 cores, exited 0 after 91 min 5 s of wall time and 711 CPU minutes (42,511 s user and 137 s system, from /usr/bin/time). The macro's spec rows took 5,214 s and its three faults 241 s, against 803 s for the faults in the run on commit ea21da7: model_agreement now runs the macro's standby and read access decks beside its characterisation, and its two array reads and three output-stage decks side by side, each a single-threaded ngspice process, so the two model_agreement runs on patched copies no longer hold the end of CI on three cores (design notes, Simulator stops). The run is bound by CPU: 711 CPU minutes cannot take less than 89 minutes on 8 cores, and the machine is faster than the one of the run on commit ea21da7 (a checkerboard run took 17.2 to 19.0 min against 19.4 to 23.2, at the same share of a core). On that slower machine the same work would take about 105 minutes, an estimate scaled by the checkerboard runs' ratio and not a run; the landing check there of the code of commit 7c22df4, the same as ea21da7's, was ended at 120 minutes during the macro's faults. The `.ci/run` on a clean clone of commit be7b943, on the same machine, exited 0 after 90 min 44 s and 708 CPU minutes (42,366 s user and 130 s system), with the macro's spec rows in 5,186 s and its faults in 247 s.
 
 The `.ci/run` on a clean clone of commit ea21da7, with an empty HOME, the macro's sign-off at ten slots and the drawn array's beside it, exited 0 after 113 min 35 s of wall time and 812 CPU minutes (48,547 s user and 157 s system, from /usr/bin/time), alone on 8 cores. The macro's sign-off had judged its specification rows 100 min 7 s after the CI began, and then spent 803 s on the faults (two model_agreement runs at slow_cold on patched copies, side by side); the drawn array's configuration ended within its first 12 minutes. On the same machine the run on commit ed50237 took 127 min 27 s and 952 CPU minutes. The cut is the corner runs (38.6 to 45.2 min each against 55.7 to 66.4, 9,208 to 10,209 time points against 18,248 to 20,458), retention (9.8 to 11.0 min against 13.3 to 15.1) and supply_current (16.9 min against 24.2), and the array's configuration no longer runs after the macro's. The 16 checkerboard runs, whose deck is unchanged, took 19.4 to 23.2 min. That machine is slower than the one of the runs on commit b45dff9 and before (the checkerboard runs took 13.6 to 14.9 min there), and 113 minutes leaves only 6 minutes within CI's 120 on it; most of the rest is the 16 checkerboard runs, the ten corner runs and the serial tail of the faults.
 
