@@ -28,6 +28,8 @@ RD1 DATA_SRC D1 20k
 RD2 DATA_SRC D2 20k
 RD3 DATA_SRC D3 20k
 
+* The periphery and its loads below are those of benches/periphery.sp, line for line, so that both benches time
+* the same circuit; a change to one belongs in the other.
 * PERIPHERY
 XIO CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3 LATCH_OPEN REN
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

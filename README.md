@@ -261,6 +261,7 @@ The table gives the wall time of each run in the CI run on commit 5c2aa4c, from 
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 1 to 2 s |
 | rbl_ratio | 1 | under 1 s |
 | faults | 3: two model_agreement runs at slow_cold on patched copies, and the keeper fault's check | 241 s for the three side by side (803 s in the run on commit ea21da7, one deck after another) |
+| lead_order | none (no row); outside CI | about 34 s of CPU a run: 4,049 s for 120 mismatch runs at three corners, eight at a time, in `signoff sim` on commit be7b943 |
 | output_path | none (no row); outside CI | 1 to 2 CPU minutes a run under the configuration's settings, about 6 with reltol=1e-4 (`signoff sim` on commit 4a481cc) |
 
 The ten corner runs set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 711 CPU minutes in the run on commit 5c2aa4c (812 on commit ea21da7 and 952 on commit ed50237 on a slower machine, 635 on commit b45dff9, 364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.
