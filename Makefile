@@ -1,4 +1,10 @@
 PYTHON ?= python3
+# The kit's default place, as in .ci/run; KLayout, ngspice and signoff all look under it.
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2 kit: set PDK_ROOT to the folder that does)
+endif
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -22,9 +22,10 @@ CQ0 Q0 0 10f
 CQ1 Q1 0 10f
 CQ2 Q2 0 10f
 CQ3 Q3 0 10f
-VCE CE_SRC 0 pwl(0 {vdd*(0)}
-+ 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(1)}
+VCE CE_SRC 0 pwl(0 {vdd*(1-(1))}
++ 205n {vdd*(1-(1))} 215n {vdd*(1)}
++ 285n {vdd*(1)} 295n {vdd*(1-(1))}
++ 705n {vdd*(1-(1))} 715n {vdd*(1)}
 + 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
 + 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
@@ -54,15 +55,12 @@ VCE CE_SRC 0 pwl(0 {vdd*(0)}
 + 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
 + 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
 + 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
-+ 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
-+ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
-+ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RCE CE_SRC CE 20k
-VWE WE_SRC 0 pwl(0 {vdd*(0)}
-+ 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(1)}
+VWE WE_SRC 0 pwl(0 {vdd*(1-(1))}
++ 205n {vdd*(1-(1))} 215n {vdd*(1)}
++ 285n {vdd*(1)} 295n {vdd*(1-(1))}
++ 705n {vdd*(1-(1))} 715n {vdd*(1)}
 + 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
 + 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
@@ -76,9 +74,9 @@ VWE WE_SRC 0 pwl(0 {vdd*(0)}
 + 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
 + 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
-+ 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
-+ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
-+ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
 + 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
 + 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
 + 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
@@ -92,51 +90,45 @@ VWE WE_SRC 0 pwl(0 {vdd*(0)}
 + 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
 + 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
-+ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RWE WE_SRC WE 20k
-VA0 A0_SRC 0 pwl(0 {vdd*(0)}
+VA0 A0_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
 + 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
 + 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(0)}
-+ 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
-+ 1705n {vdd*(1-(0))} 1715n {vdd*(1)}
++ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
 + 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
-+ 2205n {vdd*(1-(1))} 2215n {vdd*(1)}
-+ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
-+ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
 + 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(0)}
-+ 3285n {vdd*(0)} 3295n {vdd*(1-(0))}
-+ 3705n {vdd*(1-(0))} 3715n {vdd*(1)}
++ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
 + 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
-+ 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
-+ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
-+ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
 + 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
-+ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
-+ 5705n {vdd*(1-(0))} 5715n {vdd*(1)}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
++ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
++ 5705n {vdd*(1-(1))} 5715n {vdd*(1)}
 + 5785n {vdd*(1)} 5795n {vdd*(1-(1))}
-+ 6205n {vdd*(1-(1))} 6215n {vdd*(1)}
-+ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
-+ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
++ 6205n {vdd*(1-(1))} 6215n {vdd*(0)}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(0)}
 + 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
-+ 7205n {vdd*(1-(0))} 7215n {vdd*(0)}
-+ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
-+ 7705n {vdd*(1-(0))} 7715n {vdd*(1)}
++ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
 + 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
-+ 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
-+ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
-+ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RA0 A0_SRC A0 20k
-VA1 A1_SRC 0 pwl(0 {vdd*(0)}
+VA1 A1_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
 + 285n {vdd*(0)} 295n {vdd*(1-(0))}
 + 705n {vdd*(1-(0))} 715n {vdd*(0)}
 + 785n {vdd*(0)} 795n {vdd*(1-(0))}
@@ -144,205 +136,190 @@ VA1 A1_SRC 0 pwl(0 {vdd*(0)}
 + 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
 + 1705n {vdd*(1-(0))} 1715n {vdd*(0)}
 + 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
++ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
++ 2705n {vdd*(1-(1))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
++ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
++ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
++ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
++ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
++ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
++ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
++ 6705n {vdd*(1-(1))} 6715n {vdd*(1)}
++ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
++ 7205n {vdd*(1-(1))} 7215n {vdd*(1)}
++ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
++ 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
++ )
+RA1 A1_SRC A1 20k
+VA2 A2_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(0)}
++ 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
++ 1705n {vdd*(1-(0))} 1715n {vdd*(1)}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(0)}
++ 3285n {vdd*(0)} 3295n {vdd*(1-(0))}
++ 3705n {vdd*(1-(0))} 3715n {vdd*(1)}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(1)}
++ 4785n {vdd*(1)} 4795n {vdd*(1-(1))}
++ 5205n {vdd*(1-(1))} 5215n {vdd*(0)}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(1)}
++ 5785n {vdd*(1)} 5795n {vdd*(1-(1))}
++ 6205n {vdd*(1-(1))} 6215n {vdd*(0)}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(1)}
++ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
++ 7205n {vdd*(1-(1))} 7215n {vdd*(0)}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(1)}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
++ )
+RA2 A2_SRC A2 20k
+VA3 A3_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(0)}
++ 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
++ 1705n {vdd*(1-(0))} 1715n {vdd*(1)}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(0)}
++ 3285n {vdd*(0)} 3295n {vdd*(1-(0))}
++ 3705n {vdd*(1-(0))} 3715n {vdd*(1)}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(1)}
++ 4785n {vdd*(1)} 4795n {vdd*(1-(1))}
++ 5205n {vdd*(1-(1))} 5215n {vdd*(0)}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(1)}
++ 5785n {vdd*(1)} 5795n {vdd*(1-(1))}
++ 6205n {vdd*(1-(1))} 6215n {vdd*(0)}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(1)}
++ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
++ 7205n {vdd*(1-(1))} 7215n {vdd*(0)}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(1)}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
++ )
+RA3 A3_SRC A3 20k
+VA4 A4_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(0)}
++ 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
++ 1705n {vdd*(1-(0))} 1715n {vdd*(1)}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(0)}
++ 3285n {vdd*(0)} 3295n {vdd*(1-(0))}
++ 3705n {vdd*(1-(0))} 3715n {vdd*(1)}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(1)}
++ 4785n {vdd*(1)} 4795n {vdd*(1-(1))}
++ 5205n {vdd*(1-(1))} 5215n {vdd*(0)}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(1)}
++ 5785n {vdd*(1)} 5795n {vdd*(1-(1))}
++ 6205n {vdd*(1-(1))} 6215n {vdd*(0)}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(1)}
++ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
++ 7205n {vdd*(1-(1))} 7215n {vdd*(0)}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(1)}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
++ )
+RA4 A4_SRC A4 20k
+VA5 A5_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(0)}
++ 1285n {vdd*(0)} 1295n {vdd*(1-(0))}
++ 1705n {vdd*(1-(0))} 1715n {vdd*(1)}
++ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
++ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(0)}
++ 3285n {vdd*(0)} 3295n {vdd*(1-(0))}
++ 3705n {vdd*(1-(0))} 3715n {vdd*(1)}
++ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
++ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
++ 4705n {vdd*(1-(0))} 4715n {vdd*(1)}
++ 4785n {vdd*(1)} 4795n {vdd*(1-(1))}
++ 5205n {vdd*(1-(1))} 5215n {vdd*(0)}
++ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
++ 5705n {vdd*(1-(0))} 5715n {vdd*(1)}
++ 5785n {vdd*(1)} 5795n {vdd*(1-(1))}
++ 6205n {vdd*(1-(1))} 6215n {vdd*(0)}
++ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
++ 6705n {vdd*(1-(0))} 6715n {vdd*(1)}
++ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
++ 7205n {vdd*(1-(1))} 7215n {vdd*(0)}
++ 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
++ 7705n {vdd*(1-(0))} 7715n {vdd*(1)}
++ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
++ )
+RA5 A5_SRC A5 20k
+VD0 D0_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
++ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
 + 2205n {vdd*(1-(0))} 2215n {vdd*(0)}
 + 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
 + 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
 + 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
 + 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
 + 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
-+ 4205n {vdd*(1-(1))} 4215n {vdd*(1)}
-+ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
-+ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
-+ 5205n {vdd*(1-(0))} 5215n {vdd*(0)}
-+ 5285n {vdd*(0)} 5295n {vdd*(1-(0))}
-+ 5705n {vdd*(1-(0))} 5715n {vdd*(0)}
-+ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
-+ 6205n {vdd*(1-(0))} 6215n {vdd*(0)}
-+ 6285n {vdd*(0)} 6295n {vdd*(1-(0))}
-+ 6705n {vdd*(1-(0))} 6715n {vdd*(1)}
-+ 6785n {vdd*(1)} 6795n {vdd*(1-(1))}
-+ 7205n {vdd*(1-(1))} 7215n {vdd*(1)}
-+ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
-+ 7705n {vdd*(1-(1))} 7715n {vdd*(1)}
-+ 7785n {vdd*(1)} 7795n {vdd*(1-(1))}
-+ 8205n {vdd*(1-(1))} 8215n {vdd*(1)}
-+ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
-+ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
-+ )
-RA1 A1_SRC A1 20k
-VA2 A2_SRC 0 pwl(0 {vdd*(0)}
-+ 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
-+ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
-+ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
 + 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
 + 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
-+ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
-+ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
-+ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
-+ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
-+ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
-+ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
-+ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
-+ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
-+ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
-+ )
-RA2 A2_SRC A2 20k
-VA3 A3_SRC 0 pwl(0 {vdd*(0)}
-+ 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
-+ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
-+ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
-+ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
-+ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
-+ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
-+ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
-+ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
-+ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
-+ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
-+ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
-+ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
-+ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
-+ )
-RA3 A3_SRC A3 20k
-VA4 A4_SRC 0 pwl(0 {vdd*(0)}
-+ 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
-+ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
-+ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
-+ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
-+ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
-+ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
-+ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
-+ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
-+ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
-+ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
-+ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
-+ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
-+ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
-+ )
-RA4 A4_SRC A4 20k
-VA5 A5_SRC 0 pwl(0 {vdd*(0)}
-+ 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
-+ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
-+ 2205n {vdd*(1-(0))} 2215n {vdd*(1)}
-+ 2285n {vdd*(1)} 2295n {vdd*(1-(1))}
-+ 2705n {vdd*(1-(1))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
-+ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
-+ 4205n {vdd*(1-(0))} 4215n {vdd*(1)}
-+ 4285n {vdd*(1)} 4295n {vdd*(1-(1))}
-+ 4705n {vdd*(1-(1))} 4715n {vdd*(0)}
-+ 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
-+ 5205n {vdd*(1-(0))} 5215n {vdd*(1)}
-+ 5285n {vdd*(1)} 5295n {vdd*(1-(1))}
-+ 5705n {vdd*(1-(1))} 5715n {vdd*(0)}
-+ 5785n {vdd*(0)} 5795n {vdd*(1-(0))}
-+ 6205n {vdd*(1-(0))} 6215n {vdd*(1)}
-+ 6285n {vdd*(1)} 6295n {vdd*(1-(1))}
-+ 6705n {vdd*(1-(1))} 6715n {vdd*(0)}
-+ 6785n {vdd*(0)} 6795n {vdd*(1-(0))}
-+ 7205n {vdd*(1-(0))} 7215n {vdd*(1)}
-+ 7285n {vdd*(1)} 7295n {vdd*(1-(1))}
-+ 7705n {vdd*(1-(1))} 7715n {vdd*(0)}
-+ 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(1)}
-+ 8285n {vdd*(1)} 8295n {vdd*(1-(1))}
-+ 8705n {vdd*(1-(1))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
-+ )
-RA5 A5_SRC A5 20k
-VD0 D0_SRC 0 pwl(0 {vdd*(0)}
-+ 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
-+ 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
-+ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
-+ 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
-+ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
-+ 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
-+ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(0)}
 + 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
 + 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
@@ -358,29 +335,26 @@ VD0 D0_SRC 0 pwl(0 {vdd*(0)}
 + 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
 + 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
-+ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD0 D0_SRC D0 20k
-VD1 D1_SRC 0 pwl(0 {vdd*(0)}
+VD1 D1_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
 + 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
 + 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
-+ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(0)}
 + 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
-+ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
 + 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
-+ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
++ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(0)}
 + 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
 + 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
@@ -396,29 +370,26 @@ VD1 D1_SRC 0 pwl(0 {vdd*(0)}
 + 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
 + 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
-+ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD1 D1_SRC D1 20k
-VD2 D2_SRC 0 pwl(0 {vdd*(0)}
+VD2 D2_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
 + 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
 + 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
-+ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(0)}
 + 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
-+ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
 + 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
-+ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
++ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(0)}
 + 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
 + 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
@@ -434,29 +405,26 @@ VD2 D2_SRC 0 pwl(0 {vdd*(0)}
 + 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
 + 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
-+ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD2 D2_SRC D2 20k
-VD3 D3_SRC 0 pwl(0 {vdd*(0)}
+VD3 D3_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
 + 285n {vdd*(0)} 295n {vdd*(1-(0))}
-+ 705n {vdd*(1-(0))} 715n {vdd*(0)}
-+ 785n {vdd*(0)} 795n {vdd*(1-(0))}
-+ 1205n {vdd*(1-(0))} 1215n {vdd*(1)}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
++ 1205n {vdd*(1-(1))} 1215n {vdd*(1)}
 + 1285n {vdd*(1)} 1295n {vdd*(1-(1))}
-+ 1705n {vdd*(1-(1))} 1715n {vdd*(1)}
-+ 1785n {vdd*(1)} 1795n {vdd*(1-(1))}
-+ 2205n {vdd*(1-(1))} 2215n {vdd*(0)}
++ 1705n {vdd*(1-(1))} 1715n {vdd*(0)}
++ 1785n {vdd*(0)} 1795n {vdd*(1-(0))}
++ 2205n {vdd*(1-(0))} 2215n {vdd*(0)}
 + 2285n {vdd*(0)} 2295n {vdd*(1-(0))}
-+ 2705n {vdd*(1-(0))} 2715n {vdd*(0)}
-+ 2785n {vdd*(0)} 2795n {vdd*(1-(0))}
-+ 3205n {vdd*(1-(0))} 3215n {vdd*(1)}
++ 2705n {vdd*(1-(0))} 2715n {vdd*(1)}
++ 2785n {vdd*(1)} 2795n {vdd*(1-(1))}
++ 3205n {vdd*(1-(1))} 3215n {vdd*(1)}
 + 3285n {vdd*(1)} 3295n {vdd*(1-(1))}
-+ 3705n {vdd*(1-(1))} 3715n {vdd*(1)}
-+ 3785n {vdd*(1)} 3795n {vdd*(1-(1))}
-+ 4205n {vdd*(1-(1))} 4215n {vdd*(0)}
++ 3705n {vdd*(1-(1))} 3715n {vdd*(0)}
++ 3785n {vdd*(0)} 3795n {vdd*(1-(0))}
++ 4205n {vdd*(1-(0))} 4215n {vdd*(0)}
 + 4285n {vdd*(0)} 4295n {vdd*(1-(0))}
 + 4705n {vdd*(1-(0))} 4715n {vdd*(0)}
 + 4785n {vdd*(0)} 4795n {vdd*(1-(0))}
@@ -472,10 +440,6 @@ VD3 D3_SRC 0 pwl(0 {vdd*(0)}
 + 7285n {vdd*(0)} 7295n {vdd*(1-(0))}
 + 7705n {vdd*(1-(0))} 7715n {vdd*(0)}
 + 7785n {vdd*(0)} 7795n {vdd*(1-(0))}
-+ 8205n {vdd*(1-(0))} 8215n {vdd*(0)}
-+ 8285n {vdd*(0)} 8295n {vdd*(1-(0))}
-+ 8705n {vdd*(1-(0))} 8715n {vdd*(0)}
-+ 8785n {vdd*(0)} 8795n {vdd*(1-(0))}
 + )
 RD3 D3_SRC D3 20k
 
@@ -806,7 +770,7 @@ save v(xarray.xr15c10.qb) v(xarray.xr15c11.q) v(xarray.xr15c11.qb) v(xarray.xr15
 save v(xarray.xr15c14.qb) v(xarray.xr15c15.q) v(xarray.xr15c15.qb) v(clk) v(xm.wrel_n) v(pch_n) v(xm.latch_open) v(wl0)
 save v(wl15) v(rwl0) v(rwl15) v(hs0) v(hs1) v(hs2) v(hs3) v(rgnd0)
 save v(rgnd1) v(rgnd2) v(rgnd3)
-tran 1n 9000n 0 20n
+tran 1n 8250n 0 20n
 write checkerboard_corners.raw
 .endc
 .end

@@ -56,7 +56,7 @@ def source_lines(schedule, window=None, high="vdd"):
     schedule is a list of per-cycle pin values. Without a window a pin changes
     at the falling CLK edge before its cycle. With window = (setup, hold) it is
     valid only from setup before the rising edge to hold after it, and carries
-    its complement outside.
+    its complement outside, from the start of the run too.
     """
     lines = []
     for pin in PINS:
@@ -68,6 +68,8 @@ def source_lines(schedule, window=None, high="vdd"):
             else:
                 setup, hold = window
                 rise = mp.clock_rise_ns(index)
+                if index == 0:
+                    events.append((0.0, complement(value)))
                 events.append((rise - setup - mp.EDGE_NS / 2, value))
                 events.append((rise + hold - mp.EDGE_NS / 2, complement(value)))
         points = []
@@ -85,13 +87,13 @@ def source_lines(schedule, window=None, high="vdd"):
     return lines
 
 
-def common_lines(cycles, clock=True, body=None, supply="{vdd}", high="vdd", first_clock=0):
+def common_lines(cycles, clock=True, body=None, supply="{vdd}", high="vdd", first_clock=0, stop=None):
     """Supplies, clock, the macro (or the body given, such as the periphery alone) and the Q loads.
 
     supply is the value of both supply sources and high the parameter of a logic 1 on CLK. CLK stays low
-    until the cycle first_clock.
+    until the cycle first_clock. The run ends at stop, by default after the last cycle.
     """
-    stop = len(cycles) * mp.PERIOD_NS
+    stop = len(cycles) * mp.PERIOD_NS if stop is None else stop
     # The supply net is VDD_PIN, not VDD, which is also the name of the bench's parameter: ngspice put {vdd}
     # in place of the net VDD at the 107th place on the periphery's instance line, and the periphery ran
     # unpowered (design notes, "Failures and fixes"). The periphery's supplies now also come first.
@@ -223,16 +225,10 @@ def checkerboard():
     cycles = mp.checkerboard_cycles(0, 0, 0)
     select_expr = ["column_select-2*floor(column_select/2)", "floor(column_select/2)"]
     schedule = []
-    for index, cycle in enumerate(cycles):
-        kind = cycle[0]
-        offset = index - 1 if kind == "write" else index - 9
+    for kind, offset, _, _ in cycles:
         data = f"{offset}+column_select+inverse-2*floor(({offset}+column_select+inverse)/2)"
-        values = pin_values((kind, offset if kind != "idle" else 0, 0, 0),
-                            select_expr=select_expr, row_half_expr="row_half",
-                            data_expr=data if kind != "idle" else "0")
-        if kind == "idle":
-            values["A5"] = "row_half"
-        schedule.append(values)
+        schedule.append(pin_values((kind, offset, 0, 0), select_expr=select_expr, row_half_expr="row_half",
+                                   data_expr=data))
     hold_data(schedule, cycles)
 
     def value(row, column):
@@ -242,7 +238,7 @@ def checkerboard():
 
     lines = header("checkerboard: 8 words written and read back, 0.55 V")
     lines += [".param column_select=0 inverse=0 row_half=0", ""]
-    common, stop = common_lines(cycles)
+    common, stop = common_lines(cycles, stop=mp.run_end_ns(cycles))
     lines += common + source_lines(schedule) + [""] + preload_lines(value) + [""]
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"] + cell_saves()
     lines += control_lines(stop, saves, "checkerboard.raw")
@@ -258,7 +254,7 @@ def checkerboard_corners():
     lines = header("checkerboard_corners: 8 words at every column select in rows 0 and 15, "
                    "inputs valid only around the rising edge")
     lines += macro_tolerance_lines()
-    common, stop = common_lines(cycles)
+    common, stop = common_lines(cycles, stop=mp.run_end_ns(cycles))
     lines += common + source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"] + cell_saves(("q", "qb")) + phase_saves()
@@ -266,22 +262,24 @@ def checkerboard_corners():
     return lines
 
 
-def plain_deck(title, cycles, values=None, clock=True):
-    """Header, supplies, inputs and the preload (the plain checkerboard unless given) of a short macro bench."""
+def plain_deck(title, cycles, values=None, clock=True, window=None, stop=None):
+    """Header, supplies, inputs and the preload (the plain checkerboard unless given) of a short macro bench.
+
+    window is that of source_lines: with it every input arrives at the setup time.
+    """
     schedule = [pin_values(cycle) for cycle in cycles]
     values = values or mp.preload([], 0)
     lines = header(title)
-    common, stop = common_lines(cycles, clock)
-    lines += common + source_lines(schedule) + [""]
+    common, stop = common_lines(cycles, clock, stop=stop)
+    lines += common + source_lines(schedule, window=window) + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
     return lines, stop
 
 
 def read_access():
-    # row 1 holds 0000 at select 1 and 1111 at select 0, whose columns hold 1 in every row
-    cycles = [("idle", 0, 0, 0), ("read", 1, 1, 0), ("read", 1, 0, 1), ("idle", 1, 0, 0)]
-    lines, stop = plain_deck("read_access: a 1 read after a 0 read on the slowest background, RWL to Q", cycles,
-                             mp.read_background())
+    lines, stop = plain_deck("read_access: a 1 read after a 0 read on the slowest background, RWL and CLK to Q, "
+                             "inputs at the setup time", mp.READ_ACCESS_CYCLES, mp.read_background(),
+                             window=(mp.SETUP_NS, mp.HOLD_NS), stop=mp.run_end_ns(mp.READ_ACCESS_CYCLES))
     # the stages of bit 0 as well, to hold the model's stage terms against
     stages = ["v(rgnd0)", "v(rbl0)", "v(rd0)", "v(xm.xio.mrg0)"]
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(rwl1)", "v(clk)"] + stages + cell_saves()
@@ -296,11 +294,11 @@ def supply_current():
     for row, select in words:
         data = 1 - mp.checker(row, select, 0)
         cycles += [("write", row, select, data), ("read", row, select, data)]
-    cycles.append(("idle", 0, 0, 0))
+    # The average starts after the idle cycle and runs to the end of the last read's cycle, where the run ends.
     lines, stop = plain_deck("supply_current: alternating write and read at 2 MHz", cycles)
     lines += macro_tolerance_lines()
     start = mp.cycle_start_ns(1)
-    end = mp.cycle_start_ns(len(cycles) - 1)
+    end = stop
     extra = [
         f"meas tran i_vdd avg i(VDD) from={ns(start)} to={ns(end)}",
         f"meas tran i_vdda avg i(VDDA) from={ns(start)} to={ns(end)}",
@@ -355,7 +353,7 @@ def output_path():
     lines = header("output_path: clock and REN drivers, merges and output latches through the corner checkerboard")
     # The array's lines carry only their drivers and the periphery's wire, and RD takes the 20 kohm of a
     # source in place of the read buffer.
-    common, stop = common_lines(cycles, body=periphery_lines)
+    common, stop = common_lines(cycles, body=periphery_lines, stop=mp.run_end_ns(cycles))
     lines += common + source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
     lines += read_data_lines(cycles) + [""]
     # the output latches start holding 0, as after a read of 0

@@ -5,24 +5,24 @@ VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
 
 * PINS THROUGH 20 KOHM
-* Cycle 0 is idle at row 15, select 3. Cycle 1 writes 1111 to row 0, select 0, and cycle 2 reads row 15,
-* select 3, so every row predecode line, column select and cycle select that the access uses moves in each
-* access. Each input crosses half supply 40 ns before the rising CLK edge (the pin table's setup time) and
-* holds until the setup time of the next cycle.
+* The operating point is idle at row 15, select 3, with the latches open as after an idle cycle. Cycle 0
+* writes 1111 to row 0, select 0, and cycle 1 reads row 15, select 3, so every row predecode line, column
+* select and cycle select that the access uses moves in each access. Each input crosses half supply 40 ns
+* before the rising CLK edge (the pin table's setup time) and holds until the setup time of the next cycle.
 VCLK CLK_SRC 0 pulse(0 {vdd} 245n 10n 10n 240n 500n)
 RCLK CLK_SRC CLK 20k
-VCE CE_SRC 0 pwl(0 0 705n 0 715n {vdd})
+VCE CE_SRC 0 pwl(0 0 205n 0 215n {vdd})
 RCE CE_SRC CE 20k
-VWE WE_SRC 0 pwl(0 0 705n 0 715n {vdd} 1205n {vdd} 1215n 0)
+VWE WE_SRC 0 pwl(0 0 205n 0 215n {vdd} 705n {vdd} 715n 0)
 RWE WE_SRC WE 20k
-VADDR ADDR_SRC 0 pwl(0 {vdd} 705n {vdd} 715n 0 1205n 0 1215n {vdd})
+VADDR ADDR_SRC 0 pwl(0 {vdd} 205n {vdd} 215n 0 705n 0 715n {vdd})
 RA0 ADDR_SRC A0 20k
 RA1 ADDR_SRC A1 20k
 RA2 ADDR_SRC A2 20k
 RA3 ADDR_SRC A3 20k
 RA4 ADDR_SRC A4 20k
 RA5 ADDR_SRC A5 20k
-VDATA DATA_SRC 0 pwl(0 0 705n 0 715n {vdd})
+VDATA DATA_SRC 0 pwl(0 0 205n 0 215n {vdd})
 RD0 DATA_SRC D0 20k
 RD1 DATA_SRC D1 20k
 RD2 DATA_SRC D2 20k
@@ -88,7 +88,7 @@ CWBLB0 BLB0 0 20f
 set num_threads=1
 save v(vdd) v(clk) v(wen) v(ren) v(latch_open) v(xrow.pl0) v(xrow.pl3) v(xrow.ph0) v(xrow.ph3)
 + v(xcol.sel0) v(xcol.sel3) v(xcol.dl_n0) v(xphase.wsel) v(xphase.rsel)
-tran 1n 1500n 0 2n
+tran 1n 1000n 0 2n
 let vh = 0.5*v(vdd)[0]
 let vl = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
@@ -96,29 +96,29 @@ let vhi = 0.9*v(vdd)[0]
 * A line has settled at its last crossing of 0.9 VDD (rising) or 0.1 VDD (falling) in the access's window,
 * and the enable starts at its first crossing of 0.1 VDD. The windows open before the inputs move.
 
-* WRITE, CLK RISE AT 750 NS: row 0 and select 0 rise, row 15 and select 3 fall, WSEL rises, DL0 rises
-meas tran clk_r1 when v(clk)=$&vh rise=2
-meas tran wen_start when v(wen)=$&vl rise=1 from=700n to=1000n
-meas tran w_pl0 when v(xrow.pl0)=$&vhi rise=last from=700n to=1000n
-meas tran w_ph0 when v(xrow.ph0)=$&vhi rise=last from=700n to=1000n
-meas tran w_pl3 when v(xrow.pl3)=$&vl fall=last from=700n to=1000n
-meas tran w_ph3 when v(xrow.ph3)=$&vl fall=last from=700n to=1000n
-meas tran w_sel0 when v(xcol.sel0)=$&vhi rise=last from=700n to=1000n
-meas tran w_sel3 when v(xcol.sel3)=$&vl fall=last from=700n to=1000n
-meas tran w_dl when v(xcol.dl_n0)=$&vl fall=last from=700n to=1000n
-meas tran w_wsel when v(xphase.wsel)=$&vhi rise=last from=700n to=1000n
+* WRITE, CLK RISE AT 250 NS: row 0 and select 0 rise, row 15 and select 3 fall, WSEL rises, DL0 rises
+meas tran clk_r1 when v(clk)=$&vh rise=1
+meas tran wen_start when v(wen)=$&vl rise=1 from=200n to=500n
+meas tran w_pl0 when v(xrow.pl0)=$&vhi rise=last from=200n to=500n
+meas tran w_ph0 when v(xrow.ph0)=$&vhi rise=last from=200n to=500n
+meas tran w_pl3 when v(xrow.pl3)=$&vl fall=last from=200n to=500n
+meas tran w_ph3 when v(xrow.ph3)=$&vl fall=last from=200n to=500n
+meas tran w_sel0 when v(xcol.sel0)=$&vhi rise=last from=200n to=500n
+meas tran w_sel3 when v(xcol.sel3)=$&vl fall=last from=200n to=500n
+meas tran w_dl when v(xcol.dl_n0)=$&vl fall=last from=200n to=500n
+meas tran w_wsel when v(xphase.wsel)=$&vhi rise=last from=200n to=500n
 
-* READ, CLK RISE AT 1250 NS: row 15 and select 3 rise, row 0 and select 0 fall, RSEL rises, WSEL falls
-meas tran clk_r2 when v(clk)=$&vh rise=3
-meas tran ren_start when v(ren)=$&vl rise=1 from=1200n to=1500n
-meas tran r_pl3 when v(xrow.pl3)=$&vhi rise=last from=1200n to=1500n
-meas tran r_ph3 when v(xrow.ph3)=$&vhi rise=last from=1200n to=1500n
-meas tran r_pl0 when v(xrow.pl0)=$&vl fall=last from=1200n to=1500n
-meas tran r_ph0 when v(xrow.ph0)=$&vl fall=last from=1200n to=1500n
-meas tran r_sel3 when v(xcol.sel3)=$&vhi rise=last from=1200n to=1500n
-meas tran r_sel0 when v(xcol.sel0)=$&vl fall=last from=1200n to=1500n
-meas tran r_rsel when v(xphase.rsel)=$&vhi rise=last from=1200n to=1500n
-meas tran r_wsel when v(xphase.wsel)=$&vl fall=last from=1200n to=1500n
+* READ, CLK RISE AT 750 NS: row 15 and select 3 rise, row 0 and select 0 fall, RSEL rises, WSEL falls
+meas tran clk_r2 when v(clk)=$&vh rise=2
+meas tran ren_start when v(ren)=$&vl rise=1 from=700n to=1000n
+meas tran r_pl3 when v(xrow.pl3)=$&vhi rise=last from=700n to=1000n
+meas tran r_ph3 when v(xrow.ph3)=$&vhi rise=last from=700n to=1000n
+meas tran r_pl0 when v(xrow.pl0)=$&vl fall=last from=700n to=1000n
+meas tran r_ph0 when v(xrow.ph0)=$&vl fall=last from=700n to=1000n
+meas tran r_sel3 when v(xcol.sel3)=$&vhi rise=last from=700n to=1000n
+meas tran r_sel0 when v(xcol.sel0)=$&vl fall=last from=700n to=1000n
+meas tran r_rsel when v(xphase.rsel)=$&vhi rise=last from=700n to=1000n
+meas tran r_wsel when v(xphase.wsel)=$&vl fall=last from=700n to=1000n
 
 * FIGURES
 * ngspice has no two-argument min or max, so they are written with abs().

@@ -20,22 +20,36 @@ def checker(row, column, inverse):
     return (row + column + inverse) % 2
 
 
+# The figures of an access are all in by this long after its CLK fall: Q is sampled 150 ns after it, and the
+# trailing-edge order is judged until the next rise. A run therefore ends here after its last access, with no
+# idle cycle after it.
+ACCESS_TAIL_NS = RISE_NS
+
+
+def run_end_ns(cycles):
+    last = max(index for index, cycle in enumerate(cycles) if cycle[0] != "idle")
+    return clock_fall_ns(last) + ACCESS_TAIL_NS
+
+
+def write_then_read(words, inverse):
+    """(kind, row, select, data) per cycle: every word written, then every word read, from the first cycle on.
+
+    The run starts at its first write. The operating point already has the latches open on the first word, as
+    they would be after an idle cycle, so an idle cycle ahead of it would add nothing that a figure uses.
+    """
+    cycles = [("write", row, select, checker(row, select, inverse)) for row, select in words]
+    cycles += [("read", row, select, checker(row, select, inverse)) for row, select in words]
+    return cycles
+
+
 # CHECKERBOARD AT TYPICAL
-# cycle 0 idle, 1..8 write, 9..16 read, 17 idle
+# cycles 0..7 write, 8..15 read
 def checkerboard_words(select, row_half):
     return [(8 * row_half + index, select) for index in range(8)]
 
 
 def checkerboard_cycles(select, inverse, row_half):
-    """(kind, row, select, data) per cycle, kind in idle, write, read."""
-    words = checkerboard_words(select, row_half)
-    cycles = [("idle", 0, 0, 0)]
-    for row, sel in words:
-        cycles.append(("write", row, sel, checker(row, sel, inverse)))
-    for row, sel in words:
-        cycles.append(("read", row, sel, checker(row, sel, inverse)))
-    cycles.append(("idle", 0, 0, 0))
-    return cycles
+    return write_then_read(checkerboard_words(select, row_half), inverse)
 
 
 # CHECKERBOARD AT THE CORNERS
@@ -45,14 +59,7 @@ def corner_words():
 
 
 def corner_cycles():
-    words = corner_words()
-    cycles = [("idle", 0, 0, 0)]
-    for row, sel in words:
-        cycles.append(("write", row, sel, checker(row, sel, 0)))
-    for row, sel in words:
-        cycles.append(("read", row, sel, checker(row, sel, 0)))
-    cycles.append(("idle", 0, 0, 0))
-    return cycles
+    return write_then_read(corner_words(), 0)
 
 
 def preload(targets, inverse):
@@ -64,6 +71,12 @@ def preload(targets, inverse):
             value = checker(row, column, inverse)
             values[(row, column)] = 1 - value if (row, column) in target_cells else value
     return values
+
+
+# READ ACCESS
+# Row 1 holds 0000 at select 1 and 1111 at select 0, whose columns hold 1 in every row. The second read is timed.
+READ_ACCESS_CYCLES = [("read", 1, 1, 0), ("read", 1, 0, 1)]
+TIMED_READ = 1
 
 
 def read_background():

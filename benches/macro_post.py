@@ -157,13 +157,16 @@ def phase_order(plot, cycles, vdd):
     return worst_of(margins, "min")
 
 
-def read_access_ns(plot, vdd):
-    """RWL to the last crossing of Q in the read_access deck's 1 read, slowest bit, in ns."""
+def read_access_ns(plot, vdd, start="v(rwl1)"):
+    """From start rising (RWL by default, or the CLK pin) to the last crossing of Q in the read_access deck's
+    1 read, slowest bit, in ns."""
     time = vector(plot, "time")
     # The read before it is of the same row, so RWL is still falling as the cycle begins. Q may still
-    # change until REN falls after the CLK fall, and the idle cycle after the read leaves it alone.
-    window = (mp.clock_rise_ns(2) * 1e-9, mp.clock_rise_ns(3) * 1e-9)
-    times = [access_time(time, vector(plot, "v(rwl1)"), vector(plot, f"v(q{bit})"),
+    # change until REN falls after the CLK fall, and the idle cycle after the read leaves it alone. The window
+    # opens at the start of the clock's rising ramp, so that the CLK pin's crossing falls inside it.
+    window = ((mp.clock_rise_ns(mp.TIMED_READ) - mp.EDGE_NS / 2) * 1e-9,
+              mp.clock_rise_ns(mp.TIMED_READ + 1) * 1e-9)
+    times = [access_time(time, vector(plot, start), vector(plot, f"v(q{bit})"),
                          vdd / 2, window=window) for bit in range(4)]
     return worst_of(times, "max") * 1e9
 
@@ -200,6 +203,7 @@ def main():
         plot = transient("read_access.raw")
         check_preload(plot, mp.read_background(), vdd)
         print(f"t_access_ns = {read_access_ns(plot, vdd):.3f}")
+        print(f"clock_to_q_ns = {read_access_ns(plot, vdd, start='v(clk)'):.3f}")
 
     elif mode == "output_path":
         plot = transient("output_path.raw")

@@ -5,21 +5,22 @@ VDD VDD 0 {vdd}
 VDDA VDDA 0 {vdd}
 
 * PINS THROUGH 20 KOHM
-* Cycle 1 writes 1111 to row 0, select 0; cycle 2 reads row 15, select 3. Inputs change at the CLK fall.
+* Cycle 0 writes 1111 to row 0, select 0, from the operating point; cycle 1 reads row 15, select 3. Inputs
+* change at the CLK fall.
 VCLK CLK_SRC 0 pulse(0 {vdd} 245n 10n 10n 240n 500n)
 RCLK CLK_SRC CLK 20k
-VCE CE_SRC 0 pwl(0 0 500n 0 510n {vdd} 1500n {vdd} 1510n 0)
+VCE CE_SRC 0 pwl(0 {vdd} 1000n {vdd} 1010n 0)
 RCE CE_SRC CE 20k
-VWE WE_SRC 0 pwl(0 0 500n 0 510n {vdd} 1000n {vdd} 1010n 0)
+VWE WE_SRC 0 pwl(0 {vdd} 500n {vdd} 510n 0)
 RWE WE_SRC WE 20k
-VADDR ADDR_SRC 0 pwl(0 0 1000n 0 1010n {vdd} 1500n {vdd} 1510n 0)
+VADDR ADDR_SRC 0 pwl(0 0 500n 0 510n {vdd} 1000n {vdd} 1010n 0)
 RA0 ADDR_SRC A0 20k
 RA1 ADDR_SRC A1 20k
 RA2 ADDR_SRC A2 20k
 RA3 ADDR_SRC A3 20k
 RA4 ADDR_SRC A4 20k
 RA5 ADDR_SRC A5 20k
-VDATA DATA_SRC 0 pwl(0 0 500n 0 510n {vdd})
+VDATA DATA_SRC 0 {vdd}
 RD0 DATA_SRC D0 20k
 RD1 DATA_SRC D1 20k
 RD2 DATA_SRC D2 20k
@@ -82,30 +83,30 @@ CWBLB0 BLB0 0 20f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(wl0) v(hs0) v(rwl15) v(rgnd3) v(wen) v(ren) v(wrel_n) v(pch_n) v(latch_open)
-tran 1n 2000n 0 2n
+tran 1n 1500n 0 2n
 let vh = 0.5*v(vdd)[0]
 let vl = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
 
-* WRITE, CLK FALL AT 1000 NS
-meas tran clk_r1 when v(clk)=$&vh rise=2
-meas tran clk_f1 when v(clk)=$&vh fall=2
+* WRITE, CLK FALL AT 500 NS
+meas tran clk_r1 when v(clk)=$&vh rise=1
+meas tran clk_f1 when v(clk)=$&vh fall=1
 meas tran wen_r when v(wen)=$&vh rise=1
-meas tran wl_rest when v(wl0)=$&vl fall=last from=1000n to=1250n
-meas tran hs_rest when v(hs0)=$&vl fall=last from=1000n to=1250n
-meas tran wrel_move when v(wrel_n)=$&vhi fall=1 from=1000n
-meas tran pch_move1 when v(pch_n)=$&vhi fall=1 from=1000n
-meas tran open_move1 when v(latch_open)=$&vl rise=1 from=1000n
-meas tran open_close1 when v(latch_open)=$&vh fall=1 from=700n
+meas tran wl_rest when v(wl0)=$&vl fall=last from=500n to=750n
+meas tran hs_rest when v(hs0)=$&vl fall=last from=500n to=750n
+meas tran wrel_move when v(wrel_n)=$&vhi fall=1 from=500n
+meas tran pch_move1 when v(pch_n)=$&vhi fall=1 from=500n
+meas tran open_move1 when v(latch_open)=$&vl rise=1 from=500n
+meas tran open_close1 when v(latch_open)=$&vh fall=1 from=200n
 
-* READ, CLK FALL AT 1500 NS
-meas tran clk_r2 when v(clk)=$&vh rise=3
-meas tran clk_f2 when v(clk)=$&vh fall=3
+* READ, CLK FALL AT 1000 NS
+meas tran clk_r2 when v(clk)=$&vh rise=2
+meas tran clk_f2 when v(clk)=$&vh fall=2
 meas tran ren_r when v(ren)=$&vh rise=1
-meas tran rwl_rest when v(rwl15)=$&vl fall=last from=1500n to=1750n
-meas tran rgnd_rest when v(rgnd3)=$&vhi rise=last from=1500n to=1750n
-meas tran pch_move2 when v(pch_n)=$&vhi fall=1 from=1500n
-meas tran open_move2 when v(latch_open)=$&vl rise=1 from=1500n
+meas tran rwl_rest when v(rwl15)=$&vl fall=last from=1000n to=1250n
+meas tran rgnd_rest when v(rgnd3)=$&vhi rise=last from=1000n to=1250n
+meas tran pch_move2 when v(pch_n)=$&vhi fall=1 from=1000n
+meas tran open_move2 when v(latch_open)=$&vl rise=1 from=1000n
 
 * FIGURES
 * ngspice has no two-argument min or max, so they are written with abs().

@@ -1,4 +1,4 @@
-* read_access: a 1 read after a 0 read on the slowest background, RWL to Q, typed out by benches/gen_macro_benches.py; edit the script, not this deck
+* read_access: a 1 read after a 0 read on the slowest background, RWL and CLK to Q, inputs at the setup time, typed out by benches/gen_macro_benches.py; edit the script, not this deck
 .include spice/smidgeram.spice
 .include spice/smidgeram_io.spice
 
@@ -20,53 +20,88 @@ CQ0 Q0 0 10f
 CQ1 Q1 0 10f
 CQ2 Q2 0 10f
 CQ3 Q3 0 10f
-VCE CE_SRC 0 pwl(0 {vdd*(0)}
-+ 500n {vdd*(0)} 510n {vdd*(1)}
-+ 1500n {vdd*(1)} 1510n {vdd*(0)}
+VCE CE_SRC 0 pwl(0 {vdd*(1-(1))}
++ 205n {vdd*(1-(1))} 215n {vdd*(1)}
++ 285n {vdd*(1)} 295n {vdd*(1-(1))}
++ 705n {vdd*(1-(1))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + )
 RCE CE_SRC CE 20k
-VWE WE_SRC 0 pwl(0 {vdd*(0)}
+VWE WE_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + )
 RWE WE_SRC WE 20k
-VA0 A0_SRC 0 pwl(0 {vdd*(0)}
-+ 500n {vdd*(0)} 510n {vdd*(1)}
-+ 1000n {vdd*(1)} 1010n {vdd*(0)}
+VA0 A0_SRC 0 pwl(0 {vdd*(1-(1))}
++ 205n {vdd*(1-(1))} 215n {vdd*(1)}
++ 285n {vdd*(1)} 295n {vdd*(1-(1))}
++ 705n {vdd*(1-(1))} 715n {vdd*(0)}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + )
 RA0 A0_SRC A0 20k
-VA1 A1_SRC 0 pwl(0 {vdd*(0)}
+VA1 A1_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + )
 RA1 A1_SRC A1 20k
-VA2 A2_SRC 0 pwl(0 {vdd*(0)}
-+ 500n {vdd*(0)} 510n {vdd*(1)}
+VA2 A2_SRC 0 pwl(0 {vdd*(1-(1))}
++ 205n {vdd*(1-(1))} 215n {vdd*(1)}
++ 285n {vdd*(1)} 295n {vdd*(1-(1))}
++ 705n {vdd*(1-(1))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + )
 RA2 A2_SRC A2 20k
-VA3 A3_SRC 0 pwl(0 {vdd*(0)}
+VA3 A3_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + )
 RA3 A3_SRC A3 20k
-VA4 A4_SRC 0 pwl(0 {vdd*(0)}
+VA4 A4_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + )
 RA4 A4_SRC A4 20k
-VA5 A5_SRC 0 pwl(0 {vdd*(0)}
+VA5 A5_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(0)}
++ 785n {vdd*(0)} 795n {vdd*(1-(0))}
 + )
 RA5 A5_SRC A5 20k
-VD0 D0_SRC 0 pwl(0 {vdd*(0)}
-+ 1000n {vdd*(0)} 1010n {vdd*(1)}
-+ 1500n {vdd*(1)} 1510n {vdd*(0)}
+VD0 D0_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + )
 RD0 D0_SRC D0 20k
-VD1 D1_SRC 0 pwl(0 {vdd*(0)}
-+ 1000n {vdd*(0)} 1010n {vdd*(1)}
-+ 1500n {vdd*(1)} 1510n {vdd*(0)}
+VD1 D1_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + )
 RD1 D1_SRC D1 20k
-VD2 D2_SRC 0 pwl(0 {vdd*(0)}
-+ 1000n {vdd*(0)} 1010n {vdd*(1)}
-+ 1500n {vdd*(1)} 1510n {vdd*(0)}
+VD2 D2_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + )
 RD2 D2_SRC D2 20k
-VD3 D3_SRC 0 pwl(0 {vdd*(0)}
-+ 1000n {vdd*(0)} 1010n {vdd*(1)}
-+ 1500n {vdd*(1)} 1510n {vdd*(0)}
+VD3 D3_SRC 0 pwl(0 {vdd*(1-(0))}
++ 205n {vdd*(1-(0))} 215n {vdd*(0)}
++ 285n {vdd*(0)} 295n {vdd*(1-(0))}
++ 705n {vdd*(1-(0))} 715n {vdd*(1)}
++ 785n {vdd*(1)} 795n {vdd*(1-(1))}
 + )
 RD3 D3_SRC D3 20k
 
@@ -364,7 +399,7 @@ save v(xarray.xr14c7.q) v(xarray.xr14c8.q) v(xarray.xr14c9.q) v(xarray.xr14c10.q
 save v(xarray.xr14c15.q) v(xarray.xr15c0.q) v(xarray.xr15c1.q) v(xarray.xr15c2.q) v(xarray.xr15c3.q) v(xarray.xr15c4.q) v(xarray.xr15c5.q) v(xarray.xr15c6.q)
 save v(xarray.xr15c7.q) v(xarray.xr15c8.q) v(xarray.xr15c9.q) v(xarray.xr15c10.q) v(xarray.xr15c11.q) v(xarray.xr15c12.q) v(xarray.xr15c13.q) v(xarray.xr15c14.q)
 save v(xarray.xr15c15.q)
-tran 1n 2000n 0 20n
+tran 1n 1250n 0 20n
 write read_access.raw
 .endc
 .end

@@ -22,7 +22,6 @@ CQ2 Q2 0 10f
 CQ3 Q3 0 10f
 VCE CE_SRC 0 pwl(0 {vdd*(0)}
 + 500n {vdd*(0)} 510n {vdd*(1)}
-+ 4500n {vdd*(1)} 4510n {vdd*(0)}
 + )
 RCE CE_SRC CE 20k
 VWE WE_SRC 0 pwl(0 {vdd*(0)}
@@ -62,32 +61,26 @@ VA4 A4_SRC 0 pwl(0 {vdd*(0)}
 + 1500n {vdd*(0)} 1510n {vdd*(1)}
 + 2500n {vdd*(1)} 2510n {vdd*(0)}
 + 3500n {vdd*(0)} 3510n {vdd*(1)}
-+ 4500n {vdd*(1)} 4510n {vdd*(0)}
 + )
 RA4 A4_SRC A4 20k
 VA5 A5_SRC 0 pwl(0 {vdd*(0)}
 + 2500n {vdd*(0)} 2510n {vdd*(1)}
-+ 4500n {vdd*(1)} 4510n {vdd*(0)}
 + )
 RA5 A5_SRC A5 20k
 VD0 D0_SRC 0 pwl(0 {vdd*(0)}
 + 2500n {vdd*(0)} 2510n {vdd*(1)}
-+ 4500n {vdd*(1)} 4510n {vdd*(0)}
 + )
 RD0 D0_SRC D0 20k
 VD1 D1_SRC 0 pwl(0 {vdd*(0)}
 + 2500n {vdd*(0)} 2510n {vdd*(1)}
-+ 4500n {vdd*(1)} 4510n {vdd*(0)}
 + )
 RD1 D1_SRC D1 20k
 VD2 D2_SRC 0 pwl(0 {vdd*(0)}
 + 2500n {vdd*(0)} 2510n {vdd*(1)}
-+ 4500n {vdd*(1)} 4510n {vdd*(0)}
 + )
 RD2 D2_SRC D2 20k
 VD3 D3_SRC 0 pwl(0 {vdd*(0)}
 + 2500n {vdd*(0)} 2510n {vdd*(1)}
-+ 4500n {vdd*(1)} 4510n {vdd*(0)}
 + )
 RD3 D3_SRC D3 20k
 
@@ -386,7 +379,7 @@ save v(xarray.xr14c6.q) v(xarray.xr14c7.q) v(xarray.xr14c8.q) v(xarray.xr14c9.q)
 save v(xarray.xr14c14.q) v(xarray.xr14c15.q) v(xarray.xr15c0.q) v(xarray.xr15c1.q) v(xarray.xr15c2.q) v(xarray.xr15c3.q) v(xarray.xr15c4.q) v(xarray.xr15c5.q)
 save v(xarray.xr15c6.q) v(xarray.xr15c7.q) v(xarray.xr15c8.q) v(xarray.xr15c9.q) v(xarray.xr15c10.q) v(xarray.xr15c11.q) v(xarray.xr15c12.q) v(xarray.xr15c13.q)
 save v(xarray.xr15c14.q) v(xarray.xr15c15.q)
-tran 1n 5000n 0 20n
+tran 1n 4500n 0 20n
 write supply_current.raw
 meas tran i_vdd avg i(VDD) from=500n to=4500n
 meas tran i_vdda avg i(VDDA) from=500n to=4500n

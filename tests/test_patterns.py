@@ -19,3 +19,31 @@ def test_read_access_words_hold_their_data():
     values = mp.read_background()
     assert all(values[(1, mp.physical_column(bit, 1))] == 0 for bit in range(4))
     assert all(values[(1, mp.physical_column(bit, 0))] == 1 for bit in range(4))
+
+
+def test_read_access_times_a_one_after_a_zero_of_the_same_row():
+    first, timed = mp.READ_ACCESS_CYCLES[mp.TIMED_READ - 1], mp.READ_ACCESS_CYCLES[mp.TIMED_READ]
+    assert first[0] == timed[0] == "read" and first[1] == timed[1]
+    assert (first[3], timed[3]) == (0, 1)
+
+
+def test_a_run_ends_after_the_last_figure_of_its_last_access():
+    for cycles in (mp.checkerboard_cycles(3, 1, 1), mp.corner_cycles(), mp.READ_ACCESS_CYCLES):
+        last = max(index for index, cycle in enumerate(cycles) if cycle[0] != "idle")
+        end = mp.run_end_ns(cycles)
+        # Q is sampled 150 ns after the CLK fall, and the order margin is judged until the next rise
+        assert mp.clock_fall_ns(last) + 150.0 < end
+        assert end == mp.clock_rise_ns(last + 1)
+
+
+def test_run_end_ignores_trailing_idle_cycles():
+    cycles = mp.corner_cycles() + [("idle", 0, 0, 0)]
+    assert mp.run_end_ns(cycles) == mp.run_end_ns(mp.corner_cycles())
+
+
+def test_write_then_read_writes_every_word_before_reading_it():
+    cycles = mp.corner_cycles()
+    kinds = [kind for kind, _, _, _ in cycles]
+    assert kinds == ["write"] * 8 + ["read"] * 8
+    assert [(row, select) for _, row, select, _ in cycles[:8]] == mp.corner_words()
+    assert cycles[:8] == [("write", *cycle[1:]) for cycle in cycles[8:]]

@@ -328,3 +328,16 @@ The nominal slow_cold figures equal the branch's periphery bench with its inputs
 - **Hold of Q (attempt 3).** With REN one gate after the clock, REN crosses half supply 2.14 ns after the CLK pin at fast_hot, 0.65 V on the periphery bench, against 6.2 ns in the macro, and the output latch then passes the precharged merge output, so the lower bound of Q's hold would fall to 2.14 ns.
 - **The benches without rows, and a shorter model_agreement, not landed.** Commit 7976872 (branch issue14c) put lead_order and rd_to_q in the macro's configuration as benches that no row uses, let the model's testbench and model_agreement print the model's and the macro's CLK to Q, ran the macro's read_access and standby decks beside model_agreement's characterisation (6 min 10 s of wall time for model_agreement at slow_cold against 12 to 15 min, with the same CPU, on commit c9d6d8a), and moved phase_order's windows as above. Its `.ci/run` on a clean clone, with an empty HOME, gave every row the figure of the CI run on commit ea21da7 (the two runs' spec/values.csv are the same line for line; read_access printed CLK to Q 176.836 ns beside 76.682 ns), and exited 0 (SIGNOFF OPEN for the macro with only the listed miss open, SIGNOFF PASS for the drawn array), but took 124 min 31 s and 953 CPU minutes (56,991 s user and 197 s system) on this machine, over CI's 120 minutes. Four of its corner runs started about 23 minutes in and six about 48 minutes in, and they took 47 to 57 minutes each against 38.6 to 45.2 in the run on ea21da7 (times of each run's files). The cause was not measured; what differed from that run is that each model_agreement ran up to three ngspice processes at a time. It is not in the macro; the macro stays at its configuration of commit ea21da7.
 - **Where this leaves the row.** The next attempt has to keep the decode path's spread small without latches that the simulator cannot carry at the configuration's tolerance, or the checkerboard decks need a tolerance that carries them within CI's time: for example the latches widened less, or buffered from the pins, or the sixteen checkerboard runs made cheaper in some other way.
+
+## Read from the clock: the fourth attempt and its CPU
+
+This section holds the attempt that lands: the third attempt's decode path built again on main, the decks cut to pay for the rows it needs, and the runs that judge it. The earlier section above stays as the record of the first three.
+
+**What the work adds and cuts, stated before the circuit changed.** The CPU is counted in typical checkerboard runs measured alone on the machine of the CI run: 708 CPU minutes over 757 s, about 56, on commit be7b943. The work adds two kinds of cost. The two leading-edge rows on lead_order take 10 nominal runs and 40 mismatch samples, about 28 CPU minutes at 34 s a run. If the sixteen typical checkerboard runs stop with the wider input latches, their deck takes reltol=1e-4, chgtol=1e-16 and trtol=14, about 89 CPU minutes more at 1.44 times their CPU. read_access times the read with its inputs at the setup time, which stopped at slow_cold on the old circuit, so its eight runs a CI (the bench, the five model_agreement runs and the two faults) may take the tighter setting too, at about 1.5 times their CPU. The cuts keep every row, corner, supply, sample count, word and bit count and stimulus.
+
+- The checkerboard and corner decks start at their first write, because the operating point already holds the latches open on the first word as an idle cycle would, and they end 250 ns after the last read's clock fall, where the last figure (the order margin) has been judged. That is 8.25 us of the 9 us they ran, with 16 accesses in both.
+- read_access starts at its 0 read and ends at the rise after its timed read, 1.25 us of 2 us.
+- lead_order starts its write from the operating point, 1 us of 1.5 us, and periphery likewise, 1.5 us of 2 us.
+- supply_current ends with its last read's cycle, since its average already ends there, 4.5 us of 5 us.
+
+If the sixteen typical runs finish at the configuration's tolerance, the cuts outweigh the rows. If they stop, the cuts do not cover the tighter setting, and the count rises above 56.
