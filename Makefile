@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # CROSSINGS
 # Each corner fixes its process, and --at sets the temperature and supply in place of the corner's own.
-CROSSING_BENCHES := hold_snm write_margin keeper_ratio read_path phase_order
+CROSSING_BENCHES := hold_snm write_margin keeper_ratio read_path phase_order lead_order
 CORNERS := typical,slow_cold,fast_hot,sf_cold,fs_hot
 comma := ,
 CROSSING_CORNERS := $(CORNERS)

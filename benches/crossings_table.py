@@ -13,6 +13,7 @@ HEADLINE = {
     "keeper_ratio": "keeper_ratio",
     "read_path": "rwl_to_rd_ns",
     "phase_order": "order_margin_ns",
+    "lead_order": "lead_margin_ns",
 }
 
 LABEL = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+) temp=(?P<temp>\S+) vdd=(?P<vdd>\S+): (?P<rest>.*)$")

@@ -86,7 +86,7 @@ CWBLB0 BLB0 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(wen) v(ren) v(latch_open) v(xrow.pl0) v(xrow.pl3) v(xrow.ph0) v(xrow.ph3)
+save v(vdd) v(clk) v(wen) v(ren) v(rwl15) v(latch_open) v(xrow.pl0) v(xrow.pl3) v(xrow.ph0) v(xrow.ph3)
 + v(xcol.sel0) v(xcol.sel3) v(xcol.dl_n0) v(xphase.wsel) v(xphase.rsel)
 tran 1n 1000n 0 2n
 let vh = 0.5*v(vdd)[0]
@@ -111,6 +111,7 @@ meas tran w_wsel when v(xphase.wsel)=$&vhi rise=last from=200n to=500n
 * READ, CLK RISE AT 750 NS: row 15 and select 3 rise, row 0 and select 0 fall, RSEL rises, WSEL falls
 meas tran clk_r2 when v(clk)=$&vh rise=2
 meas tran ren_start when v(ren)=$&vl rise=1 from=700n to=1000n
+meas tran rwl_rise when v(rwl15)=$&vh rise=1 from=700n to=1000n
 meas tran r_pl3 when v(xrow.pl3)=$&vhi rise=last from=700n to=1000n
 meas tran r_ph3 when v(xrow.ph3)=$&vhi rise=last from=700n to=1000n
 meas tran r_pl0 when v(xrow.pl0)=$&vl fall=last from=700n to=1000n
@@ -143,6 +144,7 @@ let write_settled_after_clk_ns = (write_settled - clk_r1)*1e9
 let read_settled_after_clk_ns = (read_settled - clk_r2)*1e9
 let t_clk_to_wen_start_ns = (wen_start - clk_r1)*1e9
 let t_clk_to_ren_start_ns = (ren_start - clk_r2)*1e9
+let t_clk_to_rwl_ns = (rwl_rise - clk_r2)*1e9
 echo "lead_margin_ns = $&lead_margin_ns"
 echo "write_lead_ns = $&write_lead_ns"
 echo "read_lead_ns = $&read_lead_ns"
@@ -150,5 +152,6 @@ echo "write_settled_after_clk_ns = $&write_settled_after_clk_ns"
 echo "read_settled_after_clk_ns = $&read_settled_after_clk_ns"
 echo "t_clk_to_wen_start_ns = $&t_clk_to_wen_start_ns"
 echo "t_clk_to_ren_start_ns = $&t_clk_to_ren_start_ns"
+echo "t_clk_to_rwl_ns = $&t_clk_to_rwl_ns"
 .endc
 .end

@@ -18,7 +18,7 @@ from smidgeram_meas.excursion import line_peak  # noqa: E402
 from smidgeram_meas.half_select import half_select_levels  # noqa: E402
 from smidgeram_meas.preload import cell_node, preload_misses  # noqa: E402
 from smidgeram_meas.rawfile import read_raw, vector  # noqa: E402
-from smidgeram_meas.timing import crossings_outside, order_margin  # noqa: E402
+from smidgeram_meas.timing import crossings_outside, hold_time, order_margin  # noqa: E402
 from smidgeram_meas.worst import worst_of  # noqa: E402
 
 
@@ -157,6 +157,24 @@ def phase_order(plot, cycles, vdd):
     return worst_of(margins, "min")
 
 
+def q_hold_ns(plot, cycles, vdd):
+    """Shortest hold of Q after the CLK pin rises, over the reads that follow a read of 1, in ns.
+
+    Q is held from the CLK pin at half supply until it first falls through 0.9 VDD, where the output latch
+    opens on the precharged merge output.
+    """
+    time = vector(plot, "time") * 1e9
+    clock = vector(plot, "v(clk)")
+    holds = []
+    for index in range(1, len(cycles)):
+        if cycles[index][0] != "read" or cycles[index - 1][0] != "read" or not cycles[index - 1][3]:
+            continue
+        window = (mp.clock_rise_ns(index) - mp.EDGE_NS, mp.clock_fall_ns(index))
+        holds += [hold_time(time, clock, vector(plot, f"v(q{bit})"), vdd / 2, 0.9 * vdd, window)
+                  for bit in range(4)]
+    return worst_of(holds, "min")
+
+
 def read_access_ns(plot, vdd, start="v(rwl1)"):
     """From start rising (RWL by default, or the CLK pin) to the last crossing of Q in the read_access deck's
     1 read, slowest bit, in ns."""
@@ -198,6 +216,11 @@ def main():
         print(f"half_select_min = {lowest_high:.4f}")
         print(f"half_select_low_max = {highest_low:.4f}")
         print(f"order_margin_ns = {phase_order(plot, cycles, vdd):.2f}")
+        # No row bounds the hold of Q; the datasheet gives it, so a run without it still judges its rows.
+        try:
+            print(f"q_hold_ns = {q_hold_ns(plot, cycles, vdd):.2f}")
+        except ValueError as error:
+            print(f"hold of Q not measured: {error}")
 
     elif mode == "access":
         plot = transient("read_access.raw")

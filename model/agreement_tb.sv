@@ -20,6 +20,7 @@ module agreement_tb;
   logic [3:0] q;
 
   bit measuring = 1'b0;
+  real clk_rise_ns = -1.0;
   real rwl_rise_ns = -1.0;
   real q_change_ns = -1.0;
   int failures = 0;
@@ -28,7 +29,7 @@ module agreement_tb;
     .VDD(vdd), .VDDA(vdda), .VSS(vss), .CLK(clk), .CE(ce), .WE(we), .A(a), .D(d), .Q(q)
   );
 
-  // Every line printed here, and by the model, stays free of an equals sign apart from the two
+  // Every line printed here, and by the model, stays free of an equals sign apart from the three
   // results, because the harness reads each "name = number" line as a figure.
   always #(HALF_NS) clk = ~clk;
 
@@ -38,7 +39,11 @@ module agreement_tb;
   end
 
   // MEASUREMENT
-  // From RWL rising to the last change of Q within the measured read.
+  // From RWL rising, and from CLK rising, to the last change of Q within the measured read.
+  always @(posedge clk)
+    if (measuring)
+      clk_rise_ns = $realtime;
+
   always @(posedge dut.rwl)
     if (measuring)
       rwl_rise_ns = $realtime;
@@ -83,9 +88,9 @@ module agreement_tb;
     expect_q(4'b1111, "read of word 4");
     cycle(1'b0, 1'b0, 0, 4'b0000);
 
-    if (rwl_rise_ns < 0.0 || q_change_ns < 0.0) begin
+    if (clk_rise_ns < 0.0 || rwl_rise_ns < 0.0 || q_change_ns < 0.0) begin
       failures++;
-      $display("FAIL: RWL never rose or Q never changed after it in the read of word 4");
+      $display("FAIL: CLK or RWL never rose, or Q never changed after it, in the read of word 4");
     end
     if (dut.warnings != 0) begin
       failures++;
@@ -95,6 +100,7 @@ module agreement_tb;
       $fatal(1, "agreement_tb: %0d failures", failures);
 
     $display("model_access_ns = %.4f", q_change_ns - rwl_rise_ns);
+    $display("model_clock_to_q_ns = %.4f", q_change_ns - clk_rise_ns);
     $display("model_standby_na = %.4f", dut.standby_current_na);
     $finish;
   end

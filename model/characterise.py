@@ -554,11 +554,12 @@ def run_model(parameters_folder):
         raise CharacterisationError("the model bench failed, see model.log")
     figures = {}
     for line in result.stdout.splitlines():
-        found = re.fullmatch(r"\s*(model_access_ns|model_standby_na)\s*=\s*([-+0-9.eE]+)\s*", line)
+        found = re.fullmatch(r"\s*(model_access_ns|model_clock_to_q_ns|model_standby_na)\s*=\s*([-+0-9.eE]+)\s*",
+                             line)
         if found:
             figures[found.group(1)] = float(found.group(2))
-    if set(figures) != {"model_access_ns", "model_standby_na"}:
-        raise CharacterisationError("the model bench did not print its access time and standby")
+    if set(figures) != {"model_access_ns", "model_clock_to_q_ns", "model_standby_na"}:
+        raise CharacterisationError("the model bench did not print its access times and standby")
     return figures
 
 
@@ -578,9 +579,10 @@ def check_preload(plot, values, vdd):
 
 
 def macro_access(vdd):
+    """RWL to Q and CLK to Q of the macro's read_access deck, in ns."""
     plot = only_plot(simulate("read_access", macro_deck("read_access")), "Transient")
     check_preload(plot, mp.read_background(), vdd)
-    return read_access_ns(plot, vdd)
+    return read_access_ns(plot, vdd), read_access_ns(plot, vdd, start="v(clk)")
 
 
 def macro_standby(vdd):
@@ -614,6 +616,7 @@ def main():
             if mode == "agreement":
                 model = run_model(folder() / "params")
                 print(f"model_access_ns = {model['model_access_ns']:.3f}")
+                print(f"model_clock_to_q_ns = {model['model_clock_to_q_ns']:.3f}")
                 print(f"model_standby_na = {model['model_standby_na']:.3f}")
                 standby = standby_job.result()
                 print(f"macro_standby_na = {standby:.3f}")
@@ -622,11 +625,12 @@ def main():
                 # A macro that reads no word gives no access time, and then no agreement figure, so the row
                 # fails for want of it while the model's own rows are still judged.
                 try:
-                    access = access_job.result()
+                    access, clock_to_q = access_job.result()
                 except ValueError as error:
                     print(f"the macro's read gave no access time: {error}", file=sys.stderr)
                     return 0
                 print(f"macro_access_ns = {access:.3f}")
+                print(f"macro_clock_to_q_ns = {clock_to_q:.3f}")
                 print(f"access_error_pct = {abs(model['model_access_ns'] - access) / access * 100:.2f}")
         except (CharacterisationError, ValueError, KeyError) as error:
             print(f"characterisation failed: {error}", file=sys.stderr)

@@ -81,3 +81,25 @@ def crossings_outside(time, signal, level, windows):
             raise ValueError(f"the window {start:g} to {end:g} is empty")
     return [moment for moment, _ in crossings(time, signal, level)
             if not any(start <= moment <= end for start, end in windows)]
+
+
+def hold_time(time, clock, signal, clock_level, signal_level, window):
+    """From the clock's first rise through clock_level in the window to the signal's first fall through
+    signal_level after it, in the unit of time.
+
+    A signal that falls ahead of the clock inside the window, or never falls after it, is an error.
+    """
+    time, clock = _samples(time, clock)
+    _, signal = _samples(time, signal)
+    start, end = window
+    if not start < end:
+        raise ValueError(f"the window {start:g} to {end:g} is empty")
+    rises = [moment for moment, way in crossings(time, clock, clock_level) if way == 1 and start <= moment <= end]
+    if not rises:
+        raise ValueError(f"the clock does not rise through {clock_level:g} between {start:g} and {end:g}")
+    falls = [moment for moment, way in crossings(time, signal, signal_level) if way == -1 and start <= moment <= end]
+    if falls and falls[0] < rises[0]:
+        raise ValueError(f"the signal falls through {signal_level:g} at {falls[0]:g}, before the clock rises")
+    if not falls:
+        raise ValueError(f"the signal does not fall through {signal_level:g} after the clock rises")
+    return falls[0] - rises[0]

@@ -26,18 +26,19 @@ def main():
         "* ADDRESS COMPLEMENTS",
     ]
     for bit in range(2):
-        lines += inverter(f"A{bit}", f"ca_n{bit}", f"CA{bit}", "VDD", 0.3, 0.15,
-                          "drives 2 select NAND inputs", "minimum width, fall is not critical")
+        lines += inverter(f"A{bit}", f"ca_n{bit}", f"CA{bit}", "VDD", 1.2, 0.6,
+                          "drives 2 select NAND inputs, 4x minimum against mismatch",
+                          "4x minimum, the leading edge times both polarities")
 
     lines += ["", "* COLUMN SELECT"]
     for c in selects:
         a0 = "CA0" if c & 1 else "ca_n0"
         a1 = "CA1" if c >> 1 else "ca_n1"
-        lines += nand2(f"S{c}", f"sel_n{c}", a1, a0, "VDD", 0.3, 0.3,
-                       "pulls up one inverter", "2-stack at 2x minimum")
-        lines += inverter(f"S{c}", f"sel{c}", f"sel_n{c}", "VDD", 0.3, 0.15,
-                          "drives 3 NAND inputs, about 5 fF, settles before the enables",
-                          "minimum width")
+        lines += nand2(f"S{c}", f"sel_n{c}", a1, a0, "VDD", 1.2, 1.2,
+                       "pulls up one inverter, 4x minimum against mismatch", "2-stack at 8x minimum")
+        lines += inverter(f"S{c}", f"sel{c}", f"sel_n{c}", "VDD", 1.2, 0.6,
+                          "drives 3 NAND inputs, about 5 fF, settles before the enables; a minimum inverter let a mismatched select fall 46 ns after the clock at ss",
+                          "4x minimum")
 
     lines += ["", "* HS DRIVERS"]
     for c in selects:

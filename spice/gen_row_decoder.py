@@ -23,9 +23,9 @@ def main():
         "* ADDRESS COMPLEMENTS",
     ]
     for bit in range(4):
-        lines += inverter(f"A{bit}", f"ra_n{bit}", f"RA{bit}", "VDD", 0.3, 0.15,
-                          "drives 2 predecode inputs, about 3 fF",
-                          "minimum width, fall is not critical")
+        lines += inverter(f"A{bit}", f"ra_n{bit}", f"RA{bit}", "VDD", 1.2, 0.6,
+                          "drives 2 predecode inputs, about 4 fF, 4x minimum against mismatch",
+                          "4x minimum, the leading edge times both polarities")
 
     lines += ["", "* PREDECODE"]
     for group, (bit_low, bit_high) in (("L", (0, 1)), ("H", (2, 3))):
@@ -33,11 +33,11 @@ def main():
             low = literal(bit_low, value & 1)
             high = literal(bit_high, value >> 1)
             name = f"P{group}{value}"
-            lines += nand(name, f"p{group.lower()}_n{value}", [high, low], "VDD", 0.3, 0.3,
-                          "pulls up one inverter",
-                          "2-stack at 2x minimum")
-            lines += inverter(name, f"p{group.lower()}{value}", f"p{group.lower()}_n{value}", "VDD", 0.6, 0.3,
-                              "drives 8 row NAND3 inputs, about 20 fF, settles before WEN",
+            lines += nand(name, f"p{group.lower()}_n{value}", [high, low], "VDD", 0.6, 0.6,
+                          "pulls up one inverter, 2x against mismatch",
+                          "2-stack at 4x minimum")
+            lines += inverter(name, f"p{group.lower()}{value}", f"p{group.lower()}_n{value}", "VDD", 1.2, 0.6,
+                              "drives 8 row NAND3 inputs, about 20 fF, settles before REN rises",
                               "half the PMOS for a balanced edge")
 
     lines += ["", "* ROW SELECT AND WORD-LINE DRIVERS"]

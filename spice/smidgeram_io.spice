@@ -4,18 +4,18 @@
 + CE_L WE_L RA0 RA1 RA2 RA3 CA0 CA1 DL0 DL1 DL2 DL3 VDD VSS
 
 * INPUT LATCHES
-XLCE_L CE LATCH_OPEN CE_L VDD VSS smidgeram_latch
-XLWE_L WE LATCH_OPEN WE_L VDD VSS smidgeram_latch
-XLCA0 A0 LATCH_OPEN CA0 VDD VSS smidgeram_latch
-XLCA1 A1 LATCH_OPEN CA1 VDD VSS smidgeram_latch
-XLRA0 A2 LATCH_OPEN RA0 VDD VSS smidgeram_latch
-XLRA1 A3 LATCH_OPEN RA1 VDD VSS smidgeram_latch
-XLRA2 A4 LATCH_OPEN RA2 VDD VSS smidgeram_latch
-XLRA3 A5 LATCH_OPEN RA3 VDD VSS smidgeram_latch
-XLDL0 D0 LATCH_OPEN DL0 VDD VSS smidgeram_latch
-XLDL1 D1 LATCH_OPEN DL1 VDD VSS smidgeram_latch
-XLDL2 D2 LATCH_OPEN DL2 VDD VSS smidgeram_latch
-XLDL3 D3 LATCH_OPEN DL3 VDD VSS smidgeram_latch
+XLCE_L CE LATCH_OPEN CE_L VDD VSS smidgeram_input_latch
+XLWE_L WE LATCH_OPEN WE_L VDD VSS smidgeram_input_latch
+XLCA0 A0 LATCH_OPEN CA0 VDD VSS smidgeram_input_latch
+XLCA1 A1 LATCH_OPEN CA1 VDD VSS smidgeram_input_latch
+XLRA0 A2 LATCH_OPEN RA0 VDD VSS smidgeram_input_latch
+XLRA1 A3 LATCH_OPEN RA1 VDD VSS smidgeram_input_latch
+XLRA2 A4 LATCH_OPEN RA2 VDD VSS smidgeram_input_latch
+XLRA3 A5 LATCH_OPEN RA3 VDD VSS smidgeram_input_latch
+XLDL0 D0 LATCH_OPEN DL0 VDD VSS smidgeram_input_latch
+XLDL1 D1 LATCH_OPEN DL1 VDD VSS smidgeram_input_latch
+XLDL2 D2 LATCH_OPEN DL2 VDD VSS smidgeram_input_latch
+XLDL3 D3 LATCH_OPEN DL3 VDD VSS smidgeram_input_latch
 
 * BIT 0 MERGE
 XPM0A MRG0_S1 RD0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ NOR4 stack, only restores after the precharge, not timed

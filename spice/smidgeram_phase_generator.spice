@@ -20,33 +20,37 @@ XNC3 ckd ckb VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 $ half the PMOS for a bal
 * long NMOS with its gate at VDD, in series at the output. We avoided stacks of minimum devices because they
 * sped up 12x from slow_cold to typical against 7x for the row decoder, while a long device, with its low
 * threshold, moves less than the decoder. The delays are set at slow_cold and gain margin at other corners.
-XPD1 dly1 ckd VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ recharges about 7 fF of starved channel in 3 ns at ss
-XND1 dm1 ckd VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ switch, minimum width
+XPD1 dly1 ckd VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ recharges about 7 fF of starved channel in 2 ns at ss, 2x against mismatch
+XND1 dm1 ckd VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ switch, 2x minimum against mismatch
 XNS1 dly1 VDD dm1 VSS sg13_lv_nmos w=0.15u l=6u ng=1 $ about 0.35 uA at ss into 7 fF of its own channel, 10 ns of the enable delay
-XPD2 dly2 dly1 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ 2x stage 1, trips early on the slow stage 1 fall
-XND2 dm2 dly1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ switch, minimum width
+XPD2 dly2 dly1 VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 $ 2x stage 1, trips early on the slow stage 1 fall
+XND2 dm2 dly1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ switch, 2x minimum against mismatch
 * The release stage needs about 16 um of channel, and the kit's devices stop at 10 um, so two 8 um devices are
 * placed in series. One 8 um device left the word lines and HS at rest only 0.8 ns before the release at fast_hot.
 XNS2A dly2 VDD ns2 VSS sg13_lv_nmos w=0.15u l=8u ng=1 $ upper half, body effect slows it more at fast corners, 11 ns of margin at fast_hot, 0.65 V
 XNS2B ns2 VDD dm2 VSS sg13_lv_nmos w=0.15u l=8u ng=1 $ lower half, about 45 ns of the release delay at ss with the upper half
-XPD3 dly3 dly2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ 4x the NMOS, trips high on the slow stage 2 fall
-XND3 dly3 dly2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
-XPD4 dly dly3 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ drives 6 logic inputs, about 4 fF
-XND4 dly dly3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ half the PMOS for a balanced edge
+XPD3 dly3 dly2 VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ 4x the NMOS, trips high on the slow stage 2 fall
+XND3 dly3 dly2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 2x minimum against mismatch
+XPD4 dly dly3 VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ drives 6 logic inputs, about 5 fF, 2x against mismatch
+XND4 dly dly3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ half the PMOS for a balanced edge
 
 * CYCLE SELECT
-XPS1 ce_n CE_L VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ static during the access, minimum inverter
-XNS3 ce_n CE_L VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
-XPS2 we_n WE_L VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ static during the access, minimum inverter
-XNS4 we_n WE_L VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
-XPS3 wsel_m ce_n VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ NOR2, static, 2-stack at 2x minimum
-XPS4 wsel we_n wsel_m VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ second device of the stack
-XNS5 wsel ce_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
-XNS6 wsel we_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
-XPS5 rsel_m ce_n VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ NOR2, static, 2-stack at 2x minimum
-XPS6 rsel WE_L rsel_m VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ second device of the stack
-XNS7 rsel ce_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
-XNS8 rsel WE_L VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
+* At minimum width a mismatched NOR2 settled WSEL 85 ns after the clock, so the whole select is 4x minimum.
+XPS1 ce_n CE_L VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ 4x minimum inverter against mismatch
+XNS3 ce_n CE_L VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 4x minimum
+XPS2 we_n WE_L VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ 4x minimum inverter against mismatch
+XNS4 we_n WE_L VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 4x minimum
+XPS3 wsel_m ce_n VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ NOR2, 2-stack at 4x minimum
+XPS4 wsel we_n wsel_m VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ second device of the stack
+XNS5 wsel ce_n VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 4x minimum
+XNS6 wsel we_n VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 4x minimum
+XPS5 rsel_m ce_n VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ NOR2, 2-stack at 4x minimum
+XPS6 rsel WE_L rsel_m VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ second device of the stack
+XNS7 rsel ce_n VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 4x minimum
+XNS8 rsel WE_L VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 4x minimum
+* rsel_n gates the REN stack. At minimum width one mismatched sample at ss took 100 ns to fall.
+XPS7 rsel_n rsel VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1 $ 4x minimum inverter against mismatch
+XNS9 rsel_n rsel VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 4x minimum
 
 * WRITE ENABLE
 * The inverted clock pulls WEN and REN down directly, so they drop on the clock fall and not after the delay line.
@@ -62,15 +66,11 @@ XNW4 WEN wen_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ backs up the clock pa
 XNW5 WEN ckb VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ drops WEN two stages after the clock pin, 32 fF in 4 ns at ss
 
 * READ ENABLE
-XPR1 ren_n ck VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ NAND3 pull-up, one 1.3 um driver gate
-XPR2 ren_n dly VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ NAND3 pull-up
-XPR3 ren_n rsel VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ NAND3 pull-up
-XNR1 ren_n dly ren_s1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 3-stack at 2x minimum, last arriving input next to the output
-XNR2 ren_s1 ck ren_s2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 3-stack at 2x minimum
-XNR3 ren_s2 rsel VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 3-stack at 2x minimum
-XPR4 ren_m ckb VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ NOR2 stack with the inverted clock, 32 fF of decoder inputs, output latches and wire in 8 ns at ss
-XPR5 REN ren_n ren_m VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 $ second device of the stack
-XNR4 REN ren_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ backs up the clock path, not timed
+* REN rises one gate after the clock, without the enable delay line, so that RWL follows the CLK pin by about
+* 45 ns at ss. The decoders settle on the latched inputs before the CLK rise, which lead_order holds.
+XPR4 ren_m rsel_n VDD VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 $ NOR2 stack, 32 fF of decoder inputs, output latches and wire in 8 ns at ss
+XPR5 REN ckb ren_m VDD sg13_lv_pmos w=2.00u l=0.13u ng=1 $ the clock, the last input to arrive, next to the output
+XNR4 REN rsel_n VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ holds REN low in writes and idle cycles, not timed
 XNR5 REN ckb VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ drops REN two stages after the clock pin, 32 fF in 4 ns at ss
 
 * WRITE DRIVER RELEASE
@@ -93,18 +93,18 @@ XNP2 PCH_N act_n VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ precharge on, 15 fF
 
 * INPUT LATCH ENABLE
 * LATCH_OPEN also waits for PCH_N and WREL_N to be seen low, so the latches open last at every corner.
-XPO1 pch_lo PCH_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ weak pull-up against 4x NMOS, trips near 0.2 VDD
-XNO1 pch_lo PCH_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ strong pull-down, holds the output low until PCH_N is down
-XPO2 wrel_lo WREL_N VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ same skew as the PCH_N sense
-XNO2 wrel_lo WREL_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ strong pull-down
-XPO3 dly_b dly VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ minimum inverter
-XNO3 dly_b dly VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
-XPO4 busy dly_b VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ NAND3 pull-up, one NOR2 input
-XPO5 busy pch_lo VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ NAND3 pull-up
-XPO6 busy wrel_lo VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 $ NAND3 pull-up
-XNO4 busy pch_lo busy_s1 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 3-stack at 2x minimum
-XNO5 busy_s1 wrel_lo busy_s2 VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 3-stack at 2x minimum
-XNO6 busy_s2 dly_b VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 3-stack at 2x minimum
+XPO1 pch_lo PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ weak pull-up against 4x NMOS, trips near 0.2 VDD
+XNO1 pch_lo PCH_N VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ strong pull-down, holds the output low until PCH_N is down
+XPO2 wrel_lo WREL_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ same skew as the PCH_N sense
+XNO2 wrel_lo WREL_N VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ strong pull-down
+XPO3 dly_b dly VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ 2x minimum inverter against mismatch
+XNO3 dly_b dly VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ 2x minimum
+XPO4 busy dly_b VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ NAND3 pull-up, one NOR2 input
+XPO5 busy pch_lo VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ NAND3 pull-up
+XPO6 busy wrel_lo VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ NAND3 pull-up
+XNO4 busy pch_lo busy_s1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack at 4x minimum
+XNO5 busy_s1 wrel_lo busy_s2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack at 4x minimum
+XNO6 busy_s2 dly_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack at 4x minimum
 XPO7 open_m busy VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ NOR2 stack, 18 fF of latch enables and wire, rises last
 XPO8 LATCH_OPEN ck open_m VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ second device of the stack
 XNO7 LATCH_OPEN ck VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ closes the latches, 18 fF in 3 ns at ss

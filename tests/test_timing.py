@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from smidgeram_meas.timing import crossings_outside, first_move, order_margin, settle_time
+from smidgeram_meas.timing import crossings_outside, first_move, hold_time, order_margin, settle_time
 
 VDD = 0.55
 LOW = 0.1 * VDD
@@ -157,3 +157,41 @@ def test_crossings_of_garbled_signal_fail():
     q[500] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         crossings_outside(TIME, q, VDD / 2, [])
+
+
+# HOLD OF AN OUTPUT AFTER THE CLOCK
+
+def clock_rising_at(moment):
+    return wave([0, moment - 5, moment + 5, 100], [0, 0, VDD, VDD])
+
+
+def output_falling_at(moment):
+    """Through 0.9 VDD at moment, on a 2 ns edge."""
+    return wave([0, moment - 0.2, moment + 1.8, 100], [VDD, VDD, 0, 0])
+
+
+def test_known_hold():
+    held = hold_time(TIME, clock_rising_at(30.0), output_falling_at(32.5), VDD / 2, HIGH, (20.0, 90.0))
+    assert held == pytest.approx(2.5, abs=0.01)
+
+
+def test_output_falling_before_the_clock_fails():
+    with pytest.raises(ValueError, match="before the clock rises"):
+        hold_time(TIME, clock_rising_at(40.0), output_falling_at(32.5), VDD / 2, HIGH, (20.0, 90.0))
+
+
+def test_output_that_holds_through_the_window_fails():
+    with pytest.raises(ValueError, match="does not fall"):
+        hold_time(TIME, clock_rising_at(30.0), np.full_like(TIME, VDD), VDD / 2, HIGH, (20.0, 90.0))
+
+
+def test_a_falling_clock_gives_no_hold():
+    falling = VDD - clock_rising_at(30.0)
+    with pytest.raises(ValueError, match="does not rise"):
+        hold_time(TIME, falling, output_falling_at(32.5), VDD / 2, HIGH, (20.0, 90.0))
+
+
+def test_hold_counts_from_the_first_rise_in_the_window():
+    clock = wave([0, 25, 35, 60, 65, 75, 100], [0, 0, VDD, VDD, 0, VDD, VDD])
+    held = hold_time(TIME, clock, output_falling_at(80.0), VDD / 2, HIGH, (20.0, 90.0))
+    assert held == pytest.approx(50.0, abs=0.01)
