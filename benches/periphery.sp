@@ -88,25 +88,28 @@ let vh = 0.5*v(vdd)[0]
 let vl = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
 
+* The windows open where the clock's falling ramp starts, before which no line can move, so that a line that
+* comes to rest just after the clock's half-supply point is still inside them (phase_order.sp).
+
 * WRITE, CLK FALL AT 500 NS
 meas tran clk_r1 when v(clk)=$&vh rise=1
 meas tran clk_f1 when v(clk)=$&vh fall=1
 meas tran wen_r when v(wen)=$&vh rise=1
-meas tran wl_rest when v(wl0)=$&vl fall=last from=500n to=750n
-meas tran hs_rest when v(hs0)=$&vl fall=last from=500n to=750n
-meas tran wrel_move when v(wrel_n)=$&vhi fall=1 from=500n
-meas tran pch_move1 when v(pch_n)=$&vhi fall=1 from=500n
-meas tran open_move1 when v(latch_open)=$&vl rise=1 from=500n
+meas tran wl_rest when v(wl0)=$&vl fall=last from=495n to=750n
+meas tran hs_rest when v(hs0)=$&vl fall=last from=495n to=750n
+meas tran wrel_move when v(wrel_n)=$&vhi fall=1 from=495n
+meas tran pch_move1 when v(pch_n)=$&vhi fall=1 from=495n
+meas tran open_move1 when v(latch_open)=$&vl rise=1 from=495n
 meas tran open_close1 when v(latch_open)=$&vh fall=1 from=200n
 
 * READ, CLK FALL AT 1000 NS
 meas tran clk_r2 when v(clk)=$&vh rise=2
 meas tran clk_f2 when v(clk)=$&vh fall=2
 meas tran ren_r when v(ren)=$&vh rise=1
-meas tran rwl_rest when v(rwl15)=$&vl fall=last from=1000n to=1250n
-meas tran rgnd_rest when v(rgnd3)=$&vhi rise=last from=1000n to=1250n
-meas tran pch_move2 when v(pch_n)=$&vhi fall=1 from=1000n
-meas tran open_move2 when v(latch_open)=$&vl rise=1 from=1000n
+meas tran rwl_rest when v(rwl15)=$&vl fall=last from=995n to=1250n
+meas tran rgnd_rest when v(rgnd3)=$&vhi rise=last from=995n to=1250n
+meas tran pch_move2 when v(pch_n)=$&vhi fall=1 from=995n
+meas tran open_move2 when v(latch_open)=$&vl rise=1 from=995n
 
 * FIGURES
 * ngspice has no two-argument min or max, so they are written with abs().

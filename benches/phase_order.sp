@@ -75,18 +75,22 @@ tran 1n 720n 0 10n
 let vl = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
 
+* The windows open where the clock's falling ramp starts, before which no line can move. With REN one gate
+* after the clock, RWL15 at fast_hot, 0.65 V came to rest 3 ns after 520 ns, and fall=last from 520 ns then
+* failed out of interval.
+
 * WRITE, CLK FALL AT 20 NS
-meas tran wl_rest when v(wl0)=$&vl fall=last from=20n to=270n
-meas tran hs_rest when v(hs0)=$&vl fall=last from=20n to=270n
-meas tran wrel_move when v(wrel_n)=$&vhi fall=1 from=20n to=270n
-meas tran pch_move1 when v(pch_n)=$&vhi fall=1 from=20n to=270n
-meas tran open_move1 when v(latch_open)=$&vl rise=1 from=20n to=270n
+meas tran wl_rest when v(wl0)=$&vl fall=last from=15n to=270n
+meas tran hs_rest when v(hs0)=$&vl fall=last from=15n to=270n
+meas tran wrel_move when v(wrel_n)=$&vhi fall=1 from=15n to=270n
+meas tran pch_move1 when v(pch_n)=$&vhi fall=1 from=15n to=270n
+meas tran open_move1 when v(latch_open)=$&vl rise=1 from=15n to=270n
 
 * READ, CLK FALL AT 520 NS
-meas tran rwl_rest when v(rwl15)=$&vl fall=last from=520n to=720n
-meas tran rgnd_rest when v(rgnd3)=$&vhi rise=last from=520n to=720n
-meas tran pch_move2 when v(pch_n)=$&vhi fall=1 from=520n to=720n
-meas tran open_move2 when v(latch_open)=$&vl rise=1 from=520n to=720n
+meas tran rwl_rest when v(rwl15)=$&vl fall=last from=515n to=720n
+meas tran rgnd_rest when v(rgnd3)=$&vhi rise=last from=515n to=720n
+meas tran pch_move2 when v(pch_n)=$&vhi fall=1 from=515n to=720n
+meas tran open_move2 when v(latch_open)=$&vl rise=1 from=515n to=720n
 
 * FIGURES
 * ngspice has no two-argument min or max, so they are written with abs().

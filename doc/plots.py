@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from smidgeram_meas.access import access_time, crossings  # noqa: E402
+from smidgeram_meas.access import crossings  # noqa: E402
 from smidgeram_meas.rawfile import RawFileError, read_raw, vector  # noqa: E402
 from smidgeram_meas.snm import butterfly_snm  # noqa: E402
 from smidgeram_meas.write_margin import bitline_margin  # noqa: E402
@@ -33,11 +33,10 @@ VDD_LINE = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)", re.MULTILINE)
 BL_RAMP = (1e-6, 21e-6)
 BLB_RAMP = (24e-6, 44e-6)
 
-# Reads of row 1 at select 1 (0000) and at select 0 (1111) in benches/read_access.sp, CLK rising at 750 and 1250 ns.
-# CLK to Q is timed in the second read's cycle, as benches/macro_post.py times RWL to Q, but from 1050 ns
-# so that the previous CLK fall at 1000 ns is left out.
-READ_WINDOW_NS = (600.0, 1750.0)
-ACCESS_CYCLE = (1050e-9, 1500e-9)
+# Reads of row 1 at select 1 (0000) and at select 0 (1111) in benches/read_access.sp, CLK rising at 250 and 750 ns,
+# and the run ends at the next rise. The bench prints RWL to Q and CLK to Q of the second read.
+READ_WINDOW_NS = (100.0, 1250.0)
+SECOND_READ_NS = 550.0
 
 
 class Run:
@@ -183,14 +182,6 @@ def transient(run, name):
     return plots[0]
 
 
-def clock_to_q(run):
-    plot = transient(run, "read_access.raw")
-    time = vector(plot, "time")
-    times = [access_time(time, vector(plot, "v(clk)"), vector(plot, f"v(q{bit})"), run.vdd / 2,
-                         window=ACCESS_CYCLE) for bit in range(4)]
-    return 1e9 * max(times)
-
-
 def access_plot(folder, out, problems):
     figure, axes = plt.subplots(figsize=SIZE)
     table = {}
@@ -204,25 +195,21 @@ def access_plot(folder, out, problems):
             continue
         done = []
         for run in points:
-            if "t_access_ns" not in run.figures:
-                problems.append(run.lack("t_access_ns"))
+            lacking = [name for name in ("t_access_ns", "clock_to_q_ns") if name not in run.figures]
+            if lacking:
+                problems.append(run.lack(lacking[0]))
                 axes.plot(run.vdd, 1, marker="x", color=COLOURS[corner], ms=8, clip_on=False)
                 print(f"| {corner} | {run.temp:g} | {run.vdd:g} | {run.lack('figure')} | |")
                 continue
-            try:
-                run.figures["clk_to_q_ns"] = clock_to_q(run)
-            except (OSError, RawFileError, ValueError) as error:
-                problems.append(f"{run.label()}: no CLK to Q ({error})")
-                continue
             done.append(run)
             print(f"| {corner} | {run.temp:g} | {run.vdd:g} | {run.figures['t_access_ns']:.2f} "
-                  f"| {run.figures['clk_to_q_ns']:.2f} |")
+                  f"| {run.figures['clock_to_q_ns']:.2f} |")
         vdds = [run.vdd for run in done]
         axes.plot(vdds, [run.figures["t_access_ns"] for run in done], marker="o", color=COLOURS[corner],
                   label=f"{corner} ({points[0].temp:g} C)")
-        axes.plot(vdds, [run.figures["clk_to_q_ns"] for run in done], marker="s", mfc="none", ls="--",
+        axes.plot(vdds, [run.figures["clock_to_q_ns"] for run in done], marker="s", mfc="none", ls="--",
                   color=COLOURS[corner])
-    axes.axhline(150, color="black", ls=":", lw=1, label="RWL to Q limit at slow_cold")
+    axes.axhline(150, color="black", ls=":", lw=1, label="limit of both at slow_cold")
     axes.plot([], [], color="grey", marker="o", label="RWL to Q")
     axes.plot([], [], color="grey", marker="s", mfc="none", ls="--", label="CLK to Q")
     axes.set_xlabel("VDD = VDDA (V)")
@@ -257,11 +244,11 @@ def read_cycle(folder, out, problems):
             axes.text(READ_WINDOW_NS[0] - 10, offset + 0.4, label, ha="right", va="center", fontsize=8)
 
     # the second read's edges at half supply
-    later = time >= ACCESS_CYCLE[0] * 1e9
+    later = time >= SECOND_READ_NS
     rises = [moment for moment, way in crossings(time[later], vector(plot, "v(clk)")[later], run.vdd / 2) if way > 0]
-    if "t_access_ns" in run.figures and rises:
+    if "t_access_ns" in run.figures and "clock_to_q_ns" in run.figures and rises:
         clock = rises[0]
-        output = clock + clock_to_q(run)
+        output = clock + run.figures["clock_to_q_ns"]
         word_line = output - run.figures["t_access_ns"]
         for moment in (clock, word_line, output):
             axes.axvline(moment, color="grey", ls=":", lw=0.8)

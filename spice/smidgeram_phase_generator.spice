@@ -92,7 +92,9 @@ XNP1 PCH_N ce_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ only for idle cycles
 XNP2 PCH_N act_n VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 $ precharge on, 15 fF in 5 ns at ss
 
 * INPUT LATCH ENABLE
-* LATCH_OPEN also waits for PCH_N and WREL_N to be seen low, so the latches open last at every corner.
+* LATCH_OPEN also waits for PCH_N and WREL_N to be seen low, so the latches open last at every corner. The
+* senses, dly_b and the busy gate are twice their first width: at minimum, one mismatched sample at ss opened
+* the latches 221 ns after a write's clock fall, after inputs arriving at the setup time.
 XPO1 pch_lo PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ weak pull-up against 4x NMOS, trips near 0.2 VDD
 XNO1 pch_lo PCH_N VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1 $ strong pull-down, holds the output low until PCH_N is down
 XPO2 wrel_lo WREL_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ same skew as the PCH_N sense
@@ -105,8 +107,8 @@ XPO6 busy wrel_lo VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ NAND3 pull-up
 XNO4 busy pch_lo busy_s1 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack at 4x minimum
 XNO5 busy_s1 wrel_lo busy_s2 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack at 4x minimum
 XNO6 busy_s2 dly_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 $ 3-stack at 4x minimum
-XPO7 open_m busy VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ NOR2 stack, 18 fF of latch enables and wire, rises last
+XPO7 open_m busy VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ NOR2 stack, about 30 fF of latch enables and wire, rises last; at 1 um ngspice stopped checkerboard runs as the latches opened
 XPO8 LATCH_OPEN ck open_m VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 $ second device of the stack
-XNO7 LATCH_OPEN ck VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ closes the latches, 18 fF in 3 ns at ss
+XNO7 LATCH_OPEN ck VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 $ closes the latches, 30 fF in 4 ns at ss
 XNO8 LATCH_OPEN busy VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ only falls after the clock, not timed
 .ends

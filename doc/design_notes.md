@@ -341,3 +341,55 @@ This section holds the attempt that lands: the third attempt's decode path built
 - supply_current ends with its last read's cycle, since its average already ends there, 4.5 us of 5 us.
 
 If the sixteen typical runs finish at the configuration's tolerance, the cuts outweigh the rows. If they stop, the cuts do not cover the tighter setting, and the count rises above 56.
+
+**The circuit.** REN is the NOR of the inverted clock and the complement of RSEL, with a 2 um PMOS stack and the clock's device next to the output, so it rises one gate after the clock. WEN keeps the enable delay line, since a write has the whole high phase. The decode path is the third attempt's, widened against mismatch: the twelve input latches are a cell of their own (spice/smidgeram_input_latch.spice) with the clocked input stage at 4x minimum width and the output inverter at 2x, and the address complements of both decoders, the column selects' NAND2 and inverter, the cycle select (CE and WE complements, WSEL and RSEL) and rsel_n are at 4x. The row predecoders, the delay line's switches and inverters, the latch-open senses, dly_b and the busy gate are at 2x, and LATCH_OPEN's PMOS stack stays at 0.5 um. The output latches keep the old latch cell.
+
+**Delay budget, nominal, slow_cold, 0.55 V, after.** Measured as the table above, with every input arriving at the setup time: a copy of lead_order with the clock and row-select nodes saved (`signoff sim` on commit 0617071, lumped RWL load) and read_access on the extracted array (`signoff sim signoff/smidgeram.toml read_access --corner slow_cold` on commit 0617071).
+
+| Stage | Macro before (ns) | Attempt 3 (ns) | Macro after (ns) |
+|---|---|---|---|
+| CLK pin to clk_in | 8.4 | 8.39 | 8.43 |
+| clk_in to ckb, which starts REN | 7.0 to ck | 3.72 | 3.71 |
+| Input latches closed after the CLK pin | 20.1 | 21.71 | 21.22 |
+| Decoders and cycle selects settled before the CLK pin (write, read) | 0.7 and 5.1 | 14.44 and 14.40 | 11.41 and 14.15 |
+| ckb to REN (NOR2 into REN's 32 fF) | 20.9 from ren_n | 10.93 | 10.19 |
+| CLK pin to REN | 70.3 | 23.05 | 22.33 |
+| REN to the row's select (NAND3) | 18.4 | 12.16 | 11.34 |
+| Word-line driver, to RWL | 8.4 | 7.54 | 7.57 |
+| CLK pin to RWL, lumped RWL load | 97 | 42.75 | 41.25 |
+| CLK pin to RWL in the macro, extracted array | 100.2 | 45.21 | 43.75 |
+| RWL to RGND (50 %) | 6.3 | 5.52 | 5.35 |
+| RWL to RBL at the trip point (0.325 V) | 15.4 | 14.80 | 14.67 |
+| Read buffer, RBL at the trip point to RD | 31.3 | 31.46 | 31.52 |
+| Merge, RD to its output | 11.7 | 12.78 | 11.32 |
+| Output latch and Q buffers into 10 fF | 18.4 | 17.87 | 18.15 |
+| CLK pin to Q | 176.8 | 122.12 | 119.40 |
+
+RWL to Q is 75.66 ns against 76.68 ns before. The circuit after RWL is the macro's, and what made the read 1.0 ns faster was not run apart. One difference is that the precharge now turns off about 15 ns before RWL rises instead of about 70 ns, read from the stage times above rather than measured.
+
+**Leading edge, nominal.** lead_order at every corner at 0.55 and 0.65 V (`signoff sim signoff/smidgeram.toml lead_order --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --at vdd=0.55,0.65 --samples 0` on commit fff8ccf with the circuit of commit 0617071):
+
+| Corner | Write margin at 0.55 V (ns) | Read margin at 0.55 V (ns) | Write margin at 0.65 V (ns) | Read margin at 0.65 V (ns) |
+|---|---|---|---|---|
+| typical | 50.84 | 37.33 | 45.39 | 37.54 |
+| slow_cold | 72.52 | 30.41 | 51.14 | 38.21 |
+| fast_hot | 44.55 | 37.19 | 43.37 | 38.33 |
+| sf_cold | 52.54 | 34.63 | 46.47 | 38.31 |
+| fs_hot | 49.26 | 37.81 | 45.23 | 38.26 |
+
+The read's margin is the smaller everywhere, and it is smallest at slow_cold, 0.55 V.
+
+**Leading edge under mismatch.** lead_order with 40 samples at 0.55 V (`signoff sim signoff/smidgeram.toml lead_order --corner slow_cold,fast_hot,sf_cold --at vdd=0.55 --samples 40` on the same code, 2,504 s of CPU for the 120 runs):
+
+| Corner | Smaller margin, mean (ns) | Sigma (ns) | Mean minus 3 sigma (ns) | Least of 40 (ns) | Read lines settled, latest of 40, after the CLK pin (ns) | CLK to REN start, mean and range (ns) |
+|---|---|---|---|---|---|---|
+| slow_cold | 28.60 | 3.73 | 17.40 | 21.32 | -6.73 | 17.43, 12.77 to 26.70 |
+| fast_hot | 37.24 | 0.43 | 35.95 | 36.19 | -34.81 | 2.09, 1.24 to 2.77 |
+| sf_cold | 34.18 | 1.17 | 30.67 | 31.45 | -24.06 | 8.42, 6.70 to 11.02 |
+
+In every sample the read was the smaller margin, and every read line settled before the CLK pin rose. The write's margin stays above 37 ns, since WEN still waits for the delay line, although its data complement settled up to 13.9 ns after the CLK pin in one sample at slow_cold. Most of the read margin's spread at slow_cold is REN's own (sigma 3.45 ns, against 1.90 ns for the read lines' settling), from the clock path ahead of it; which stage of that path sets it was not run apart.
+
+- **Input latch buffered from the pin, attempt A.** To keep the wide input stage off the soft pin node, we first drew the input latch as a 0.6/0.3 um inverter on the pin driving a clocked inverter at 4x minimum straight onto Q, with a minimum keeper, so that the latch kept two stages. Nominal at slow_cold it gave a read margin of 30.05 ns, but 40 samples gave 7.27 ns at mean minus 3 sigma (sigma 6.44 ns, least 6.40 ns). In the least sample every read line settled 3.5 to 10.8 ns after the CLK pin, and RA0 crossed half supply 23 ns after its buffered input. Cause: the stacked clocked inverter drove about 8 fF of decoder inputs itself, with half the drive of an inverter of its width. Not kept.
+- **Input latch with a pass gate, attempt B.** A 0.6/0.3 um pin inverter, a pass gate and a 1.2/0.6 um output inverter kept two gain stages, but the read's lines settled only 8.94 ns before the CLK pin at slow_cold against 14.13 ns with the third attempt's latch, so it was dropped before a mismatch run.
+- **The third attempt's latch, kept.** With the 4x clocked input stage on the pin and the 2x output inverter, nominal and 40-sample figures are those above. To see whether ngspice carries it, the sixteen typical checkerboard decks as they stood before the cuts, stopped at 3.2 us, ran under the configuration's tolerance on this circuit in a copy of the tree (about 390 s of CPU each), and none stopped. The whole sixteen runs of the cut decks then finished (below).
+- **phase_order's window at the clock's half-supply point.** With REN one gate after the clock, RWL15 at fast_hot, 0.65 V comes to rest within about 3 ns of the clock fall, and in sample 6 of 40 `meas ... when v(rwl15)=0.065 fall=last from=520n` and the RGND measure beside it failed out of interval, so phase_order_mismatch had no figure (`signoff sim signoff/smidgeram.toml phase_order --samples 40` on commit 0617071). This is the edge case that the earlier section records for attempt 3. The windows now open at 15 and 515 ns, where the clock's falling ramp starts and before which no line can move, and periphery's at 495 and 995 ns for the same reason. The 40 samples at fast_hot, 0.65 V then gave 10.54 ns at mean minus 3 sigma. At slow_cold and sf_cold, where every sample had a figure, the run with the old windows gave the row's figures below.
