@@ -37,8 +37,8 @@ XCOL CA0 CA1 DL0 DL1 DL2 DL3 WEN REN WREL_N HS0 HS1 HS2 HS3 RGND0 RGND1 RGND2 RG
 
 * LATCH ENABLE LOADS
 * The input and output latches are left out, so their enable gates hang on LATCH_OPEN (12 latches) and REN (4).
-XLOPENN 0 LATCH_OPEN 0 0 sg13_lv_nmos w=9.0u l=0.13u ng=12 $ 0.75 um of NMOS gate an input latch
-XLOPENP VDD LATCH_OPEN VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=12 $ 0.45 um of PMOS gate an input latch
+XLOPENN 0 LATCH_OPEN 0 0 sg13_lv_nmos w=10.8u l=0.13u ng=12 $ 0.9 um of NMOS gate an input latch
+XLOPENP VDD LATCH_OPEN VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=12 $ 0.75 um of PMOS gate an input latch
 XLRENN 0 REN 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=4
 XLRENP VDD REN VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=4
 

@@ -362,6 +362,8 @@ RD3 D3_SRC D3 20k
 .ic v(xarray.xr15c14.q)={vdd*(1)}
 .ic v(xarray.xr15c15.q)={vdd*(0)}
 
+.options reltol=1e-4 chgtol=1e-16 trtol=14
+
 .control
 set num_threads=1
 save v(q0)

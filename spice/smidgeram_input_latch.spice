@@ -2,8 +2,10 @@
 .subckt smidgeram_input_latch D EN Q VDD VSS
 
 * ENABLE COMPLEMENT
-XPE EN_N EN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 $ minimum inverter, opening and closing are not timed
-XNE EN_N EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum width
+* At minimum width it drove three times its own gate, and ngspice stopped a corner run with the timestep too
+* small at this node of the CE latch as the latches closed (design notes, Read from the clock).
+XPE EN_N EN VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 $ turns the 1.2 um stack device off with the NMOS as the latch closes
+XNE EN_N EN VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 $ half the PMOS for a balanced edge
 
 * INPUT STAGE
 * At minimum width, mismatch tripled the latch delay at ss, and the decoders behind it settled after REN
