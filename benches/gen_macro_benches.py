@@ -87,11 +87,36 @@ def source_lines(schedule, window=None, high="vdd"):
     return lines
 
 
-def common_lines(cycles, clock=True, body=None, supply="{vdd}", high="vdd", first_clock=0, stop=None):
+# A point every half nanosecond along each clock edge
+CLOCK_EDGE_STEP_NS = 0.5
+
+
+def stepped_clock(first_clock, stop, high):
+    """The bench clock as a PWL with a point every CLOCK_EDGE_STEP_NS along each edge, from cycle first_clock
+    until stop. Each point is a breakpoint, so that ngspice cannot step across an edge in one go."""
+    steps = int(round(mp.EDGE_NS / CLOCK_EDGE_STEP_NS))
+    points = ["0 0"]
+    index = first_clock
+    while mp.clock_rise_ns(index) - mp.EDGE_NS / 2 < stop:
+        for start, rising in ((mp.clock_rise_ns(index) - mp.EDGE_NS / 2, True),
+                              (mp.clock_fall_ns(index) - mp.EDGE_NS / 2, False)):
+            for step in range(steps + 1):
+                share = step / steps if rising else 1 - step / steps
+                points.append(f"{ns(start + step * CLOCK_EDGE_STEP_NS)} {{{high}*{share:g}}}")
+        index += 1
+    lines = ["VCLK CLK_SRC 0 pwl(" + points[0]]
+    lines += ["+ " + " ".join(points[start:start + 8]) for start in range(1, len(points), 8)]
+    lines.append("+ )")
+    return lines
+
+
+def common_lines(cycles, clock=True, body=None, supply="{vdd}", high="vdd", first_clock=0, stop=None,
+                 stepped=False):
     """Supplies, clock, the macro (or the body given, such as the periphery alone) and the Q loads.
 
     supply is the value of both supply sources and high the parameter of a logic 1 on CLK. CLK stays low
-    until the cycle first_clock. The run ends at stop, by default after the last cycle.
+    until the cycle first_clock. The run ends at stop, by default after the last cycle. A stepped clock
+    has the same edges with a breakpoint every half nanosecond along them.
     """
     stop = len(cycles) * mp.PERIOD_NS if stop is None else stop
     # The supply net is VDD_PIN, not VDD, which is also the name of the bench's parameter: ngspice put {vdd}
@@ -101,7 +126,9 @@ def common_lines(cycles, clock=True, body=None, supply="{vdd}", high="vdd", firs
         f"VDD VDD_PIN 0 {supply}",
         f"VDDA VDDA 0 {supply}",
     ]
-    if clock:
+    if clock and stepped:
+        lines += stepped_clock(first_clock, stop, high)
+    elif clock:
         lines.append(f"VCLK CLK_SRC 0 pulse(0 {{{high}}} {ns(mp.clock_rise_ns(first_clock) - mp.EDGE_NS / 2)} "
                      f"{ns(mp.EDGE_NS)} {ns(mp.EDGE_NS)} {ns(mp.PERIOD_NS / 2 - mp.EDGE_NS)} {ns(mp.PERIOD_NS)})")
     else:
@@ -178,10 +205,15 @@ def tight_tolerance_lines():
 
 
 def macro_tolerance_lines():
-    """The tolerance of the whole-macro runs that the configuration's reltol cannot carry, on top of its options."""
+    """The tolerance of the whole-macro runs that the configuration's reltol cannot carry, on top of its options.
+
+    Every deck that takes it takes the stepped clock of common_lines as well.
+    """
     # reltol=1e-4 keeps each Newton solution tight, which carries the stops at clock edges and the output latch
     # flips at fast_hot, 0.65 V (design notes, Simulator stops). The truncation error may then be looser than
     # reltol=1e-4 alone makes it: with chgtol=1e-16 and trtol=14 the corner runs take about half its time points.
+    # With REN one gate after the clock, two corner runs still stopped at clock edges, after steps of up to
+    # 1.8 ns along the clock's ramp, and the stepped clock carries them (design notes, Read from the clock).
     return [".options reltol=1e-4 chgtol=1e-16 trtol=14", ""]
 
 
@@ -254,7 +286,7 @@ def checkerboard_corners():
     lines = header("checkerboard_corners: 8 words at every column select in rows 0 and 15, "
                    "inputs valid only around the rising edge")
     lines += macro_tolerance_lines()
-    common, stop = common_lines(cycles, stop=mp.run_end_ns(cycles))
+    common, stop = common_lines(cycles, stop=mp.run_end_ns(cycles), stepped=True)
     lines += common + source_lines(schedule, window=(mp.SETUP_NS, mp.HOLD_NS)) + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)"] + cell_saves(("q", "qb")) + phase_saves()
@@ -262,15 +294,18 @@ def checkerboard_corners():
     return lines
 
 
-def plain_deck(title, cycles, values=None, clock=True, window=None, stop=None):
+def plain_deck(title, cycles, values=None, clock=True, window=None, stop=None, tight=False):
     """Header, supplies, inputs and the preload (the plain checkerboard unless given) of a short macro bench.
 
-    window is that of source_lines: with it every input arrives at the setup time.
+    window is that of source_lines: with it every input arrives at the setup time. A tight deck takes the
+    macro tolerance and the stepped clock.
     """
     schedule = [pin_values(cycle) for cycle in cycles]
     values = values or mp.preload([], 0)
     lines = header(title)
-    common, stop = common_lines(cycles, clock, stop=stop)
+    if tight:
+        lines += macro_tolerance_lines()
+    common, stop = common_lines(cycles, clock, stop=stop, stepped=tight)
     lines += common + source_lines(schedule, window=window) + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)])) + [""]
     return lines, stop
@@ -279,10 +314,10 @@ def plain_deck(title, cycles, values=None, clock=True, window=None, stop=None):
 def read_access():
     lines, stop = plain_deck("read_access: a 1 read after a 0 read on the slowest background, RWL and CLK to Q, "
                              "inputs at the setup time", mp.READ_ACCESS_CYCLES, mp.read_background(),
-                             window=(mp.SETUP_NS, mp.HOLD_NS), stop=mp.run_end_ns(mp.READ_ACCESS_CYCLES))
+                             window=(mp.SETUP_NS, mp.HOLD_NS), stop=mp.run_end_ns(mp.READ_ACCESS_CYCLES),
+                             tight=True)
     # At the configuration's tolerance three of its ten corner and supply points stopped with the timestep too
     # small about 25 ns after the timed read's CLK fall (design notes, Read from the clock).
-    lines += macro_tolerance_lines()
     # the stages of bit 0 as well, to hold the model's stage terms against
     stages = ["v(rgnd0)", "v(rbl0)", "v(rd0)", "v(xm.xio.mrg0)"]
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(rwl1)", "v(clk)"] + stages + cell_saves()
@@ -298,8 +333,7 @@ def supply_current():
         data = 1 - mp.checker(row, select, 0)
         cycles += [("write", row, select, data), ("read", row, select, data)]
     # The average starts after the idle cycle and runs to the end of the last read's cycle, where the run ends.
-    lines, stop = plain_deck("supply_current: alternating write and read at 2 MHz", cycles)
-    lines += macro_tolerance_lines()
+    lines, stop = plain_deck("supply_current: alternating write and read at 2 MHz", cycles, tight=True)
     start = mp.cycle_start_ns(1)
     end = stop
     extra = [
@@ -401,7 +435,8 @@ def retention():
     # At the configuration's tolerance the slow_cold run stopped with the timestep too small 167 ns after the first
     # read's clock fall.
     lines += macro_tolerance_lines()
-    common, stop = common_lines(cycles, supply=supply, high="run_supply", first_clock=mp.RETENTION_QUIET_CYCLES)
+    common, stop = common_lines(cycles, supply=supply, high="run_supply", first_clock=mp.RETENTION_QUIET_CYCLES,
+                                stepped=True)
     lines += common + source_lines(schedule, high="run_supply") + [""]
     lines += preload_lines(lambda row, column: str(values[(row, column)]), high="run_supply") + [""]
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(vdd_pin)", "v(vdda)"] + [f"v({net})" for net in mp.access_lines()] + cell_saves()

@@ -47,3 +47,32 @@ def test_write_then_read_writes_every_word_before_reading_it():
     assert kinds == ["write"] * 8 + ["read"] * 8
     assert [(row, select) for _, row, select, _ in cycles[:8]] == mp.corner_words()
     assert cycles[:8] == [("write", *cycle[1:]) for cycle in cycles[8:]]
+
+
+def stepped_points(first_clock, stop):
+    import gen_macro_benches as gen
+
+    lines = gen.stepped_clock(first_clock, stop, "vdd")
+    assert lines[0] == "VCLK CLK_SRC 0 pwl(0 0" and lines[-1] == "+ )"
+    words = " ".join(line[2:] for line in lines[1:-1]).split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    shares = [float(word.strip("{}").split("*")[1]) for word in words[1::2]]
+    return times, shares
+
+
+def test_stepped_clock_has_the_pulse_clock_edges():
+    times, shares = stepped_points(0, mp.run_end_ns(mp.READ_ACCESS_CYCLES))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    for index in range(2):
+        rise = mp.clock_rise_ns(index)
+        start = times.index(rise - mp.EDGE_NS / 2)
+        assert times[start + 20] == rise + mp.EDGE_NS / 2
+        assert shares[start] == 0 and shares[start + 10] == 0.5 and shares[start + 20] == 1
+        fall = times.index(mp.clock_fall_ns(index) - mp.EDGE_NS / 2)
+        assert shares[fall] == 1 and shares[fall + 20] == 0
+        assert max(b - a for a, b in zip(times[start:start + 21], times[start + 1:start + 21])) == 0.5
+
+
+def test_stepped_clock_stays_low_until_its_first_cycle():
+    times, shares = stepped_points(3, 2500.0)
+    assert times[0] == mp.clock_rise_ns(3) - mp.EDGE_NS / 2 and shares[0] == 0

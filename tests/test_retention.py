@@ -59,9 +59,12 @@ def test_every_input_low_until_the_check():
 
 def test_clock_and_supplies():
     deck = gen.retention()
-    clock = next(line for line in deck if line.startswith("VCLK "))
-    delay = float(re.search(r"pulse\(0 \{run_supply\} (\S+)n", clock)[1])
-    assert delay > mp.retention_check_ns()
+    start = next(index for index, line in enumerate(deck) if line.startswith("VCLK "))
+    end = next(index for index in range(start, len(deck)) if deck[index] == "+ )")
+    points = re.findall(r"(\S+)n \{(\w+)\*(\S+)\}", " ".join(deck[start:end]))
+    assert points and {level for _, level, _ in points} == {"run_supply"}
+    first_move = min(float(moment) for moment, _, share in points if float(share) > 0)
+    assert first_move > mp.retention_check_ns()
     supplies = [line for line in deck if line.startswith(("VDD ", "VDDA "))]
     assert len(supplies) == 2 and supplies[0].split(" ", 3)[3] == supplies[1].split(" ", 3)[3]
     assert "{vdd}" in supplies[0]
