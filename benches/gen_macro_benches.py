@@ -312,12 +312,12 @@ def plain_deck(title, cycles, values=None, clock=True, window=None, stop=None, t
 
 
 def read_access():
+    # At the configuration's tolerance three of its ten corner and supply points stopped with the timestep too
+    # small about 25 ns after the timed read's CLK fall (design notes, Read from the clock).
     lines, stop = plain_deck("read_access: a 1 read after a 0 read on the slowest background, RWL and CLK to Q, "
                              "inputs at the setup time", mp.READ_ACCESS_CYCLES, mp.read_background(),
                              window=(mp.SETUP_NS, mp.HOLD_NS), stop=mp.run_end_ns(mp.READ_ACCESS_CYCLES),
                              tight=True)
-    # At the configuration's tolerance three of its ten corner and supply points stopped with the timestep too
-    # small about 25 ns after the timed read's CLK fall (design notes, Read from the clock).
     # the stages of bit 0 as well, to hold the model's stage terms against
     stages = ["v(rgnd0)", "v(rbl0)", "v(rd0)", "v(xm.xio.mrg0)"]
     saves = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(rwl1)", "v(clk)"] + stages + cell_saves()

@@ -180,8 +180,8 @@ def read_access_ns(plot, vdd, start="v(rwl1)"):
     1 read, slowest bit, in ns."""
     time = vector(plot, "time")
     # The read before it is of the same row, so RWL is still falling as the cycle begins. Q may still
-    # change until REN falls after the CLK fall, and the idle cycle after the read leaves it alone. The window
-    # opens at the start of the clock's rising ramp, so that the CLK pin's crossing falls inside it.
+    # change until REN falls after the CLK fall, and the run ends at the next rise. The window opens at the
+    # start of the clock's rising ramp, so that the CLK pin's crossing falls inside it.
     window = ((mp.clock_rise_ns(mp.TIMED_READ) - mp.EDGE_NS / 2) * 1e-9,
               mp.clock_rise_ns(mp.TIMED_READ + 1) * 1e-9)
     times = [access_time(time, vector(plot, start), vector(plot, f"v(q{bit})"),

@@ -113,7 +113,7 @@ Inputs must be valid from 40 ns before the rising CLK edge (setup) to 40 ns afte
 
 ## Architecture
 
-The rising CLK edge closes the input latches and turns the read precharge off. A starved delay line then raises WEN or REN from the latched CE and WE once the decoders have settled, and the decoded WL with HS, or RWL with RGND, follow. The falling edge drops WEN and REN through a stage pulled down by the inverted clock. A second stage of the delay line then releases the write drivers to VDDA (WREL_N), turns the precharge on and, last, opens the input latches (LATCH_OPEN), so new addresses and data never reach the decoders or bit lines while a word line is high.
+The rising CLK edge closes the input latches and turns the read precharge off. REN rises one gate after the inverted clock when the latched CE and WE select a read, while WEN waits for a starved delay line, and the decoded RWL with RGND, or WL with HS, follow. The decoders settle on the latched inputs before the edge, because every input arrives at least 40 ns ahead of it and the latches are transparent until it, and lead_order holds that margin at every corner and under mismatch. The falling edge drops WEN and REN through a stage pulled down by the inverted clock. A second stage of the delay line then releases the write drivers to VDDA (WREL_N), turns the precharge on and, last, opens the input latches (LATCH_OPEN), so new addresses and data never reach the decoders or bit lines while a word line is high.
 
 A read discharges the selected RBL through the cell against a weak keeper. The skewed inverter raises RD, the four RD lines of a bit group are merged, and the output latch, transparent while REN is high, passes the bit to Q. Q first goes low when REN rises and rises only when a stored 1 has discharged its RBL, so access is timed on a 1 read after a 0 read, from RWL rising to the last crossing of Q.
 
@@ -128,13 +128,14 @@ No write assist is used. The single-cell sizing study in the design notes found 
 | Row decoder | spice/smidgeram_row_decoder.spice, typed out by spice/gen_row_decoder.py |
 | Column decoder and write drivers | spice/smidgeram_column_decoder.spice, typed out by spice/gen_column_decoder.py |
 | Phase generator | spice/smidgeram_phase_generator.spice |
-| Latch | spice/smidgeram_latch.spice |
+| Output latch | spice/smidgeram_latch.spice |
+| Input latch | spice/smidgeram_input_latch.spice |
 | Input and output | spice/smidgeram_io.spice |
 | Macro | spice/smidgeram.spice: the periphery (smidgeram_periphery) with the estimated wire loads of its routes outside the drawn array, and the whole macro (smidgeram), the periphery beside the schematic array, for a user's simulation |
 
 Two short benches check the periphery without the array's cost. benches/periphery.sp holds the pins with their 20 kohm sources, the input latches, the phase generator and both decoders, with the array as lumped kit-device loads, and it times the phase order at every corner and supply. benches/phase_order.sp leaves out the input latches and drives the latched inputs 130 ns after the write's CLK fall, later than the latches open at any corner, so it is cheap enough for 40 mismatch samples at three corners. Its nominal margin at fast_hot, 0.65 V is 10.42 ns (`make crossings` on commit 7c6d2aa), against 10.82 ns from periphery.sp in the CI run, so leaving the latches out costs little accuracy.
 
-The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder, standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter), output_path and lead_order are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out. output_path drives the periphery alone with the corner checkerboard's pin sequence, with each RD line driven as a read drives it, and counts the changes of Q outside reads. It is the short bench that showed the output latches flipping at fast_hot, 0.65 V under the configuration's tolerance and not under reltol=1e-4 (design notes, Simulator stops). lead_order holds the periphery bench's circuit with every input arriving at the setup time, and times the last row predecode line, column select, data complement and cycle select to settle against the first rise of WEN and REN, the leading edge that the enable delay line protects (design notes, Read from the clock).
+The block benches benches/row_decoder.sp and io_check.sp were used while sizing those blocks and are not listed in the sign-off configuration. cell_leakage, column_decoder, standby_blocks (the standby current of the array, one read column and the column decoder, each on its own meter) and output_path are listed as benches without rows, so `signoff sim` runs them and a sign-off run leaves them out. output_path drives the periphery alone with the corner checkerboard's pin sequence, with each RD line driven as a read drives it, and counts the changes of Q outside reads. It is the short bench that showed the output latches flipping at fast_hot, 0.65 V under the configuration's tolerance and not under reltol=1e-4 (design notes, Simulator stops). lead_order holds the periphery bench's circuit with every input arriving at the setup time, and times the last row predecode line, column select, data complement and cycle select to settle against the first rise of WEN and REN, the leading edge that the rows periphery_lead_margin and lead_order_mismatch hold (design notes, Read from the clock).
 
 The macro benches are typed out by benches/gen_macro_benches.py from the access sequences in benches/macro_patterns.py, and benches/macro_post.py turns their raw files into figures with the measurement package smidgeram_meas. Each macro deck places the periphery and the array side by side at its top level, so that signoff puts the array extracted from build/layout/smidgeram_array.gds (capacitance only) in the schematic array's place and renames a probe such as xarray.xr0c0.q to the extracted node xarray.xr0c0_q. Every macro bench fails when a cell does not start from its initial condition, since ngspice drops an initial condition on a node that does not exist.
 
@@ -190,6 +191,8 @@ The command bench model_agreement (model/characterise.py) runs at every corner i
 
 ## Commands
 
+Every target looks for the kit under $PDK_ROOT, which defaults to /opt/pdk as in `.ci/run`, and stops with a one-line message if no ihp-sg13g2 kit is there.
+
 Simulate the macro writing and reading 8 words at typical, with the array extracted from its layout (about 14 minutes of CPU), and print the bits it read back correctly:
 
     make demo
@@ -200,7 +203,7 @@ Run the tests, which are the unit tests of the measurement code, the model's sel
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending, which `.ci/run` prints.
 
-Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read_path, phase_order) at every process, at 0 and 70 C and at 0.55 and 0.65 V, outside CI, and print the table that the design notes record (about 5 CPU minutes):
+Run the shortest bench of each block (hold_snm, write_margin, keeper_ratio, read_path, phase_order, lead_order) at every process, at 0 and 70 C and at 0.55 and 0.65 V, outside CI, and print the table that the design notes record (about 5 CPU minutes):
 
     make crossings JOBS=2
 

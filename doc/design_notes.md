@@ -393,3 +393,41 @@ In every sample the read was the smaller margin, and every read line settled bef
 - **Input latch with a pass gate, attempt B.** A 0.6/0.3 um pin inverter, a pass gate and a 1.2/0.6 um output inverter kept two gain stages, but the read's lines settled only 8.94 ns before the CLK pin at slow_cold against 14.13 ns with the third attempt's latch, so it was dropped before a mismatch run.
 - **The third attempt's latch, kept.** With the 4x clocked input stage on the pin and the 2x output inverter, nominal and 40-sample figures are those above. To see whether ngspice carries it, the sixteen typical checkerboard decks as they stood before the cuts, stopped at 3.2 us, ran under the configuration's tolerance on this circuit in a copy of the tree (about 390 s of CPU each), and none stopped. The whole sixteen runs of the cut decks then finished (below).
 - **phase_order's window at the clock's half-supply point.** With REN one gate after the clock, RWL15 at fast_hot, 0.65 V comes to rest within about 3 ns of the clock fall, and in sample 6 of 40 `meas ... when v(rwl15)=0.065 fall=last from=520n` and the RGND measure beside it failed out of interval, so phase_order_mismatch had no figure (`signoff sim signoff/smidgeram.toml phase_order --samples 40` on commit 0617071). This is the edge case that the earlier section records for attempt 3. The windows now open at 15 and 515 ns, where the clock's falling ramp starts and before which no line can move, and periphery's at 495 and 995 ns for the same reason. The 40 samples at fast_hot, 0.65 V then gave 10.54 ns at mean minus 3 sigma. At slow_cold and sf_cold, where every sample had a figure, the run with the old windows gave the row's figures below.
+- **A corner run that stopped under the tighter setting.** With the third attempt's latch, the sf_cold, 0.65 V corner run stopped with the timestep too small at 1.25023 us, at the third clock rise, naming node xm.xio.xlce_l.en_n, although its deck runs at reltol=1e-4, chgtol=1e-16 and trtol=14 (`signoff sim signoff/smidgeram.toml checkerboard_corners` on commit 835416d). The last accepted solution had every saved node inside the rails, and the steps had doubled from 0.38 to 1.83 ns along the clock's rising ramp, the shape that the notes above trace to ngspice. A stop under that setting is a finding about the circuit until a short bench shows otherwise, so we cut the same deck to 1.4 us and ran it four ways, one ngspice process each: as it was, it stopped at the same instant; with a 1 ns maximum step it ran through (342 s of CPU); at the configuration's tolerance it ran through (200 s); and with the input latch's enable complement widened from 0.3/0.15 to 0.6/0.3 um it ran through (290 s). The named node is that complement, and at minimum width it drove 1.35 um of gate, three times its own, which is undersized for a clocked stage whose two halves should switch together. The wider inverter is now in the latch on those grounds, and its edge was not timed apart. Which part of the circuit made ngspice's retry fail was not traced, and the 1 ns step was not kept, since it costs about a fifth more on every corner run.
+- **read_access with its inputs at the setup time, at the configuration's tolerance.** On this circuit the deck ran to its end at slow_cold (75.659 ns RWL to Q, 119.404 ns CLK to Q), but `make plots` stopped three of its ten corner and supply points with the timestep too small, at typical, 0.65 V (1.02662 us), fast_hot, 0.55 V (1.02254 us) and fs_hot, 0.65 V (1.02542 us), each naming node clk about 25 ns after the timed read's clock fall (commit 835416d). The deck now takes reltol=1e-4, chgtol=1e-16 and trtol=14. At slow_cold the tighter setting gives 74.740 ns RWL to Q and 118.650 ns CLK to Q. Q's last crossing moved by 0.75 ns against a time step of 2.2 ns there in both runs, and RWL's rise by 0.17 ns against 1.4 ns, so each figure moved within one step of the crossing that its measure interpolates (`signoff sim` of the deck and of a copy with the setting added, on commit 0617071).
+- **Corner runs that stopped at clock edges under the tighter setting, with the enable complement widened.** The whole corner runs on commit 78ae73d then finished at eight points and stopped at two: sf_cold, 0.65 V at 1.25072 us (the third clock rise) and fs_hot, 0.65 V at 3.00009 us (a clock fall), both naming node clk. A 1.4 us cut of the sf_cold deck had run through with the wider complement, so the cut had not reproduced the whole run, whose longer stop time leads ngspice to other steps. Both stops follow steps that grew to 1.5 to 1.8 ns along the clock's 10 ns ramp. The R22 table below had carried such stops with a CLK source written as a PWL with a point every 0.5 ns along each edge at the configuration's tolerance, but not the stops at input ramps and latch openings, which the tighter tolerance carries. With both, the two stopped runs ran to their ends (sf_cold, 0.65 V: 32 bits, no other cell disturbed, half-selected high node 0.9436 VDD, order margin 17.08 ns, 1,510 s of CPU and 16,906 time points; fs_hot, 0.65 V: 32 bits, 0.9291 VDD, 18.20 ns, 1,389 s; ngspice on copies of the runs' decks with the clock replaced, on commit 78ae73d). Every deck at the tighter tolerance (corners, supply current, retention, read_access) now takes that stepped clock too, and the typical checkerboard deck keeps its pulse clock, since its sixteen runs finish at the configuration's tolerance (32 bits each with the widened complement, 10,457 s of CPU for the sixteen under load). The same edges are simulated, only with a breakpoint every 0.5 ns along them.
+
+The corner runs under the two settings, at the eight points where the pulse clock finished (`signoff sim signoff/smidgeram.toml checkerboard_corners` on commit 78ae73d with the pulse clock and on commit fcbf250 with the stepped clock, both at reltol=1e-4, chgtol=1e-16, trtol=14). Every run read 32 of 32 bits with no other cell disturbed.
+
+| Corner, VDD | Half-selected high node (VDD), pulse / stepped | Order margin (ns), pulse / stepped | Hold of Q after the CLK rise (ns), pulse / stepped |
+|---|---|---|---|
+| typical, 0.55 V | 0.9412 / 0.9412 | 23.71 / 23.96 | 13.34 / 13.36 |
+| typical, 0.65 V | 0.9360 / 0.9359 | 17.43 / 17.45 | 6.61 / 6.62 |
+| slow_cold, 0.55 V | 0.9550 / 0.9550 | 35.18 / 35.18 | 49.59 / 49.63 |
+| slow_cold, 0.65 V | 0.9405 / 0.9406 | 23.71 / 23.76 | 13.81 / 13.81 |
+| fast_hot, 0.55 V | 0.9317 / 0.9318 | 17.58 / 17.62 | 5.30 / 5.31 |
+| fast_hot, 0.65 V | 0.9307 / 0.9307 | 13.92 / 13.88 | 3.11 / 3.12 |
+| sf_cold, 0.55 V | 0.9586 / 0.9586 | 21.98 / 21.87 | 16.26 / 16.28 |
+| fs_hot, 0.55 V | 0.9282 / 0.9282 | 23.94 / 23.95 | 10.94 / 10.95 |
+
+The order margin takes the last time point at which a line is on the wrong side of its level, so it moves by up to a step there (0.25 ns at most here), and the other figures agree to their third digit. sf_cold and fs_hot at 0.65 V give no pulse figure, since those runs stopped.
+
+**Crossings of the changed blocks.** `make crossings JOBS=1 CROSSING_BENCHES="read_path phase_order lead_order"` on commit fcbf250 ran the three benches of the changed decoders, phase generator and input latches at every process, at 0 and 70 C and at 0.55 and 0.65 V (60 runs, 540 s of CPU, every figure given and none stopped). hold_snm, write_margin and keeper_ratio simulate blocks that did not change and were not run again, so their crossings stay those of commit 3983902 above.
+
+| Bench | Figure | Worst | Where | Before (commit 3983902) |
+|---|---|---|---|---|
+| read_path | RWL to RD | 50.03 ns | ss, 0 C, 0.55 V | 50.18 ns |
+| phase_order | Order margin | 11.34 ns | ff, 0 C, 0.65 V | 9.32 ns |
+| lead_order | Leading-edge margin (the read's, smaller at every point) | 30.67 ns | ss, 0 C, 0.55 V | no bench |
+
+Every lead_order point keeps at least 34.6 ns but ss, 0 C, 0.55 V, so the leading edge is smallest where lead_order_mismatch is set. CLK to RWL on the lumped load runs from 3.20 ns (ff, 70 C, 0.65 V) to 41.27 ns (ss, 0 C, 0.55 V).
+
+**Which setting carries a macro run, on the current code.** The review's cuts (R22) run again on the decks of commit fcbf250, with each setting on top of the configuration's (noopiter, rshunt=1e12, KLU, chgtol=1e-17), one thread a run, two at a time (build copies of the decks with the stop time cut and `rusage all` added, in `signoff sim`). "stops" gives the instant of "timestep too small".
+
+| Setting added | sf_cold 0.65 V, 1.5 us | fs_hot 0.65 V, 2 us | typical 0.65 V, 3 us | typical checkerboard deck, 0.55 V, 3 us |
+|---|---|---|---|---|
+| none | stops 0.2512 us (node xm.xio.xlce_l.en_n) | 202 s | 297 s | 249 s |
+| reltol=1e-4 chgtol=1e-16 trtol=14 | stops 1.2507 us (node clk) | 308 s | 483 s | 353 s |
+| the same and the stepped clock (the decks' setting now) | 293 s | 376 s | 514 s | 387 s |
+
+The rows for trtol=28, reltol=2e-4, chgtol=1e-14, a 1 ns maximum step and the stepped clock at the configuration's tolerance are the review's, on commit 69a5dc0, and were not run on this code. The whole runs agree with the cuts on sf_cold only: at fs_hot, 0.65 V the 2 us cut runs through under the tighter tolerance while the whole run stopped at 3.00009 us, so a cut shows where a run can stop but not that the whole run finishes. Under the stepped clock every whole run finished: the ten corner runs, the sixteen typical checkerboard runs at the configuration's tolerance, read_access at every corner and supply, supply_current at every corner and retention at every corner at 0.45 V (below). On these cuts the stepped clock costs 6 to 22% more than the tighter tolerance alone.
