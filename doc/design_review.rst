@@ -382,21 +382,10 @@ a reading.
      - The README said that reads complete within 150 ns at 0.55 V, while
        CLK to Q was 169.3 ns at slow_cold on a checkerboard background
        (176.8 ns on the slowest background).
-     - The README opens with RWL to Q and CLK to Q at slow_cold, 0.55 V,
-       and says that the read from the clock does not meet 150 ns yet. The
-       circuit change that makes it meet is not in the macro. Of three
-       recorded attempts, two that moved REN ahead lost the leading edge
-       under mismatch; the third, with the decode path widened against
-       mismatch as well, read in 122.12 ns from the clock with its margins
-       held on the short benches, but its wider input latches let ngspice
-       stop typical checkerboard runs under the configuration's tolerance
-       (design notes, Read from the clock). clock_to_q_slow is on the
-       pending list.
-     - the README and the datasheet's read access table; lead_order and
-       the periphery bench with its inputs at the setup time, on the
-       branches issue14 and issue14b, which the repository no longer
-       holds; benches/lead_order.sp on main, a bench without a row
-       (commit be7b943)
+     - REN rises one gate after the inverted clock, with the decode path
+       widened against mismatch. CLK to Q is 118.67 ns at slow_cold,
+       0.55 V, inputs at the setup time (datasheet, plots/read_access).
+     - clock_to_q_slow; periphery_lead_margin and lead_order_mismatch
    * - R18
      - minor
      - read_path_mismatch used lumped loads (RBL 12.8 fF, RWL 8 fF) against

@@ -1,6 +1,6 @@
 # SmidgeRAM
 
-SmidgeRAM is a 256-bit near-threshold SRAM hard macro for the always-on domain of a power-management chip on IHP SG13G2. It holds 64 words of 4 bits in 16 rows of 16 columns, 4-way column interleaved, and runs from one supply of 0.55 to 0.65 V (sg13_lv devices only) at 0 to 70 C with a 2 MHz clock. At slow_cold, 0.55 V, a read of a 1 after a 0 on the slowest background takes 76.7 ns from RWL rising to Q, within the specification's 150 ns, which its row times from RWL, and 176.8 ns from the CLK pin, which is not yet within 150 ns (`make plots` on commit 3983902; datasheet, Timing). Every block is static CMOS, hand-written in SPICE. The datasheet for integration is [SmidgeRAM datasheet](doc/datasheet.md), and the record of the March C- run is [March C- at typical](doc/march.md).
+SmidgeRAM is a 256-bit near-threshold SRAM hard macro for the always-on domain of a power-management chip on IHP SG13G2. It holds 64 words of 4 bits in 16 rows of 16 columns, 4-way column interleaved, and runs from one supply of 0.55 to 0.65 V (sg13_lv devices only) at 0 to 70 C with a 2 MHz clock. At slow_cold, 0.55 V, a read of a 1 after a 0 on the slowest background, with every input arriving at the setup time, takes 118.7 ns from the CLK pin to Q and 74.7 ns from RWL rising to Q, both within the specification's 150 ns (the datasheet's run plots/read_access on commit 22aa789; datasheet, Timing). Every block is static CMOS, hand-written in SPICE. The datasheet for integration is [SmidgeRAM datasheet](doc/datasheet.md), and the record of the March C- run is [March C- at typical](doc/march.md).
 
 The bit cell is a 10T cross-point cell. Its latch is written differentially from BL and BLB through two series NMOS in each stack, one gated by the row's WL and the other by the column's HS, and it is read single-ended through a two-device stack from RBL to the column's RGND, gated by Q and the row's RWL. Because WL and RWL run by row while HS and RGND run by column, only the cell at the crossing is written or read, and neither a write nor a read half-selects a cell.
 
@@ -32,7 +32,7 @@ The figures below come from the `.ci/run` on a clean clone of commit 5c2aa4c (SI
 | Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | | fs_hot, 0.55 V, 40 samples | schematic cell |
 | Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | | sf_cold, 0.55 V, 40 samples | schematic cell |
 | Array standby current | at most 200 nA | 171.8 nA | 170.3 nA | fast_hot | macro, extracted array |
-| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.745 uA (0.74532), of which VDDA 0.197 uA | | typical, 0.6 V | macro, extracted array |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.851 uA (0.85124), of which VDDA 0.197 uA, with each write flipping a checkerboard word that the next cycle reads back (the datasheet's run datasheet/supply_current on commit 22aa789) | | typical, 0.6 V | macro, extracted array |
 | Model access time against the macro | within 15% | worst 4.49% (fast_hot); 0.85, 1.78, 1.79 and 1.49% at typical, slow_cold, sf_cold and fs_hot | | every corner | model against the macro with the extracted array |
 | Model access time, RWL to Q | at most 150 ns | | 78.05 ns | slow_cold | model |
 | Model standby current | at most 200 nA | | 170.3 nA | fast_hot | model |
@@ -48,7 +48,7 @@ The figures below come from the `.ci/run` on a clean clone of commit 5c2aa4c (SI
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | | sf_cold, 40 samples | schematic column |
 | Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | | fast_hot | extracted array, signoff/smidgeram_array.toml |
 
-Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those decks carries every run; with it, chgtol=1e-16 and trtol=14 take half as many time points (design notes, Simulator stops). Of the two planted faults aimed at the model's access row, the RGND drivers' pull-down drawn in four fingers of 0.15 um is caught, and the read stack narrowed to 0.3 um moves the model and the macro alike but leaves both within the limit, so it is a listed miss on the pending list (signoff/pending, Real-number model), together with the CPU budget and the read from the clock (clock_to_q_slow, not met: 176.8 ns at slow_cold, 0.55 V; design notes, Read from the clock). March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
+Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those decks carries every run; with it, chgtol=1e-16 and trtol=14 take half as many time points (design notes, Simulator stops). Of the two planted faults aimed at the model's access row, the RGND drivers' pull-down drawn in four fingers of 0.15 um is caught, and the read stack narrowed to 0.3 um moves the model and the macro alike but leaves both within the limit, so it is a listed miss on the pending list (signoff/pending, Real-number model), together with the CPU budget. March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
 ### Corner runs
 

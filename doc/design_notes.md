@@ -258,7 +258,7 @@ The review of the landed macro found the read timed on a checkerboard and a mode
 
 ## Read from the clock: delay budget and the leading edge
 
-The specification's read time of 150 ns at 0.55 V is met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and three attempts. None of them is in the macro, and the benches named here (the periphery bench with its inputs at the setup time, benches/lead_order.sp, benches/rd_to_q.sp, the model's CLK to Q) are on the branch issue14c (commit 7976872) and the earlier branches, not in the macro's configuration. The repository now holds main alone, so the commits of those branches are cited here as the record of their runs and cannot be checked out. benches/lead_order.sp has since been written again on main (commit be7b943, below) as a bench that no row uses. The third met the read from the clock (122.12 ns) and every margin on the short benches, but its wider input latches let ngspice stop the typical checkerboard runs, and it stays on the branch issue14b (commits 0c777d7 to d444cbd). clock_to_q_slow is on the pending list with these attempts.
+Before the fourth attempt (next section), the specification's read time of 150 ns at 0.55 V was met from RWL (76.7 ns) but not from the CLK pin (176.8 ns at slow_cold, 0.55 V, on the slowest background). This section holds the budget of that read, the leading-edge margins that any cut must keep, and three attempts. None of them is in the macro, and the benches named here (the periphery bench with its inputs at the setup time, benches/lead_order.sp, benches/rd_to_q.sp, the model's CLK to Q) are on the branch issue14c (commit 7976872) and the earlier branches, not in the macro's configuration. The repository now holds main alone, so the commits of those branches are cited here as the record of their runs and cannot be checked out. benches/lead_order.sp has since been written again on main (commit be7b943, below) as a bench that no row uses. The third met the read from the clock (122.12 ns) and every margin on the short benches, but its wider input latches let ngspice stop the typical checkerboard runs, and it stays on the branch issue14b (commits 0c777d7 to d444cbd). The fourth attempt meets clock_to_q_slow.
 
 **Budget, nominal, slow_cold, 0.55 V.** Each time is the 50 % crossing of the stage's output after that of its input. Macro: the periphery bench with internal nodes saved (commit ed8028f, inputs at the clock fall) and read_access on the extracted array (the CI run on commit ed50237, inputs at the clock fall). Attempt 3: the periphery bench with internal nodes saved on commit 253e585 and read_access in `signoff sim` on commit 0c777d7 (whose LATCH_OPEN stack was 1 um, below), both with every input arriving at the setup time.
 
