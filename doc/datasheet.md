@@ -85,7 +85,7 @@ The macro is characterized at five corners. The slow and fast corners also selec
 
 The input latches close at most 19.97 ns after the rising edge, so the 40 ns hold leaves 20 ns of margin at slow_cold. The checkerboard benches drive every input with its complement outside the setup and hold window, so a violation would show as a wrong read-back. The latch figure comes from benches/periphery.sp, which holds the pins, the input latches, the phase generator and both decoders as schematics with the array as lumped loads, at every corner at 0.55 and 0.65 V.
 
-Q holds the last word read until REN rises in the next read. REN rises about one gate after the clock, and Q leaves the last word as soon as it does, because the output latch then passes the precharged merge output. The hold is timed at Q itself, from the CLK pin at half supply to Q's first fall through 0.9 VDD in a read that follows a read of 1, and it is shortest at fast_hot, 0.65 V (3.12 ns) of the eight corner and supply points timed (corners/q_hold). sf_cold and fs_hot at 0.65 V were not timed. A flop that samples Q on the rising edge after the read therefore sees the word read only if its own hold requirement is below 3.12 ns.
+Q holds the last word read until REN rises in the next read. REN rises about one gate after the clock, and Q leaves the last word as soon as it does, because the output latch then passes the precharged merge output. The hold is timed at Q itself, from the CLK pin at half supply to Q's first fall through 0.9 VDD in a read that follows a read of 1, and it is shortest at fast_hot, 0.65 V (3.12 ns) of every corner at 0.55 and 0.65 V (corners/q_hold). A flop that samples Q on the rising edge after the read therefore sees the word read only if its own hold requirement is below 3.12 ns.
 
 The read must also finish while CLK is high, because the output latch closes when REN falls after the CLK fall. CLK to Q is at most 118.67 ns, so at 2 MHz and 50 % duty cycle 131 ns of the high phase are left at slow_cold, 0.55 V. Other clock frequencies and duty cycles have not been simulated.
 
@@ -192,7 +192,7 @@ The plots and the rows marked plots/ come from `make plots`, which runs each ben
 | model/stages | `make model` (the model_parameters bench at every corner, which writes model/params), then `make model-test`, whose testbench prints the model's RWL to Q and CLK to Q with each corner's parameter set; model_agreement in the CI run on commit ed50237 gave the same figures | bedb373 | model_parameters about 306 s of CPU at slow_cold; not timed at the other corners |
 | model/read_access | `signoff sim signoff/smidgeram.toml read_access --corner typical,slow_cold,fast_hot,sf_cold,fs_hot --samples 0`, each corner at its own supply and temperature; model_agreement in the CI run on commit ed50237 gave the same figures | bedb373 | 178 s of CPU at slow_cold; not timed at the other corners |
 | model/clock_to_q | `make model-test`, whose testbench prints the model's RWL to Q and CLK to Q with each corner's committed parameter set | 22aa789 | under 2 s of CPU for the five corners |
-| corners/q_hold | `signoff sim signoff/smidgeram.toml checkerboard_corners`, the hold of Q at the eight corner and supply points in the design notes' table (Read from the clock: the fourth attempt) | fcbf250 | |
+| corners/q_hold | `.ci/run` on a clean clone, whose checkerboard_corners times the hold of Q at every corner at 0.55 and 0.65 V (7.74 ns at sf_cold and 5.31 ns at fs_hot, 0.65 V). At the other eight points it gave the figures of `signoff sim signoff/smidgeram.toml checkerboard_corners` on commit fcbf250 (design notes, Read from the clock: the fourth attempt) | 7e493d5 | 94 min 23 s and 737 CPU minutes for the whole CI run, exit 0 |
 | model_agreement | `signoff sim signoff/smidgeram.toml model_agreement --corner typical,slow_cold,fast_hot --samples 0 -j 3`, then the same with `--corner sf_cold,fs_hot -j 2`, for the model's standby only; its leakage decks have not changed since, and from commit 353a5a1 on the macro's standby is the standby deck's own figure | 48dfa59 | 5.6 to 7.1 CPU minutes a corner in the CI run on c2b4e8c |
 | datasheet/hold_snm | `signoff sim signoff/smidgeram.toml hold_snm --samples 40 -j 2 --out build/datasheet/hold_snm` | dea50ce | 104 s CPU, 65 s wall |
 | datasheet/write_margin | `signoff sim signoff/smidgeram.toml write_margin --samples 40 -j 2 --out build/datasheet/write_margin` | dea50ce | 142 s CPU, 99 s wall |
