@@ -21,51 +21,54 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 5c2aa4c (SIGNOFF OPEN for the macro, with only the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, exit 0, 91 min 5 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. Its code differs from that of the CI run on commit ea21da7 (exit 0, 113 min 35 s on a slower machine) only in model/characterise.py, which now runs its decks side by side (CPU time, below), and every figure in the tables below was the same in both runs. The `.ci/run` on a clean clone of commit be7b943, which adds lead_order as a bench that no row uses, gave both configurations' spec/values.csv line for line as on 5c2aa4c. In them checkerboard_corners, supply_current and retention ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 in their own decks, and every other bench under the configuration's settings. Those three decks and their figures changed from the CI run on commit ed50237, which ran them at reltol=1e-4 alone: half-select 0.9283 VDD (0.928), phase order margin 12.01 ns (11.99), supply current 0.74532 uA (0.74538), every other figure of theirs the same (design notes, Simulator stops). Every row whose deck has not changed since the CI run on commit b45dff9 gave the same figure in both runs, and the runs on a503071 and 353a5a1 before it gave the same figures again, except that 353a5a1 could judge the corner rows only at the five points that finished then. The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit 7e493d5 (SIGNOFF OPEN for the macro, with the listed miss fault_read_stack_narrow and the five self-test rows of the specification's later work open, SIGNOFF PASS for the drawn array, exit 0, 94 min 23 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In it checkerboard_corners, supply_current, retention and read_access ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 and a clock with a breakpoint every 0.5 ns along its edges, in their own decks, and every other bench under the configuration's settings (design notes, Read from the clock). The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
 | Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | | typical, 0.55 V | macro, extracted array |
 | Checkerboard at every corner | 32 bits a run | 32 bits in all 10 runs, no other cell disturbed | | every corner at 0.55 and 0.65 V | macro, extracted array |
-| Half-selected high node | at least 0.8 VDD | 0.9283 VDD (0.9283 to 0.9587 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
-| Read access, RWL to Q, the slowest background | at most 150 ns | 76.68 ns | 78.05 ns | slow_cold | macro, extracted array |
+| Half-selected high node | at least 0.8 VDD | 0.9282 VDD (0.9282 to 0.9586 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
+| Read access, RWL to Q, the slowest background | at most 150 ns | 74.71 ns | 77.11 ns | slow_cold | macro, extracted array |
 | Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | | fs_hot, 0.55 V, 40 samples | schematic cell |
 | Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | | sf_cold, 0.55 V, 40 samples | schematic cell |
 | Array standby current | at most 200 nA | 171.8 nA | 170.3 nA | fast_hot | macro, extracted array |
-| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.851 uA (0.85124), of which VDDA 0.197 uA, with each write flipping a checkerboard word that the next cycle reads back (the datasheet's run datasheet/supply_current on commit 22aa789) | | typical, 0.6 V | macro, extracted array |
-| Model access time against the macro | within 15% | worst 4.49% (fast_hot); 0.85, 1.78, 1.79 and 1.49% at typical, slow_cold, sf_cold and fs_hot | | every corner | model against the macro with the extracted array |
-| Model access time, RWL to Q | at most 150 ns | | 78.05 ns | slow_cold | model |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.851 uA (0.85124), of which VDDA 0.197 uA (the datasheet's run datasheet/supply_current on commit 22aa789, 0.85124 uA in all there too), each write flipping a checkerboard word that the next cycle reads back | | typical, 0.6 V | macro, extracted array |
+| Model access time against the macro | within 15% | worst 4.66% (fast_hot); 1.47, 3.21, 0.44 and 2.31% at typical, slow_cold, sf_cold and fs_hot | | every corner | model against the macro with the extracted array |
+| Model access time, RWL to Q | at most 150 ns | | 77.11 ns | slow_cold | model |
 | Model standby current | at most 200 nA | | 170.3 nA | fast_hot | model |
 | Retention at 0.45 V (stretch) | 256 bits | 256 bits and 16 of 16 bits read back at every corner, WL, RWL and HS at most 0.53 mV during the dip | | 0.45 V | macro, extracted array |
 | RBL on/off current ratio (stretch) | at least 1000 | 2936 | | fast_hot | schematic column |
 | Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | | drawn array |
-| Phase order margin in the macro | at least 5 ns | 12.01 ns (12.01 to 31.34 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
-| Phase order margin on the periphery bench | at least 5 ns | 10.8 ns | | fast_hot, 0.65 V | schematic periphery |
-| Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 9.48 ns | | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
+| Phase order margin in the macro | at least 5 ns | 13.88 ns (13.88 to 35.18 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
+| Phase order margin on the periphery bench | at least 5 ns | 12.84 ns | | fast_hot, 0.65 V | schematic periphery |
+| Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 10.71 ns | | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
 | Keeper over read current | at most 0.2 | 0.064 | | sf_cold | schematic column |
 | Keeper over the leakage of 16 cells, the selected one holding 0 | at least 10 | 16.59 | | fs_hot | schematic column |
-| RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 73.3 ns (sigma 7.0 ns) | | slow_cold, 40 samples | schematic column and decoders, RBL and RWL wire from the extracted array |
+| RWL to RD under mismatch, mean plus 3 sigma | at most 110 ns | 72.98 ns (sigma 6.94 ns) | | slow_cold, 40 samples | schematic column and decoders, RBL and RWL wire from the extracted array |
 | Keeper over read current under mismatch, worst sample | at most 0.2 | 0.092 | | sf_cold, 40 samples | schematic column |
+| Leading-edge margin, decoder lines settled before WEN and REN start | at least 5 ns | 30.67 ns (30.67 to 38.61 ns over the 10 points) | | slow_cold, 0.55 V | schematic periphery, inputs at the setup time |
+| Leading-edge margin under mismatch, mean minus 3 sigma | at least 5 ns | 16.75 ns | | slow_cold, 0.55 V, 40 samples | schematic periphery, inputs at the setup time |
+| Read from the clock, CLK to Q, the slowest background | at most 150 ns | 118.67 ns | | slow_cold, 0.55 V | macro, extracted array, inputs at the setup time |
 | Array leakage, cells and read columns, all of VDDA | at most 150 nA | 138.9 nA, all 256 cells holding | | fast_hot | extracted array, signoff/smidgeram_array.toml |
 
-Every row is met. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those decks carries every run; with it, chgtol=1e-16 and trtol=14 take half as many time points (design notes, Simulator stops). Of the two planted faults aimed at the model's access row, the RGND drivers' pull-down drawn in four fingers of 0.15 um is caught, and the read stack narrowed to 0.3 um moves the model and the macro alike but leaves both within the limit, so it is a listed miss on the pending list (signoff/pending, Real-number model), together with the CPU budget. March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
+Every row of the table is met, and the five self-test rows of the specification's later work are not built yet and stand on the pending list. ngspice 45 stopped five of the ten corner runs and the supply-current run under the configuration's tolerance, and at fast_hot, 0.65 V it accepted steps in which the output latches flipped. Both are the simulator's, and reltol=1e-4 in those decks carries every run; with it, chgtol=1e-16 and trtol=14 take half as many time points (design notes, Simulator stops). Of the two planted faults aimed at the model's access row, the RGND drivers' pull-down drawn in four fingers of 0.15 um is caught, and the read stack narrowed to 0.3 um moves the model and the macro alike but leaves both within the limit, so it is a listed miss on the pending list (signoff/pending, Real-number model), together with the CPU budget. March C- over all 64 words at typical, with reltol=1e-4 in its 20 segments, gave a verdict for all 640 operations and passed them: 320 reads correct and no cell away from the fault-free state at the end of any segment (`make march JOBS=20` on commit b45dff9; March C- at typical). Of the 171.8 nA of standby, the cells and read columns draw 138.9 nA and the VDDA output stages of the bit-line and RGND drivers 32.7 nA (`signoff sim signoff/smidgeram.toml standby_blocks --corner fast_hot` on commit 81ea4f1; design notes, standby current by block).
 
 ### Corner runs
 
-The ten runs of checkerboard_corners in the CI run on commit 5c2aa4c (wall time from the deck file to the post-script log of each run; the figures are those of the run on commit ea21da7 to every printed digit), at reltol=1e-4, chgtol=1e-16 and trtol=14 in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The same decks in `signoff sim` on commit ed8028f gave the same figures to every printed digit.
+The ten runs of checkerboard_corners in the CI run on commit 7e493d5 (wall time from the deck file to the post-script log of each run), at reltol=1e-4, chgtol=1e-16 and trtol=14 with the stepped clock in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The hold of Q is timed from the CLK pin at half supply to Q's first fall through 0.9 VDD in a read that follows a read of 1.
 
-| Corner | VDD (V) | Bits read back of 32 | Other cells disturbed | Lowest half-selected high node (VDD) | Phase order margin (ns) | Wall time (min) |
-|---|---|---|---|---|---|---|
-| typical | 0.55 | 32 | 0 | 0.9412 | 19.23 | 35.0 |
-| typical | 0.65 | 32 | 0 | 0.9359 | 14.23 | 37.4 |
-| slow_cold | 0.55 | 32 | 0 | 0.9550 | 31.34 | 35.6 |
-| slow_cold | 0.65 | 32 | 0 | 0.9405 | 19.54 | 37.9 |
-| fast_hot | 0.55 | 32 | 0 | 0.9317 | 14.95 | 40.1 |
-| fast_hot | 0.65 | 32 | 0 | 0.9307 | 12.01 | 41.3 |
-| sf_cold | 0.55 | 32 | 0 | 0.9587 | 17.09 | 41.3 |
-| sf_cold | 0.65 | 32 | 0 | 0.9436 | 13.35 | 46.0 |
-| fs_hot | 0.55 | 32 | 0 | 0.9283 | 20.41 | 40.5 |
-| fs_hot | 0.65 | 32 | 0 | 0.9291 | 15.39 | 43.7 |
+| Corner | VDD (V) | Bits read back of 32 | Other cells disturbed | Lowest half-selected high node (VDD) | Phase order margin (ns) | Hold of Q after the CLK rise (ns) | Wall time (min) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.55 | 32 | 0 | 0.9412 | 23.96 | 13.36 | 36.6 |
+| typical | 0.65 | 32 | 0 | 0.9359 | 17.45 | 6.62 | 36.3 |
+| slow_cold | 0.55 | 32 | 0 | 0.9550 | 35.18 | 49.63 | 36.6 |
+| slow_cold | 0.65 | 32 | 0 | 0.9406 | 23.76 | 13.81 | 39.7 |
+| fast_hot | 0.55 | 32 | 0 | 0.9318 | 17.62 | 5.31 | 38.4 |
+| fast_hot | 0.65 | 32 | 0 | 0.9307 | 13.88 | 3.12 | 39.7 |
+| sf_cold | 0.55 | 32 | 0 | 0.9586 | 21.87 | 16.28 | 39.6 |
+| sf_cold | 0.65 | 32 | 0 | 0.9436 | 17.08 | 7.74 | 43.1 |
+| fs_hot | 0.55 | 32 | 0 | 0.9282 | 23.95 | 10.95 | 38.4 |
+| fs_hot | 0.65 | 32 | 0 | 0.9291 | 18.20 | 5.31 | 39.2 |
 
 ### What extraction changed
 
@@ -235,7 +238,9 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 ## CPU time
 
-Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver. The corner checkerboard, supply-current and retention decks add reltol=1e-4, chgtol=1e-16 and trtol=14, and the march decks reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
+Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver. The corner checkerboard, supply-current, retention and read_access decks add reltol=1e-4, chgtol=1e-16 and trtol=14 with the stepped clock, and the march decks reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
+
+The `.ci/run` on a clean clone of commit 7e493d5, with an empty HOME, alone on 8 cores, exited 0 after 94 min 23 s of wall time and 737 CPU minutes (44,072 s user and 150 s system, from /usr/bin/time), with the macro's spec rows in 5,376 s and its faults in 277 s. That is 61 typical checkerboard runs, against about 56 on commit be7b943, at 724 s of CPU for one run alone on the same machine (`signoff sim signoff/smidgeram.toml checkerboard --corner typical --at column_select=0 --at inverse=0 --at row_half=0 -j 1` on commit 7e493d5). Against the run on commit be7b943 (708 CPU minutes) it adds the leading-edge rows on lead_order (50 runs of 35 to 66 s, 41 minutes in all) and read_access at the tighter tolerance (371 s), and its macro decks are cut to the cycles that their figures use (design notes, Read from the clock: the fourth attempt and its CPU).
 
 The `.ci/run` on a clean clone of commit 5c2aa4c, with an empty HOME, alone on 8 cores, exited 0 after 91 min 5 s of wall time and 711 CPU minutes (42,511 s user and 137 s system, from /usr/bin/time). The macro's spec rows took 5,214 s and its three faults 241 s, against 803 s for the faults in the run on commit ea21da7: model_agreement now runs the macro's standby and read access decks beside its characterisation, and its two array reads and three output-stage decks side by side, each a single-threaded ngspice process, so the two model_agreement runs on patched copies no longer hold the end of CI on three cores (design notes, Simulator stops). The run is bound by CPU: 711 CPU minutes cannot take less than 89 minutes on 8 cores, and the machine is faster than the one of the run on commit ea21da7 (a checkerboard run took 17.2 to 19.0 min against 19.4 to 23.2, at the same share of a core). On that slower machine the same work would take about 105 minutes, an estimate scaled by the checkerboard runs' ratio and not a run; the landing check there of the code of commit 7c22df4, the same as ea21da7's, was ended at 120 minutes during the macro's faults. The `.ci/run` on a clean clone of commit be7b943, on the same machine, exited 0 after 90 min 44 s and 708 CPU minutes (42,366 s user and 130 s system), with the macro's spec rows in 5,186 s and its faults in 247 s.
 
@@ -245,14 +250,14 @@ The `.ci/run` on a clean clone of commit ed50237, with the corner, supply-curren
 
 The `.ci/run` on a clean clone of commit b45dff9, with an empty HOME and the sign-off at ten slots, exited 0 after 89 min 35 s of wall time and 635 CPU minutes (38,024 s user and 94 s system, from /usr/bin/time). The march at the tighter tolerance ran beside it in a process group at the lowest share (autogroup nice 19), so the CI's runs came first on every core: the march's 20 runs took about 7 CPU minutes in all during the first 50 minutes of the sign-off, and about 2 CPU hours in all by the end of the CI run, nearly all of it in the last 20 minutes, when fewer than eight sign-off runs were left (read from ps). Its sign-off gave the same figure in every row as the run on commit a503071. That is just under 90 minutes, and it is set by CPU: 635 CPU minutes on 8 cores cannot take less than about 80 minutes, and the ten corner runs at reltol=1e-4 (about 36 to 38 CPU minutes each) and the 16 checkerboard runs (at most 14 each) make about 90% of it. Ten slots is the cheapest arrangement found that keeps every figure: each corner run keeps its own deck and tolerance, and the other settings tried either stopped runs or flipped the output latches (design notes, Simulator stops). The `.ci/run` on a clean clone of commit a503071, with an empty HOME, exited 0 after 125 min 30 s of wall time and 697 CPU minutes (41,724 s user and 105 s system, from /usr/bin/time). That run shared the 8 cores with the march at the tighter tolerance (20 runs, given a lower share than the CI), so its wall times are longer than the machine alone would give, and its CPU time is somewhat inflated by the sharing. The sign-off then ran one slot a core, and the runs went in the order of the rows: the 16 checkerboard runs first, then eight corner runs, and the last two corner runs (fs_hot) only when the first eight had ended. On the machine alone that order is estimated at about 118 minutes, too near CI's 120. `make signoff` now runs the sign-off with ten slots, so that all ten corner runs go side by side, which the run on commit b45dff9 above measured. The commits after b45dff9 change the documents, the pending list, and two scripts without changing a deck that CI runs: the output_path deck is built from the shared deck lines, and macro_post.py samples Q in one place. On them no whole `.ci/run` was made; on a clean clone the generated decks equal their scripts, pytest and make model-test pass, and the changed macro_post.py, run again on the raw files of the 16 checkerboard and 10 corner runs of the CI run on b45dff9, prints the same figures as that run. The earlier `.ci/run` on a clean clone of commit 353a5a1, before the tighter tolerance, took 51 min 13 s and 364 CPU minutes alone on 8 cores, and the history of the earlier runs is in the design notes (Simulator stops, cost).
 
-The table gives the wall time of each run in the CI run on commit 5c2aa4c, from the times of each run's files, with ten runs sharing 8 cores (about 0.8 of a core a run) while the long runs lasted, and in brackets that of the run on commit ea21da7 on the slower machine.
+The table gives the wall time of each run in the CI run on commit 5c2aa4c, from the times of each run's files, with ten runs sharing 8 cores (about 0.8 of a core a run) while the long runs lasted, and in brackets that of the run on commit ea21da7 on the slower machine. Rows whose bench changed since give the CI run on commit 7e493d5 first, marked with its commit.
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| whole `.ci/run` | 1 | 91 min 5 s and 711 CPU minutes on 8 cores (commit 5c2aa4c); 113 min 35 s and 812 CPU minutes on a slower machine (commit ea21da7); 127 min 27 s and 952 CPU minutes on that machine (commit ed50237); 89 min 35 s and 635 CPU minutes (commit b45dff9) |
+| whole `.ci/run` | 1 | 94 min 23 s and 737 CPU minutes on 8 cores (commit 7e493d5), 61 typical checkerboard runs; 91 min 5 s and 711 CPU minutes on 8 cores (commit 5c2aa4c); 113 min 35 s and 812 CPU minutes on a slower machine (commit ea21da7); 127 min 27 s and 952 CPU minutes on that machine (commit ed50237); 89 min 35 s and 635 CPU minutes (commit b45dff9) |
 | checkerboard | 16, 18 cycles each | 17.2 to 19.0 min (19.4 to 23.2); 13.6 to 14.9 min on commit b45dff9; 757 s of CPU alone in `signoff sim` on commit afe302b |
 | checkerboard_corners | 10, 18 cycles each, reltol=1e-4, chgtol=1e-16, trtol=14 | 35.0 to 46.0 min (38.6 to 45.2); 1,875 s of CPU a run on average in `signoff sim` on commit ed8028f; 55.7 to 66.4 min at reltol=1e-4 alone (commit ed50237) |
-| read_access | 1, 4 cycles | 4.8 min (4.9); 219 s of CPU alone in `signoff sim` |
+| read_access | 1, from its 0 read to the rise after its timed read, reltol=1e-4, chgtol=1e-16, trtol=14 | 6.2 min (commit 7e493d5); 4.8 min (4.9) at the configuration's settings and 4 cycles; 219 s of CPU alone in `signoff sim` |
 | model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks, up to four ngspice processes at once | 6.9 to 9.4 min (12.2 to 15.0 one deck after another); 200 s of wall time and 555 s of CPU alone at slow_cold in `signoff sim` on commit 5c2aa4c, against 565 and 563 s one deck after another (commit afe302b) |
 | supply_current | 1, 10 cycles, reltol=1e-4, chgtol=1e-16, trtol=14 | 20.1 min (16.9); 776 s of CPU in `signoff sim` on commit ed8028f; 24.2 min at reltol=1e-4 alone (commit ed50237) |
 | retention | 5, whole macro, 11.5 us with 4 reads, reltol=1e-4, chgtol=1e-16, trtol=14 | 9.0 to 10.7 min (9.8 to 11.0); 455 s of CPU a run in `signoff sim` on commit ed8028f; 13.3 to 15.1 min at reltol=1e-4 alone (commit ed50237) |
@@ -264,7 +269,7 @@ The table gives the wall time of each run in the CI run on commit 5c2aa4c, from 
 | hold_snm, write_margin | 200 each (5 corners, 40 samples) | 1 to 2 s |
 | rbl_ratio | 1 | under 1 s |
 | faults | 3: two model_agreement runs at slow_cold on patched copies, and the keeper fault's check | 241 s for the three side by side (803 s in the run on commit ea21da7, one deck after another) |
-| lead_order | none (no row); outside CI | about 34 s of CPU a run: 4,049 s for 120 mismatch runs at three corners, eight at a time, in `signoff sim` on commit be7b943 |
+| lead_order | 50 (10 points, and 40 samples at slow_cold, 0.55 V) | 35 to 66 s, 41 min for the 50 (commit 7e493d5); about 34 s of CPU a run: 4,049 s for 120 mismatch runs at three corners, eight at a time, in `signoff sim` on commit be7b943 |
 | output_path | none (no row); outside CI | 1 to 2 CPU minutes a run under the configuration's settings, about 6 with reltol=1e-4 (`signoff sim` on commit 4a481cc) |
 
-The ten corner runs set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 711 CPU minutes in the run on commit 5c2aa4c (812 on commit ea21da7 and 952 on commit ed50237 on a slower machine, 635 on commit b45dff9, 364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.
+The ten corner runs set the length of the CI run. The budget for the whole CI run is 180 CPU minutes, so that CI can finish within its 120 minutes on a 2-core machine. At 737 CPU minutes in the run on commit 7e493d5 (711 on commit 5c2aa4c, 812 on commit ea21da7 and 952 on commit ed50237 on a slower machine, 635 on commit b45dff9, 364 before the tighter tolerance) this is not met, and it is on the pending list. The design notes (Simulator stops) give the settings that were tried and what each cost.

@@ -142,7 +142,7 @@ Each figure is given at every corner at that corner's own temperature and supply
 
 Every row with a limit meets it where the specification sets it. We note the following for integration.
 
-- CLK to Q is 118.67 ns at slow_cold, 0.55 V, on the slowest background with every input arriving at the setup time, so the specification's 150 ns is met from the clock edge as well as from RWL (74.71 ns). RWL rises 43.96 ns after the CLK pin there, once the clock input, REN, the row's select gate and its word-line driver have switched (plots/read_access).
+- RWL rises 43.96 ns after the CLK pin at slow_cold, 0.55 V, once the clock input, REN, the row's select gate and its word-line driver have switched (plots/read_access).
 - With every input arriving at the setup time, the row predecode lines, column selects and cycle selects of a read must settle before REN starts to rise, one gate after the CLK edge. Without mismatch the read's margin between the two is 30.67 ns at ss, 0 C, 0.55 V and at least 34.6 ns at every other process, temperature and supply, and it is smaller than the write's everywhere, since WEN still waits for the delay line (`make crossings` on commit fcbf250; design notes, Read from the clock). The rows periphery_lead_margin and lead_order_mismatch hold this leading edge at every corner and over 40 mismatch samples at slow_cold, 0.55 V. Inputs later than the setup time are not covered.
 - Every read access figure is a 1 read after a 0 on the slowest background found: all 16 cells of each column that the timed read reads hold 1, so the 15 unselected cells hang the drain capacitance of their read stacks on RBL. The first read gives 0000 from row 1 at column select 1, whose columns hold 0 in row 1, and the timed read gives 1111 from row 1 at column select 0. The checkerboard background that the figures before commit bedb373 used gave 69.3 ns at slow_cold.
 - The periphery draws more standby current on VDD than the array draws on VDDA at fast_hot (250.0 against 171.8 nA), so the macro's total standby there is 421.8 nA. The specification bounds the array's share alone.
@@ -181,7 +181,7 @@ The drawn array of 16 by 16 cells with its 16 read columns below it, 105.8 by 64
 
 ## Runs
 
-The plots and the rows marked plots/ come from `make plots`, which runs each bench into its own folder under build/plots and then draws with doc/plots.py. The rows marked datasheet/ and model/ come from single commands run one after the other. The plots/ runs on commit 3983902 ran four ngspice processes at a time and every other command at most two. On commit 22aa789, plots/read_access, plots/standby and datasheet/supply_current ran side by side on 8 cores, eight ngspice processes at a time.
+The plots and the rows marked plots/ come from `make plots`, which runs each bench into its own folder under build/plots and then draws with doc/plots.py. The rows marked datasheet/ and model/ come from single commands, run one after the other before commit 22aa789. The plots/ runs on commit 3983902 ran four ngspice processes at a time and every other command at most two. On commit 22aa789, plots/read_access, plots/standby and datasheet/supply_current ran side by side on 8 cores, eight ngspice processes at a time.
 
 | Run | Command | Commit | CPU and wall time |
 |---|---|---|---|

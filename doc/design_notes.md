@@ -342,6 +342,8 @@ This section holds the attempt that lands: the third attempt's decode path built
 
 If the sixteen typical runs finish at the configuration's tolerance, the cuts outweigh the rows. If they stop, the cuts do not cover the tighter setting, and the count rises above 56.
 
+The sixteen typical runs finished at the configuration's tolerance, yet the count rose. The `.ci/run` on a clean clone of commit 7e493d5 took 737 CPU minutes, 61 typical checkerboard runs at 724 s for one run alone on the same machine (`signoff sim` on that commit). The estimate above did not hold the stepped clock, which costs 6 to 22% more than the tighter tolerance alone on the cuts of the macro decks (below), and lead_order took 41 minutes against the 28 estimated. Which of these outweighed the cuts was not run apart.
+
 **The circuit.** REN is the NOR of the inverted clock and the complement of RSEL, with a 2 um PMOS stack and the clock's device next to the output, so it rises one gate after the clock. WEN keeps the enable delay line, since a write has the whole high phase. The decode path is the third attempt's, widened against mismatch: the twelve input latches are a cell of their own (spice/smidgeram_input_latch.spice) with the clocked input stage at 4x minimum width and the output inverter at 2x, and the address complements of both decoders, the column selects' NAND2 and inverter, the cycle select (CE and WE complements, WSEL and RSEL) and rsel_n are at 4x. The row predecoders, the delay line's switches and inverters, the latch-open senses, dly_b and the busy gate are at 2x, and LATCH_OPEN's PMOS stack stays at 0.5 um. The output latches keep the old latch cell.
 
 **Delay budget, nominal, slow_cold, 0.55 V, after.** Measured as the table above, with every input arriving at the setup time: a copy of lead_order with the clock and row-select nodes saved (`signoff sim` on commit 0617071, lumped RWL load) and read_access on the extracted array (`signoff sim signoff/smidgeram.toml read_access --corner slow_cold` on commit 0617071).
