@@ -409,8 +409,12 @@ def array_read(vdd, parameters, edges, name, added_ff):
     # precharged, since with the precharge off the keeper also holds a discharged bit line
     lines += [f".ic v(rbl{column})={vdd:g}" for column in range(mp.COLUMNS)]
     stages = [f"v(rbl{column}) v(rd{column}) v(xio.mrg{bit}) v(q{bit})" for bit, column in enumerate(READ_COLUMNS)]
+    # Every saved node has settled about 125 ns into the deck at slow_cold, the slowest corner, and the replayed
+    # edges end by about 230 ns, so the run ends 150 ns after them, and at 400 ns at the earliest, as
+    # read_current does.
+    stop_ns = max(400.0, edges["time"][-1] * 1e9 + 150.0)
     lines += [".control", "save v(rgnd) v(rwl) " + " ".join(stages), cell_saves,
-              "tran 0.05n 800n 0 0.5n", f"write {name}.raw", ".endc", ".end"]
+              f"tran 0.05n {stop_ns:.1f}n 0 0.5n", f"write {name}.raw", ".endc", ".end"]
     plot = only_plot(simulate(name, lines), "Transient")
     check_preload(plot, values, vdd)
     time = vector(plot, "time")
