@@ -7,96 +7,53 @@
 VDD VDD_PIN 0 {vdd}
 VDDA VDDA 0 {vdd}
 VCLK CLK_SRC 0 pwl(0 0
-+ 245n {vdd*0} 245.5n {vdd*0.05} 246n {vdd*0.1} 246.5n {vdd*0.15} 247n {vdd*0.2} 247.5n {vdd*0.25} 248n {vdd*0.3} 248.5n {vdd*0.35}
-+ 249n {vdd*0.4} 249.5n {vdd*0.45} 250n {vdd*0.5} 250.5n {vdd*0.55} 251n {vdd*0.6} 251.5n {vdd*0.65} 252n {vdd*0.7} 252.5n {vdd*0.75}
-+ 253n {vdd*0.8} 253.5n {vdd*0.85} 254n {vdd*0.9} 254.5n {vdd*0.95} 255n {vdd*1} 495n {vdd*1} 495.5n {vdd*0.95} 496n {vdd*0.9}
-+ 496.5n {vdd*0.85} 497n {vdd*0.8} 497.5n {vdd*0.75} 498n {vdd*0.7} 498.5n {vdd*0.65} 499n {vdd*0.6} 499.5n {vdd*0.55} 500n {vdd*0.5}
-+ 500.5n {vdd*0.45} 501n {vdd*0.4} 501.5n {vdd*0.35} 502n {vdd*0.3} 502.5n {vdd*0.25} 503n {vdd*0.2} 503.5n {vdd*0.15} 504n {vdd*0.1}
-+ 504.5n {vdd*0.05} 505n {vdd*0} 745n {vdd*0} 745.5n {vdd*0.05} 746n {vdd*0.1} 746.5n {vdd*0.15} 747n {vdd*0.2} 747.5n {vdd*0.25}
-+ 748n {vdd*0.3} 748.5n {vdd*0.35} 749n {vdd*0.4} 749.5n {vdd*0.45} 750n {vdd*0.5} 750.5n {vdd*0.55} 751n {vdd*0.6} 751.5n {vdd*0.65}
-+ 752n {vdd*0.7} 752.5n {vdd*0.75} 753n {vdd*0.8} 753.5n {vdd*0.85} 754n {vdd*0.9} 754.5n {vdd*0.95} 755n {vdd*1} 995n {vdd*1}
-+ 995.5n {vdd*0.95} 996n {vdd*0.9} 996.5n {vdd*0.85} 997n {vdd*0.8} 997.5n {vdd*0.75} 998n {vdd*0.7} 998.5n {vdd*0.65} 999n {vdd*0.6}
-+ 999.5n {vdd*0.55} 1000n {vdd*0.5} 1000.5n {vdd*0.45} 1001n {vdd*0.4} 1001.5n {vdd*0.35} 1002n {vdd*0.3} 1002.5n {vdd*0.25} 1003n {vdd*0.2}
-+ 1003.5n {vdd*0.15} 1004n {vdd*0.1} 1004.5n {vdd*0.05} 1005n {vdd*0} 1245n {vdd*0} 1245.5n {vdd*0.05} 1246n {vdd*0.1} 1246.5n {vdd*0.15}
-+ 1247n {vdd*0.2} 1247.5n {vdd*0.25} 1248n {vdd*0.3} 1248.5n {vdd*0.35} 1249n {vdd*0.4} 1249.5n {vdd*0.45} 1250n {vdd*0.5} 1250.5n {vdd*0.55}
-+ 1251n {vdd*0.6} 1251.5n {vdd*0.65} 1252n {vdd*0.7} 1252.5n {vdd*0.75} 1253n {vdd*0.8} 1253.5n {vdd*0.85} 1254n {vdd*0.9} 1254.5n {vdd*0.95}
-+ 1255n {vdd*1} 1495n {vdd*1} 1495.5n {vdd*0.95} 1496n {vdd*0.9} 1496.5n {vdd*0.85} 1497n {vdd*0.8} 1497.5n {vdd*0.75} 1498n {vdd*0.7}
-+ 1498.5n {vdd*0.65} 1499n {vdd*0.6} 1499.5n {vdd*0.55} 1500n {vdd*0.5} 1500.5n {vdd*0.45} 1501n {vdd*0.4} 1501.5n {vdd*0.35} 1502n {vdd*0.3}
-+ 1502.5n {vdd*0.25} 1503n {vdd*0.2} 1503.5n {vdd*0.15} 1504n {vdd*0.1} 1504.5n {vdd*0.05} 1505n {vdd*0} 1745n {vdd*0} 1745.5n {vdd*0.05}
-+ 1746n {vdd*0.1} 1746.5n {vdd*0.15} 1747n {vdd*0.2} 1747.5n {vdd*0.25} 1748n {vdd*0.3} 1748.5n {vdd*0.35} 1749n {vdd*0.4} 1749.5n {vdd*0.45}
-+ 1750n {vdd*0.5} 1750.5n {vdd*0.55} 1751n {vdd*0.6} 1751.5n {vdd*0.65} 1752n {vdd*0.7} 1752.5n {vdd*0.75} 1753n {vdd*0.8} 1753.5n {vdd*0.85}
-+ 1754n {vdd*0.9} 1754.5n {vdd*0.95} 1755n {vdd*1} 1995n {vdd*1} 1995.5n {vdd*0.95} 1996n {vdd*0.9} 1996.5n {vdd*0.85} 1997n {vdd*0.8}
-+ 1997.5n {vdd*0.75} 1998n {vdd*0.7} 1998.5n {vdd*0.65} 1999n {vdd*0.6} 1999.5n {vdd*0.55} 2000n {vdd*0.5} 2000.5n {vdd*0.45} 2001n {vdd*0.4}
-+ 2001.5n {vdd*0.35} 2002n {vdd*0.3} 2002.5n {vdd*0.25} 2003n {vdd*0.2} 2003.5n {vdd*0.15} 2004n {vdd*0.1} 2004.5n {vdd*0.05} 2005n {vdd*0}
-+ 2245n {vdd*0} 2245.5n {vdd*0.05} 2246n {vdd*0.1} 2246.5n {vdd*0.15} 2247n {vdd*0.2} 2247.5n {vdd*0.25} 2248n {vdd*0.3} 2248.5n {vdd*0.35}
-+ 2249n {vdd*0.4} 2249.5n {vdd*0.45} 2250n {vdd*0.5} 2250.5n {vdd*0.55} 2251n {vdd*0.6} 2251.5n {vdd*0.65} 2252n {vdd*0.7} 2252.5n {vdd*0.75}
-+ 2253n {vdd*0.8} 2253.5n {vdd*0.85} 2254n {vdd*0.9} 2254.5n {vdd*0.95} 2255n {vdd*1} 2495n {vdd*1} 2495.5n {vdd*0.95} 2496n {vdd*0.9}
-+ 2496.5n {vdd*0.85} 2497n {vdd*0.8} 2497.5n {vdd*0.75} 2498n {vdd*0.7} 2498.5n {vdd*0.65} 2499n {vdd*0.6} 2499.5n {vdd*0.55} 2500n {vdd*0.5}
-+ 2500.5n {vdd*0.45} 2501n {vdd*0.4} 2501.5n {vdd*0.35} 2502n {vdd*0.3} 2502.5n {vdd*0.25} 2503n {vdd*0.2} 2503.5n {vdd*0.15} 2504n {vdd*0.1}
-+ 2504.5n {vdd*0.05} 2505n {vdd*0} 2745n {vdd*0} 2745.5n {vdd*0.05} 2746n {vdd*0.1} 2746.5n {vdd*0.15} 2747n {vdd*0.2} 2747.5n {vdd*0.25}
-+ 2748n {vdd*0.3} 2748.5n {vdd*0.35} 2749n {vdd*0.4} 2749.5n {vdd*0.45} 2750n {vdd*0.5} 2750.5n {vdd*0.55} 2751n {vdd*0.6} 2751.5n {vdd*0.65}
-+ 2752n {vdd*0.7} 2752.5n {vdd*0.75} 2753n {vdd*0.8} 2753.5n {vdd*0.85} 2754n {vdd*0.9} 2754.5n {vdd*0.95} 2755n {vdd*1} 2995n {vdd*1}
-+ 2995.5n {vdd*0.95} 2996n {vdd*0.9} 2996.5n {vdd*0.85} 2997n {vdd*0.8} 2997.5n {vdd*0.75} 2998n {vdd*0.7} 2998.5n {vdd*0.65} 2999n {vdd*0.6}
-+ 2999.5n {vdd*0.55} 3000n {vdd*0.5} 3000.5n {vdd*0.45} 3001n {vdd*0.4} 3001.5n {vdd*0.35} 3002n {vdd*0.3} 3002.5n {vdd*0.25} 3003n {vdd*0.2}
-+ 3003.5n {vdd*0.15} 3004n {vdd*0.1} 3004.5n {vdd*0.05} 3005n {vdd*0} 3245n {vdd*0} 3245.5n {vdd*0.05} 3246n {vdd*0.1} 3246.5n {vdd*0.15}
-+ 3247n {vdd*0.2} 3247.5n {vdd*0.25} 3248n {vdd*0.3} 3248.5n {vdd*0.35} 3249n {vdd*0.4} 3249.5n {vdd*0.45} 3250n {vdd*0.5} 3250.5n {vdd*0.55}
-+ 3251n {vdd*0.6} 3251.5n {vdd*0.65} 3252n {vdd*0.7} 3252.5n {vdd*0.75} 3253n {vdd*0.8} 3253.5n {vdd*0.85} 3254n {vdd*0.9} 3254.5n {vdd*0.95}
-+ 3255n {vdd*1} 3495n {vdd*1} 3495.5n {vdd*0.95} 3496n {vdd*0.9} 3496.5n {vdd*0.85} 3497n {vdd*0.8} 3497.5n {vdd*0.75} 3498n {vdd*0.7}
-+ 3498.5n {vdd*0.65} 3499n {vdd*0.6} 3499.5n {vdd*0.55} 3500n {vdd*0.5} 3500.5n {vdd*0.45} 3501n {vdd*0.4} 3501.5n {vdd*0.35} 3502n {vdd*0.3}
-+ 3502.5n {vdd*0.25} 3503n {vdd*0.2} 3503.5n {vdd*0.15} 3504n {vdd*0.1} 3504.5n {vdd*0.05} 3505n {vdd*0} 3745n {vdd*0} 3745.5n {vdd*0.05}
-+ 3746n {vdd*0.1} 3746.5n {vdd*0.15} 3747n {vdd*0.2} 3747.5n {vdd*0.25} 3748n {vdd*0.3} 3748.5n {vdd*0.35} 3749n {vdd*0.4} 3749.5n {vdd*0.45}
-+ 3750n {vdd*0.5} 3750.5n {vdd*0.55} 3751n {vdd*0.6} 3751.5n {vdd*0.65} 3752n {vdd*0.7} 3752.5n {vdd*0.75} 3753n {vdd*0.8} 3753.5n {vdd*0.85}
-+ 3754n {vdd*0.9} 3754.5n {vdd*0.95} 3755n {vdd*1} 3995n {vdd*1} 3995.5n {vdd*0.95} 3996n {vdd*0.9} 3996.5n {vdd*0.85} 3997n {vdd*0.8}
-+ 3997.5n {vdd*0.75} 3998n {vdd*0.7} 3998.5n {vdd*0.65} 3999n {vdd*0.6} 3999.5n {vdd*0.55} 4000n {vdd*0.5} 4000.5n {vdd*0.45} 4001n {vdd*0.4}
-+ 4001.5n {vdd*0.35} 4002n {vdd*0.3} 4002.5n {vdd*0.25} 4003n {vdd*0.2} 4003.5n {vdd*0.15} 4004n {vdd*0.1} 4004.5n {vdd*0.05} 4005n {vdd*0}
-+ 4245n {vdd*0} 4245.5n {vdd*0.05} 4246n {vdd*0.1} 4246.5n {vdd*0.15} 4247n {vdd*0.2} 4247.5n {vdd*0.25} 4248n {vdd*0.3} 4248.5n {vdd*0.35}
-+ 4249n {vdd*0.4} 4249.5n {vdd*0.45} 4250n {vdd*0.5} 4250.5n {vdd*0.55} 4251n {vdd*0.6} 4251.5n {vdd*0.65} 4252n {vdd*0.7} 4252.5n {vdd*0.75}
-+ 4253n {vdd*0.8} 4253.5n {vdd*0.85} 4254n {vdd*0.9} 4254.5n {vdd*0.95} 4255n {vdd*1} 4495n {vdd*1} 4495.5n {vdd*0.95} 4496n {vdd*0.9}
-+ 4496.5n {vdd*0.85} 4497n {vdd*0.8} 4497.5n {vdd*0.75} 4498n {vdd*0.7} 4498.5n {vdd*0.65} 4499n {vdd*0.6} 4499.5n {vdd*0.55} 4500n {vdd*0.5}
-+ 4500.5n {vdd*0.45} 4501n {vdd*0.4} 4501.5n {vdd*0.35} 4502n {vdd*0.3} 4502.5n {vdd*0.25} 4503n {vdd*0.2} 4503.5n {vdd*0.15} 4504n {vdd*0.1}
-+ 4504.5n {vdd*0.05} 4505n {vdd*0} 4745n {vdd*0} 4745.5n {vdd*0.05} 4746n {vdd*0.1} 4746.5n {vdd*0.15} 4747n {vdd*0.2} 4747.5n {vdd*0.25}
-+ 4748n {vdd*0.3} 4748.5n {vdd*0.35} 4749n {vdd*0.4} 4749.5n {vdd*0.45} 4750n {vdd*0.5} 4750.5n {vdd*0.55} 4751n {vdd*0.6} 4751.5n {vdd*0.65}
-+ 4752n {vdd*0.7} 4752.5n {vdd*0.75} 4753n {vdd*0.8} 4753.5n {vdd*0.85} 4754n {vdd*0.9} 4754.5n {vdd*0.95} 4755n {vdd*1} 4995n {vdd*1}
-+ 4995.5n {vdd*0.95} 4996n {vdd*0.9} 4996.5n {vdd*0.85} 4997n {vdd*0.8} 4997.5n {vdd*0.75} 4998n {vdd*0.7} 4998.5n {vdd*0.65} 4999n {vdd*0.6}
-+ 4999.5n {vdd*0.55} 5000n {vdd*0.5} 5000.5n {vdd*0.45} 5001n {vdd*0.4} 5001.5n {vdd*0.35} 5002n {vdd*0.3} 5002.5n {vdd*0.25} 5003n {vdd*0.2}
-+ 5003.5n {vdd*0.15} 5004n {vdd*0.1} 5004.5n {vdd*0.05} 5005n {vdd*0} 5245n {vdd*0} 5245.5n {vdd*0.05} 5246n {vdd*0.1} 5246.5n {vdd*0.15}
-+ 5247n {vdd*0.2} 5247.5n {vdd*0.25} 5248n {vdd*0.3} 5248.5n {vdd*0.35} 5249n {vdd*0.4} 5249.5n {vdd*0.45} 5250n {vdd*0.5} 5250.5n {vdd*0.55}
-+ 5251n {vdd*0.6} 5251.5n {vdd*0.65} 5252n {vdd*0.7} 5252.5n {vdd*0.75} 5253n {vdd*0.8} 5253.5n {vdd*0.85} 5254n {vdd*0.9} 5254.5n {vdd*0.95}
-+ 5255n {vdd*1} 5495n {vdd*1} 5495.5n {vdd*0.95} 5496n {vdd*0.9} 5496.5n {vdd*0.85} 5497n {vdd*0.8} 5497.5n {vdd*0.75} 5498n {vdd*0.7}
-+ 5498.5n {vdd*0.65} 5499n {vdd*0.6} 5499.5n {vdd*0.55} 5500n {vdd*0.5} 5500.5n {vdd*0.45} 5501n {vdd*0.4} 5501.5n {vdd*0.35} 5502n {vdd*0.3}
-+ 5502.5n {vdd*0.25} 5503n {vdd*0.2} 5503.5n {vdd*0.15} 5504n {vdd*0.1} 5504.5n {vdd*0.05} 5505n {vdd*0} 5745n {vdd*0} 5745.5n {vdd*0.05}
-+ 5746n {vdd*0.1} 5746.5n {vdd*0.15} 5747n {vdd*0.2} 5747.5n {vdd*0.25} 5748n {vdd*0.3} 5748.5n {vdd*0.35} 5749n {vdd*0.4} 5749.5n {vdd*0.45}
-+ 5750n {vdd*0.5} 5750.5n {vdd*0.55} 5751n {vdd*0.6} 5751.5n {vdd*0.65} 5752n {vdd*0.7} 5752.5n {vdd*0.75} 5753n {vdd*0.8} 5753.5n {vdd*0.85}
-+ 5754n {vdd*0.9} 5754.5n {vdd*0.95} 5755n {vdd*1} 5995n {vdd*1} 5995.5n {vdd*0.95} 5996n {vdd*0.9} 5996.5n {vdd*0.85} 5997n {vdd*0.8}
-+ 5997.5n {vdd*0.75} 5998n {vdd*0.7} 5998.5n {vdd*0.65} 5999n {vdd*0.6} 5999.5n {vdd*0.55} 6000n {vdd*0.5} 6000.5n {vdd*0.45} 6001n {vdd*0.4}
-+ 6001.5n {vdd*0.35} 6002n {vdd*0.3} 6002.5n {vdd*0.25} 6003n {vdd*0.2} 6003.5n {vdd*0.15} 6004n {vdd*0.1} 6004.5n {vdd*0.05} 6005n {vdd*0}
-+ 6245n {vdd*0} 6245.5n {vdd*0.05} 6246n {vdd*0.1} 6246.5n {vdd*0.15} 6247n {vdd*0.2} 6247.5n {vdd*0.25} 6248n {vdd*0.3} 6248.5n {vdd*0.35}
-+ 6249n {vdd*0.4} 6249.5n {vdd*0.45} 6250n {vdd*0.5} 6250.5n {vdd*0.55} 6251n {vdd*0.6} 6251.5n {vdd*0.65} 6252n {vdd*0.7} 6252.5n {vdd*0.75}
-+ 6253n {vdd*0.8} 6253.5n {vdd*0.85} 6254n {vdd*0.9} 6254.5n {vdd*0.95} 6255n {vdd*1} 6495n {vdd*1} 6495.5n {vdd*0.95} 6496n {vdd*0.9}
-+ 6496.5n {vdd*0.85} 6497n {vdd*0.8} 6497.5n {vdd*0.75} 6498n {vdd*0.7} 6498.5n {vdd*0.65} 6499n {vdd*0.6} 6499.5n {vdd*0.55} 6500n {vdd*0.5}
-+ 6500.5n {vdd*0.45} 6501n {vdd*0.4} 6501.5n {vdd*0.35} 6502n {vdd*0.3} 6502.5n {vdd*0.25} 6503n {vdd*0.2} 6503.5n {vdd*0.15} 6504n {vdd*0.1}
-+ 6504.5n {vdd*0.05} 6505n {vdd*0} 6745n {vdd*0} 6745.5n {vdd*0.05} 6746n {vdd*0.1} 6746.5n {vdd*0.15} 6747n {vdd*0.2} 6747.5n {vdd*0.25}
-+ 6748n {vdd*0.3} 6748.5n {vdd*0.35} 6749n {vdd*0.4} 6749.5n {vdd*0.45} 6750n {vdd*0.5} 6750.5n {vdd*0.55} 6751n {vdd*0.6} 6751.5n {vdd*0.65}
-+ 6752n {vdd*0.7} 6752.5n {vdd*0.75} 6753n {vdd*0.8} 6753.5n {vdd*0.85} 6754n {vdd*0.9} 6754.5n {vdd*0.95} 6755n {vdd*1} 6995n {vdd*1}
-+ 6995.5n {vdd*0.95} 6996n {vdd*0.9} 6996.5n {vdd*0.85} 6997n {vdd*0.8} 6997.5n {vdd*0.75} 6998n {vdd*0.7} 6998.5n {vdd*0.65} 6999n {vdd*0.6}
-+ 6999.5n {vdd*0.55} 7000n {vdd*0.5} 7000.5n {vdd*0.45} 7001n {vdd*0.4} 7001.5n {vdd*0.35} 7002n {vdd*0.3} 7002.5n {vdd*0.25} 7003n {vdd*0.2}
-+ 7003.5n {vdd*0.15} 7004n {vdd*0.1} 7004.5n {vdd*0.05} 7005n {vdd*0} 7245n {vdd*0} 7245.5n {vdd*0.05} 7246n {vdd*0.1} 7246.5n {vdd*0.15}
-+ 7247n {vdd*0.2} 7247.5n {vdd*0.25} 7248n {vdd*0.3} 7248.5n {vdd*0.35} 7249n {vdd*0.4} 7249.5n {vdd*0.45} 7250n {vdd*0.5} 7250.5n {vdd*0.55}
-+ 7251n {vdd*0.6} 7251.5n {vdd*0.65} 7252n {vdd*0.7} 7252.5n {vdd*0.75} 7253n {vdd*0.8} 7253.5n {vdd*0.85} 7254n {vdd*0.9} 7254.5n {vdd*0.95}
-+ 7255n {vdd*1} 7495n {vdd*1} 7495.5n {vdd*0.95} 7496n {vdd*0.9} 7496.5n {vdd*0.85} 7497n {vdd*0.8} 7497.5n {vdd*0.75} 7498n {vdd*0.7}
-+ 7498.5n {vdd*0.65} 7499n {vdd*0.6} 7499.5n {vdd*0.55} 7500n {vdd*0.5} 7500.5n {vdd*0.45} 7501n {vdd*0.4} 7501.5n {vdd*0.35} 7502n {vdd*0.3}
-+ 7502.5n {vdd*0.25} 7503n {vdd*0.2} 7503.5n {vdd*0.15} 7504n {vdd*0.1} 7504.5n {vdd*0.05} 7505n {vdd*0} 7745n {vdd*0} 7745.5n {vdd*0.05}
-+ 7746n {vdd*0.1} 7746.5n {vdd*0.15} 7747n {vdd*0.2} 7747.5n {vdd*0.25} 7748n {vdd*0.3} 7748.5n {vdd*0.35} 7749n {vdd*0.4} 7749.5n {vdd*0.45}
-+ 7750n {vdd*0.5} 7750.5n {vdd*0.55} 7751n {vdd*0.6} 7751.5n {vdd*0.65} 7752n {vdd*0.7} 7752.5n {vdd*0.75} 7753n {vdd*0.8} 7753.5n {vdd*0.85}
-+ 7754n {vdd*0.9} 7754.5n {vdd*0.95} 7755n {vdd*1} 7995n {vdd*1} 7995.5n {vdd*0.95} 7996n {vdd*0.9} 7996.5n {vdd*0.85} 7997n {vdd*0.8}
-+ 7997.5n {vdd*0.75} 7998n {vdd*0.7} 7998.5n {vdd*0.65} 7999n {vdd*0.6} 7999.5n {vdd*0.55} 8000n {vdd*0.5} 8000.5n {vdd*0.45} 8001n {vdd*0.4}
-+ 8001.5n {vdd*0.35} 8002n {vdd*0.3} 8002.5n {vdd*0.25} 8003n {vdd*0.2} 8003.5n {vdd*0.15} 8004n {vdd*0.1} 8004.5n {vdd*0.05} 8005n {vdd*0}
-+ 8245n {vdd*0} 8245.5n {vdd*0.05} 8246n {vdd*0.1} 8246.5n {vdd*0.15} 8247n {vdd*0.2} 8247.5n {vdd*0.25} 8248n {vdd*0.3} 8248.5n {vdd*0.35}
-+ 8249n {vdd*0.4} 8249.5n {vdd*0.45} 8250n {vdd*0.5} 8250.5n {vdd*0.55} 8251n {vdd*0.6} 8251.5n {vdd*0.65} 8252n {vdd*0.7} 8252.5n {vdd*0.75}
-+ 8253n {vdd*0.8} 8253.5n {vdd*0.85} 8254n {vdd*0.9} 8254.5n {vdd*0.95} 8255n {vdd*1} 8495n {vdd*1} 8495.5n {vdd*0.95} 8496n {vdd*0.9}
-+ 8496.5n {vdd*0.85} 8497n {vdd*0.8} 8497.5n {vdd*0.75} 8498n {vdd*0.7} 8498.5n {vdd*0.65} 8499n {vdd*0.6} 8499.5n {vdd*0.55} 8500n {vdd*0.5}
-+ 8500.5n {vdd*0.45} 8501n {vdd*0.4} 8501.5n {vdd*0.35} 8502n {vdd*0.3} 8502.5n {vdd*0.25} 8503n {vdd*0.2} 8503.5n {vdd*0.15} 8504n {vdd*0.1}
-+ 8504.5n {vdd*0.05} 8505n {vdd*0}
++ 245n {vdd*0} 246n {vdd*0.1} 247n {vdd*0.2} 248n {vdd*0.3} 249n {vdd*0.4} 250n {vdd*0.5} 251n {vdd*0.6} 252n {vdd*0.7}
++ 253n {vdd*0.8} 254n {vdd*0.9} 255n {vdd*1} 495n {vdd*1} 496n {vdd*0.9} 497n {vdd*0.8} 498n {vdd*0.7} 499n {vdd*0.6}
++ 500n {vdd*0.5} 501n {vdd*0.4} 502n {vdd*0.3} 503n {vdd*0.2} 504n {vdd*0.1} 505n {vdd*0} 745n {vdd*0} 746n {vdd*0.1}
++ 747n {vdd*0.2} 748n {vdd*0.3} 749n {vdd*0.4} 750n {vdd*0.5} 751n {vdd*0.6} 752n {vdd*0.7} 753n {vdd*0.8} 754n {vdd*0.9}
++ 755n {vdd*1} 995n {vdd*1} 996n {vdd*0.9} 997n {vdd*0.8} 998n {vdd*0.7} 999n {vdd*0.6} 1000n {vdd*0.5} 1001n {vdd*0.4}
++ 1002n {vdd*0.3} 1003n {vdd*0.2} 1004n {vdd*0.1} 1005n {vdd*0} 1245n {vdd*0} 1246n {vdd*0.1} 1247n {vdd*0.2} 1248n {vdd*0.3}
++ 1249n {vdd*0.4} 1250n {vdd*0.5} 1251n {vdd*0.6} 1252n {vdd*0.7} 1253n {vdd*0.8} 1254n {vdd*0.9} 1255n {vdd*1} 1495n {vdd*1}
++ 1496n {vdd*0.9} 1497n {vdd*0.8} 1498n {vdd*0.7} 1499n {vdd*0.6} 1500n {vdd*0.5} 1501n {vdd*0.4} 1502n {vdd*0.3} 1503n {vdd*0.2}
++ 1504n {vdd*0.1} 1505n {vdd*0} 1745n {vdd*0} 1746n {vdd*0.1} 1747n {vdd*0.2} 1748n {vdd*0.3} 1749n {vdd*0.4} 1750n {vdd*0.5}
++ 1751n {vdd*0.6} 1752n {vdd*0.7} 1753n {vdd*0.8} 1754n {vdd*0.9} 1755n {vdd*1} 1995n {vdd*1} 1996n {vdd*0.9} 1997n {vdd*0.8}
++ 1998n {vdd*0.7} 1999n {vdd*0.6} 2000n {vdd*0.5} 2001n {vdd*0.4} 2002n {vdd*0.3} 2003n {vdd*0.2} 2004n {vdd*0.1} 2005n {vdd*0}
++ 2245n {vdd*0} 2246n {vdd*0.1} 2247n {vdd*0.2} 2248n {vdd*0.3} 2249n {vdd*0.4} 2250n {vdd*0.5} 2251n {vdd*0.6} 2252n {vdd*0.7}
++ 2253n {vdd*0.8} 2254n {vdd*0.9} 2255n {vdd*1} 2495n {vdd*1} 2496n {vdd*0.9} 2497n {vdd*0.8} 2498n {vdd*0.7} 2499n {vdd*0.6}
++ 2500n {vdd*0.5} 2501n {vdd*0.4} 2502n {vdd*0.3} 2503n {vdd*0.2} 2504n {vdd*0.1} 2505n {vdd*0} 2745n {vdd*0} 2746n {vdd*0.1}
++ 2747n {vdd*0.2} 2748n {vdd*0.3} 2749n {vdd*0.4} 2750n {vdd*0.5} 2751n {vdd*0.6} 2752n {vdd*0.7} 2753n {vdd*0.8} 2754n {vdd*0.9}
++ 2755n {vdd*1} 2995n {vdd*1} 2996n {vdd*0.9} 2997n {vdd*0.8} 2998n {vdd*0.7} 2999n {vdd*0.6} 3000n {vdd*0.5} 3001n {vdd*0.4}
++ 3002n {vdd*0.3} 3003n {vdd*0.2} 3004n {vdd*0.1} 3005n {vdd*0} 3245n {vdd*0} 3246n {vdd*0.1} 3247n {vdd*0.2} 3248n {vdd*0.3}
++ 3249n {vdd*0.4} 3250n {vdd*0.5} 3251n {vdd*0.6} 3252n {vdd*0.7} 3253n {vdd*0.8} 3254n {vdd*0.9} 3255n {vdd*1} 3495n {vdd*1}
++ 3496n {vdd*0.9} 3497n {vdd*0.8} 3498n {vdd*0.7} 3499n {vdd*0.6} 3500n {vdd*0.5} 3501n {vdd*0.4} 3502n {vdd*0.3} 3503n {vdd*0.2}
++ 3504n {vdd*0.1} 3505n {vdd*0} 3745n {vdd*0} 3746n {vdd*0.1} 3747n {vdd*0.2} 3748n {vdd*0.3} 3749n {vdd*0.4} 3750n {vdd*0.5}
++ 3751n {vdd*0.6} 3752n {vdd*0.7} 3753n {vdd*0.8} 3754n {vdd*0.9} 3755n {vdd*1} 3995n {vdd*1} 3996n {vdd*0.9} 3997n {vdd*0.8}
++ 3998n {vdd*0.7} 3999n {vdd*0.6} 4000n {vdd*0.5} 4001n {vdd*0.4} 4002n {vdd*0.3} 4003n {vdd*0.2} 4004n {vdd*0.1} 4005n {vdd*0}
++ 4245n {vdd*0} 4246n {vdd*0.1} 4247n {vdd*0.2} 4248n {vdd*0.3} 4249n {vdd*0.4} 4250n {vdd*0.5} 4251n {vdd*0.6} 4252n {vdd*0.7}
++ 4253n {vdd*0.8} 4254n {vdd*0.9} 4255n {vdd*1} 4495n {vdd*1} 4496n {vdd*0.9} 4497n {vdd*0.8} 4498n {vdd*0.7} 4499n {vdd*0.6}
++ 4500n {vdd*0.5} 4501n {vdd*0.4} 4502n {vdd*0.3} 4503n {vdd*0.2} 4504n {vdd*0.1} 4505n {vdd*0} 4745n {vdd*0} 4746n {vdd*0.1}
++ 4747n {vdd*0.2} 4748n {vdd*0.3} 4749n {vdd*0.4} 4750n {vdd*0.5} 4751n {vdd*0.6} 4752n {vdd*0.7} 4753n {vdd*0.8} 4754n {vdd*0.9}
++ 4755n {vdd*1} 4995n {vdd*1} 4996n {vdd*0.9} 4997n {vdd*0.8} 4998n {vdd*0.7} 4999n {vdd*0.6} 5000n {vdd*0.5} 5001n {vdd*0.4}
++ 5002n {vdd*0.3} 5003n {vdd*0.2} 5004n {vdd*0.1} 5005n {vdd*0} 5245n {vdd*0} 5246n {vdd*0.1} 5247n {vdd*0.2} 5248n {vdd*0.3}
++ 5249n {vdd*0.4} 5250n {vdd*0.5} 5251n {vdd*0.6} 5252n {vdd*0.7} 5253n {vdd*0.8} 5254n {vdd*0.9} 5255n {vdd*1} 5495n {vdd*1}
++ 5496n {vdd*0.9} 5497n {vdd*0.8} 5498n {vdd*0.7} 5499n {vdd*0.6} 5500n {vdd*0.5} 5501n {vdd*0.4} 5502n {vdd*0.3} 5503n {vdd*0.2}
++ 5504n {vdd*0.1} 5505n {vdd*0} 5745n {vdd*0} 5746n {vdd*0.1} 5747n {vdd*0.2} 5748n {vdd*0.3} 5749n {vdd*0.4} 5750n {vdd*0.5}
++ 5751n {vdd*0.6} 5752n {vdd*0.7} 5753n {vdd*0.8} 5754n {vdd*0.9} 5755n {vdd*1} 5995n {vdd*1} 5996n {vdd*0.9} 5997n {vdd*0.8}
++ 5998n {vdd*0.7} 5999n {vdd*0.6} 6000n {vdd*0.5} 6001n {vdd*0.4} 6002n {vdd*0.3} 6003n {vdd*0.2} 6004n {vdd*0.1} 6005n {vdd*0}
++ 6245n {vdd*0} 6246n {vdd*0.1} 6247n {vdd*0.2} 6248n {vdd*0.3} 6249n {vdd*0.4} 6250n {vdd*0.5} 6251n {vdd*0.6} 6252n {vdd*0.7}
++ 6253n {vdd*0.8} 6254n {vdd*0.9} 6255n {vdd*1} 6495n {vdd*1} 6496n {vdd*0.9} 6497n {vdd*0.8} 6498n {vdd*0.7} 6499n {vdd*0.6}
++ 6500n {vdd*0.5} 6501n {vdd*0.4} 6502n {vdd*0.3} 6503n {vdd*0.2} 6504n {vdd*0.1} 6505n {vdd*0} 6745n {vdd*0} 6746n {vdd*0.1}
++ 6747n {vdd*0.2} 6748n {vdd*0.3} 6749n {vdd*0.4} 6750n {vdd*0.5} 6751n {vdd*0.6} 6752n {vdd*0.7} 6753n {vdd*0.8} 6754n {vdd*0.9}
++ 6755n {vdd*1} 6995n {vdd*1} 6996n {vdd*0.9} 6997n {vdd*0.8} 6998n {vdd*0.7} 6999n {vdd*0.6} 7000n {vdd*0.5} 7001n {vdd*0.4}
++ 7002n {vdd*0.3} 7003n {vdd*0.2} 7004n {vdd*0.1} 7005n {vdd*0} 7245n {vdd*0} 7246n {vdd*0.1} 7247n {vdd*0.2} 7248n {vdd*0.3}
++ 7249n {vdd*0.4} 7250n {vdd*0.5} 7251n {vdd*0.6} 7252n {vdd*0.7} 7253n {vdd*0.8} 7254n {vdd*0.9} 7255n {vdd*1} 7495n {vdd*1}
++ 7496n {vdd*0.9} 7497n {vdd*0.8} 7498n {vdd*0.7} 7499n {vdd*0.6} 7500n {vdd*0.5} 7501n {vdd*0.4} 7502n {vdd*0.3} 7503n {vdd*0.2}
++ 7504n {vdd*0.1} 7505n {vdd*0} 7745n {vdd*0} 7746n {vdd*0.1} 7747n {vdd*0.2} 7748n {vdd*0.3} 7749n {vdd*0.4} 7750n {vdd*0.5}
++ 7751n {vdd*0.6} 7752n {vdd*0.7} 7753n {vdd*0.8} 7754n {vdd*0.9} 7755n {vdd*1} 7995n {vdd*1} 7996n {vdd*0.9} 7997n {vdd*0.8}
++ 7998n {vdd*0.7} 7999n {vdd*0.6} 8000n {vdd*0.5} 8001n {vdd*0.4} 8002n {vdd*0.3} 8003n {vdd*0.2} 8004n {vdd*0.1} 8005n {vdd*0}
++ 8245n {vdd*0} 8246n {vdd*0.1} 8247n {vdd*0.2} 8248n {vdd*0.3} 8249n {vdd*0.4} 8250n {vdd*0.5} 8251n {vdd*0.6} 8252n {vdd*0.7}
++ 8253n {vdd*0.8} 8254n {vdd*0.9} 8255n {vdd*1} 8495n {vdd*1} 8496n {vdd*0.9} 8497n {vdd*0.8} 8498n {vdd*0.7} 8499n {vdd*0.6}
++ 8500n {vdd*0.5} 8501n {vdd*0.4} 8502n {vdd*0.3} 8503n {vdd*0.2} 8504n {vdd*0.1} 8505n {vdd*0}
 + )
 RCLK CLK_SRC CLK 20k
 XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3

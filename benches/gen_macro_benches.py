@@ -87,8 +87,11 @@ def source_lines(schedule, window=None, high="vdd"):
     return lines
 
 
-# A point every half nanosecond along each clock edge
-CLOCK_EDGE_STEP_NS = 0.5
+# A point every nanosecond along each clock edge. The stops it carries followed steps of 1.5 to 1.8 ns along the
+# ramp; each point is a breakpoint, after which ngspice restarts with a step of a tenth of the gap, so a point
+# every 0.5 ns cost about a tenth more time points than one every nanosecond (design notes, CPU of the landing
+# check).
+CLOCK_EDGE_STEP_NS = 1.0
 
 
 def stepped_clock(first_clock, stop, high):
@@ -116,7 +119,7 @@ def common_lines(cycles, clock=True, body=None, supply="{vdd}", high="vdd", firs
 
     supply is the value of both supply sources and high the parameter of a logic 1 on CLK. CLK stays low
     until the cycle first_clock. The run ends at stop, by default after the last cycle. A stepped clock
-    has the same edges with a breakpoint every half nanosecond along them.
+    has the same edges with a breakpoint every CLOCK_EDGE_STEP_NS along them.
     """
     stop = len(cycles) * mp.PERIOD_NS if stop is None else stop
     # The supply net is VDD_PIN, not VDD, which is also the name of the bench's parameter: ngspice put {vdd}

@@ -7,22 +7,15 @@
 VDD VDD_PIN 0 {vdd}
 VDDA VDDA 0 {vdd}
 VCLK CLK_SRC 0 pwl(0 0
-+ 245n {vdd*0} 245.5n {vdd*0.05} 246n {vdd*0.1} 246.5n {vdd*0.15} 247n {vdd*0.2} 247.5n {vdd*0.25} 248n {vdd*0.3} 248.5n {vdd*0.35}
-+ 249n {vdd*0.4} 249.5n {vdd*0.45} 250n {vdd*0.5} 250.5n {vdd*0.55} 251n {vdd*0.6} 251.5n {vdd*0.65} 252n {vdd*0.7} 252.5n {vdd*0.75}
-+ 253n {vdd*0.8} 253.5n {vdd*0.85} 254n {vdd*0.9} 254.5n {vdd*0.95} 255n {vdd*1} 495n {vdd*1} 495.5n {vdd*0.95} 496n {vdd*0.9}
-+ 496.5n {vdd*0.85} 497n {vdd*0.8} 497.5n {vdd*0.75} 498n {vdd*0.7} 498.5n {vdd*0.65} 499n {vdd*0.6} 499.5n {vdd*0.55} 500n {vdd*0.5}
-+ 500.5n {vdd*0.45} 501n {vdd*0.4} 501.5n {vdd*0.35} 502n {vdd*0.3} 502.5n {vdd*0.25} 503n {vdd*0.2} 503.5n {vdd*0.15} 504n {vdd*0.1}
-+ 504.5n {vdd*0.05} 505n {vdd*0} 745n {vdd*0} 745.5n {vdd*0.05} 746n {vdd*0.1} 746.5n {vdd*0.15} 747n {vdd*0.2} 747.5n {vdd*0.25}
-+ 748n {vdd*0.3} 748.5n {vdd*0.35} 749n {vdd*0.4} 749.5n {vdd*0.45} 750n {vdd*0.5} 750.5n {vdd*0.55} 751n {vdd*0.6} 751.5n {vdd*0.65}
-+ 752n {vdd*0.7} 752.5n {vdd*0.75} 753n {vdd*0.8} 753.5n {vdd*0.85} 754n {vdd*0.9} 754.5n {vdd*0.95} 755n {vdd*1} 995n {vdd*1}
-+ 995.5n {vdd*0.95} 996n {vdd*0.9} 996.5n {vdd*0.85} 997n {vdd*0.8} 997.5n {vdd*0.75} 998n {vdd*0.7} 998.5n {vdd*0.65} 999n {vdd*0.6}
-+ 999.5n {vdd*0.55} 1000n {vdd*0.5} 1000.5n {vdd*0.45} 1001n {vdd*0.4} 1001.5n {vdd*0.35} 1002n {vdd*0.3} 1002.5n {vdd*0.25} 1003n {vdd*0.2}
-+ 1003.5n {vdd*0.15} 1004n {vdd*0.1} 1004.5n {vdd*0.05} 1005n {vdd*0} 1245n {vdd*0} 1245.5n {vdd*0.05} 1246n {vdd*0.1} 1246.5n {vdd*0.15}
-+ 1247n {vdd*0.2} 1247.5n {vdd*0.25} 1248n {vdd*0.3} 1248.5n {vdd*0.35} 1249n {vdd*0.4} 1249.5n {vdd*0.45} 1250n {vdd*0.5} 1250.5n {vdd*0.55}
-+ 1251n {vdd*0.6} 1251.5n {vdd*0.65} 1252n {vdd*0.7} 1252.5n {vdd*0.75} 1253n {vdd*0.8} 1253.5n {vdd*0.85} 1254n {vdd*0.9} 1254.5n {vdd*0.95}
-+ 1255n {vdd*1} 1495n {vdd*1} 1495.5n {vdd*0.95} 1496n {vdd*0.9} 1496.5n {vdd*0.85} 1497n {vdd*0.8} 1497.5n {vdd*0.75} 1498n {vdd*0.7}
-+ 1498.5n {vdd*0.65} 1499n {vdd*0.6} 1499.5n {vdd*0.55} 1500n {vdd*0.5} 1500.5n {vdd*0.45} 1501n {vdd*0.4} 1501.5n {vdd*0.35} 1502n {vdd*0.3}
-+ 1502.5n {vdd*0.25} 1503n {vdd*0.2} 1503.5n {vdd*0.15} 1504n {vdd*0.1} 1504.5n {vdd*0.05} 1505n {vdd*0}
++ 245n {vdd*0} 246n {vdd*0.1} 247n {vdd*0.2} 248n {vdd*0.3} 249n {vdd*0.4} 250n {vdd*0.5} 251n {vdd*0.6} 252n {vdd*0.7}
++ 253n {vdd*0.8} 254n {vdd*0.9} 255n {vdd*1} 495n {vdd*1} 496n {vdd*0.9} 497n {vdd*0.8} 498n {vdd*0.7} 499n {vdd*0.6}
++ 500n {vdd*0.5} 501n {vdd*0.4} 502n {vdd*0.3} 503n {vdd*0.2} 504n {vdd*0.1} 505n {vdd*0} 745n {vdd*0} 746n {vdd*0.1}
++ 747n {vdd*0.2} 748n {vdd*0.3} 749n {vdd*0.4} 750n {vdd*0.5} 751n {vdd*0.6} 752n {vdd*0.7} 753n {vdd*0.8} 754n {vdd*0.9}
++ 755n {vdd*1} 995n {vdd*1} 996n {vdd*0.9} 997n {vdd*0.8} 998n {vdd*0.7} 999n {vdd*0.6} 1000n {vdd*0.5} 1001n {vdd*0.4}
++ 1002n {vdd*0.3} 1003n {vdd*0.2} 1004n {vdd*0.1} 1005n {vdd*0} 1245n {vdd*0} 1246n {vdd*0.1} 1247n {vdd*0.2} 1248n {vdd*0.3}
++ 1249n {vdd*0.4} 1250n {vdd*0.5} 1251n {vdd*0.6} 1252n {vdd*0.7} 1253n {vdd*0.8} 1254n {vdd*0.9} 1255n {vdd*1} 1495n {vdd*1}
++ 1496n {vdd*0.9} 1497n {vdd*0.8} 1498n {vdd*0.7} 1499n {vdd*0.6} 1500n {vdd*0.5} 1501n {vdd*0.4} 1502n {vdd*0.3} 1503n {vdd*0.2}
++ 1504n {vdd*0.1} 1505n {vdd*0}
 + )
 RCLK CLK_SRC CLK 20k
 XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3

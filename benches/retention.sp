@@ -9,33 +9,20 @@
 VDD VDD_PIN 0 pwl(0 {run_supply} 1000n {run_supply} 2000n {vdd} 7000n {vdd} 8000n {run_supply} 11500n {run_supply})
 VDDA VDDA 0 pwl(0 {run_supply} 1000n {run_supply} 2000n {vdd} 7000n {vdd} 8000n {run_supply} 11500n {run_supply})
 VCLK CLK_SRC 0 pwl(0 0
-+ 9245n {run_supply*0} 9245.5n {run_supply*0.05} 9246n {run_supply*0.1} 9246.5n {run_supply*0.15} 9247n {run_supply*0.2} 9247.5n {run_supply*0.25} 9248n {run_supply*0.3} 9248.5n {run_supply*0.35}
-+ 9249n {run_supply*0.4} 9249.5n {run_supply*0.45} 9250n {run_supply*0.5} 9250.5n {run_supply*0.55} 9251n {run_supply*0.6} 9251.5n {run_supply*0.65} 9252n {run_supply*0.7} 9252.5n {run_supply*0.75}
-+ 9253n {run_supply*0.8} 9253.5n {run_supply*0.85} 9254n {run_supply*0.9} 9254.5n {run_supply*0.95} 9255n {run_supply*1} 9495n {run_supply*1} 9495.5n {run_supply*0.95} 9496n {run_supply*0.9}
-+ 9496.5n {run_supply*0.85} 9497n {run_supply*0.8} 9497.5n {run_supply*0.75} 9498n {run_supply*0.7} 9498.5n {run_supply*0.65} 9499n {run_supply*0.6} 9499.5n {run_supply*0.55} 9500n {run_supply*0.5}
-+ 9500.5n {run_supply*0.45} 9501n {run_supply*0.4} 9501.5n {run_supply*0.35} 9502n {run_supply*0.3} 9502.5n {run_supply*0.25} 9503n {run_supply*0.2} 9503.5n {run_supply*0.15} 9504n {run_supply*0.1}
-+ 9504.5n {run_supply*0.05} 9505n {run_supply*0} 9745n {run_supply*0} 9745.5n {run_supply*0.05} 9746n {run_supply*0.1} 9746.5n {run_supply*0.15} 9747n {run_supply*0.2} 9747.5n {run_supply*0.25}
-+ 9748n {run_supply*0.3} 9748.5n {run_supply*0.35} 9749n {run_supply*0.4} 9749.5n {run_supply*0.45} 9750n {run_supply*0.5} 9750.5n {run_supply*0.55} 9751n {run_supply*0.6} 9751.5n {run_supply*0.65}
-+ 9752n {run_supply*0.7} 9752.5n {run_supply*0.75} 9753n {run_supply*0.8} 9753.5n {run_supply*0.85} 9754n {run_supply*0.9} 9754.5n {run_supply*0.95} 9755n {run_supply*1} 9995n {run_supply*1}
-+ 9995.5n {run_supply*0.95} 9996n {run_supply*0.9} 9996.5n {run_supply*0.85} 9997n {run_supply*0.8} 9997.5n {run_supply*0.75} 9998n {run_supply*0.7} 9998.5n {run_supply*0.65} 9999n {run_supply*0.6}
-+ 9999.5n {run_supply*0.55} 10000n {run_supply*0.5} 10000.5n {run_supply*0.45} 10001n {run_supply*0.4} 10001.5n {run_supply*0.35} 10002n {run_supply*0.3} 10002.5n {run_supply*0.25} 10003n {run_supply*0.2}
-+ 10003.5n {run_supply*0.15} 10004n {run_supply*0.1} 10004.5n {run_supply*0.05} 10005n {run_supply*0} 10245n {run_supply*0} 10245.5n {run_supply*0.05} 10246n {run_supply*0.1} 10246.5n {run_supply*0.15}
-+ 10247n {run_supply*0.2} 10247.5n {run_supply*0.25} 10248n {run_supply*0.3} 10248.5n {run_supply*0.35} 10249n {run_supply*0.4} 10249.5n {run_supply*0.45} 10250n {run_supply*0.5} 10250.5n {run_supply*0.55}
-+ 10251n {run_supply*0.6} 10251.5n {run_supply*0.65} 10252n {run_supply*0.7} 10252.5n {run_supply*0.75} 10253n {run_supply*0.8} 10253.5n {run_supply*0.85} 10254n {run_supply*0.9} 10254.5n {run_supply*0.95}
-+ 10255n {run_supply*1} 10495n {run_supply*1} 10495.5n {run_supply*0.95} 10496n {run_supply*0.9} 10496.5n {run_supply*0.85} 10497n {run_supply*0.8} 10497.5n {run_supply*0.75} 10498n {run_supply*0.7}
-+ 10498.5n {run_supply*0.65} 10499n {run_supply*0.6} 10499.5n {run_supply*0.55} 10500n {run_supply*0.5} 10500.5n {run_supply*0.45} 10501n {run_supply*0.4} 10501.5n {run_supply*0.35} 10502n {run_supply*0.3}
-+ 10502.5n {run_supply*0.25} 10503n {run_supply*0.2} 10503.5n {run_supply*0.15} 10504n {run_supply*0.1} 10504.5n {run_supply*0.05} 10505n {run_supply*0} 10745n {run_supply*0} 10745.5n {run_supply*0.05}
-+ 10746n {run_supply*0.1} 10746.5n {run_supply*0.15} 10747n {run_supply*0.2} 10747.5n {run_supply*0.25} 10748n {run_supply*0.3} 10748.5n {run_supply*0.35} 10749n {run_supply*0.4} 10749.5n {run_supply*0.45}
-+ 10750n {run_supply*0.5} 10750.5n {run_supply*0.55} 10751n {run_supply*0.6} 10751.5n {run_supply*0.65} 10752n {run_supply*0.7} 10752.5n {run_supply*0.75} 10753n {run_supply*0.8} 10753.5n {run_supply*0.85}
-+ 10754n {run_supply*0.9} 10754.5n {run_supply*0.95} 10755n {run_supply*1} 10995n {run_supply*1} 10995.5n {run_supply*0.95} 10996n {run_supply*0.9} 10996.5n {run_supply*0.85} 10997n {run_supply*0.8}
-+ 10997.5n {run_supply*0.75} 10998n {run_supply*0.7} 10998.5n {run_supply*0.65} 10999n {run_supply*0.6} 10999.5n {run_supply*0.55} 11000n {run_supply*0.5} 11000.5n {run_supply*0.45} 11001n {run_supply*0.4}
-+ 11001.5n {run_supply*0.35} 11002n {run_supply*0.3} 11002.5n {run_supply*0.25} 11003n {run_supply*0.2} 11003.5n {run_supply*0.15} 11004n {run_supply*0.1} 11004.5n {run_supply*0.05} 11005n {run_supply*0}
-+ 11245n {run_supply*0} 11245.5n {run_supply*0.05} 11246n {run_supply*0.1} 11246.5n {run_supply*0.15} 11247n {run_supply*0.2} 11247.5n {run_supply*0.25} 11248n {run_supply*0.3} 11248.5n {run_supply*0.35}
-+ 11249n {run_supply*0.4} 11249.5n {run_supply*0.45} 11250n {run_supply*0.5} 11250.5n {run_supply*0.55} 11251n {run_supply*0.6} 11251.5n {run_supply*0.65} 11252n {run_supply*0.7} 11252.5n {run_supply*0.75}
-+ 11253n {run_supply*0.8} 11253.5n {run_supply*0.85} 11254n {run_supply*0.9} 11254.5n {run_supply*0.95} 11255n {run_supply*1} 11495n {run_supply*1} 11495.5n {run_supply*0.95} 11496n {run_supply*0.9}
-+ 11496.5n {run_supply*0.85} 11497n {run_supply*0.8} 11497.5n {run_supply*0.75} 11498n {run_supply*0.7} 11498.5n {run_supply*0.65} 11499n {run_supply*0.6} 11499.5n {run_supply*0.55} 11500n {run_supply*0.5}
-+ 11500.5n {run_supply*0.45} 11501n {run_supply*0.4} 11501.5n {run_supply*0.35} 11502n {run_supply*0.3} 11502.5n {run_supply*0.25} 11503n {run_supply*0.2} 11503.5n {run_supply*0.15} 11504n {run_supply*0.1}
-+ 11504.5n {run_supply*0.05} 11505n {run_supply*0}
++ 9245n {run_supply*0} 9246n {run_supply*0.1} 9247n {run_supply*0.2} 9248n {run_supply*0.3} 9249n {run_supply*0.4} 9250n {run_supply*0.5} 9251n {run_supply*0.6} 9252n {run_supply*0.7}
++ 9253n {run_supply*0.8} 9254n {run_supply*0.9} 9255n {run_supply*1} 9495n {run_supply*1} 9496n {run_supply*0.9} 9497n {run_supply*0.8} 9498n {run_supply*0.7} 9499n {run_supply*0.6}
++ 9500n {run_supply*0.5} 9501n {run_supply*0.4} 9502n {run_supply*0.3} 9503n {run_supply*0.2} 9504n {run_supply*0.1} 9505n {run_supply*0} 9745n {run_supply*0} 9746n {run_supply*0.1}
++ 9747n {run_supply*0.2} 9748n {run_supply*0.3} 9749n {run_supply*0.4} 9750n {run_supply*0.5} 9751n {run_supply*0.6} 9752n {run_supply*0.7} 9753n {run_supply*0.8} 9754n {run_supply*0.9}
++ 9755n {run_supply*1} 9995n {run_supply*1} 9996n {run_supply*0.9} 9997n {run_supply*0.8} 9998n {run_supply*0.7} 9999n {run_supply*0.6} 10000n {run_supply*0.5} 10001n {run_supply*0.4}
++ 10002n {run_supply*0.3} 10003n {run_supply*0.2} 10004n {run_supply*0.1} 10005n {run_supply*0} 10245n {run_supply*0} 10246n {run_supply*0.1} 10247n {run_supply*0.2} 10248n {run_supply*0.3}
++ 10249n {run_supply*0.4} 10250n {run_supply*0.5} 10251n {run_supply*0.6} 10252n {run_supply*0.7} 10253n {run_supply*0.8} 10254n {run_supply*0.9} 10255n {run_supply*1} 10495n {run_supply*1}
++ 10496n {run_supply*0.9} 10497n {run_supply*0.8} 10498n {run_supply*0.7} 10499n {run_supply*0.6} 10500n {run_supply*0.5} 10501n {run_supply*0.4} 10502n {run_supply*0.3} 10503n {run_supply*0.2}
++ 10504n {run_supply*0.1} 10505n {run_supply*0} 10745n {run_supply*0} 10746n {run_supply*0.1} 10747n {run_supply*0.2} 10748n {run_supply*0.3} 10749n {run_supply*0.4} 10750n {run_supply*0.5}
++ 10751n {run_supply*0.6} 10752n {run_supply*0.7} 10753n {run_supply*0.8} 10754n {run_supply*0.9} 10755n {run_supply*1} 10995n {run_supply*1} 10996n {run_supply*0.9} 10997n {run_supply*0.8}
++ 10998n {run_supply*0.7} 10999n {run_supply*0.6} 11000n {run_supply*0.5} 11001n {run_supply*0.4} 11002n {run_supply*0.3} 11003n {run_supply*0.2} 11004n {run_supply*0.1} 11005n {run_supply*0}
++ 11245n {run_supply*0} 11246n {run_supply*0.1} 11247n {run_supply*0.2} 11248n {run_supply*0.3} 11249n {run_supply*0.4} 11250n {run_supply*0.5} 11251n {run_supply*0.6} 11252n {run_supply*0.7}
++ 11253n {run_supply*0.8} 11254n {run_supply*0.9} 11255n {run_supply*1} 11495n {run_supply*1} 11496n {run_supply*0.9} 11497n {run_supply*0.8} 11498n {run_supply*0.7} 11499n {run_supply*0.6}
++ 11500n {run_supply*0.5} 11501n {run_supply*0.4} 11502n {run_supply*0.3} 11503n {run_supply*0.2} 11504n {run_supply*0.1} 11505n {run_supply*0}
 + )
 RCLK CLK_SRC CLK 20k
 XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3

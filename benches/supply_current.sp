@@ -7,54 +7,31 @@
 VDD VDD_PIN 0 {vdd}
 VDDA VDDA 0 {vdd}
 VCLK CLK_SRC 0 pwl(0 0
-+ 245n {vdd*0} 245.5n {vdd*0.05} 246n {vdd*0.1} 246.5n {vdd*0.15} 247n {vdd*0.2} 247.5n {vdd*0.25} 248n {vdd*0.3} 248.5n {vdd*0.35}
-+ 249n {vdd*0.4} 249.5n {vdd*0.45} 250n {vdd*0.5} 250.5n {vdd*0.55} 251n {vdd*0.6} 251.5n {vdd*0.65} 252n {vdd*0.7} 252.5n {vdd*0.75}
-+ 253n {vdd*0.8} 253.5n {vdd*0.85} 254n {vdd*0.9} 254.5n {vdd*0.95} 255n {vdd*1} 495n {vdd*1} 495.5n {vdd*0.95} 496n {vdd*0.9}
-+ 496.5n {vdd*0.85} 497n {vdd*0.8} 497.5n {vdd*0.75} 498n {vdd*0.7} 498.5n {vdd*0.65} 499n {vdd*0.6} 499.5n {vdd*0.55} 500n {vdd*0.5}
-+ 500.5n {vdd*0.45} 501n {vdd*0.4} 501.5n {vdd*0.35} 502n {vdd*0.3} 502.5n {vdd*0.25} 503n {vdd*0.2} 503.5n {vdd*0.15} 504n {vdd*0.1}
-+ 504.5n {vdd*0.05} 505n {vdd*0} 745n {vdd*0} 745.5n {vdd*0.05} 746n {vdd*0.1} 746.5n {vdd*0.15} 747n {vdd*0.2} 747.5n {vdd*0.25}
-+ 748n {vdd*0.3} 748.5n {vdd*0.35} 749n {vdd*0.4} 749.5n {vdd*0.45} 750n {vdd*0.5} 750.5n {vdd*0.55} 751n {vdd*0.6} 751.5n {vdd*0.65}
-+ 752n {vdd*0.7} 752.5n {vdd*0.75} 753n {vdd*0.8} 753.5n {vdd*0.85} 754n {vdd*0.9} 754.5n {vdd*0.95} 755n {vdd*1} 995n {vdd*1}
-+ 995.5n {vdd*0.95} 996n {vdd*0.9} 996.5n {vdd*0.85} 997n {vdd*0.8} 997.5n {vdd*0.75} 998n {vdd*0.7} 998.5n {vdd*0.65} 999n {vdd*0.6}
-+ 999.5n {vdd*0.55} 1000n {vdd*0.5} 1000.5n {vdd*0.45} 1001n {vdd*0.4} 1001.5n {vdd*0.35} 1002n {vdd*0.3} 1002.5n {vdd*0.25} 1003n {vdd*0.2}
-+ 1003.5n {vdd*0.15} 1004n {vdd*0.1} 1004.5n {vdd*0.05} 1005n {vdd*0} 1245n {vdd*0} 1245.5n {vdd*0.05} 1246n {vdd*0.1} 1246.5n {vdd*0.15}
-+ 1247n {vdd*0.2} 1247.5n {vdd*0.25} 1248n {vdd*0.3} 1248.5n {vdd*0.35} 1249n {vdd*0.4} 1249.5n {vdd*0.45} 1250n {vdd*0.5} 1250.5n {vdd*0.55}
-+ 1251n {vdd*0.6} 1251.5n {vdd*0.65} 1252n {vdd*0.7} 1252.5n {vdd*0.75} 1253n {vdd*0.8} 1253.5n {vdd*0.85} 1254n {vdd*0.9} 1254.5n {vdd*0.95}
-+ 1255n {vdd*1} 1495n {vdd*1} 1495.5n {vdd*0.95} 1496n {vdd*0.9} 1496.5n {vdd*0.85} 1497n {vdd*0.8} 1497.5n {vdd*0.75} 1498n {vdd*0.7}
-+ 1498.5n {vdd*0.65} 1499n {vdd*0.6} 1499.5n {vdd*0.55} 1500n {vdd*0.5} 1500.5n {vdd*0.45} 1501n {vdd*0.4} 1501.5n {vdd*0.35} 1502n {vdd*0.3}
-+ 1502.5n {vdd*0.25} 1503n {vdd*0.2} 1503.5n {vdd*0.15} 1504n {vdd*0.1} 1504.5n {vdd*0.05} 1505n {vdd*0} 1745n {vdd*0} 1745.5n {vdd*0.05}
-+ 1746n {vdd*0.1} 1746.5n {vdd*0.15} 1747n {vdd*0.2} 1747.5n {vdd*0.25} 1748n {vdd*0.3} 1748.5n {vdd*0.35} 1749n {vdd*0.4} 1749.5n {vdd*0.45}
-+ 1750n {vdd*0.5} 1750.5n {vdd*0.55} 1751n {vdd*0.6} 1751.5n {vdd*0.65} 1752n {vdd*0.7} 1752.5n {vdd*0.75} 1753n {vdd*0.8} 1753.5n {vdd*0.85}
-+ 1754n {vdd*0.9} 1754.5n {vdd*0.95} 1755n {vdd*1} 1995n {vdd*1} 1995.5n {vdd*0.95} 1996n {vdd*0.9} 1996.5n {vdd*0.85} 1997n {vdd*0.8}
-+ 1997.5n {vdd*0.75} 1998n {vdd*0.7} 1998.5n {vdd*0.65} 1999n {vdd*0.6} 1999.5n {vdd*0.55} 2000n {vdd*0.5} 2000.5n {vdd*0.45} 2001n {vdd*0.4}
-+ 2001.5n {vdd*0.35} 2002n {vdd*0.3} 2002.5n {vdd*0.25} 2003n {vdd*0.2} 2003.5n {vdd*0.15} 2004n {vdd*0.1} 2004.5n {vdd*0.05} 2005n {vdd*0}
-+ 2245n {vdd*0} 2245.5n {vdd*0.05} 2246n {vdd*0.1} 2246.5n {vdd*0.15} 2247n {vdd*0.2} 2247.5n {vdd*0.25} 2248n {vdd*0.3} 2248.5n {vdd*0.35}
-+ 2249n {vdd*0.4} 2249.5n {vdd*0.45} 2250n {vdd*0.5} 2250.5n {vdd*0.55} 2251n {vdd*0.6} 2251.5n {vdd*0.65} 2252n {vdd*0.7} 2252.5n {vdd*0.75}
-+ 2253n {vdd*0.8} 2253.5n {vdd*0.85} 2254n {vdd*0.9} 2254.5n {vdd*0.95} 2255n {vdd*1} 2495n {vdd*1} 2495.5n {vdd*0.95} 2496n {vdd*0.9}
-+ 2496.5n {vdd*0.85} 2497n {vdd*0.8} 2497.5n {vdd*0.75} 2498n {vdd*0.7} 2498.5n {vdd*0.65} 2499n {vdd*0.6} 2499.5n {vdd*0.55} 2500n {vdd*0.5}
-+ 2500.5n {vdd*0.45} 2501n {vdd*0.4} 2501.5n {vdd*0.35} 2502n {vdd*0.3} 2502.5n {vdd*0.25} 2503n {vdd*0.2} 2503.5n {vdd*0.15} 2504n {vdd*0.1}
-+ 2504.5n {vdd*0.05} 2505n {vdd*0} 2745n {vdd*0} 2745.5n {vdd*0.05} 2746n {vdd*0.1} 2746.5n {vdd*0.15} 2747n {vdd*0.2} 2747.5n {vdd*0.25}
-+ 2748n {vdd*0.3} 2748.5n {vdd*0.35} 2749n {vdd*0.4} 2749.5n {vdd*0.45} 2750n {vdd*0.5} 2750.5n {vdd*0.55} 2751n {vdd*0.6} 2751.5n {vdd*0.65}
-+ 2752n {vdd*0.7} 2752.5n {vdd*0.75} 2753n {vdd*0.8} 2753.5n {vdd*0.85} 2754n {vdd*0.9} 2754.5n {vdd*0.95} 2755n {vdd*1} 2995n {vdd*1}
-+ 2995.5n {vdd*0.95} 2996n {vdd*0.9} 2996.5n {vdd*0.85} 2997n {vdd*0.8} 2997.5n {vdd*0.75} 2998n {vdd*0.7} 2998.5n {vdd*0.65} 2999n {vdd*0.6}
-+ 2999.5n {vdd*0.55} 3000n {vdd*0.5} 3000.5n {vdd*0.45} 3001n {vdd*0.4} 3001.5n {vdd*0.35} 3002n {vdd*0.3} 3002.5n {vdd*0.25} 3003n {vdd*0.2}
-+ 3003.5n {vdd*0.15} 3004n {vdd*0.1} 3004.5n {vdd*0.05} 3005n {vdd*0} 3245n {vdd*0} 3245.5n {vdd*0.05} 3246n {vdd*0.1} 3246.5n {vdd*0.15}
-+ 3247n {vdd*0.2} 3247.5n {vdd*0.25} 3248n {vdd*0.3} 3248.5n {vdd*0.35} 3249n {vdd*0.4} 3249.5n {vdd*0.45} 3250n {vdd*0.5} 3250.5n {vdd*0.55}
-+ 3251n {vdd*0.6} 3251.5n {vdd*0.65} 3252n {vdd*0.7} 3252.5n {vdd*0.75} 3253n {vdd*0.8} 3253.5n {vdd*0.85} 3254n {vdd*0.9} 3254.5n {vdd*0.95}
-+ 3255n {vdd*1} 3495n {vdd*1} 3495.5n {vdd*0.95} 3496n {vdd*0.9} 3496.5n {vdd*0.85} 3497n {vdd*0.8} 3497.5n {vdd*0.75} 3498n {vdd*0.7}
-+ 3498.5n {vdd*0.65} 3499n {vdd*0.6} 3499.5n {vdd*0.55} 3500n {vdd*0.5} 3500.5n {vdd*0.45} 3501n {vdd*0.4} 3501.5n {vdd*0.35} 3502n {vdd*0.3}
-+ 3502.5n {vdd*0.25} 3503n {vdd*0.2} 3503.5n {vdd*0.15} 3504n {vdd*0.1} 3504.5n {vdd*0.05} 3505n {vdd*0} 3745n {vdd*0} 3745.5n {vdd*0.05}
-+ 3746n {vdd*0.1} 3746.5n {vdd*0.15} 3747n {vdd*0.2} 3747.5n {vdd*0.25} 3748n {vdd*0.3} 3748.5n {vdd*0.35} 3749n {vdd*0.4} 3749.5n {vdd*0.45}
-+ 3750n {vdd*0.5} 3750.5n {vdd*0.55} 3751n {vdd*0.6} 3751.5n {vdd*0.65} 3752n {vdd*0.7} 3752.5n {vdd*0.75} 3753n {vdd*0.8} 3753.5n {vdd*0.85}
-+ 3754n {vdd*0.9} 3754.5n {vdd*0.95} 3755n {vdd*1} 3995n {vdd*1} 3995.5n {vdd*0.95} 3996n {vdd*0.9} 3996.5n {vdd*0.85} 3997n {vdd*0.8}
-+ 3997.5n {vdd*0.75} 3998n {vdd*0.7} 3998.5n {vdd*0.65} 3999n {vdd*0.6} 3999.5n {vdd*0.55} 4000n {vdd*0.5} 4000.5n {vdd*0.45} 4001n {vdd*0.4}
-+ 4001.5n {vdd*0.35} 4002n {vdd*0.3} 4002.5n {vdd*0.25} 4003n {vdd*0.2} 4003.5n {vdd*0.15} 4004n {vdd*0.1} 4004.5n {vdd*0.05} 4005n {vdd*0}
-+ 4245n {vdd*0} 4245.5n {vdd*0.05} 4246n {vdd*0.1} 4246.5n {vdd*0.15} 4247n {vdd*0.2} 4247.5n {vdd*0.25} 4248n {vdd*0.3} 4248.5n {vdd*0.35}
-+ 4249n {vdd*0.4} 4249.5n {vdd*0.45} 4250n {vdd*0.5} 4250.5n {vdd*0.55} 4251n {vdd*0.6} 4251.5n {vdd*0.65} 4252n {vdd*0.7} 4252.5n {vdd*0.75}
-+ 4253n {vdd*0.8} 4253.5n {vdd*0.85} 4254n {vdd*0.9} 4254.5n {vdd*0.95} 4255n {vdd*1} 4495n {vdd*1} 4495.5n {vdd*0.95} 4496n {vdd*0.9}
-+ 4496.5n {vdd*0.85} 4497n {vdd*0.8} 4497.5n {vdd*0.75} 4498n {vdd*0.7} 4498.5n {vdd*0.65} 4499n {vdd*0.6} 4499.5n {vdd*0.55} 4500n {vdd*0.5}
-+ 4500.5n {vdd*0.45} 4501n {vdd*0.4} 4501.5n {vdd*0.35} 4502n {vdd*0.3} 4502.5n {vdd*0.25} 4503n {vdd*0.2} 4503.5n {vdd*0.15} 4504n {vdd*0.1}
-+ 4504.5n {vdd*0.05} 4505n {vdd*0}
++ 245n {vdd*0} 246n {vdd*0.1} 247n {vdd*0.2} 248n {vdd*0.3} 249n {vdd*0.4} 250n {vdd*0.5} 251n {vdd*0.6} 252n {vdd*0.7}
++ 253n {vdd*0.8} 254n {vdd*0.9} 255n {vdd*1} 495n {vdd*1} 496n {vdd*0.9} 497n {vdd*0.8} 498n {vdd*0.7} 499n {vdd*0.6}
++ 500n {vdd*0.5} 501n {vdd*0.4} 502n {vdd*0.3} 503n {vdd*0.2} 504n {vdd*0.1} 505n {vdd*0} 745n {vdd*0} 746n {vdd*0.1}
++ 747n {vdd*0.2} 748n {vdd*0.3} 749n {vdd*0.4} 750n {vdd*0.5} 751n {vdd*0.6} 752n {vdd*0.7} 753n {vdd*0.8} 754n {vdd*0.9}
++ 755n {vdd*1} 995n {vdd*1} 996n {vdd*0.9} 997n {vdd*0.8} 998n {vdd*0.7} 999n {vdd*0.6} 1000n {vdd*0.5} 1001n {vdd*0.4}
++ 1002n {vdd*0.3} 1003n {vdd*0.2} 1004n {vdd*0.1} 1005n {vdd*0} 1245n {vdd*0} 1246n {vdd*0.1} 1247n {vdd*0.2} 1248n {vdd*0.3}
++ 1249n {vdd*0.4} 1250n {vdd*0.5} 1251n {vdd*0.6} 1252n {vdd*0.7} 1253n {vdd*0.8} 1254n {vdd*0.9} 1255n {vdd*1} 1495n {vdd*1}
++ 1496n {vdd*0.9} 1497n {vdd*0.8} 1498n {vdd*0.7} 1499n {vdd*0.6} 1500n {vdd*0.5} 1501n {vdd*0.4} 1502n {vdd*0.3} 1503n {vdd*0.2}
++ 1504n {vdd*0.1} 1505n {vdd*0} 1745n {vdd*0} 1746n {vdd*0.1} 1747n {vdd*0.2} 1748n {vdd*0.3} 1749n {vdd*0.4} 1750n {vdd*0.5}
++ 1751n {vdd*0.6} 1752n {vdd*0.7} 1753n {vdd*0.8} 1754n {vdd*0.9} 1755n {vdd*1} 1995n {vdd*1} 1996n {vdd*0.9} 1997n {vdd*0.8}
++ 1998n {vdd*0.7} 1999n {vdd*0.6} 2000n {vdd*0.5} 2001n {vdd*0.4} 2002n {vdd*0.3} 2003n {vdd*0.2} 2004n {vdd*0.1} 2005n {vdd*0}
++ 2245n {vdd*0} 2246n {vdd*0.1} 2247n {vdd*0.2} 2248n {vdd*0.3} 2249n {vdd*0.4} 2250n {vdd*0.5} 2251n {vdd*0.6} 2252n {vdd*0.7}
++ 2253n {vdd*0.8} 2254n {vdd*0.9} 2255n {vdd*1} 2495n {vdd*1} 2496n {vdd*0.9} 2497n {vdd*0.8} 2498n {vdd*0.7} 2499n {vdd*0.6}
++ 2500n {vdd*0.5} 2501n {vdd*0.4} 2502n {vdd*0.3} 2503n {vdd*0.2} 2504n {vdd*0.1} 2505n {vdd*0} 2745n {vdd*0} 2746n {vdd*0.1}
++ 2747n {vdd*0.2} 2748n {vdd*0.3} 2749n {vdd*0.4} 2750n {vdd*0.5} 2751n {vdd*0.6} 2752n {vdd*0.7} 2753n {vdd*0.8} 2754n {vdd*0.9}
++ 2755n {vdd*1} 2995n {vdd*1} 2996n {vdd*0.9} 2997n {vdd*0.8} 2998n {vdd*0.7} 2999n {vdd*0.6} 3000n {vdd*0.5} 3001n {vdd*0.4}
++ 3002n {vdd*0.3} 3003n {vdd*0.2} 3004n {vdd*0.1} 3005n {vdd*0} 3245n {vdd*0} 3246n {vdd*0.1} 3247n {vdd*0.2} 3248n {vdd*0.3}
++ 3249n {vdd*0.4} 3250n {vdd*0.5} 3251n {vdd*0.6} 3252n {vdd*0.7} 3253n {vdd*0.8} 3254n {vdd*0.9} 3255n {vdd*1} 3495n {vdd*1}
++ 3496n {vdd*0.9} 3497n {vdd*0.8} 3498n {vdd*0.7} 3499n {vdd*0.6} 3500n {vdd*0.5} 3501n {vdd*0.4} 3502n {vdd*0.3} 3503n {vdd*0.2}
++ 3504n {vdd*0.1} 3505n {vdd*0} 3745n {vdd*0} 3746n {vdd*0.1} 3747n {vdd*0.2} 3748n {vdd*0.3} 3749n {vdd*0.4} 3750n {vdd*0.5}
++ 3751n {vdd*0.6} 3752n {vdd*0.7} 3753n {vdd*0.8} 3754n {vdd*0.9} 3755n {vdd*1} 3995n {vdd*1} 3996n {vdd*0.9} 3997n {vdd*0.8}
++ 3998n {vdd*0.7} 3999n {vdd*0.6} 4000n {vdd*0.5} 4001n {vdd*0.4} 4002n {vdd*0.3} 4003n {vdd*0.2} 4004n {vdd*0.1} 4005n {vdd*0}
++ 4245n {vdd*0} 4246n {vdd*0.1} 4247n {vdd*0.2} 4248n {vdd*0.3} 4249n {vdd*0.4} 4250n {vdd*0.5} 4251n {vdd*0.6} 4252n {vdd*0.7}
++ 4253n {vdd*0.8} 4254n {vdd*0.9} 4255n {vdd*1} 4495n {vdd*1} 4496n {vdd*0.9} 4497n {vdd*0.8} 4498n {vdd*0.7} 4499n {vdd*0.6}
++ 4500n {vdd*0.5} 4501n {vdd*0.4} 4502n {vdd*0.3} 4503n {vdd*0.2} 4504n {vdd*0.1} 4505n {vdd*0}
 + )
 RCLK CLK_SRC CLK 20k
 XM VDD_PIN VDDA 0 CLK CE WE A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 Q0 Q1 Q2 Q3

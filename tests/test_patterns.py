@@ -61,16 +61,22 @@ def stepped_points(first_clock, stop):
 
 
 def test_stepped_clock_has_the_pulse_clock_edges():
+    import gen_macro_benches as gen
+
+    # the corner runs that stopped took steps of 1.5 to 1.8 ns along the ramp (design notes, Read from the clock)
+    assert gen.CLOCK_EDGE_STEP_NS <= 1.0
+    steps = round(mp.EDGE_NS / gen.CLOCK_EDGE_STEP_NS)
     times, shares = stepped_points(0, mp.run_end_ns(mp.READ_ACCESS_CYCLES))
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     for index in range(2):
         rise = mp.clock_rise_ns(index)
         start = times.index(rise - mp.EDGE_NS / 2)
-        assert times[start + 20] == rise + mp.EDGE_NS / 2
-        assert shares[start] == 0 and shares[start + 10] == 0.5 and shares[start + 20] == 1
+        assert times[start + steps] == rise + mp.EDGE_NS / 2
+        assert shares[start] == 0 and shares[start + steps // 2] == 0.5 and shares[start + steps] == 1
         fall = times.index(mp.clock_fall_ns(index) - mp.EDGE_NS / 2)
-        assert shares[fall] == 1 and shares[fall + 20] == 0
-        assert max(b - a for a, b in zip(times[start:start + 21], times[start + 1:start + 21])) == 0.5
+        assert shares[fall] == 1 and shares[fall + steps] == 0
+        gaps = [b - a for a, b in zip(times[start:start + steps + 1], times[start + 1:start + steps + 1])]
+        assert max(gaps) == gen.CLOCK_EDGE_STEP_NS
 
 
 def test_stepped_clock_stays_low_until_its_first_cycle():

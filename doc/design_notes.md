@@ -433,3 +433,21 @@ Every lead_order point keeps at least 34.6 ns but ss, 0 C, 0.55 V, so the leadin
 | the same and the stepped clock (the decks' setting now) | 293 s | 376 s | 514 s | 387 s |
 
 The rows for trtol=28, reltol=2e-4, chgtol=1e-14, a 1 ns maximum step and the stepped clock at the configuration's tolerance are the review's, on commit 69a5dc0, and were not run on this code. The whole runs agree with the cuts on sf_cold only: at fs_hot, 0.65 V the 2 us cut runs through under the tighter tolerance while the whole run stopped at 3.00009 us, so a cut shows where a run can stop but not that the whole run finishes. Under the stepped clock every whole run finished: the ten corner runs, the sixteen typical checkerboard runs at the configuration's tolerance, read_access at every corner and supply, supply_current at every corner and retention at every corner at 0.45 V (below). On these cuts the stepped clock costs 6 to 22% more than the tighter tolerance alone.
+
+## CPU of the landing check
+
+The landing check of commit 14bb839 (the code of commit 7e493d5, whose `.ci/run` here took 94 min 23 s and 737 CPU minutes) was ended at 7,200 s. The log it kept ends after the macro's spec rows and goals, while the faults ran. The same code took 708 CPU minutes on commit be7b943 and passed the landing check in 4,045 s, so the machine of the landing check varies by more than the 4% that the CPU grew. The run is bound by CPU here (737 CPU minutes on 8 cores cannot take less than 92 minutes), so only less CPU makes it shorter. The cuts below keep every row, corner, supply, sample, word, bit and stimulus.
+
+**Where a macro run's CPU goes.** ngspice's `rusage all` on 2 us of the CI run's own decks, typical, 0.55 V, one thread a run, two to four runs at a time on the 8 cores (copies of the decks in build folders, ngspice 45 on the kit's models):
+
+| Deck, first 2 us | Time points (rejected) | Newton iterations | Load time | CPU |
+|---|---|---|---|---|
+| typical checkerboard, the configuration's settings, pulse clock | 1,600 (440) | 5,609 | 171 s | 251 s |
+| corner checkerboard, reltol=1e-4, chgtol=1e-16, trtol=14, a clock point every 0.5 ns | 3,486 (847) | 12,098 | 371 s | 484 s |
+| the same with a clock point every 1 ns | 3,210 (878) | 11,368 | | 531 s, beside three other runs |
+
+Loading the devices takes 84% of a run: 3,307 PSP transistors, each with its own model card from the kit's subcircuit, at about 30 ms an iteration. Reading the deck (473,784 lines after expansion) takes 16 s and the operating point 29 to 38 s, in every macro run. In a whole corner run, the two clock edges of a cycle take 183 of its 700 time points, the input windows of the setup and hold checks about 150, and the flat parts of the cycle about 25. So the cost is the edges, the tolerance and the device count, none of which a row allows to change.
+
+- **The stepped clock, a point every 1 ns.** A breakpoint makes ngspice restart with a tenth of the gap to the next one, so each 0.5 ns point on a clock edge cost about five time points. The two corner runs that the stepped clock exists for ran whole with a point every 1 ns (`signoff sim signoff/smidgeram.toml checkerboard_corners --corner sf_cold --at vdd=0.65` and the same at fs_hot, with the decks of commit 14bb839 changed only in their clock). sf_cold, 0.65 V: 32 bits, no other cell disturbed, half-selected high node 0.9436 VDD, order margin 17.14 ns, hold of Q 7.74 ns, 11,375 time points. fs_hot, 0.65 V: 32 bits, 0.9291 VDD, 18.24 ns, 5.31 ns, 10,724 time points. In the CI run on commit 7e493d5, with a point every 0.5 ns, the same runs gave 17.08 and 18.20 ns and the same other figures, in 12,621 and 11,886 time points. The order margin takes the last time point on the wrong side of a level, so it moves within a step. The steps along a ramp now stay within 1 ns, against the 1.5 to 1.8 ns steps that stopped the runs, and every deck with the stepped clock takes a point every 1 ns.
+- **The model's array reads.** model/characterise.py ran its two reads of the extracted array to 800 ns at a 0.5 ns maximum step, although every saved node has settled about 125 ns into the deck at slow_cold, so 40% of their time points came after the read. They now end 150 ns after the replayed edges, at 400 ns at slow_cold, and the parameter set at slow_cold is the same to every digit (`signoff sim signoff/smidgeram.toml model_parameters --corner slow_cold` before and after). Each read took about a third less time. Every model_agreement run and both model faults pay for these reads.
+- **Tried and not kept.** lead_order with a 20 ns maximum step in place of 2 ns saved 7% of a run (20.5 against 22.1 s at slow_cold, 0.55 V) and moved its margin by 0.07 ns; it is one of the short benches, so this was not pursued. The operating point took 239 to 472 Newton iterations under gminsteps=0, itl1=20 without noopiter, and gminsteps=10, against 371 with the configuration's settings, and no variant was cheaper by more than 3%. The phase_order deck has no time points to spare: after its last measured edge at 566 ns it takes two points per 20 ns.
