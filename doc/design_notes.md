@@ -436,7 +436,7 @@ The rows for trtol=28, reltol=2e-4, chgtol=1e-14, a 1 ns maximum step and the st
 
 ## CPU of the landing check
 
-The landing check of commit 14bb839 (the code of commit 7e493d5, whose `.ci/run` here took 94 min 23 s and 737 CPU minutes) was ended at 7,200 s. The log it kept ends after the macro's spec rows and goals, while the faults ran. The same code took 708 CPU minutes on commit be7b943 and passed the landing check in 4,045 s, so the machine of the landing check varies by more than the 4% that the CPU grew. The run is bound by CPU here (737 CPU minutes on 8 cores cannot take less than 92 minutes), so only less CPU makes it shorter. The cuts below keep every row, corner, supply, sample, word, bit and stimulus.
+The landing check of commit 14bb839 (the code of commit 7e493d5, whose `.ci/run` here took 94 min 23 s and 737 CPU minutes) was ended at 7,200 s. The log it kept ends after the macro's spec rows and goals, while the faults ran. The code of commit be7b943 took 708 CPU minutes here and passed the landing check in 4,045 s, so the machine of the landing check varies by more than the 4% that the CPU grew. The run is bound by CPU here (737 CPU minutes on 8 cores cannot take less than 92 minutes), so only less CPU makes it shorter. The cuts below keep every row, corner, supply, sample, word, bit and stimulus.
 
 **Where a macro run's CPU goes.** ngspice's `rusage all` on 2 us of the CI run's own decks, typical, 0.55 V, one thread a run, two to four runs at a time on the 8 cores (copies of the decks in build folders, ngspice 45 on the kit's models):
 
