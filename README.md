@@ -21,7 +21,7 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 7e493d5 (SIGNOFF OPEN for the macro, with the listed miss fault_read_stack_narrow and the five self-test rows of the specification's later work open, SIGNOFF PASS for the drawn array, exit 0, 94 min 23 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In it checkerboard_corners, supply_current, retention and read_access ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 and a clock with a breakpoint every 0.5 ns along its edges, in their own decks, and every other bench under the configuration's settings (design notes, Read from the clock). The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit 7e493d5 (SIGNOFF OPEN for the macro, with the listed miss fault_read_stack_narrow and the five self-test rows of the specification's later work open, SIGNOFF PASS for the drawn array, exit 0, 94 min 23 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In it checkerboard_corners, supply_current, retention and read_access ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 and a clock with a breakpoint every 0.5 ns along its edges (every 1 ns since commit 13f4965), in their own decks, and every other bench under the configuration's settings (design notes, Read from the clock). The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
@@ -239,6 +239,8 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 ## CPU time
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver. The corner checkerboard, supply-current, retention and read_access decks add reltol=1e-4, chgtol=1e-16 and trtol=14 with the stepped clock, and the march decks reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
+
+The `.ci/run` on a clean clone of commit b494360, with an empty HOME, exited 0 after 1 h 45 min 48 s of wall time and 818 CPU minutes (49,096 s user and 156 s system, from /usr/bin/time): SIGNOFF OPEN for the macro with only the five self-test rows and the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, and every corner run 32 of 32 bits with the figures of the table above within a time step (order margins moved by at most 0.11 ns, the hold of Q at slow_cold, 0.55 V by 0.01 ns). It has the clock point every 1 ns and the shorter array reads of the model (design notes, CPU of the landing check). The machine was slower during this run: the typical checkerboard runs, whose deck did not change, took 23.6 to 25.0 min against 17.2 to 19.0 min in the run on commit 7e493d5, and the corner runs 40.4 to 48.0 min against 35.0 to 46.0. So its CPU minutes do not compare with those of the other runs, and no typical checkerboard run was timed alone beside it; what the clock change saves is read from the corner runs' time points instead: 10,235 against 11,553 at typical, 0.55 V and 10,190 against 11,604 at slow_cold, 0.55 V, 11 to 12% fewer.
 
 The `.ci/run` on a clean clone of commit 7e493d5, with an empty HOME, alone on 8 cores, exited 0 after 94 min 23 s of wall time and 737 CPU minutes (44,072 s user and 150 s system, from /usr/bin/time), with the macro's spec rows in 5,376 s and its faults in 277 s. That is 61 typical checkerboard runs, against about 56 on commit be7b943, at 724 s of CPU for one run alone on the same machine (`signoff sim signoff/smidgeram.toml checkerboard --corner typical --at column_select=0 --at inverse=0 --at row_half=0 -j 1` on commit 7e493d5). Against the run on commit be7b943 (708 CPU minutes) it adds the leading-edge rows on lead_order (50 runs of 35 to 66 s, 41 minutes in all) and read_access at the tighter tolerance (371 s), and its macro decks are cut to the cycles that their figures use (design notes, Read from the clock: the fourth attempt and its CPU).
 
