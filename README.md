@@ -21,25 +21,25 @@ The bit cell is a 10T cross-point cell. Its latch is written differentially from
 
 ## Results
 
-The figures below come from the `.ci/run` on a clean clone of commit 7e493d5 (SIGNOFF OPEN for the macro, with the listed miss fault_read_stack_narrow and the five self-test rows of the specification's later work open, SIGNOFF PASS for the drawn array, exit 0, 94 min 23 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In it checkerboard_corners, supply_current, retention and read_access ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 and a clock with a breakpoint every 0.5 ns along its edges (every 1 ns since commit 13f4965), in their own decks, and every other bench under the configuration's settings (design notes, Read from the clock). The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
+The figures below come from the `.ci/run` on a clean clone of commit b494360 (SIGNOFF OPEN for the macro, with the listed miss fault_read_stack_narrow and the five self-test rows of the specification's later work open, SIGNOFF PASS for the drawn array, exit 0, 1 h 45 min 48 s), whose sign-off table is build/signoff/smidgeram/spec/table.md, unless the row says otherwise. In it checkerboard_corners, supply_current, retention and read_access ran at reltol=1e-4 with chgtol=1e-16 and trtol=14 and a clock with a breakpoint every 1 ns along its edges, in their own decks, and every other bench under the configuration's settings (design notes, Read from the clock). The macro benches simulate the array extracted from its layout (capacitance only) beside the schematic periphery, which is why signoff prints "met on the schematic" for them. The cell, column and periphery benches simulate schematics. The drawn array is also judged alone in signoff/smidgeram_array.toml. The Model column holds the real-number model's own figures, which the model_agreement bench prints at every corner with the parameter set it has just characterised.
 
 | Row | Limit | Figure | Model | Where | Source |
 |---|---|---|---|---|---|
 | Checkerboard and its inverse, all 64 words (16 runs of 8 words) | 32 bits a run | 32 bits in every run, no other cell disturbed | | typical, 0.55 V | macro, extracted array |
 | Checkerboard at every corner | 32 bits a run | 32 bits in all 10 runs, no other cell disturbed | | every corner at 0.55 and 0.65 V | macro, extracted array |
-| Half-selected high node | at least 0.8 VDD | 0.9282 VDD (0.9282 to 0.9586 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
+| Half-selected high node | at least 0.8 VDD | 0.9283 VDD (0.9283 to 0.9586 over the 10 runs) | | fs_hot, 0.55 V | macro, extracted array |
 | Read access, RWL to Q, the slowest background | at most 150 ns | 74.71 ns | 77.11 ns | slow_cold | macro, extracted array |
 | Hold SNM, mean minus 3 sigma | at least 60 mV | 148.6 mV | | fs_hot, 0.55 V, 40 samples | schematic cell |
 | Write margin, mean minus 3 sigma | at least 100 mV | 132.2 mV | | sf_cold, 0.55 V, 40 samples | schematic cell |
 | Array standby current | at most 200 nA | 171.8 nA | 170.3 nA | fast_hot | macro, extracted array |
-| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.851 uA (0.85124), of which VDDA 0.197 uA (the datasheet's run datasheet/supply_current on commit 22aa789, 0.85124 uA in all there too), each write flipping a checkerboard word that the next cycle reads back | | typical, 0.6 V | macro, extracted array |
-| Model access time against the macro | within 15% | worst 4.66% (fast_hot); 1.47, 3.21, 0.44 and 2.31% at typical, slow_cold, sf_cold and fs_hot | | every corner | model against the macro with the extracted array |
+| Supply current at 2 MHz, alternating write and read | at most 4 uA | 0.851 uA (0.85125), of which VDDA 0.197 uA (the datasheet's run datasheet/supply_current on commit 22aa789, 0.85124 uA in all there), each write flipping a checkerboard word that the next cycle reads back | | typical, 0.6 V | macro, extracted array |
+| Model access time against the macro | within 15% | worst 4.66% (fast_hot); 1.54, 3.21, 0.43 and 2.35% at typical, slow_cold, sf_cold and fs_hot | | every corner | model against the macro with the extracted array |
 | Model access time, RWL to Q | at most 150 ns | | 77.11 ns | slow_cold | model |
 | Model standby current | at most 200 nA | | 170.3 nA | fast_hot | model |
 | Retention at 0.45 V (stretch) | 256 bits | 256 bits and 16 of 16 bits read back at every corner, WL, RWL and HS at most 0.53 mV during the dip | | 0.45 V | macro, extracted array |
 | RBL on/off current ratio (stretch) | at least 1000 | 2936 | | fast_hot | schematic column |
 | Area of the drawn array with its read columns (stretch) | | 6825.5 um2 (105.8 by 64.5 um) | | | drawn array |
-| Phase order margin in the macro | at least 5 ns | 13.88 ns (13.88 to 35.18 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
+| Phase order margin in the macro | at least 5 ns | 13.89 ns (13.89 to 35.11 ns over the 10 runs) | | fast_hot, 0.65 V | macro, extracted array |
 | Phase order margin on the periphery bench | at least 5 ns | 12.84 ns | | fast_hot, 0.65 V | schematic periphery |
 | Phase order under mismatch, mean minus 3 sigma | at least 5 ns | 10.71 ns | | fast_hot, 0.65 V, 40 samples | schematic phase generator and decoders |
 | Keeper over read current | at most 0.2 | 0.064 | | sf_cold | schematic column |
@@ -55,20 +55,20 @@ Every row of the table is met, and the five self-test rows of the specification'
 
 ### Corner runs
 
-The ten runs of checkerboard_corners in the CI run on commit 7e493d5 (wall time from the deck file to the post-script log of each run), at reltol=1e-4, chgtol=1e-16 and trtol=14 with the stepped clock in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The hold of Q is timed from the CLK pin at half supply to Q's first fall through 0.9 VDD in a read that follows a read of 1.
+The ten runs of checkerboard_corners in the CI run on commit b494360 (wall time from the deck file to the post-script log of each run), at reltol=1e-4, chgtol=1e-16 and trtol=14 with the stepped clock in their deck, each 8 words written and read back at every column select in rows 0 and 15 with the inputs valid only around the rising edge. No run stopped. The hold of Q is timed from the CLK pin at half supply to Q's first fall through 0.9 VDD in a read that follows a read of 1.
 
 | Corner | VDD (V) | Bits read back of 32 | Other cells disturbed | Lowest half-selected high node (VDD) | Phase order margin (ns) | Hold of Q after the CLK rise (ns) | Wall time (min) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.55 | 32 | 0 | 0.9412 | 23.96 | 13.36 | 36.6 |
-| typical | 0.65 | 32 | 0 | 0.9359 | 17.45 | 6.62 | 36.3 |
-| slow_cold | 0.55 | 32 | 0 | 0.9550 | 35.18 | 49.63 | 36.6 |
-| slow_cold | 0.65 | 32 | 0 | 0.9406 | 23.76 | 13.81 | 39.7 |
-| fast_hot | 0.55 | 32 | 0 | 0.9318 | 17.62 | 5.31 | 38.4 |
-| fast_hot | 0.65 | 32 | 0 | 0.9307 | 13.88 | 3.12 | 39.7 |
-| sf_cold | 0.55 | 32 | 0 | 0.9586 | 21.87 | 16.28 | 39.6 |
-| sf_cold | 0.65 | 32 | 0 | 0.9436 | 17.08 | 7.74 | 43.1 |
-| fs_hot | 0.55 | 32 | 0 | 0.9282 | 23.95 | 10.95 | 38.4 |
-| fs_hot | 0.65 | 32 | 0 | 0.9291 | 18.20 | 5.31 | 39.2 |
+| typical | 0.55 | 32 | 0 | 0.9412 | 24.05 | 13.36 | 45.1 |
+| typical | 0.65 | 32 | 0 | 0.9359 | 17.43 | 6.62 | 46.4 |
+| slow_cold | 0.55 | 32 | 0 | 0.9550 | 35.11 | 49.62 | 45.9 |
+| slow_cold | 0.65 | 32 | 0 | 0.9406 | 23.85 | 13.81 | 48.0 |
+| fast_hot | 0.55 | 32 | 0 | 0.9317 | 17.61 | 5.31 | 40.5 |
+| fast_hot | 0.65 | 32 | 0 | 0.9307 | 13.89 | 3.12 | 42.4 |
+| sf_cold | 0.55 | 32 | 0 | 0.9586 | 21.98 | 16.28 | 41.5 |
+| sf_cold | 0.65 | 32 | 0 | 0.9436 | 17.14 | 7.74 | 46.1 |
+| fs_hot | 0.55 | 32 | 0 | 0.9283 | 24.00 | 10.95 | 40.4 |
+| fs_hot | 0.65 | 32 | 0 | 0.9291 | 18.24 | 5.31 | 42.6 |
 
 ### What extraction changed
 
@@ -240,7 +240,7 @@ Run the benches behind the datasheet's plots and draw them into doc/ (about 33 C
 
 Each run is one ngspice process on one core, and the configuration runs ngspice with chgtol=1e-17 and the KLU solver. The corner checkerboard, supply-current, retention and read_access decks add reltol=1e-4, chgtol=1e-16 and trtol=14 with the stepped clock, and the march decks reltol=1e-4 (the design notes explain why). The macro has about 3,300 transistors and, with the extracted array, 15,653 capacitors. Its operating point takes about 17 s and reading the netlist about 12 s. Most of a run goes into evaluating the kit's transistor models: on 1 us of the typical corner deck, 56 s of the 67 s of transient time went into loading the devices and 8 s into factoring the matrix (ngspice's rusage, design notes), about 45 s for each 500 ns clock cycle.
 
-The `.ci/run` on a clean clone of commit b494360, with an empty HOME, exited 0 after 1 h 45 min 48 s of wall time and 818 CPU minutes (49,096 s user and 156 s system, from /usr/bin/time): SIGNOFF OPEN for the macro with only the five self-test rows and the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, and every corner run 32 of 32 bits with the figures of the table above within a time step (order margins moved by at most 0.11 ns, the hold of Q at slow_cold, 0.55 V by 0.01 ns). It has the clock point every 1 ns and the shorter array reads of the model (design notes, CPU of the landing check). The machine was slower during this run: the typical checkerboard runs, whose deck did not change, took 23.6 to 25.0 min against 17.2 to 19.0 min in the run on commit 7e493d5, and the corner runs 40.4 to 48.0 min against 35.0 to 46.0. So its CPU minutes do not compare with those of the other runs, and no typical checkerboard run was timed alone beside it; what the clock change saves is read from the corner runs' time points instead: 10,235 against 11,553 at typical, 0.55 V and 10,190 against 11,604 at slow_cold, 0.55 V, 11 to 12% fewer.
+The `.ci/run` on a clean clone of commit b494360, with an empty HOME, exited 0 after 1 h 45 min 48 s of wall time and 818 CPU minutes (49,096 s user and 156 s system, from /usr/bin/time): SIGNOFF OPEN for the macro with only the five self-test rows and the listed miss fault_read_stack_narrow open, SIGNOFF PASS for the drawn array, and every corner run 32 of 32 bits. Against the run on commit 7e493d5, which differs from it only in the clock's points and the model's array reads, five figures of the results table moved by less than a time step of their measures, which the design notes record as a finding (CPU of the landing check). It has the clock point every 1 ns and the shorter array reads of the model (design notes, CPU of the landing check). The machine was slower during this run: the typical checkerboard runs, whose deck did not change, took 23.6 to 25.0 min against 17.2 to 19.0 min in the run on commit 7e493d5, and the corner runs 40.4 to 48.0 min against 35.0 to 46.0. One typical checkerboard run timed alone after it took 648 s of CPU (`signoff sim signoff/smidgeram.toml checkerboard --corner typical --at column_select=0 --at inverse=0 --at row_half=0 -j 1` on commit b494360), which makes the run 76 typical checkerboard runs against 61 for the run on commit 7e493d5. The machine ran slower during the CI run than when that one run was timed, so the count is inflated and does not compare with the earlier one, and a run of over 100 minutes here may not land on a slower machine. What the clock change saves is read from the corner runs' time points instead: 10,235 against 11,553 at typical, 0.55 V and 10,190 against 11,604 at slow_cold, 0.55 V, 11 to 12% fewer.
 
 The `.ci/run` on a clean clone of commit 7e493d5, with an empty HOME, alone on 8 cores, exited 0 after 94 min 23 s of wall time and 737 CPU minutes (44,072 s user and 150 s system, from /usr/bin/time), with the macro's spec rows in 5,376 s and its faults in 277 s. That is 61 typical checkerboard runs, against about 56 on commit be7b943, at 724 s of CPU for one run alone on the same machine (`signoff sim signoff/smidgeram.toml checkerboard --corner typical --at column_select=0 --at inverse=0 --at row_half=0 -j 1` on commit 7e493d5). Against the run on commit be7b943 (708 CPU minutes) it adds the leading-edge rows on lead_order (50 runs of 35 to 66 s, 41 minutes in all) and read_access at the tighter tolerance (371 s), and its macro decks are cut to the cycles that their figures use (design notes, Read from the clock: the fourth attempt and its CPU).
 
@@ -256,9 +256,9 @@ The table gives the wall time of each run in the CI run on commit 5c2aa4c, from 
 
 | Bench | Runs in CI | Wall time a run |
 |---|---|---|
-| whole `.ci/run` | 1 | 94 min 23 s and 737 CPU minutes on 8 cores (commit 7e493d5), 61 typical checkerboard runs; 91 min 5 s and 711 CPU minutes on 8 cores (commit 5c2aa4c); 113 min 35 s and 812 CPU minutes on a slower machine (commit ea21da7); 127 min 27 s and 952 CPU minutes on that machine (commit ed50237); 89 min 35 s and 635 CPU minutes (commit b45dff9) |
-| checkerboard | 16, 18 cycles each | 17.2 to 19.0 min (19.4 to 23.2); 13.6 to 14.9 min on commit b45dff9; 757 s of CPU alone in `signoff sim` on commit afe302b |
-| checkerboard_corners | 10, 18 cycles each, reltol=1e-4, chgtol=1e-16, trtol=14 | 35.0 to 46.0 min (38.6 to 45.2); 1,875 s of CPU a run on average in `signoff sim` on commit ed8028f; 55.7 to 66.4 min at reltol=1e-4 alone (commit ed50237) |
+| whole `.ci/run` | 1 | 1 h 45 min 48 s and 818 CPU minutes on 8 cores (commit b494360), 76 typical checkerboard runs at 648 s measured alone after it, on a machine that ran slower during the run; 94 min 23 s and 737 CPU minutes on 8 cores (commit 7e493d5), 61 typical checkerboard runs; 91 min 5 s and 711 CPU minutes on 8 cores (commit 5c2aa4c); 113 min 35 s and 812 CPU minutes on a slower machine (commit ea21da7); 127 min 27 s and 952 CPU minutes on that machine (commit ed50237); 89 min 35 s and 635 CPU minutes (commit b45dff9) |
+| checkerboard | 16, 18 cycles each | 23.6 to 25.0 min on commit b494360; 17.2 to 19.0 min (19.4 to 23.2); 648 s of CPU alone in `signoff sim` after the CI run on commit b494360; 13.6 to 14.9 min on commit b45dff9; 757 s of CPU alone in `signoff sim` on commit afe302b |
+| checkerboard_corners | 10, 18 cycles each, reltol=1e-4, chgtol=1e-16, trtol=14, a clock point every 1 ns | 40.4 to 48.0 min on commit b494360 (10,093 to 11,375 time points); 35.0 to 46.0 min (38.6 to 45.2) with a point every 0.5 ns; 1,875 s of CPU a run on average in `signoff sim` on commit ed8028f; 55.7 to 66.4 min at reltol=1e-4 alone (commit ed50237) |
 | read_access | 1, from its 0 read to the rise after its timed read, reltol=1e-4, chgtol=1e-16, trtol=14 | 6.2 min (commit 7e493d5); 4.8 min (4.9) at the configuration's settings and 4 cycles; 219 s of CPU alone in `signoff sim` |
 | model_agreement | 5, one a corner: the stage decks, the model in Icarus, and the macro's read_access and standby decks, up to four ngspice processes at once | 6.9 to 9.4 min (12.2 to 15.0 one deck after another); 200 s of wall time and 555 s of CPU alone at slow_cold in `signoff sim` on commit 5c2aa4c, against 565 and 563 s one deck after another (commit afe302b) |
 | supply_current | 1, 10 cycles, reltol=1e-4, chgtol=1e-16, trtol=14 | 20.1 min (16.9); 776 s of CPU in `signoff sim` on commit ed8028f; 24.2 min at reltol=1e-4 alone (commit ed50237) |

@@ -451,3 +451,4 @@ Loading the devices takes 84% of a run: 3,307 PSP transistors, each with its own
 - **The stepped clock, a point every 1 ns.** A breakpoint makes ngspice restart with a tenth of the gap to the next one, so each 0.5 ns point on a clock edge cost about five time points. The two corner runs that the stepped clock exists for ran whole with a point every 1 ns (`signoff sim signoff/smidgeram.toml checkerboard_corners --corner sf_cold --at vdd=0.65` and the same at fs_hot, with the decks of commit 14bb839 changed only in their clock). sf_cold, 0.65 V: 32 bits, no other cell disturbed, half-selected high node 0.9436 VDD, order margin 17.14 ns, hold of Q 7.74 ns, 11,375 time points. fs_hot, 0.65 V: 32 bits, 0.9291 VDD, 18.24 ns, 5.31 ns, 10,724 time points. In the CI run on commit 7e493d5, with a point every 0.5 ns, the same runs gave 17.08 and 18.20 ns and the same other figures, in 12,621 and 11,886 time points. The order margin takes the last time point on the wrong side of a level, so it moves within a step. The steps along a ramp now stay within 1 ns, against the 1.5 to 1.8 ns steps that stopped the runs, and every deck with the stepped clock takes a point every 1 ns.
 - **The model's array reads.** model/characterise.py ran its two reads of the extracted array to 800 ns at a 0.5 ns maximum step, although every saved node has settled about 125 ns into the deck at slow_cold, so 40% of their time points came after the read. They now end 150 ns after the replayed edges, at 400 ns at slow_cold, and the parameter set at slow_cold is the same to every digit (`signoff sim signoff/smidgeram.toml model_parameters --corner slow_cold` before and after). Each read took about a third less time. Every model_agreement run and both model faults pay for these reads.
 - **Tried and not kept.** lead_order with a 20 ns maximum step in place of 2 ns saved 7% of a run (20.5 against 22.1 s at slow_cold, 0.55 V) and moved its margin by 0.07 ns; it is one of the short benches, so this was not pursued. The operating point took 239 to 472 Newton iterations under gminsteps=0, itl1=20 without noopiter, and gminsteps=10, against 371 with the configuration's settings, and no variant was cheaper by more than 3%. The phase_order deck has no time points to spare: after its last measured edge at 566 ns it takes two points per 20 ns.
+- **Figures that moved with the clock's points (a finding).** Only the clock's points changed in the macro decks between the CI runs on commits 7e493d5 and b494360 (the model's array reads gave the same parameter set), so every figure that moved did so with the simulator's steps alone. The read access at slow_cold went from 74.709 to 74.713 ns and the macro's access in model_agreement from 9.237 to 9.231 ns at typical and from 10.874 to 10.871 ns at fs_hot. The agreement moved with them, to 1.54, 0.43 and 2.35% at typical, sf_cold and fs_hot (1.47, 0.44 and 2.31% before). The lowest half-selected high node went from 0.9282 to 0.9283 VDD at fs_hot, 0.55 V and from 0.9318 to 0.9317 VDD at fast_hot, 0.55 V. The supply current went from 0.85124 to 0.85125 uA, and the corner runs' order margins moved by 0.02 to 0.11 ns, the least from 13.88 to 13.89 ns. The hold of Q moved by 0.01 ns at slow_cold, 0.55 V. The steps at Q's last crossing in read_access at slow_cold are about 2 ns (Read from the clock), against the 4 ps that the access moved, and the order margin takes the last time point on the wrong side of a level. The half-select and supply figures moved in their fourth or fifth digit. No short bench has yet shown that each of these moves is the interpolation inside one step, so they stand as a finding, and the results give the figures of the newer run.
